@@ -1,0 +1,44 @@
+"""Command line: surge run, surge twins."""
+
+import argparse
+import sys
+
+from surge import kit
+
+
+def split(text, allowed, what):
+    items = [item for item in text.split(",") if item]
+    unknown = [item for item in items if item not in allowed]
+    if unknown:
+        raise kit.KitError(f"unknown {what}: {', '.join(unknown)} (known: {', '.join(allowed)})")
+    return items
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="surge", description="Noise rejection curves of sky130 cells.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run_parser = commands.add_parser("run", help="measure curves and write NRC model files")
+    run_parser.add_argument("--forms", default=",".join(kit.FORMS))
+    run_parser.add_argument("--cells", default="inv_8,nand3_1")
+    run_parser.add_argument("--build", default="build")
+    run_parser.add_argument("--models", default=None, help="model folder (default BUILD/models)")
+    run_parser.add_argument("--jobs", type=int, default=None, help="workers (default: cores)")
+
+    commands.add_parser("twins", help="look up every study cell in both libraries")
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "twins":
+            findings = kit.twin_check(kit.STUDY_CELLS)
+            for finding in findings:
+                print(f"finding: {finding.cell} is missing in {finding.library} ({finding.what})")
+            print(f"twins: {len(kit.STUDY_CELLS) - len({f.cell for f in findings})} of {len(kit.STUDY_CELLS)} complete")
+            return 0
+        from surge import run
+        forms = split(arguments.forms, kit.FORMS, "form")
+        cells = split(arguments.cells, kit.STUDY_CELLS, "cell")
+        return run.run(forms, cells, arguments.build, arguments.models, arguments.jobs)
+    except kit.KitError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2

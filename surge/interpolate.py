@@ -1,0 +1,48 @@
+"""Monotone cubic interpolation of a noise rejection curve in (ln width, height)."""
+
+import math
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+
+def _checked(widths, heights):
+    widths = np.asarray(widths, dtype=float)
+    heights = np.asarray(heights, dtype=float)
+    if widths.ndim != 1 or widths.shape != heights.shape or len(widths) < 2:
+        raise ValueError("a curve needs at least two widths with one height each")
+    if not (np.all(np.isfinite(widths)) and np.all(np.isfinite(heights))):
+        raise ValueError("a curve holds a value that is not a number")
+    if np.any(widths <= 0) or np.any(np.diff(widths) <= 0):
+        raise ValueError("curve widths must be positive and rising")
+    return widths, heights
+
+
+def curve_function(widths, heights):
+    widths, heights = _checked(widths, heights)
+    return PchipInterpolator(np.log(widths), heights, extrapolate=False)
+
+
+def height_at(widths, heights, width):
+    """Critical height at a width inside the curve's range."""
+    widths, heights = _checked(widths, heights)
+    if not widths[0] <= width <= widths[-1]:
+        raise ValueError(f"width {width:g} s lies outside the curve ({widths[0]:g} to {widths[-1]:g} s)")
+    return float(curve_function(widths, heights)(math.log(width)))
+
+
+def width_at(widths, heights, height):
+    """Smallest width at which the interpolated curve comes down to a height."""
+    widths, heights = _checked(widths, heights)
+    function = curve_function(widths, heights)
+    for i in range(len(widths) - 1):
+        upper, lower = heights[i], heights[i + 1]
+        if upper == height:
+            return float(widths[i])
+        if upper > height >= lower:
+            if lower == height:
+                return float(widths[i + 1])
+            x = brentq(lambda x: function(x) - height, math.log(widths[i]), math.log(widths[i + 1]), xtol=1e-12)
+            return float(math.exp(x))
+    raise ValueError(f"height {height:.4f} V lies outside the curve ({heights.min():.4f} to {heights.max():.4f} V)")

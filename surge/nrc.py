@@ -1,0 +1,426 @@
+"""Critical height search, Vmin and noise margin of one cell."""
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from surge import interpolate, psi as psi_module
+from surge.spice import Session, SpiceError, render
+
+ETA = 0.25
+
+# search limits, all by count
+HEIGHT_STOP = 0.5e-3
+HEIGHT_STEPS = 14
+WIDTH_STOP = 0.1e-12
+WIDTH_STEPS = 40
+GRID_WIDTHS = 12
+MAX_WIDTHS = 32
+REFINE_TOLERANCE = 2e-3
+SWEEP_STEP = 1e-3
+REST_TOLERANCE = 0.10
+TAU_FRACTION = 1 - math.exp(-1)
+WINDOW_TAUS = 5
+CHECK_TAUS = 20
+STEP_EDGE = 1e-12
+TAU_TRIES = 6
+
+
+def num(value):
+    return format(float(value), ".10g")
+
+
+class CurveFailed(Exception):
+    """A curve that cannot be measured, with the reason the report gives."""
+
+
+@dataclass
+class CurveSpec:
+    pin: str
+    side: dict
+    state: str  # steady output, "high" or "low"
+    rest: int  # pin level at rest
+    load_multiple: int
+    load: float
+
+    @property
+    def direction(self):
+        return "rise" if self.rest == 0 else "fall"
+
+    @property
+    def label(self):
+        side = "".join(f"{pin}{level}" for pin, level in sorted(self.side.items()))
+        return f"{self.pin}_{side or 'none'}_{self.state}_x{self.load_multiple}"
+
+
+@dataclass
+class Curve:
+    spec: CurveSpec
+    status: str = "ok"
+    reason: str = ""
+    vmin: float | None = None
+    noise_margin: float | None = None
+    tau: float | None = None
+    delta_c: float | None = None
+    widths: list = field(default_factory=list)
+    heights: list = field(default_factory=list)
+    psi: float | None = None
+    trials: int = 0
+    retries: int = 0
+
+
+def threshold(vdd, state, eta):
+    return vdd - eta * vdd if state == "high" else eta * vdd
+
+
+def flipped(extreme, vdd, state, eta):
+    vc = threshold(vdd, state, eta)
+    return extreme <= vc if state == "high" else extreme >= vc
+
+
+def sweep_figures(amplitude, vout, vdd, state, eta):
+    """Vmin and the static noise margin from a DC sweep, as amplitudes from the rest rail.
+
+    Returns (vmin, noise_margin); vmin is None when the output never reaches Vc.
+    """
+    amplitude = np.asarray(amplitude, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if amplitude.ndim != 1 or amplitude.shape != vout.shape or len(amplitude) < 3:
+        raise CurveFailed("DC sweep is empty or garbled")
+    if not (np.all(np.isfinite(amplitude)) and np.all(np.isfinite(vout))):
+        raise CurveFailed("DC sweep holds a value that is not a number")
+    if np.any(np.diff(amplitude) <= 0):
+        raise CurveFailed("DC sweep amplitudes do not rise")
+
+    vc = threshold(vdd, state, eta)
+    moved = (vc - vout) if state == "high" else (vout - vc)
+    crossing = np.nonzero(moved >= 0)[0]
+    vmin = None
+    if len(crossing):
+        k = crossing[0]
+        if k == 0:
+            vmin = float(amplitude[0])
+        else:
+            fraction = -moved[k - 1] / (moved[k] - moved[k - 1])
+            vmin = float(amplitude[k - 1] + fraction * (amplitude[k] - amplitude[k - 1]))
+
+    gain = np.abs(np.diff(vout) / np.diff(amplitude))
+    middle = 0.5 * (amplitude[1:] + amplitude[:-1])
+    above = np.nonzero(gain >= 1)[0]
+    margin = None
+    if len(above):
+        k = above[0]
+        if k == 0:
+            margin = float(middle[0])
+        else:
+            fraction = (1 - gain[k - 1]) / (gain[k] - gain[k - 1])
+            margin = float(middle[k - 1] + fraction * (middle[k] - middle[k - 1]))
+    return vmin, margin
+
+
+def log_grid(start, stop, count):
+    return [float(x) for x in np.exp(np.linspace(math.log(start), math.log(stop), count))]
+
+
+def bisect_height(flips, low, high, stop=HEIGHT_STOP, steps=HEIGHT_STEPS):
+    """Smallest height that flips, between a low end that does not and a high end that does.
+
+    Returns the upper end of the final bracket. When no trial flipped, the high
+    end is tried itself, so the result is always a height seen to flip.
+    """
+    if not high > low:
+        raise CurveFailed(f"empty height bracket [{low:.4f}, {high:.4f}] V")
+    seen = False
+    for _ in range(steps):
+        if high - low <= stop:
+            break
+        middle = 0.5 * (low + high)
+        if flips(middle):
+            high = middle
+            seen = True
+        else:
+            low = middle
+    if not seen and not flips(high):
+        raise CurveFailed(f"no flip at the bracket top {high:.4f} V")
+    return high
+
+
+def bisect_width(flips, low, high, stop=WIDTH_STOP, steps=WIDTH_STEPS):
+    """Smallest width that flips, between a low end that does not and a high end that does."""
+    for _ in range(steps):
+        if high - low <= stop:
+            return high
+        middle = 0.5 * (low + high)
+        if flips(middle):
+            high = middle
+        else:
+            low = middle
+    raise CurveFailed(f"width bisection did not reach {stop:g} s in {steps} steps")
+
+
+def bracket_width(flips, start, limit, steps=WIDTH_STEPS):
+    """A (no flip, flip) pair of widths around the critical width, from a first guess."""
+    width = start
+    if flips(width):
+        for _ in range(steps):
+            lower = width / 2
+            if not flips(lower):
+                return lower, width
+            width = lower
+        raise CurveFailed("pulses flip the cell at every width tried")
+    for _ in range(steps):
+        upper = width * 2
+        if upper > limit:
+            if flips(limit):
+                return width, limit
+            raise CurveFailed("a full-height pulse up to the check width does not flip the cell")
+        if flips(upper):
+            return width, upper
+        width = upper
+    raise CurveFailed("no flipping width found")
+
+
+def refine(widths, heights, measure, tolerance=REFINE_TOLERANCE, most=MAX_WIDTHS):
+    """Add geometric midpoints where the measured height leaves the interpolant by more than tolerance."""
+    widths = list(widths)
+    heights = list(heights)
+    pending = list(zip(widths[:-1], widths[1:]))
+    while pending and len(widths) < most:
+        next_round = []
+        for left, right in pending:
+            if len(widths) >= most:
+                break
+            middle = math.sqrt(left * right)
+            i = widths.index(left)
+            predicted = interpolate.height_at(widths, heights, middle)
+            measured = measure(middle, heights[i + 1], heights[i])
+            if abs(measured - predicted) > tolerance:
+                widths.insert(i + 1, middle)
+                heights.insert(i + 1, measured)
+                next_round += [(left, middle), (middle, right)]
+        pending = next_round
+    return widths, heights
+
+
+class CellBench:
+    """Every search of one cell in one form, in one ngspice process."""
+
+    def __init__(self, folder, deck_context, vdd, eta=ETA, log_name="ngspice.log"):
+        self.folder = Path(folder)
+        self.context = deck_context
+        self.vdd = vdd
+        self.eta = eta
+        self.inputs = deck_context["inputs"]
+        self.deck_text = render("nrc.sp", **deck_context)
+        self.log_name = log_name
+        self.session = Session(self.folder, self.deck_text, log_name=log_name)
+        self.spec = None
+        self.retries = 0
+        self.trials = 0
+
+    def close(self):
+        self.session.close()
+
+    # circuit state
+
+    def _level_commands(self, spec):
+        commands = []
+        levels = dict(spec.side)
+        levels[spec.pin] = spec.rest
+        for pin in self.inputs:
+            volts = self.vdd * levels.get(pin, 0)
+            name = f"vpin_{pin.lower()}"
+            commands.append(f"alter {name} dc = {num(volts)}")
+            commands.append(f"alter @{name}[pulse] = [ {num(volts)} {num(volts)} 0 1e-12 1e-12 1e-12 1 ]")
+        commands.append(f"alter @cload[capacitance] = {num(spec.load)}")
+        return commands
+
+    def select(self, spec, session=None):
+        session = session or self.session
+        session.command("\n".join(self._level_commands(spec)))
+        if session is self.session:
+            self.spec = spec
+
+    def rest_output(self, spec):
+        self.select(spec)
+        values = self.session.values(
+            "op\nlet surge_out = v(out)\nprint surge_out\ndestroy all", ["surge_out"]
+        )
+        return values["surge_out"]
+
+    def sweep(self, spec):
+        self.select(spec)
+        rest = self.vdd * spec.rest
+        other = self.vdd - rest
+        step = SWEEP_STEP if other > rest else -SWEEP_STEP
+        name = f"vpin_{spec.pin.lower()}"
+        sweep_file = self.folder / "sweep.txt"
+        if sweep_file.exists():
+            sweep_file.unlink()
+        lines = self.session.command(
+            f"dc {name} {num(rest)} {num(other)} {num(step)}\n"
+            f"wrdata sweep.txt v({spec.pin.lower()}) v(out)\ndestroy all"
+        )
+        from surge.spice import error_lines
+        errors = error_lines(lines)
+        if errors or not sweep_file.exists():
+            raise CurveFailed("DC sweep failed: " + (errors[0].strip() if errors else "no output"))
+        data = np.loadtxt(sweep_file)
+        amplitude = np.abs(data[:, 1] - rest)
+        return amplitude, data[:, 3]
+
+    def time_constant(self, spec):
+        """Output time constant from a full-swing input step at this load."""
+        self.select(spec)
+        rest = self.vdd * spec.rest
+        other = self.vdd - rest
+        name = f"vpin_{spec.pin.lower()}"
+        edge = "rise" if spec.rest == 0 else "fall"
+        out_edge = "fall" if spec.state == "high" else "rise"
+        target = self.vdd * (1 - TAU_FRACTION) if spec.state == "high" else self.vdd * TAU_FRACTION
+        stop = 200e-12
+        for _ in range(TAU_TRIES):
+            lines = self.session.command(
+                f"alter @{name}[pulse] = [ {num(rest)} {num(other)} {num(STEP_EDGE)} {num(STEP_EDGE)} {num(STEP_EDGE)} 1 2 ]\n"
+                f"tran {num(stop / 400)} {num(stop)} 0 {num(stop / 400)}\n"
+                f"meas tran surge_tau trig v({spec.pin.lower()}) val={num(self.vdd / 2)} {edge}=1 "
+                f"targ v(out) val={num(target)} {out_edge}=1\n"
+                "print surge_tau\ndestroy all"
+            )
+            try:
+                from surge.spice import parse_values
+                value = parse_values(lines, ["surge_tau"])["surge_tau"]
+            except SpiceError:
+                stop *= 4
+                continue
+            if value > 0:
+                return value
+            stop *= 4
+        raise CurveFailed("the output does not follow a full-swing input step")
+
+    # one pulse
+
+    def _trial_commands(self, spec, width, height, tmax):
+        rest = self.vdd * spec.rest
+        peak = rest + height if spec.rest == 0 else rest - height
+        delay = width / 4
+        stop = delay + 1.25 * width + WINDOW_TAUS * self.tau
+        name = f"vpin_{spec.pin.lower()}"
+        extreme = "vecmin" if spec.state == "high" else "vecmax"
+        text = (
+            f"alter @{name}[pulse] = [ {num(rest)} {num(peak)} {num(delay)} {num(width / 4)} {num(width / 4)} {num(0.75 * width)} 1 ]\n"
+            f"tran {num(tmax)} {num(stop)} 0 {num(tmax)}\n"
+            f"let surge_extreme = {extreme}(v(out))\n"
+            "let surge_end = time[length(time)-1]\n"
+            "print surge_extreme\nprint surge_end\ndestroy all"
+        )
+        return text, stop
+
+    def _run_trial(self, session, spec, width, height, tmax):
+        text, stop = self._trial_commands(spec, width, height, tmax)
+        values = session.values(text, ["surge_extreme", "surge_end"])
+        if values["surge_end"] < stop * (1 - 1e-6):
+            raise SpiceError(f"transient stopped at {values['surge_end']:g} s of {stop:g} s")
+        return values["surge_extreme"]
+
+    def pulse(self, width, height):
+        """Output extreme for one pulse; a failed transient is retried once in its own process."""
+        spec = self.spec
+        tmax = width / 20
+        self.trials += 1
+        try:
+            return self._run_trial(self.session, spec, width, height, tmax)
+        except SpiceError as first:
+            self.retries += 1
+            if self.session.process.poll() is not None:
+                self.session.close()
+                self.session = Session(self.folder, self.deck_text, log_name=self.log_name + ".restart")
+                self.select(spec)
+            try:
+                retry = Session(self.folder / "retry", self.deck_text)
+            except SpiceError as error:
+                raise CurveFailed(f"retry deck failed to load: {error}") from first
+            try:
+                self.select(spec, retry)
+                return self._run_trial(retry, spec, width, height, tmax / 4)
+            except SpiceError as second:
+                raise CurveFailed(
+                    f"trial at width {width:.4g} s, height {height:.4f} V failed twice: {second}"
+                ) from first
+            finally:
+                retry.close()
+
+    def flips(self, width, height):
+        return flipped(self.pulse(width, height), self.vdd, self.spec.state, self.eta)
+
+    # whole curve
+
+    def prepare(self, spec):
+        """Rest-level and sensitisation checks, time constant; fails the curve with its reason."""
+        rail = self.vdd if spec.state == "high" else 0.0
+        out = self.rest_output(spec)
+        if abs(out - rail) > REST_TOLERANCE * self.vdd:
+            raise CurveFailed(
+                f"state mismatch: output rests at {out:.3f} V, labelled {spec.state}"
+            )
+        amplitude, vout = self.sweep(spec)
+        vmin, margin = sweep_figures(amplitude, vout, self.vdd, spec.state, self.eta)
+        if vmin is None:
+            raise CurveFailed("does not sensitise: the DC sweep never reaches Vc")
+        if margin is None:
+            raise CurveFailed("does not sensitise: the DC sweep has no unity-gain point")
+        try:
+            tau = self.time_constant(spec)
+        except CurveFailed as error:
+            raise CurveFailed(f"does not sensitise: {error}") from error
+        self.tau = tau
+        self.select(spec)
+        check_width = CHECK_TAUS * tau
+        if not self.flips(check_width, self.vdd):
+            raise CurveFailed("does not sensitise: a full-height pulse as long as the window does not flip the output")
+        return vmin, margin, tau, check_width
+
+    def critical_width(self, spec):
+        """Δc(VDD) only, for the integration limit."""
+        vmin, margin, tau, check_width = self.prepare(spec)
+        low, high = bracket_width(lambda w: self.flips(w, self.vdd), tau, check_width)
+        return bisect_width(lambda w: self.flips(w, self.vdd), low, high), tau
+
+    def curve(self, spec, delta_max):
+        result = Curve(spec)
+        self.trials = 0
+        self.retries = 0
+        try:
+            vmin, margin, tau, check_width = self.prepare(spec)
+            result.vmin, result.noise_margin, result.tau = vmin, margin, tau
+
+            full = lambda w: self.flips(w, self.vdd)
+            low, high = bracket_width(full, tau, check_width)
+            delta_c = bisect_width(full, low, high)
+            result.delta_c = delta_c
+
+            end = max(delta_max, 4 * delta_c)
+            widths = log_grid(delta_c, end, GRID_WIDTHS)
+            heights = []
+            upper = self.vdd
+            for width in widths:
+                height = bisect_height(lambda h: self.flips(width, h), vmin, upper)
+                heights.append(height)
+                upper = height
+
+            def measure(width, lower_height, upper_height):
+                low_end = max(vmin, lower_height - 2 * HEIGHT_STOP)
+                return bisect_height(lambda h: self.flips(width, h), low_end, upper_height)
+
+            widths, heights = refine(widths, heights, measure)
+            result.widths = [float(w) for w in widths]
+            result.heights = [float(h) for h in heights]
+            result.psi = psi_module.psi(result.widths, result.heights, self.vdd, delta_max)
+        except CurveFailed as error:
+            result.status = "failed"
+            result.reason = str(error)
+        result.trials = self.trials
+        result.retries = self.retries
+        return result

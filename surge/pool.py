@@ -1,0 +1,75 @@
+"""Job pool with one run folder a worker, and the result cache."""
+
+import hashlib
+import json
+import queue
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+SOURCES = Path(__file__).parent
+
+
+def method_digest():
+    """Hash of the package's code and deck templates, so a changed method never hits an old entry."""
+    digest = hashlib.sha256()
+    for path in sorted(SOURCES.glob("*.py")) + sorted(SOURCES.glob("decks/*.sp")):
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+class Cache:
+    """Results keyed by SHA-256 of the deck text, the job, the netlist and every model file."""
+
+    def __init__(self, folder, file_digests):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.base = method_digest() + json.dumps(file_digests, sort_keys=True)
+
+    def key(self, deck_text, job):
+        digest = hashlib.sha256()
+        digest.update(self.base.encode())
+        digest.update(deck_text.encode())
+        digest.update(json.dumps(job, sort_keys=True).encode())
+        return digest.hexdigest()
+
+    def get(self, key):
+        path = self.folder / f"{key}.json"
+        if not path.exists():
+            return None
+        return json.loads(path.read_text())
+
+    def put(self, key, result):
+        path = self.folder / f"{key}.json"
+        temporary = path.with_suffix(".tmp")
+        temporary.write_text(json.dumps(result))
+        temporary.replace(path)
+
+
+class Pool:
+    """Threads that each own one run folder; every job runs one ngspice process at a time."""
+
+    def __init__(self, root, workers):
+        self.root = Path(root)
+        self.workers = max(1, int(workers))
+        self.free = queue.Queue()
+        for index in range(self.workers):
+            self.free.put(self.root / f"worker{index}")
+
+    def _run(self, function, argument):
+        folder = self.free.get()
+        try:
+            return function(folder, argument)
+        finally:
+            self.free.put(folder)
+
+    def map(self, function, arguments):
+        """Results in the order of the arguments; an exception in a job is returned, not raised."""
+        def guarded(argument):
+            try:
+                return self._run(function, argument)
+            except Exception as error:  # every job reports, so one crash loses no other result
+                return error
+
+        with ThreadPoolExecutor(max_workers=self.workers) as executor:
+            return list(executor.map(guarded, arguments))

@@ -1,0 +1,226 @@
+"""The main job: capacitance, integration limit, curves and model files."""
+
+import json
+import os
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+from surge import capacitance, kit, liberty_read, logic, model_file, nrc
+from surge.model_file import sha256_of
+from surge.pool import Cache, Pool
+
+CORNER = "tt"
+LOAD_MULTIPLES = (1, 4)
+LIMIT_CELL = "inv_1"
+LIMIT_FORM = "hd"
+SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+
+class Study:
+    """Kit facts shared by every job of one run."""
+
+    def __init__(self, build, workers, eta=nrc.ETA):
+        self.build = Path(build)
+        self.eta = eta
+        self.models = kit.model_section(CORNER)
+        self.model_shas = {str(path): sha256_of(path) for path in kit.model_files(CORNER)}
+        self.netlist_shas = {}
+        for form in kit.FORMS:
+            path = kit.form_info(form).netlist
+            self.netlist_shas[form] = sha256_of(path)
+        self.cache = Cache(self.build / "cache", {"models": self.model_shas})
+        self.pool = Pool(self.build / "run", workers)
+
+    def deck_context(self, form, cell):
+        info = kit.form_info(form)
+        full = kit.cell_name(info.library, cell)
+        netlist = kit.cell_netlist(form, cell)
+        pins = liberty_read.cell_pins(info.library, cell)
+        inputs = [pin for pin, data in pins.items() if data["direction"] == "input"]
+        outputs = [pin for pin, data in pins.items() if data["direction"] == "output"]
+        if len(outputs) != 1:
+            raise kit.KitError(f"{full}: expected one output pin, found {outputs}")
+        nodes = []
+        for port in kit.subckt_ports(netlist):
+            if port in SUPPLY_PORTS:
+                nodes.append(SUPPLY_PORTS[port])
+            elif port in inputs:
+                nodes.append(port.lower())
+            elif port == outputs[0]:
+                nodes.append("out")
+            else:
+                raise kit.KitError(f"{full}: port {port} is neither a supply nor a Liberty pin")
+        vdd, temp = kit.operating_point(info.library, CORNER)
+        return {
+            "cell": full,
+            "form": form,
+            "models": self.models,
+            "temp": temp,
+            "vdd": vdd,
+            "netlist": netlist,
+            "inputs": inputs,
+            "ports": nodes,
+            "load": 1e-15,
+        }
+
+    def cached(self, folder, kind, context, job, work):
+        deck = json.dumps(context, sort_keys=True)
+        key = self.cache.key(deck, dict(job, kind=kind, netlist=self.netlist_shas[context["form"]]))
+        hit = self.cache.get(key)
+        if hit is not None:
+            return hit
+        result = work(folder)
+        if result.get("failed"):
+            return result
+        self.cache.put(key, result)
+        return result
+
+
+# capacitance of every pin of the study cells
+
+def pin_levels(library, cell, inputs):
+    """Side levels for each pin's capacitance: its first sensitising vector, else all low."""
+    vectors = logic.sensitisation(library, cell)
+    levels = []
+    for pin in inputs:
+        side = next((dict(vector.side) for vector in vectors if vector.pin == pin), {})
+        levels.append((pin, side))
+    return levels
+
+
+def capacitance_job(study, folder, form, cell):
+    context = study.deck_context(form, cell)
+    library = kit.form_info(form).library
+    levels = pin_levels(library, cell, context["inputs"])
+
+    def work(folder):
+        vdd = context["vdd"]
+        return {"pins": capacitance.measure(folder, context, vdd, levels)}
+
+    return study.cached(folder, "capacitance", context, {"levels": levels}, work)
+
+
+# integration limit
+
+def limit_job(study, folder, load):
+    context = study.deck_context(LIMIT_FORM, LIMIT_CELL)
+    library = kit.form_info(LIMIT_FORM).library
+
+    def work(folder):
+        widths = {}
+        bench = nrc.CellBench(folder, context, context["vdd"], study.eta, log_name="limit.log")
+        try:
+            for spec in curve_specs(library, LIMIT_CELL, {"A": 1.0}, multiples=(1,)):
+                spec.load = load
+                spec.load_multiple = 0
+                try:
+                    width, _ = bench.critical_width(spec)
+                except nrc.CurveFailed as error:
+                    return {"failed": f"{spec.label}: {error}"}
+                widths[spec.state] = width
+        finally:
+            bench.close()
+        return {"widths": widths, "delta_max": max(widths.values())}
+
+    return study.cached(folder, "limit", context, {"load": load, "eta": study.eta}, work)
+
+
+# curves
+
+def curve_specs(library, cell, capacitances, multiples=LOAD_MULTIPLES):
+    specs = []
+    for curve in logic.curves(library, cell):
+        for multiple in multiples:
+            specs.append(nrc.CurveSpec(
+                pin=curve.pin,
+                side=dict(curve.side),
+                state=curve.state,
+                rest=curve.rest,
+                load_multiple=multiple,
+                load=multiple * capacitances[curve.pin],
+            ))
+    return specs
+
+
+def curves_job(study, folder, form, cell, capacitances, delta_max):
+    context = study.deck_context(form, cell)
+    library = kit.form_info(form).library
+    specs = curve_specs(library, cell, capacitances)
+
+    def work(folder):
+        bench = nrc.CellBench(folder, context, context["vdd"], study.eta, log_name=f"{form}_{cell}.log")
+        try:
+            curves = [bench.curve(spec, delta_max) for spec in specs]
+        finally:
+            bench.close()
+        records = [model_file.curve_record(curve) for curve in curves]
+        result = {"curves": records, "trials": sum(c.trials for c in curves)}
+        if any(record["status"] != "ok" for record in records):
+            result["failed"] = "; ".join(
+                f"{spec.label}: {record['reason']}" for spec, record in zip(specs, records) if record["status"] != "ok"
+            )
+        return result
+
+    job = {"specs": [asdict(spec) for spec in specs], "delta_max": delta_max, "eta": study.eta}
+    return study.cached(folder, "curves", context, job, work)
+
+
+def run(forms, cells, build="build", models_root=None, workers=None, out=sys.stdout):
+    """Measure and write the model files; returns the exit status."""
+    workers = workers or os.cpu_count() or 1
+    study = Study(build, workers)
+    models_root = Path(models_root or Path(build) / "models")
+    status = 0
+
+    findings = kit.twin_check(kit.STUDY_CELLS)
+    for finding in findings:
+        print(f"finding: {finding.cell} is missing in {finding.library} ({finding.what})", file=out)
+    present = [cell for cell in kit.STUDY_CELLS if not any(f.cell == cell for f in findings)]
+
+    # capacitance of every pin, every form
+    cap_jobs = [(form, cell) for form in kit.FORMS for cell in present]
+    results = study.pool.map(lambda folder, job: capacitance_job(study, folder, *job), cap_jobs)
+    capacitances = {}
+    for (form, cell), result in zip(cap_jobs, results):
+        if isinstance(result, Exception):
+            raise result
+        capacitances[(form, cell)] = {pin: data["capacitance"] for pin, data in result["pins"].items()}
+        for pin, data in result["pins"].items():
+            print(f"capacitance {form} {cell} {pin} = {data['capacitance'] * 1e15:.3f} fF", file=out)
+    largest = max(value for pins in capacitances.values() for value in pins.values())
+
+    # integration limit
+    limit = study.pool.map(lambda folder, load: limit_job(study, folder, load), [4 * largest])[0]
+    if isinstance(limit, Exception):
+        raise limit
+    if limit.get("failed"):
+        print(f"error: integration limit: {limit['failed']}", file=out)
+        return 1
+    delta_max = limit["delta_max"]
+    print(f"delta_max = {delta_max * 1e12:.2f} ps (hd {LIMIT_CELL} at {4 * largest * 1e15:.2f} fF)", file=out)
+
+    # curves
+    jobs = [(form, cell) for form in forms for cell in cells]
+    results = study.pool.map(
+        lambda folder, job: curves_job(study, folder, job[0], job[1], capacitances[job], delta_max), jobs
+    )
+    for (form, cell), result in zip(jobs, results):
+        if isinstance(result, Exception):
+            raise result
+        info = kit.form_info(form)
+        vdd, temp = kit.operating_point(info.library, CORNER)
+        head = model_file.header(
+            info.library, form, kit.cell_name(info.library, cell), CORNER, vdd, temp, study.eta, delta_max,
+            study.netlist_shas[form], study.model_shas,
+        )
+        path = model_file.model_path(models_root, CORNER, form, cell)
+        model_file.write(path, {"header": head, "curves": result["curves"]})
+        good = sum(record["status"] == "ok" for record in result["curves"])
+        print(f"{form} {cell}: {good} of {len(result['curves'])} curves, {path}", file=out)
+        for record in result["curves"]:
+            if record["status"] != "ok":
+                print(f"failed: {form} {cell} {record['pin']} {record['state']} x{record['load_multiple']}: "
+                      f"{record['reason']}", file=out)
+                status = 1
+    return status

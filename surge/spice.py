@@ -1,0 +1,159 @@
+"""ngspice decks and sessions."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import jinja2
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+DECKS = Path(__file__).parent / "decks"
+
+ERROR_PATTERNS = (
+    re.compile(r"^\s*error", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+    re.compile(r"unknown (subckt|model|device)", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(" + NUMBER + r")\s*$")
+
+
+class SpiceError(Exception):
+    """An ngspice run that failed or printed something we cannot read."""
+
+    def __init__(self, message, log=""):
+        super().__init__(message)
+        self.log = log
+
+
+_environment = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(DECKS)),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+def render(template, **context):
+    return _environment.get_template(template).render(**context)
+
+
+def prepare_folder(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def error_lines(lines):
+    return [line for line in lines if any(p.search(line) for p in ERROR_PATTERNS)]
+
+
+def parse_values(lines, names):
+    """Pick `name = value` lines; a missing name or an unreadable number fails."""
+    found = {}
+    garbled = {}
+    for line in lines:
+        match = VALUE_LINE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+            continue
+        for name in names:
+            if re.match(rf"^\s*{re.escape(name)}\s*=\s*$|^\s*{re.escape(name)}\s*=\s*[^-+.\d\s]", line):
+                garbled[name] = line.strip()
+    for name in names:
+        if name not in found and name in garbled:
+            raise SpiceError(f"unreadable value line: {garbled[name]}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError("missing values: " + ", ".join(missing))
+    return {name: found[name] for name in names}
+
+
+class Session:
+    """One ngspice process in pipe mode, fed command by command.
+
+    We drive the searches from Python through one process a cell, so the
+    deck loads once and, under Monte Carlo, every measurement of a sample
+    sees the same draw.
+    """
+
+    def __init__(self, folder, deck_text, deck_name="deck.sp", log_name="ngspice.log"):
+        self.folder = prepare_folder(folder)
+        self.deck_path = self.folder / deck_name
+        self.deck_path.write_text(deck_text)
+        self.log_path = self.folder / log_name
+        self._log = open(self.log_path, "w")
+        self._count = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"],
+            cwd=self.folder,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            bufsize=1,
+            env=dict(os.environ, OMP_NUM_THREADS="1"),
+        )
+        lines = self.command(f"source {deck_name}")
+        errors = error_lines(lines)
+        if errors:
+            self.close()
+            raise SpiceError("deck failed to load: " + errors[0].strip(), "\n".join(lines))
+
+    def command(self, text):
+        """Send commands and return what ngspice printed for them."""
+        if self.process.poll() is not None:
+            raise SpiceError(f"ngspice exited with status {self.process.returncode}")
+        self._count += 1
+        marker = f"@@surge{self._count}@@"
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise SpiceError("ngspice closed its input") from error
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self._log.write("\n".join(lines) + "\n")
+                self._log.flush()
+                raise SpiceError("ngspice ended in the middle of a command", "\n".join(lines))
+            line = line.rstrip("\n")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        self._log.write("\n".join(lines) + "\n")
+        self._log.flush()
+        return lines
+
+    def values(self, text, names):
+        """Run commands that must print each name once, and fail on any error line."""
+        lines = self.command(text)
+        errors = error_lines(lines)
+        if errors:
+            raise SpiceError(errors[0].strip(), "\n".join(lines))
+        return parse_values(lines, names)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self._log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
