@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from surge import interpolate, psi as psi_module
-from surge.spice import Session, SpiceError, render
+from surge.spice import Session, SpiceError, error_lines, parse_values, render
 
 ETA = 0.25
 
@@ -230,7 +230,9 @@ class CellBench:
         levels = dict(spec.side)
         levels[spec.pin] = spec.rest
         for pin in self.inputs:
-            volts = self.vdd * levels.get(pin, 0)
+            if pin not in levels:
+                raise CurveFailed(f"no level given for input {pin}")
+            volts = self.vdd * levels[pin]
             name = f"vpin_{pin.lower()}"
             commands.append(f"alter {name} dc = {num(volts)}")
             commands.append(f"alter @{name}[pulse] = [ {num(volts)} {num(volts)} 0 1e-12 1e-12 1e-12 1 ]")
@@ -239,7 +241,7 @@ class CellBench:
 
     def select(self, spec, session=None):
         session = session or self.session
-        session.command("\n".join(self._level_commands(spec)))
+        session.checked("\n".join(self._level_commands(spec)))
         if session is self.session:
             self.spec = spec
 
@@ -263,7 +265,6 @@ class CellBench:
             f"dc {name} {num(rest)} {num(other)} {num(step)}\n"
             f"wrdata sweep.txt v({spec.pin.lower()}) v(out)\ndestroy all"
         )
-        from surge.spice import error_lines
         errors = error_lines(lines)
         if errors or not sweep_file.exists():
             raise CurveFailed("DC sweep failed: " + (errors[0].strip() if errors else "no output"))
@@ -290,7 +291,6 @@ class CellBench:
                 "print surge_tau\ndestroy all"
             )
             try:
-                from surge.spice import parse_values
                 value = parse_values(lines, ["surge_tau"])["surge_tau"]
             except SpiceError:
                 stop *= 4
@@ -314,13 +314,19 @@ class CellBench:
             f"tran {num(tmax)} {num(stop)} 0 {num(tmax)}\n"
             f"let surge_extreme = {extreme}(v(out))\n"
             "let surge_end = time[length(time)-1]\n"
-            "print surge_extreme\nprint surge_end\ndestroy all"
+            "let surge_start = v(out)[0]\n"
+            "print surge_extreme\nprint surge_end\nprint surge_start\ndestroy all"
         )
         return text, stop
 
     def _run_trial(self, session, spec, width, height, tmax):
         text, stop = self._trial_commands(spec, width, height, tmax)
-        values = session.values(text, ["surge_extreme", "surge_end"])
+        values = session.values(text, ["surge_extreme", "surge_end", "surge_start"])
+        rail = self.vdd if spec.state == "high" else 0.0
+        if abs(values["surge_start"] - rail) > REST_TOLERANCE * self.vdd:
+            raise CurveFailed(
+                f"state mismatch: the transient starts at {values['surge_start']:.3f} V, labelled {spec.state}"
+            )
         if values["surge_end"] < stop * (1 - 1e-6):
             raise SpiceError(f"transient stopped at {values['surge_end']:g} s of {stop:g} s")
         return values["surge_extreme"]
@@ -334,7 +340,7 @@ class CellBench:
             return self._run_trial(self.session, spec, width, height, tmax)
         except SpiceError as first:
             self.retries += 1
-            if self.session.process.poll() is not None:
+            if self.session.dead or self.session.process.poll() is not None:
                 self.session.close()
                 self.session = Session(self.folder, self.deck_text, log_name=self.log_name + ".restart")
                 self.select(spec)

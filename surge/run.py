@@ -6,7 +6,7 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from surge import capacitance, kit, liberty_read, logic, model_file, nrc
+from surge import capacitance, kit, liberty_read, logic, model_file, nrc, spice
 from surge.model_file import sha256_of
 from surge.pool import Cache, Pool
 
@@ -29,7 +29,7 @@ class Study:
         for form in kit.FORMS:
             path = kit.form_info(form).netlist
             self.netlist_shas[form] = sha256_of(path)
-        self.cache = Cache(self.build / "cache", {"models": self.model_shas})
+        self.cache = Cache(self.build / "cache", {"models": self.model_shas, "ngspice": spice.version()})
         self.pool = Pool(self.build / "run", workers)
 
     def deck_context(self, form, cell):

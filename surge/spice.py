@@ -45,6 +45,15 @@ def render(template, **context):
     return _environment.get_template(template).render(**context)
 
 
+def version():
+    """The ngspice banner line, part of every cache key."""
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+    lines = [line.strip() for line in result.stdout.splitlines() if "ngspice" in line.lower()]
+    if result.returncode != 0 or not lines:
+        raise SpiceError("ngspice -v did not name a version")
+    return lines[0]
+
+
 def prepare_folder(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -92,6 +101,7 @@ class Session:
         self.log_path = self.folder / log_name
         self._log = open(self.log_path, "w")
         self._count = 0
+        self.dead = False
         self.process = subprocess.Popen(
             ["ngspice", "-p"],
             cwd=self.folder,
@@ -110,19 +120,22 @@ class Session:
 
     def command(self, text):
         """Send commands and return what ngspice printed for them."""
-        if self.process.poll() is not None:
-            raise SpiceError(f"ngspice exited with status {self.process.returncode}")
+        if self.dead or self.process.poll() is not None:
+            self.dead = True
+            raise SpiceError(f"ngspice exited with status {self.process.poll()}")
         self._count += 1
         marker = f"@@surge{self._count}@@"
         try:
             self.process.stdin.write(f"{text}\necho {marker}\n")
             self.process.stdin.flush()
         except BrokenPipeError as error:
+            self.dead = True
             raise SpiceError("ngspice closed its input") from error
         lines = []
         while True:
             line = self.process.stdout.readline()
             if not line:
+                self.dead = True
                 self._log.write("\n".join(lines) + "\n")
                 self._log.flush()
                 raise SpiceError("ngspice ended in the middle of a command", "\n".join(lines))
@@ -134,22 +147,28 @@ class Session:
         self._log.flush()
         return lines
 
-    def values(self, text, names):
-        """Run commands that must print each name once, and fail on any error line."""
+    def checked(self, text):
+        """Run commands and fail on any error line."""
         lines = self.command(text)
         errors = error_lines(lines)
         if errors:
             raise SpiceError(errors[0].strip(), "\n".join(lines))
-        return parse_values(lines, names)
+        return lines
+
+    def values(self, text, names):
+        """Run commands that must print each name once, and fail on any error line."""
+        return parse_values(self.checked(text), names)
 
     def close(self):
-        if self.process.poll() is None:
+        if self.process.poll() is None and not self.dead:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.close()
             except BrokenPipeError:
                 pass
-            self.process.wait()
+        if self.dead and self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
         self._log.close()
 
     def __enter__(self):

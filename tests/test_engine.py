@@ -1,0 +1,114 @@
+import pytest
+
+from surge import capacitance, pending
+from surge.pool import Cache, Pool
+from surge.spice import SpiceError, error_lines, parse_values
+
+
+# output protocol
+
+def test_values_are_read_by_name():
+    lines = ["ngspice 12 -> print surge_end", "surge_end = 2.000000e-10", "surge_x = -3.5e-01"]
+    assert parse_values(lines, ["surge_end", "surge_x"]) == {"surge_end": 2e-10, "surge_x": -0.35}
+
+
+def test_a_measure_line_with_more_fields_does_not_hide_the_plain_value():
+    lines = ["surge_tau           =  1.687621e-11 targ=  1.837621e-11 trig=  1.500000e-12",
+             "surge_tau = 1.687621e-11"]
+    assert parse_values(lines, ["surge_tau"])["surge_tau"] == pytest.approx(1.687621e-11)
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["surge_end = "],
+    ["surge_end = nan"],
+    ["surge_end = 1.0e-10xyz"],
+])
+def test_missing_or_unreadable_values_fail(lines):
+    with pytest.raises(SpiceError):
+        parse_values(lines, ["surge_end"])
+
+
+def test_error_lines_are_found():
+    lines = ["doAnalyses: TRAN:  Timestep too small; time = 1.8e-16", "tran simulation(s) aborted",
+             "Error: TSTEP is invalid", "surge_end = 1e-10"]
+    assert len(error_lines(lines)) == 3
+
+
+# cache and pool
+
+def test_cache_key_depends_on_deck_job_and_files(tmp_path):
+    cache = Cache(tmp_path / "a", {"models": {"m": "1"}})
+    other = Cache(tmp_path / "b", {"models": {"m": "2"}})
+    key = cache.key("deck", {"width": 1})
+    assert key != cache.key("deck ", {"width": 1})
+    assert key != cache.key("deck", {"width": 2})
+    assert key != other.key("deck", {"width": 1})
+    assert cache.get(key) is None
+    cache.put(key, {"value": 3})
+    assert cache.get(key) == {"value": 3}
+
+
+def test_pool_gives_each_worker_its_own_folder_and_keeps_going_after_a_crash(tmp_path):
+    pool = Pool(tmp_path, 3)
+    seen = []
+
+    def job(folder, argument):
+        seen.append(folder)
+        if argument == 2:
+            raise RuntimeError("crash")
+        return argument * 10
+
+    results = pool.map(job, range(6))
+    assert [r for r in results if not isinstance(r, Exception)] == [0, 10, 30, 40, 50]
+    assert isinstance(results[2], RuntimeError)
+    assert len(set(seen)) <= 3
+
+
+# charge over swing
+
+def test_capacitance_from_charges():
+    result = capacitance.from_charges(-3.6e-15, 3.2e-15, 1.8)
+    assert result["rise_capacitance"] == pytest.approx(2e-15)
+    assert result["fall_capacitance"] == pytest.approx(3.2e-15 / 1.8)
+    assert result["capacitance"] == pytest.approx(0.5 * (2e-15 + 3.2e-15 / 1.8))
+
+
+@pytest.mark.parametrize("rise, fall", [(-1e-15, -1e-15), (1e-15, 1e-15), (0.0, 1e-15)])
+def test_capacitance_refuses_charges_that_do_not_balance(rise, fall):
+    with pytest.raises(SpiceError):
+        capacitance.from_charges(rise, fall, 1.8)
+
+
+# pending list
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_pending_rows_are_read_and_printed(tmp_path, capsys):
+    path = write(tmp_path, "# comment\n\nsurge:cells:hd/a21oi_2  not built yet: second step\n")
+    assert pending.main([str(path)]) == 0
+    assert "surge:cells:hd/a21oi_2" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("row", [
+    "hd:arcs  5 % missed",
+    "hd:reference  median 30 %",
+    "hdll:spec:nand3_1_psi_error  6 %",
+    "hd:spec:inv_8_wrong_side  2 pulses",
+    "surge:timed_paths:chain  12 %",
+])
+def test_accuracy_rows_fail(tmp_path, row):
+    assert pending.main([str(write(tmp_path, row + "\n"))]) == 1
+
+
+@pytest.mark.parametrize("text", ["surge:cells:hd\n", "no key here at all\n"])
+def test_garbled_pending_fails(tmp_path, text):
+    assert pending.main([str(write(tmp_path, text))]) == 1
+
+
+def test_missing_pending_fails(tmp_path):
+    assert pending.main([str(tmp_path / "pending")]) == 1

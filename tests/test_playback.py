@@ -1,0 +1,210 @@
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from surge import kit
+
+SCRIPT = Path(__file__).parents[1] / "benches" / "nrc_playback.py"
+CASE = Path(__file__).parent / "cases" / "playback" / "inv_8.nrc.json"
+
+_spec = importlib.util.spec_from_file_location("nrc_playback", SCRIPT)
+playback = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(playback)
+
+# irregular widths, as refinement leaves them
+WIDTHS = [6.3e-12, 9.1e-12, 10.4e-12, 12.8e-12, 25.0e-12, 36.6e-12, 51.9e-12,
+          80.0e-12, 104.7e-12, 148.7e-12, 211.2e-12, 300.0e-12]
+
+
+def near_any(width, widths, share):
+    return any(abs(width - other) <= share * other for other in widths)
+
+
+# Unseen widths
+
+def test_unseen_widths_lie_at_thirds_of_every_interval_in_log():
+    unseen = playback.unseen_widths(WIDTHS)
+    assert len(unseen) == 2 * (len(WIDTHS) - 1)
+    for i, (left, right) in enumerate(zip(WIDTHS[:-1], WIDTHS[1:])):
+        third, two_thirds = unseen[2 * i], unseen[2 * i + 1]
+        assert math.log(third / left) == pytest.approx(math.log(right / left) / 3)
+        assert math.log(two_thirds / left) == pytest.approx(2 * math.log(right / left) / 3)
+        assert left < third < two_thirds < right
+    assert WIDTHS[-2] < unseen[-1] < WIDTHS[-1]
+    midpoints = [math.sqrt(a * b) for a, b in zip(WIDTHS[:-1], WIDTHS[1:])]
+    assert not any(near_any(width, WIDTHS + midpoints, 1e-3) for width in unseen)
+
+
+def test_check_points_are_unseen_and_distinct():
+    heights = playback.height_check_points(WIDTHS)
+    widths = playback.width_check_points(WIDTHS)
+    assert heights == [(2, 1 / 3), (5, 2 / 3)]
+    assert len(widths) == 2 and not set(widths) & set(heights)
+    assert all(interval < (len(WIDTHS) - 1) / 2 for interval, _ in widths)
+
+
+# Offset grid for ψ
+
+@pytest.mark.parametrize("model", [
+    WIDTHS,
+    list(np.exp(np.linspace(math.log(6.3e-12), math.log(300e-12), 12))),
+    sorted(set(np.exp(np.linspace(math.log(6.3e-12), math.log(300e-12), 24))) | set(np.geomspace(7e-12, 9e-12, 8))),
+])
+def test_offset_grid_keeps_clear_of_model_widths(model):
+    first = model[0] * 0.997
+    grid = playback.offset_grid(first, model[-1], len(model), model)
+    assert len(grid) == len(model)
+    assert grid[0] == first and grid[-1] == model[-1]
+    assert all(a < b for a, b in zip(grid[:-1], grid[1:]))
+    assert not any(near_any(width, model, 0.01) for width in grid[1:-1])
+
+
+# Figures
+
+def test_figures_just_past_each_bound():
+    assert playback.height_error_mv(1.0, 1.0101) == pytest.approx(10.1)
+    # 10 ps direct: the 2 ps floor applies, not 5 %
+    assert playback.width_error_ratio(12.02e-12, 10e-12) == pytest.approx(1.01)
+    assert playback.width_error_ratio(11.98e-12, 10e-12) < 1
+    # 100 ps direct: 5 % is 5 ps
+    assert playback.width_error_ratio(105.1e-12, 100e-12) == pytest.approx(1.02)
+    assert playback.width_error_ratio(94.9e-12, 100e-12) == pytest.approx(1.02)
+    assert playback.psi_error_pct(1.051e-10, 1.0e-10) == pytest.approx(5.1)
+
+
+def test_psi_past_the_limit_passes_only_when_both_are_zero():
+    assert playback.psi_error_pct(0.0, 0.0) == 0
+    assert playback.psi_error_pct(1e-12, 0.0) == math.inf
+    assert playback.psi_error_pct(0.0, 1e-12) == 100
+
+
+def test_psi_against_hand_integral():
+    # 0.2, 0.6 and 0.8 V below VDD at 10, 20 and 40 ps: 4 + 14 V·ps
+    assert playback.psi_trapezoid([10e-12, 20e-12, 40e-12], [1.6, 1.2, 1.0], 1.8, 40e-12) == pytest.approx(18e-12)
+    # two points are linear in ln Δ, so H(20 ps) = 1.3 V: (0.2 + 0.5) / 2 * 10 ps
+    assert playback.psi_trapezoid([10e-12, 40e-12], [1.6, 1.0], 1.8, 20e-12) == pytest.approx(3.5e-12)
+    assert playback.psi_trapezoid([50e-12, 80e-12], [1.6, 1.0], 1.8, 40e-12) == 0
+
+
+@pytest.mark.parametrize("values", [[3.0, 7.0], [7.0, 3.0]])
+def test_worst_in_either_order(values):
+    assert playback.worst(values) == 7.0
+    results = []
+    for index, value in enumerate(values):
+        result = playback.CurveResult(index, f"curve {index}")
+        result.height_checks = [{"error_mv": value}]
+        result.width_checks = [{"ratio": value / 10}]
+        result.psi_error_pct = value / 2
+        results.append(result)
+    figures = playback.figures({"curves": [{"status": "ok"}, {"status": "ok"}]}, results)
+    assert figures["height_error_mv"] == 7.0
+    assert figures["width_error_ratio"] == 0.7
+    assert figures["psi_error_pct"] == 3.5
+
+
+def test_model_width_inverts_model_height():
+    model = playback.ModelCurve(WIDTHS, [1.79, 1.53, 1.45, 1.34, 1.10, 1.03, 0.96, 0.90, 0.87, 0.84, 0.81, 0.80])
+    width = playback.interval_point(WIDTHS, 1, 2 / 3)
+    assert model.width(model.height(width)) == pytest.approx(width, rel=1e-9)
+
+
+# Inputs
+
+NETLIST = """.subckt sky130_fd_sc_hd__inv_8 A VGND VNB VPB
++ VPWR Y
+.ends
+"""
+
+
+@pytest.fixture
+def environment(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cell.sp").write_text(NETLIST)
+    (tmp_path / "run").mkdir()
+    return {
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+        "SIGNOFF_NETLIST": str(tmp_path / "cell.sp"),
+        "SIGNOFF_DIR": str(tmp_path / "run"),
+        "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_TEMP": "25",
+    }
+
+
+def run(model, environ):
+    return playback.main(["--model", str(model), "--eta", "0.25"], environ)
+
+
+def test_missing_model_file_fails(tmp_path, environment, capsys):
+    assert run(tmp_path / "none.nrc.json", environment) == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_garbled_model_file_fails(tmp_path, environment, capsys):
+    garbled = tmp_path / "garbled.nrc.json"
+    garbled.write_text(CASE.read_text()[:-200])
+    assert run(garbled, environment) == 2
+    model = json.loads(CASE.read_text())
+    model["curves"][0]["psi"] *= 1.001
+    garbled.write_text(json.dumps(model))
+    assert run(garbled, environment) == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_missing_header_fails(environment, capsys):
+    del environment["SIGNOFF_HEADER"]
+    assert run(CASE, environment) == 2
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_ports_and_output_from_signoff_netlist(tmp_path, environment):
+    arguments = playback.arguments_of(["--model", str(CASE), "--eta", "0.25"])
+    setting = playback.read_setting(arguments, environment)
+    assert setting.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"] and setting.output == "Y"
+    deck = playback.deck_text(setting, setting.model["curves"][1])
+    assert "xdut in_a 0 0 vdd vdd out sky130_fd_sc_hd__inv_8" in deck
+    assert "vnoise in_a 0 dc 1.8 pulse(1.8 1.8" in deck
+
+    Path(environment["SIGNOFF_NETLIST"]).write_text(NETLIST.replace("Y", "Y Z"))
+    with pytest.raises(playback.BadInput, match="output"):
+        playback.read_setting(arguments, environment)
+
+
+def test_failed_curve_makes_the_bench_fail(tmp_path, environment, capsys):
+    model = json.loads(CASE.read_text())
+    model["curves"] = model["curves"][:1]
+    model["curves"][0].update(status="failed", reason="does not sensitise")
+    path = tmp_path / "failed.nrc.json"
+    path.write_text(json.dumps(model))
+    assert run(path, environment) == 1
+    assert "curves = 0" in capsys.readouterr().out
+
+
+# One curve in ngspice
+
+def test_trials_on_inv_8_land_either_side_of_the_model(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(kit.model_section("tt") + [".temp 25", ".param vdd=1.8", ""]))
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(kit.cell_netlist("hd", "inv_8"))
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+               "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25"}
+    setting = playback.read_setting(playback.arguments_of(["--model", str(CASE), "--eta", "0.25"]), environ)
+    curve = setting.model["curves"][0]
+    assert curve["state"] == "high"
+
+    bench = playback.CurveBench(tmp_path / "w0", "curve0", setting, curve)
+    try:
+        assert bench.rest_output() == pytest.approx(1.8, abs=0.01)
+        bench.tau = bench.time_constant()
+        # the product's own step response gave 16.9 ps
+        assert bench.tau == pytest.approx(curve["tau"], rel=0.05)
+        model = playback.ModelCurve(curve["widths"], curve["heights"])
+        width = playback.interval_point(curve["widths"], 3, 1 / 3)
+        assert bench.flips(width, 1.01 * model.height(width))
+        assert not bench.flips(width, 0.99 * model.height(width))
+    finally:
+        bench.close()

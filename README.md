@@ -1,0 +1,88 @@
+# SURGE
+
+SURGE measures noise rejection curves (NRCs) of sky130_fd_sc_hdll cells and
+of their sky130_fd_sc_hd twins with ngspice, writes them as NRC model files
+and plays the models back against the transistor netlists. An NRC gives, for
+every input pulse width Δ (at half height), the smallest pulse height that
+moves the cell output by a quarter of the supply. The method follows
+"Parameter-Variation-Aware Analysis for Noise Robustness" (Mondal, Mohanram
+and Massoud), Sections 2 to 4.
+
+## Two commands
+
+On a fresh machine of this kind, from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make run` | creates `.venv`, installs the package and runs the main job, `surge run`, on the kits here |
+| `make check` | creates `.venv`, runs the unit tests, runs the main job, signs off the three configurations and prints the pending list |
+
+`.ci/run` calls `make check`. The main job measures inv_8 and nand3_1 in the
+three netlist forms for now and writes `build/models/tt/<form>/<cell>.nrc.json`.
+`surge run --forms hd --cells inv_8` restricts it, and `surge twins` looks up
+the six study cells in both libraries.
+
+## What the machine must have
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with `venv` | the package; pip installs numpy, scipy, jinja2, liberty-parser, lark, sympy and pytest into `.venv` |
+| ngspice 45 on PATH | every simulation, one thread a run (`set num_threads=1` in each run folder's `.spiceinit`) |
+| `signoff` on PATH | the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off |
+| `$PDK_ROOT` | sky130A with sky130_fd_sc_hd and sky130_fd_pr, and sky130_fd_sc_hdll |
+
+No Debian package is needed beyond what the machine ships. `make` checks for
+ngspice and signoff and stops with an error when either is missing.
+
+## Netlist forms
+
+| Form | Netlist | Used for |
+|---|---|---|
+| hd | the kit's hd SPICE netlist, as shipped | hd models, Δmax |
+| hd_cdl | the kit's hd CDL, converted by `surge.kit.convert_cdl` | the twin comparison |
+| hdll | the kit's hdll CDL, converted the same way | hdll models, the twin comparison |
+
+hdll ships no SPICE netlist, so its CDL is the plain netlist we use. The CDLs
+give every device sa, sb and sd, which the hd SPICE netlist lacks, and that
+alone moves the hd inv_8 Vmin from 766.9 mV (hd) to 819.1 mV (hd_cdl). The
+twins are therefore compared in the same form, hd_cdl against hdll.
+
+## How a curve is measured
+
+All searches of one cell run in one ngspice process. The process is started
+in pipe mode (`ngspice -p`) and driven from Python, which sends the `alter`,
+`tran` and `print` commands of each trial. The requirements name batch mode.
+We use pipe mode because the refinement rule needs PCHIP between trials, and
+a failed trial must be seen and retried on its own. doc/design_review.rst
+records the review of that change.
+
+1. Every input pin of the six study cells gets its capacitance as charge over
+   swing (50 ps ramp, output unloaded), in all three forms.
+2. Δmax is the critical width at full height of the hd inv_1 at four times
+   the largest of those capacitances, the larger of its two steady states.
+3. For each curve the product checks that the output rests at the labelled
+   rail and that the pin sensitises the output, then takes Vmin and the static
+   noise margin from a 1 mV DC sweep and the output time constant from a step.
+4. Δc(VDD) is found by bisection on Δ at full height, 12 log-spaced widths
+   follow up to max(Δmax, 4 Δc), and each height is a bisection to 0.5 mV.
+   Geometric midpoints are kept where they differ from the PCHIP
+   interpolant by more than 2 mV, up to 32 widths.
+5. ψ is the trapezoid of VDD − H up to Δmax.
+
+Results are cached in `build/cache` under the SHA-256 of the deck, the job,
+the netlist, every model file, the ngspice version and the package's source.
+A failed curve is never cached and gets no value, and the run exits non-zero
+after writing every other result.
+
+## Sign-off
+
+`signoff/hd.toml`, `signoff/hd_cdl.toml` and `signoff/hdll.toml` include the
+locked limits and specification rows. signoff runs `benches/nrc_playback.py`
+as bench `nrc_<cell>` against its own netlist of the cell and holds the seven
+figures it prints to the locked rows. The two planted faults are patches in
+`tests/faults/`. What is not built yet stands in `signoff/pending`, which CI
+prints, and no accuracy gate may stand there.
+
+## CI time
+
+Not yet timed on two cores.
