@@ -8,6 +8,8 @@ from surge import kit
 
 def split(text, allowed, what):
     items = [item for item in text.split(",") if item]
+    if not items:
+        raise kit.KitError(f"no {what} selected")
     unknown = [item for item in items if item not in allowed]
     if unknown:
         raise kit.KitError(f"unknown {what}: {', '.join(unknown)} (known: {', '.join(allowed)})")
@@ -38,7 +40,10 @@ def main(argv=None):
         from surge import run
         forms = split(arguments.forms, kit.FORMS, "form")
         cells = split(arguments.cells, kit.STUDY_CELLS, "cell")
-        return run.run(forms, cells, arguments.build, arguments.models, arguments.jobs)
+        status = run.run(forms, cells, arguments.build, arguments.models, arguments.jobs)
+        if status not in (0, 1):
+            raise RuntimeError(f"the run gave no exit status ({status!r})")
+        return status
     except kit.KitError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -75,6 +75,12 @@ def threshold(vdd, state, eta):
     return vdd - eta * vdd if state == "high" else eta * vdd
 
 
+def rests_at(out, vdd, state):
+    """True when a DC output lies within 10 % of VDD of the rail its state names."""
+    rail = vdd if state == "high" else 0.0
+    return abs(out - rail) <= REST_TOLERANCE * vdd
+
+
 def flipped(extreme, vdd, state, eta):
     vc = threshold(vdd, state, eta)
     return extreme <= vc if state == "high" else extreme >= vc
@@ -322,8 +328,7 @@ class CellBench:
     def _run_trial(self, session, spec, width, height, tmax):
         text, stop = self._trial_commands(spec, width, height, tmax)
         values = session.values(text, ["surge_extreme", "surge_end", "surge_start"])
-        rail = self.vdd if spec.state == "high" else 0.0
-        if abs(values["surge_start"] - rail) > REST_TOLERANCE * self.vdd:
+        if not rests_at(values["surge_start"], self.vdd, spec.state):
             raise CurveFailed(
                 f"state mismatch: the transient starts at {values['surge_start']:.3f} V, labelled {spec.state}"
             )
@@ -365,9 +370,8 @@ class CellBench:
 
     def prepare(self, spec):
         """Rest-level and sensitisation checks, time constant; fails the curve with its reason."""
-        rail = self.vdd if spec.state == "high" else 0.0
         out = self.rest_output(spec)
-        if abs(out - rail) > REST_TOLERANCE * self.vdd:
+        if not rests_at(out, self.vdd, spec.state):
             raise CurveFailed(
                 f"state mismatch: output rests at {out:.3f} V, labelled {spec.state}"
             )

@@ -24,7 +24,10 @@ class Study:
         self.build = Path(build)
         self.eta = eta
         self.models = kit.model_section(CORNER)
-        self.model_shas = {str(path): sha256_of(path) for path in kit.model_files(CORNER)}
+        root = kit.pdk_root()
+        self.model_shas = {
+            "$PDK_ROOT/" + str(Path(path).relative_to(root)): sha256_of(path) for path in kit.model_files(CORNER)
+        }
         self.netlist_shas = {}
         for form in kit.FORMS:
             path = kit.form_info(form).netlist
@@ -103,6 +106,21 @@ def capacitance_job(study, folder, form, cell):
 
 # integration limit
 
+def integration_limit(widths):
+    """Δmax: the larger critical width of the two steady states."""
+    if set(widths) != {"high", "low"}:
+        raise ValueError(f"need both steady states, got {sorted(widths)}")
+    return max(widths["high"], widths["low"])
+
+
+def largest_capacitance(capacitances):
+    """The largest input capacitance of any pin of any cell in any form."""
+    values = [value for pins in capacitances.values() for value in pins.values()]
+    if not values:
+        raise ValueError("no pin capacitance measured")
+    return max(values)
+
+
 def limit_job(study, folder, load):
     context = study.deck_context(LIMIT_FORM, LIMIT_CELL)
     library = kit.form_info(LIMIT_FORM).library
@@ -121,7 +139,7 @@ def limit_job(study, folder, load):
                 widths[spec.state] = width
         finally:
             bench.close()
-        return {"widths": widths, "delta_max": max(widths.values())}
+        return {"widths": widths, "delta_max": integration_limit(widths)}
 
     return study.cached(folder, "limit", context, {"load": load, "eta": study.eta}, work)
 
@@ -168,7 +186,7 @@ def curves_job(study, folder, form, cell, capacitances, delta_max):
 
 def run(forms, cells, build="build", models_root=None, workers=None, out=sys.stdout):
     """Measure and write the model files; returns the exit status."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     study = Study(build, workers)
     models_root = Path(models_root or Path(build) / "models")
     status = 0
@@ -188,7 +206,7 @@ def run(forms, cells, build="build", models_root=None, workers=None, out=sys.std
         capacitances[(form, cell)] = {pin: data["capacitance"] for pin, data in result["pins"].items()}
         for pin, data in result["pins"].items():
             print(f"capacitance {form} {cell} {pin} = {data['capacitance'] * 1e15:.3f} fF", file=out)
-    largest = max(value for pins in capacitances.values() for value in pins.values())
+    largest = largest_capacitance(capacitances)
 
     # integration limit
     limit = study.pool.map(lambda folder, load: limit_job(study, folder, load), [4 * largest])[0]

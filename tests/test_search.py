@@ -174,3 +174,11 @@ def test_grid_is_log_spaced_from_the_critical_width():
     ratios = np.diff(np.log(grid))
     assert np.allclose(ratios, ratios[0])
     assert all(isinstance(w, float) for w in grid)
+
+
+def test_rest_level_just_inside_and_past_ten_percent():
+    assert nrc.rests_at(1.8 - 0.179, VDD, "high")
+    assert not nrc.rests_at(1.8 - 0.181, VDD, "high")
+    assert nrc.rests_at(0.179, VDD, "low")
+    assert not nrc.rests_at(0.181, VDD, "low")
+    assert not nrc.rests_at(1.8, VDD, "low")
