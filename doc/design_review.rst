@@ -173,3 +173,47 @@ change, worked cases through it on scratch decks.
      - The version banner is part of every key, and CI starts from an empty
        cache.
      - ``tests/test_engine.py`` (cache key).
+
+Cases from a second review of the plan
+--------------------------------------
+
+Two cases were found by reading the plan and the specification. Both concern
+Monte Carlo, which is not built yet, so each rule now stands in the pending
+row of that part. Each was first shown by the shortest simulation that would
+show it, with the kit's mismatch (section ``tt_mm``) on scratch decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The hd CDL writes inv_8 as one device per polarity with m = 8, like
+       hdll, and the plan gave only hdll mult = m. The kit's mismatch term
+       divides by sqrt(mult) and not by sqrt(m): over 40 seeds the switching
+       point of hd_cdl inv_8 spread by 23.8 mV with mult = 1 and by 8.4 mV
+       with mult = 8 (inv_1, 20.5 mV). The hd SPICE form, with 16 separate
+       instances, drew each finger on its own and gave 8.3 mV.
+     - high
+     - Every converted device with m > 1 gets mult = m in Monte Carlo decks,
+       in hd_cdl and hdll alike. A test compares the drawn VT sigma of inv_8
+       with that of inv_1 in both forms (ratio about 1/sqrt(8)).
+     - Not built yet. The rule and the test stand in the pending row
+       ``surge:montecarlo:samples``.
+   * - 2
+     - Monte Carlo reuses the nominal widths, so it never searches below the
+       nominal Δc(VDD). For hd_cdl nand3_1 pin A (output high, 2.08 fF) the
+       nominal Δc(VDD) is 16.54 ps, and 9 of 20 samples lay below it (down to
+       15.27 ps). The strongest sample (17.32 ps) does not flip at full height
+       at the nominal first width, so its bracket would widen past VDD.
+     - high
+     - Every sample searches its own Δc(VDD) in its own deck and starts its
+       curve there. A sample that does not flip at VDD at a width is a valid
+       result that adds nothing to ψ, and the envelope starts at the smallest
+       Δc(VDD) of all samples.
+     - Not built yet. The rule stands in the pending row
+       ``surge:montecarlo:samples``.
