@@ -9,7 +9,8 @@ import pytest
 from surge import kit
 
 SCRIPT = Path(__file__).parents[1] / "benches" / "nrc_playback.py"
-CASE = Path(__file__).parent / "cases" / "playback" / "inv_8.nrc.json"
+# the committed sample that surge run wrote
+CASE = Path(__file__).parents[1] / "models" / "tt" / "hd" / "inv_8.nrc.json"
 
 _spec = importlib.util.spec_from_file_location("nrc_playback", SCRIPT)
 playback = importlib.util.module_from_spec(_spec)
@@ -164,7 +165,8 @@ def test_ports_and_output_from_signoff_netlist(tmp_path, environment):
     arguments = playback.arguments_of(["--model", str(CASE), "--eta", "0.25"])
     setting = playback.read_setting(arguments, environment)
     assert setting.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"] and setting.output == "Y"
-    deck = playback.deck_text(setting, setting.model["curves"][1])
+    low = next(curve for curve in setting.model["curves"] if curve["state"] == "low")
+    deck = playback.deck_text(setting, low)
     assert "xdut in_a 0 0 vdd vdd out sky130_fd_sc_hd__inv_8" in deck
     assert "vnoise in_a 0 dc 1.8 pulse(1.8 1.8" in deck
 
@@ -200,7 +202,6 @@ def test_trials_on_inv_8_land_either_side_of_the_model(tmp_path):
     try:
         assert bench.rest_output() == pytest.approx(1.8, abs=0.01)
         bench.tau = bench.time_constant()
-        # the product's own step response gave 16.9 ps
         assert bench.tau == pytest.approx(curve["tau"], rel=0.05)
         model = playback.ModelCurve(curve["widths"], curve["heights"])
         width = playback.interval_point(curve["widths"], 3, 1 / 3)

@@ -83,6 +83,14 @@ figures it prints to the locked rows. The two planted faults are patches in
 `tests/faults/`. What is not built yet stands in `signoff/pending`, which CI
 prints, and no accuracy gate may stand there.
 
+The committed `models/tt/<form>/*.nrc.json` are generated files. They are
+written by `surge run` (see `surge/model_file.py`), say so in their header,
+and signoff's [[rebuilt]] check compares them with each fresh build. After a
+change that moves them, copy `build/models/tt` over `models/tt`.
+
 ## CI time
 
-Not yet timed on two cores.
+A whole `.ci/run` on a clean clone of commit 2f413fd with an empty HOME,
+restricted to two cores with `taskset -c 0,1`, took 7 min 32 s (user 10 min
+16 s). signoff reported 57 s for the hd fault and 101 s for the hdll fault
+within that. doc/results.rst gives the figures of that run.
