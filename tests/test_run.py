@@ -38,3 +38,27 @@ def test_bad_selection_exits_with_status_2(arguments, capsys):
 def test_twin_lookup_command(capsys):
     assert cli.main(["twins"]) == 0
     assert "6 of 6 complete" in capsys.readouterr().out
+
+
+def test_a_failed_job_is_never_cached(tmp_path):
+    from surge.pool import Cache
+    study = run.Study.__new__(run.Study)
+    study.cache = Cache(tmp_path, {})
+    study.netlist_shas = {"hd": "0"}
+    context = {"form": "hd", "cell": "inv_8"}
+    calls = []
+
+    def failing(folder):
+        calls.append(folder)
+        return {"failed": "trial failed twice", "curves": []}
+
+    def passing(folder):
+        calls.append(folder)
+        return {"curves": [1]}
+
+    assert study.cached(tmp_path, "curves", context, {"n": 1}, failing)["failed"]
+    assert study.cached(tmp_path, "curves", context, {"n": 1}, failing)["failed"]
+    assert len(calls) == 2 and list(tmp_path.glob("*.json")) == []
+    assert study.cached(tmp_path, "curves", context, {"n": 1}, passing) == {"curves": [1]}
+    assert study.cached(tmp_path, "curves", context, {"n": 1}, failing) == {"curves": [1]}
+    assert len(calls) == 3
