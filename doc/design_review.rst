@@ -172,7 +172,8 @@ change, worked cases through it on scratch decks.
      - low
      - The version banner is part of every key, and CI starts from an empty
        cache.
-     - ``tests/test_engine.py`` (cache key).
+     - ``tests/test_engine.py`` shows that any change of the hashed files
+       changes the key. No test changes the ngspice version itself.
 
 Cases from a second review of the plan
 --------------------------------------
