@@ -160,8 +160,12 @@ change, worked cases through it on scratch decks.
        ``BrokenPipeError``, which could end the worker thread.
      - low
      - End of output and a broken pipe both mark the session dead, the trial
-       is retried in its own process and the main process is restarted.
-     - ``tests/test_simulation.py`` kills the process on purpose.
+       is retried in its own process and the main process is restarted. A
+       failure outside a trial (the rest point, the DC sweep, the step
+       response) fails only its curve, and the process is restarted for the
+       next one.
+     - ``tests/test_simulation.py`` kills the process on purpose, once before
+       a trial and once before a curve.
    * - 7
      - Pipe mode may be slower per trial than a control loop.
      - low

@@ -1,15 +1,11 @@
 """Input pin capacitance by charge over swing."""
 
-from surge.spice import Session, SpiceError, render
+from surge.spice import Session, SpiceError, num, render
 
 RAMP = 50e-12
 DELAY = 10e-12
 SETTLE = 1e-9
 STEP = 0.5e-12
-
-
-def num(value):
-    return format(float(value), ".10g")
 
 
 def charge_commands(pin, inputs, side, vdd):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from surge import interpolate, psi as psi_module
-from surge.spice import Session, SpiceError, error_lines, parse_values, render
+from surge.spice import Session, SpiceError, num, parse_values, render
 
 ETA = 0.25
 
@@ -26,10 +26,6 @@ WINDOW_TAUS = 5
 CHECK_TAUS = 20
 STEP_EDGE = 1e-12
 TAU_TRIES = 6
-
-
-def num(value):
-    return format(float(value), ".10g")
 
 
 class CurveFailed(Exception):
@@ -229,6 +225,13 @@ class CellBench:
     def close(self):
         self.session.close()
 
+    def _restart_if_dead(self):
+        if not (self.session.dead or self.session.process.poll() is not None):
+            return False
+        self.session.close()
+        self.session = Session(self.folder, self.deck_text, log_name=self.log_name + ".restart")
+        return True
+
     # circuit state
 
     def _level_commands(self, spec):
@@ -267,13 +270,12 @@ class CellBench:
         sweep_file = self.folder / "sweep.txt"
         if sweep_file.exists():
             sweep_file.unlink()
-        lines = self.session.command(
+        self.session.checked(
             f"dc {name} {num(rest)} {num(other)} {num(step)}\n"
             f"wrdata sweep.txt v({spec.pin.lower()}) v(out)\ndestroy all"
         )
-        errors = error_lines(lines)
-        if errors or not sweep_file.exists():
-            raise CurveFailed("DC sweep failed: " + (errors[0].strip() if errors else "no output"))
+        if not sweep_file.exists():
+            raise CurveFailed("DC sweep wrote no output")
         data = np.loadtxt(sweep_file)
         amplitude = np.abs(data[:, 1] - rest)
         return amplitude, data[:, 3]
@@ -296,6 +298,8 @@ class CellBench:
                 f"targ v(out) val={num(target)} {out_edge}=1\n"
                 "print surge_tau\ndestroy all"
             )
+            if self.session.dead:
+                raise SpiceError("ngspice ended during the step response")
             try:
                 value = parse_values(lines, ["surge_tau"])["surge_tau"]
             except SpiceError:
@@ -345,9 +349,7 @@ class CellBench:
             return self._run_trial(self.session, spec, width, height, tmax)
         except SpiceError as first:
             self.retries += 1
-            if self.session.dead or self.session.process.poll() is not None:
-                self.session.close()
-                self.session = Session(self.folder, self.deck_text, log_name=self.log_name + ".restart")
+            if self._restart_if_dead():
                 self.select(spec)
             try:
                 retry = Session(self.folder / "retry", self.deck_text)
@@ -394,9 +396,13 @@ class CellBench:
 
     def critical_width(self, spec):
         """Δc(VDD) only, for the integration limit."""
-        vmin, margin, tau, check_width = self.prepare(spec)
-        low, high = bracket_width(lambda w: self.flips(w, self.vdd), tau, check_width)
-        return bisect_width(lambda w: self.flips(w, self.vdd), low, high), tau
+        try:
+            vmin, margin, tau, check_width = self.prepare(spec)
+            low, high = bracket_width(lambda w: self.flips(w, self.vdd), tau, check_width)
+            return bisect_width(lambda w: self.flips(w, self.vdd), low, high), tau
+        except SpiceError as error:
+            self._restart_if_dead()
+            raise CurveFailed(f"ngspice failed outside a trial: {error}") from error
 
     def curve(self, spec, delta_max):
         result = Curve(spec)
@@ -431,6 +437,11 @@ class CellBench:
         except CurveFailed as error:
             result.status = "failed"
             result.reason = str(error)
+        except SpiceError as error:
+            # op, sweep and step runs have no retry of their own, so only this curve is lost
+            self._restart_if_dead()
+            result.status = "failed"
+            result.reason = f"ngspice failed outside a trial: {error}"
         result.trials = self.trials
         result.retries = self.retries
         return result

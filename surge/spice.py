@@ -45,6 +45,11 @@ def render(template, **context):
     return _environment.get_template(template).render(**context)
 
 
+def num(value):
+    """A number as ngspice reads it; numpy reprs would break a command."""
+    return format(float(value), ".10g")
+
+
 def version():
     """The ngspice banner line, part of every cache key."""
     result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)

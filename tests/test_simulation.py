@@ -66,31 +66,39 @@ class FailingBench(nrc.CellBench):
         return text, stop
 
 
-def test_a_trial_that_fails_twice_fails_only_its_curve(study, tmp_path):
+@pytest.fixture
+def failing_bench(study, tmp_path):
     bench = FailingBench(tmp_path, study.deck_context("hd", "inv_1"), VDD)
-    try:
-        spec = inverter_spec()
-        bench.prepare(spec)
-        bench.bad_width = 50e-12
-        with pytest.raises(nrc.CurveFailed, match="failed twice"):
-            bench.flips(50e-12, 1.2)
-        assert bench.retries == 1
-        assert (tmp_path / "retry" / "ngspice.log").exists()
-        bench.bad_width = None
-        assert bench.flips(50e-12, VDD)
-    finally:
-        bench.close()
+    bench.prepare(inverter_spec())
+    bench.bad_width = 50e-12
+    yield bench
+    bench.close()
 
 
-def test_a_trial_that_fails_once_is_retried_with_a_quarter_step(study, tmp_path):
-    bench = FailingBench(tmp_path, study.deck_context("hd", "inv_1"), VDD)
+def test_a_trial_that_fails_twice_fails_only_its_curve(failing_bench, tmp_path):
+    with pytest.raises(nrc.CurveFailed, match="failed twice"):
+        failing_bench.flips(50e-12, 1.2)
+    assert failing_bench.retries == 1
+    assert (tmp_path / "retry" / "ngspice.log").exists()
+    failing_bench.bad_width = None
+    assert failing_bench.flips(50e-12, VDD)
+
+
+def test_a_trial_that_fails_once_is_retried_with_a_quarter_step(failing_bench):
+    failing_bench.fail_retry = False
+    assert failing_bench.flips(50e-12, VDD)
+    assert failing_bench.retries == 1
+
+
+def test_a_crash_outside_a_trial_fails_only_that_curve(study, tmp_path):
+    bench = nrc.CellBench(tmp_path, study.deck_context("hd", "inv_1"), VDD)
     try:
-        spec = inverter_spec()
-        bench.prepare(spec)
-        bench.bad_width = 50e-12
-        bench.fail_retry = False
-        assert bench.flips(50e-12, VDD)
-        assert bench.retries == 1
+        bench.session.process.kill()
+        bench.session.process.wait()
+        lost = bench.curve(inverter_spec(), 300e-12)
+        assert lost.status == "failed" and lost.reason.startswith("ngspice failed outside a trial")
+        vmin, _, _, _ = bench.prepare(inverter_spec())
+        assert 0.6 < vmin < 1.0
     finally:
         bench.close()
 
