@@ -90,8 +90,8 @@ change that moves them, copy `build/models/tt` over `models/tt`.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit c399fa5 with an empty HOME,
-restricted to two cores with `taskset -c 0,1`, took 7 min 6 s (user 9 min
-51 s). signoff reported 40 s for the hd fault and 86 s for the hdll fault
+A whole `.ci/run` on a clean clone of commit 3b4bb9a with an empty HOME,
+restricted to two cores with `taskset -c 0,1`, took 6 min 41 s (user 9 min
+11 s). signoff reported 44 s for the hd fault and 85 s for the hdll fault
 within that. An earlier run of the same kind on commit 2f413fd took 7 min
 32 s, and doc/results.rst gives the figures of that run.
