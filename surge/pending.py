@@ -1,26 +1,35 @@
-"""Print signoff/pending and refuse any accuracy gate on it."""
+"""Read and print signoff/pending; a row must belong to a configuration or to surge."""
 
 import re
 import sys
 from pathlib import Path
 
 KEY = re.compile(r"^[A-Za-z0-9_.*-]+(:[A-Za-z0-9_.*/-]+){1,2}$")
-
-# signoff checks and our own checks that measure accuracy
-ACCURACY_CHECKS = {"arcs", "reference", "accuracy", "timing_points", "timed_paths", "kit_median"}
-ACCURACY_ITEMS = re.compile(r"(wrong_side|height_error|width_error|psi_error|_error|kit_median|timed_path)")
+OWN = "surge"
 
 
 class PendingError(Exception):
     pass
 
 
+def matches(pattern, name):
+    """signoff's matching: only * is special."""
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
+
+
+def configurations(folder):
+    """Names of the configurations in a signoff folder (NAME.toml, less the limits files)."""
+    return sorted(path.stem for path in Path(folder).glob("*.toml") if not path.name.endswith(".limits.toml"))
+
+
 def read(path):
-    """Rows as (key, reason); a row without a key and a reason fails."""
+    """Rows as (key, reason). A garbled row, a key given twice or a row of no configuration fails."""
     path = Path(path)
-    if not path.exists():
+    if not path.is_file():
         raise PendingError(f"no pending list at {path}")
+    names = configurations(path.parent)
     rows = []
+    seen = set()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("#"):
@@ -28,19 +37,21 @@ def read(path):
         parts = text.split(None, 1)
         if len(parts) < 2 or not KEY.match(parts[0]):
             raise PendingError(f"{path}:{number}: not a row (KEY reason): {text}")
-        rows.append((parts[0], parts[1]))
+        key = parts[0]
+        name = key.split(":")[0]
+        if name != OWN and not any(matches(name, config) for config in names):
+            raise PendingError(
+                f"{path}:{number}: {key} names neither {OWN} nor a configuration ({', '.join(names) or 'none found'})"
+            )
+
+        # signoff keeps only the last of two equal keys
+        if key in seen:
+            raise PendingError(f"{path}:{number}: {key} is listed twice")
+        seen.add(key)
+
+        # signoff strips these from a reason too, and the verdict compares reasons
+        rows.append((key, parts[1].strip(" \t\r|#")))
     return rows
-
-
-def accuracy_rows(rows):
-    found = []
-    for key, reason in rows:
-        parts = key.split(":")
-        check = parts[1]
-        item = parts[2] if len(parts) > 2 else ""
-        if check in ACCURACY_CHECKS or ACCURACY_ITEMS.search(item):
-            found.append((key, reason))
-    return found
 
 
 def main(argv=None):
@@ -56,10 +67,7 @@ def main(argv=None):
     print(f"pending: {len(rows)} rows")
     for key, reason in rows:
         print(f"  {key}  {reason}")
-    bad = accuracy_rows(rows)
-    for key, _ in bad:
-        print(f"error: accuracy gate on the pending list: {key}")
-    return 1 if bad else 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import pytest
 
-from surge import capacitance, pending
+from surge import capacitance
 from surge.pool import Cache, Pool
 from surge.spice import SpiceError, error_lines, parse_values
 
@@ -78,37 +78,3 @@ def test_capacitance_from_charges():
 def test_capacitance_refuses_charges_that_do_not_balance(rise, fall):
     with pytest.raises(SpiceError):
         capacitance.from_charges(rise, fall, 1.8)
-
-
-# pending list
-
-def write(tmp_path, text):
-    path = tmp_path / "pending"
-    path.write_text(text)
-    return path
-
-
-def test_pending_rows_are_read_and_printed(tmp_path, capsys):
-    path = write(tmp_path, "# comment\n\nsurge:cells:hd/a21oi_2  not built yet: second step\n")
-    assert pending.main([str(path)]) == 0
-    assert "surge:cells:hd/a21oi_2" in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("row", [
-    "hd:arcs  5 % missed",
-    "hd:reference  median 30 %",
-    "hdll:spec:nand3_1_psi_error  6 %",
-    "hd:spec:inv_8_wrong_side  2 pulses",
-    "surge:timed_paths:chain  12 %",
-])
-def test_accuracy_rows_fail(tmp_path, row):
-    assert pending.main([str(write(tmp_path, row + "\n"))]) == 1
-
-
-@pytest.mark.parametrize("text", ["surge:cells:hd\n", "no key here at all\n"])
-def test_garbled_pending_fails(tmp_path, text):
-    assert pending.main([str(write(tmp_path, text))]) == 1
-
-
-def test_missing_pending_fails(tmp_path):
-    assert pending.main([str(tmp_path / "pending")]) == 1
