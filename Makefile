@@ -5,29 +5,42 @@ BIN := $(VENV)/bin
 CONFIGS := hd hd_cdl hdll
 export PATH := $(abspath $(BIN)):$(PATH)
 
-.PHONY: setup run check test signoff pending
+# One identifier for each make invocation. Our own checks record it with their
+# result, and the verdict counts only records of this run as stand-ins.
+override SURGE_RUN := $(shell od -An -N8 -tx8 /dev/urandom | tr -d ' ')
+export SURGE_RUN
 
-$(BIN)/surge: pyproject.toml
+.PHONY: tools setup run check test signoff verdict pending
+
+tools:
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
+
+$(BIN)/surge: pyproject.toml | tools
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e ".[test]"
-	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
-	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 
-setup: $(BIN)/surge
+setup: tools $(BIN)/surge
 
-run: setup
+run: tools setup
 	$(BIN)/surge run
 
-test: setup
+test: tools setup
 	$(BIN)/python -m pytest tests -q
 
-signoff: setup
+# every configuration runs whole, and then the verdict reads each report
+signoff: tools setup
 	@status=0; for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || status=1; \
-	done; exit $$status
+	done; \
+	$(BIN)/python -m surge.verdict $(CONFIGS) || status=1; \
+	exit $$status
 
-pending: setup
+verdict: tools setup
+	$(BIN)/python -m surge.verdict $(CONFIGS)
+
+pending: tools setup
 	$(BIN)/python -m surge.pending signoff/pending
 
-check: test run signoff pending
+check: tools test run signoff pending

@@ -1,0 +1,12 @@
+# inv_8 left out, listed under a present row that gives no error
+kind = "models"
+kit = "sky130hd"
+
+[[corner]]
+name = "tt"
+vdd = 1.8
+temp = 25
+lib = ["lib/inv_1.lib"]
+
+[library]
+cells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_8"]
