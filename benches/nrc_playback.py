@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Playback of an NRC model file in ngspice against signoff's netlist of the cell."""
+"""Playback of an NRC model file in ngspice against signoff's netlist of the cell.
+
+The searches here are a second implementation on purpose. Only the pipe driver
+(surge.spice.Session) and the model file reader (surge.model_file.load) are
+shared with the product.
+"""
 
 import argparse
 import json
@@ -22,7 +27,7 @@ from scipy.interpolate import PchipInterpolator  # noqa: E402
 from scipy.optimize import brentq  # noqa: E402
 
 from surge import model_file  # noqa: E402
-from surge.spice import Session, SpiceError, parse_values  # noqa: E402
+from surge.spice import Session, SpiceError  # noqa: E402
 
 FIGURES = (
     "curves", "unsensitized", "state_mismatch", "wrong_side",
@@ -31,16 +36,23 @@ FIGURES = (
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 POWER_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
+# pulse and window that this bench implements
+PULSE_SHAPE = "symmetric trapezoid from an ideal source"
+PULSE_WIDTH = "at half height"
+WINDOW_END = "trailing edge end plus {} output time constants"
+COUNT_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six",
+               7: "seven", 8: "eight", 9: "nine", 10: "ten", 11: "eleven", 12: "twelve"}
+SHAPE_TOLERANCE = 1e-9
+
 # circuit checks
 REST_TOLERANCE = 0.10
 CHECK_TAUS = 20
-WINDOW_TAUS = 5
 STEP_EDGE = 1e-12
 TAU_SHARE = 1 - math.exp(-1)
 TAU_FIRST_STOP = 200e-12
 TAU_POINTS = 1000
 TAU_TRIES = 6
-STEP_PER_WIDTH = 1 / 20
+END_TOLERANCE = 1e-6
 
 # searches, limited by count
 HEIGHT_STOP = 0.5e-3
@@ -216,6 +228,20 @@ def flipped(extreme, vdd, state, eta):
 # Inputs
 
 @dataclass
+class Shape:
+    """Pulse and window of the model file, as shares of the pulse width."""
+
+    delay: float
+    edge: float
+    flat: float
+    window_taus: float
+    max_step: float
+
+    def stop(self, width, tau):
+        return (self.delay + 2 * self.edge + self.flat) * width + self.window_taus * tau
+
+
+@dataclass
 class Setting:
     model: dict
     path: Path
@@ -223,6 +249,7 @@ class Setting:
     vdd: float
     eta: float
     delta_max: float
+    shape: Shape
     header: Path
     netlist: Path
     folder: Path
@@ -231,11 +258,14 @@ class Setting:
 
 
 def subckt_ports(text, cell):
+    # Comment and blank lines may sit inside a continuation, as ngspice reads it.
     statement = None
     for raw in text.splitlines():
         line = raw.strip()
+        if statement is not None and (not line or line.startswith("*")):
+            continue
         if line.startswith("+") and statement is not None:
-            statement += " " + line[1:]
+            statement += " " + line[1:].strip()
             continue
         if statement is not None:
             break
@@ -255,6 +285,46 @@ def number(value, what):
     if not math.isfinite(value):
         raise BadInput(f"{what} is not finite")
     return value
+
+
+def header_number(table, key, where):
+    if key not in table:
+        raise BadInput(f"header {where} has no {key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BadInput(f"header {where} {key} is not a number: {value!r}")
+    return float(value)
+
+
+def read_shape(head):
+    """Pulse and window from the model header; a shape we do not implement is refused."""
+    pulse, window = head.get("pulse"), head.get("window")
+    if not isinstance(pulse, dict):
+        raise BadInput(f"header pulse is not a table: {pulse!r}")
+    if not isinstance(window, dict):
+        raise BadInput(f"header window is not a table: {window!r}")
+    if pulse.get("shape") != PULSE_SHAPE:
+        raise BadInput(f"pulse shape {pulse.get('shape')!r} is not implemented here, only {PULSE_SHAPE!r}")
+    if pulse.get("width") != PULSE_WIDTH:
+        raise BadInput(f"pulse width {pulse.get('width')!r} is not implemented here, only {PULSE_WIDTH!r}")
+
+    delay, edge, flat = (header_number(pulse, f"{name}_per_width", "pulse") for name in ("delay", "edge", "flat"))
+    if delay < 0 or edge <= 0 or flat < 0:
+        raise BadInput(f"pulse delay {delay:g}, edge {edge:g} and flat {flat:g} per width out of range")
+    # the width at half height of a symmetric trapezoid is one edge plus the flat top
+    if abs(edge + flat - 1) > SHAPE_TOLERANCE:
+        raise BadInput(f"pulse edge {edge:g} plus flat {flat:g} per width is not the width at half height")
+
+    taus = header_number(window, "time_constants", "window")
+    if taus <= 0:
+        raise BadInput(f"window time_constants {taus:g} must be positive")
+    end = WINDOW_END.format(COUNT_WORDS.get(taus, format(taus, "g")))
+    if window.get("end") != end:
+        raise BadInput(f"window end {window.get('end')!r} is not implemented here, expected {end!r}")
+    max_step = header_number(window, "max_step_per_width", "window")
+    if not 0 < max_step <= edge:
+        raise BadInput(f"window max_step_per_width {max_step:g} must lie above 0 and at most the edge {edge:g}")
+    return Shape(delay, edge, flat, taus, max_step)
 
 
 def check_curve(index, curve, vdd, delta_max):
@@ -310,10 +380,13 @@ def read_setting(arguments, environ):
     delta_max = number(head["delta_max"], "header delta_max")
     if abs(model_vdd - vdd) > 1e-6 * vdd:
         raise BadInput(f"the model file is for VDD {model_vdd:g} V, the corner runs at {vdd:g} V")
-    if "temperature" in head and abs(number(head["temperature"], "header temperature") - temperature) > 0.01:
+    if "temperature" not in head:
+        raise BadInput("header has no temperature")
+    if abs(number(head["temperature"], "header temperature") - temperature) > 0.01:
         raise BadInput(f"the model file is for {head['temperature']} C, the corner runs at {temperature:g} C")
     if delta_max <= 0:
         raise BadInput("header delta_max must be positive")
+    shape = read_shape(head)
     for index, curve in enumerate(model["curves"]):
         if curve["status"] == "ok":
             check_curve(index, curve, vdd, delta_max)
@@ -327,7 +400,7 @@ def read_setting(arguments, environ):
     others = [port for port in ports if port.upper() not in inputs and port.upper() not in POWER_PORTS]
     if len(others) != 1:
         raise BadInput(f"cannot tell the output of {cell} among ports {' '.join(ports)}")
-    return Setting(model, Path(arguments.model), cell, vdd, arguments.eta, delta_max,
+    return Setting(model, Path(arguments.model), cell, vdd, arguments.eta, delta_max, shape,
                    header.resolve(), netlist.resolve(), folder, ports, others[0])
 
 
@@ -369,6 +442,7 @@ class CurveBench:
         self.pin = curve["pin"].lower()
         self.rest = setting.vdd * curve["rest"]
         self.rising = curve["rest"] == 0
+        self.shape = setting.shape
         self.tau = None
         self.trials = 0
         self.low_end_moves = 0
@@ -386,6 +460,7 @@ class CurveBench:
         target = self.vdd * (1 - TAU_SHARE) if self.state == "high" else self.vdd * TAU_SHARE
         trigger = "rise" if self.rising else "fall"
         reached = "fall" if self.state == "high" else "rise"
+        function = "vecmin" if self.state == "high" else "vecmax"
         stop = TAU_FIRST_STOP
         for _ in range(TAU_TRIES):
             step = stop / TAU_POINTS
@@ -395,15 +470,19 @@ class CurveBench:
                 f"tran {num(step)} {num(stop)} 0 {num(step)}",
                 stop,
             )
-            lines = self.session.command(
-                f"meas tran pb_tau trig v(in_{self.pin}) val={num(self.vdd / 2)} {trigger}=1 "
-                f"targ v(out) val={num(target)} {reached}=1\nprint pb_tau\ndestroy all"
-            )
-            try:
-                tau = parse_values(lines, ["pb_tau"])["pb_tau"]
-            except SpiceError:
+
+            # A failed meas prints an error line, so we run it only once the
+            # output is seen past the target. Every error line then fails the curve.
+            far = self.session.values(f"let pb_far = {function}(v(out))\nprint pb_far", ["pb_far"])["pb_far"]
+            if not (far < target if self.state == "high" else far > target):
+                self.session.checked("destroy all")
                 stop *= 4
                 continue
+            tau = self.session.values(
+                f"meas tran pb_tau trig v(in_{self.pin}) val={num(self.vdd / 2)} {trigger}=1 "
+                f"targ v(out) val={num(target)} {reached}=1\nprint pb_tau\ndestroy all",
+                ["pb_tau"],
+            )["pb_tau"]
             if tau > 0:
                 return tau
             stop *= 4
@@ -415,18 +494,18 @@ class CurveBench:
         values = self.session.values(
             f"{commands}\nlet pb_end = time[length(time)-1]\nprint pb_end", ["pb_end"]
         )
-        if abs(values["pb_end"] - stop) > 1e-5 * stop:
-            self.session.command("destroy all")
+        if abs(values["pb_end"] - stop) > END_TOLERANCE * stop:
+            self.session.checked("destroy all")
             raise SpiceError(f"transient stopped at {values['pb_end']:g} s of {stop:g} s")
 
     def extreme(self, width, height):
+        shape = self.shape
         peak = self.rest + height if self.rising else self.rest - height
-        edge = width / 4
-        stop = 1.5 * width + WINDOW_TAUS * self.tau
-        step = width * STEP_PER_WIDTH
+        stop = shape.stop(width, self.tau)
+        step = shape.max_step * width
         self._run(
-            f"alter @vnoise[pulse] = [ {num(self.rest)} {num(peak)} {num(edge)} {num(edge)} "
-            f"{num(edge)} {num(0.75 * width)} 1 ]\n"
+            f"alter @vnoise[pulse] = [ {num(self.rest)} {num(peak)} {num(shape.delay * width)} "
+            f"{num(shape.edge * width)} {num(shape.edge * width)} {num(shape.flat * width)} {num(2 * stop)} ]\n"
             f"tran {num(step)} {num(stop)} 0 {num(step)}",
             stop,
         )
