@@ -85,9 +85,9 @@ def test_psi_past_the_limit_passes_only_when_both_are_zero():
 
 def test_psi_against_hand_integral():
     # 0.2, 0.6 and 0.8 V below VDD at 10, 20 and 40 ps: 4 + 14 V·ps
-    assert playback.psi_trapezoid([10e-12, 20e-12, 40e-12], [1.6, 1.2, 1.0], 1.8, 40e-12) == pytest.approx(18e-12)
+    assert playback.psi_trapezoid([10e-12, 20e-12, 40e-12], [1.6, 1.2, 1.0], 1.8, 40e-12) == pytest.approx(18e-12, rel=1e-9, abs=0)
     # two points are linear in ln Δ, so H(20 ps) = 1.3 V: (0.2 + 0.5) / 2 * 10 ps
-    assert playback.psi_trapezoid([10e-12, 40e-12], [1.6, 1.0], 1.8, 20e-12) == pytest.approx(3.5e-12)
+    assert playback.psi_trapezoid([10e-12, 40e-12], [1.6, 1.0], 1.8, 20e-12) == pytest.approx(3.5e-12, rel=1e-9, abs=0)
     assert playback.psi_trapezoid([50e-12, 80e-12], [1.6, 1.0], 1.8, 40e-12) == 0
 
 
@@ -110,7 +110,7 @@ def test_worst_in_either_order(values):
 def test_model_width_inverts_model_height():
     model = playback.ModelCurve(WIDTHS, [1.79, 1.53, 1.45, 1.34, 1.10, 1.03, 0.96, 0.90, 0.87, 0.84, 0.81, 0.80])
     width = playback.interval_point(WIDTHS, 1, 2 / 3)
-    assert model.width(model.height(width)) == pytest.approx(width, rel=1e-9)
+    assert model.width(model.height(width)) == pytest.approx(width, rel=1e-9, abs=0)
 
 
 # Inputs
@@ -202,10 +202,152 @@ def test_trials_on_inv_8_land_either_side_of_the_model(tmp_path):
     try:
         assert bench.rest_output() == pytest.approx(1.8, abs=0.01)
         bench.tau = bench.time_constant()
-        assert bench.tau == pytest.approx(curve["tau"], rel=0.05)
+        assert bench.tau == pytest.approx(curve["tau"], rel=0.05, abs=0)
         model = playback.ModelCurve(curve["widths"], curve["heights"])
         width = playback.interval_point(curve["widths"], 3, 1 / 3)
         assert bench.flips(width, 1.01 * model.height(width))
         assert not bench.flips(width, 0.99 * model.height(width))
     finally:
         bench.close()
+
+
+# Pulse and window from the model header
+
+def with_header(tmp_path, change):
+    model = json.loads(CASE.read_text())
+    change(model["header"])
+    path = tmp_path / "changed.nrc.json"
+    path.write_text(json.dumps(model))
+    return path
+
+
+def set_field(table, key, value):
+    def change(head):
+        if value is DELETE:
+            del head[table][key]
+        else:
+            head[table][key] = value
+    return change
+
+
+DELETE = object()
+
+REFUSED = {
+    "shape": set_field("pulse", "shape", "symmetric trapezoid from a driver cell"),
+    "width_definition": set_field("pulse", "width", "at the base"),
+    "no_delay": set_field("pulse", "delay_per_width", DELETE),
+    "edge_as_text": set_field("pulse", "edge_per_width", "0.25"),
+    "edge_as_bool": set_field("pulse", "edge_per_width", True),
+    "flat_not_finite": set_field("pulse", "flat_per_width", math.nan),
+    "negative_delay": set_field("pulse", "delay_per_width", -1e-3),
+    "edge_and_flat_past_the_width": set_field("pulse", "flat_per_width", 0.75 + 2e-9),
+    "edge_and_flat_short_of_the_width": set_field("pulse", "edge_per_width", 0.2),
+    "no_time_constants": set_field("window", "time_constants", DELETE),
+    "time_constants_as_text": set_field("window", "time_constants", "5"),
+    "zero_time_constants": set_field("window", "time_constants", 0),
+    "time_constants_against_end": set_field("window", "time_constants", 6),
+    "end": set_field("window", "end", "pulse end plus five output time constants"),
+    "no_step": set_field("window", "max_step_per_width", DELETE),
+    "zero_step": set_field("window", "max_step_per_width", 0),
+    "step_past_the_edge": set_field("window", "max_step_per_width", 0.25 + 1e-9),
+    "no_pulse": lambda head: head.pop("pulse"),
+    "pulse_as_text": lambda head: head.update(pulse="trapezoid"),
+    "no_window": lambda head: head.pop("window"),
+    "no_temperature": lambda head: head.pop("temperature"),
+}
+
+
+@pytest.mark.parametrize("change", REFUSED.values(), ids=REFUSED.keys())
+def test_header_that_the_bench_does_not_implement_is_refused(tmp_path, environment, capsys, change):
+    assert run(with_header(tmp_path, change), environment) == 2
+    output = capsys.readouterr()
+    assert output.out == "" and "nrc_playback: " in output.err
+
+
+ACCEPTED = {
+    "sample": lambda head: None,
+    "zero_delay": set_field("pulse", "delay_per_width", 0),
+    "edge_and_flat_inside_the_tolerance": set_field("pulse", "flat_per_width", 0.75 + 0.5e-9),
+    "step_at_the_edge": set_field("window", "max_step_per_width", 0.25),
+    "finer_step": set_field("window", "max_step_per_width", 0.01),
+}
+
+
+@pytest.mark.parametrize("change", ACCEPTED.values(), ids=ACCEPTED.keys())
+def test_header_that_the_bench_implements_is_read(tmp_path, environment, change):
+    arguments = playback.arguments_of(["--model", str(with_header(tmp_path, change)), "--eta", "0.25"])
+    setting = playback.read_setting(arguments, environment)
+    head = setting.model["header"]
+    assert setting.shape.delay == head["pulse"]["delay_per_width"]
+    assert setting.shape.max_step == head["window"]["max_step_per_width"]
+
+
+def test_temperature_of_another_corner_is_refused(tmp_path, environment, capsys):
+    environment["SIGNOFF_TEMP"] = "25.02"
+    assert run(CASE, environment) == 2
+    assert "25.0 C" in capsys.readouterr().err
+
+
+# Ports read as ngspice reads them
+
+COMMENTED_NETLIST = """* nand3_1 with comments in its port list
+.subckt sky130_fd_sc_hd__nand3_1 A B C
+* supplies follow
++ VGND VNB
+
++VPB   VPWR
+*+ not a port
++ Y
+MN1 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+"""
+
+
+def test_ports_skip_comments_inside_the_continuation():
+    ports = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert kit.subckt_ports(COMMENTED_NETLIST) == ports
+    assert playback.subckt_ports(COMMENTED_NETLIST, "sky130_fd_sc_hd__nand3_1") == ports
+
+
+def test_ports_of_a_missing_cell_fail():
+    with pytest.raises(playback.BadInput, match="no .subckt"):
+        playback.subckt_ports(COMMENTED_NETLIST, "sky130_fd_sc_hd__nand2_1")
+
+
+# Whole playback of edited nand3_1 curves against the kit's netlist
+
+NAND3 = Path(__file__).parents[1] / "models" / "tt" / "hd" / "nand3_1.nrc.json"
+
+
+def play_nand3_curve(tmp_path, capsys, change):
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(kit.model_section("tt") + [".temp 25", ".param vdd=1.8", ""]))
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(kit.cell_netlist("hd", "nand3_1"))
+    (tmp_path / "run").mkdir()
+    model = json.loads(NAND3.read_text())
+    curve = next(curve for curve in model["curves"] if curve["pin"] == "A" and curve["state"] == "high")
+    change(curve)
+    model["curves"] = [curve]
+    path = tmp_path / "edited.nrc.json"
+    path.write_text(json.dumps(model))
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "run"),
+               "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25"}
+    status = playback.main(["--model", str(path), "--eta", "0.25", "--workers", "1"], environ)
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    return status, printed, output.err
+
+
+def test_swapped_state_label_is_a_state_mismatch(tmp_path, capsys):
+    status, printed, err = play_nand3_curve(tmp_path, capsys, lambda curve: curve.update(state="low"))
+    assert status == 1
+    assert printed == {"curves": "1", "unsensitized": "0", "state_mismatch": "1"}
+    assert "state mismatch, output rests at 1.80" in err
+
+
+def test_side_input_at_0_is_unsensitized(tmp_path, capsys):
+    status, printed, err = play_nand3_curve(tmp_path, capsys, lambda curve: curve["side"].update(B=0))
+    assert status == 1
+    assert printed == {"curves": "1", "unsensitized": "1", "state_mismatch": "0"}
+    assert "unsensitized, the output does not follow a full-swing step" in err
