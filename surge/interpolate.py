@@ -4,7 +4,6 @@ import math
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq
 
 
 def _checked(widths, heights):
@@ -31,18 +30,3 @@ def height_at(widths, heights, width):
         raise ValueError(f"width {width:g} s lies outside the curve ({widths[0]:g} to {widths[-1]:g} s)")
     return float(curve_function(widths, heights)(math.log(width)))
 
-
-def width_at(widths, heights, height):
-    """Smallest width at which the interpolated curve comes down to a height."""
-    widths, heights = _checked(widths, heights)
-    function = curve_function(widths, heights)
-    for i in range(len(widths) - 1):
-        upper, lower = heights[i], heights[i + 1]
-        if upper == height:
-            return float(widths[i])
-        if upper > height >= lower:
-            if lower == height:
-                return float(widths[i + 1])
-            x = brentq(lambda x: function(x) - height, math.log(widths[i]), math.log(widths[i + 1]), xtol=1e-12)
-            return float(math.exp(x))
-    raise ValueError(f"height {height:.4f} V lies outside the curve ({heights.min():.4f} to {heights.max():.4f} V)")

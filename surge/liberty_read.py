@@ -45,9 +45,6 @@ class LibertySource:
             self.starts.setdefault(match.group(1), match.start())
         self.header_end = min(self.starts.values(), default=None)
 
-    def cells(self) -> list[str]:
-        return list(self.starts)
-
     def _header_text(self) -> str:
         if self.header_end is None:
             return self.text
@@ -91,10 +88,6 @@ def source(path: Path) -> LibertySource:
 
 def _library_source(library: str, corner: str) -> LibertySource:
     return source(liberty_path(library, corner))
-
-
-def library_cells(library: str, corner: str = "tt") -> list[str]:
-    return _library_source(library, corner).cells()
 
 
 def has_cell(library: str, cell: str, corner: str = "tt") -> bool:

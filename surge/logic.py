@@ -76,10 +76,6 @@ class Vector:
     output: str
     rest_for_output_high: int
 
-    @property
-    def inverting(self) -> bool:
-        return self.rest_for_output_high == 0
-
     def rest(self, output_high: bool) -> int:
         return self.rest_for_output_high if output_high else 1 - self.rest_for_output_high
 

@@ -2,7 +2,6 @@
 
 import hashlib
 import json
-import math
 from pathlib import Path
 
 from surge import __version__, interpolate
@@ -122,33 +121,3 @@ def load(path):
                 raise ModelError(f"{path}: curve {index}: {error}") from error
     return model
 
-
-class CurveModel:
-    """Playback of one curve: the critical height for a width and the reverse."""
-
-    def __init__(self, record, vdd):
-        self.record = record
-        self.vdd = vdd
-        self.widths = record["widths"]
-        self.heights = record["heights"]
-        self.vmin = record["vmin"]
-
-    def height(self, width):
-        """Critical height, math.inf below Δc(VDD); beyond the last width only the DC bound is known."""
-        if width < self.widths[0]:
-            return math.inf
-        if width > self.widths[-1]:
-            raise ValueError(f"beyond the last width the model gives only the DC bound Vmin = {self.vmin:.4f} V")
-        return interpolate.height_at(self.widths, self.heights, width)
-
-    def width(self, height):
-        """Smallest width that a pulse of this height needs to flip the cell."""
-        if height > self.heights[0]:
-            if height <= self.vdd:
-                return self.widths[0]
-            raise ValueError("no pulse above VDD is modelled")
-        if height <= self.vmin:
-            return math.inf
-        if height < self.heights[-1]:
-            raise ValueError(f"below the last height the model gives only the DC bound Vmin = {self.vmin:.4f} V")
-        return interpolate.width_at(self.widths, self.heights, height)

@@ -31,7 +31,6 @@ def test_interpolation_off_the_grid_in_both_directions(interval):
         height = interpolate.height_at(WIDTHS, HEIGHTS, width)
         assert height == pytest.approx(reference(width), abs=1e-12)
         assert HEIGHTS[interval + 1] < height < HEIGHTS[interval]
-        assert interpolate.width_at(WIDTHS, HEIGHTS, height) == pytest.approx(width, rel=1e-9)
 
 
 def test_interpolation_is_in_log_width_not_linear_width():
@@ -51,8 +50,6 @@ def test_interpolation_refuses_points_outside_and_garbled_curves():
         interpolate.height_at(WIDTHS, HEIGHTS, 4.9e-12)
     with pytest.raises(ValueError):
         interpolate.height_at(WIDTHS, HEIGHTS, 301e-12)
-    with pytest.raises(ValueError):
-        interpolate.width_at(WIDTHS, HEIGHTS, 0.82)
     with pytest.raises(ValueError):
         interpolate.height_at([5e-12, 4e-12], [1.8, 1.0], 4.5e-12)
     with pytest.raises(ValueError):
@@ -105,17 +102,12 @@ def sample_model(tmp_path, **changes):
     return path
 
 
-def test_model_file_round_trip_and_playback(tmp_path):
+def test_model_file_round_trip(tmp_path):
     model = model_file.load(sample_model(tmp_path))
     assert model["header"]["generator"].startswith("surge run")
-    playback = model_file.CurveModel(model["curves"][0], 1.8)
-    assert playback.height(4e-12) == math.inf
-    assert playback.height(20e-12) == pytest.approx(reference(20e-12))
-    assert playback.width(0.70) == math.inf
-    with pytest.raises(ValueError):
-        playback.height(400e-12)
-    with pytest.raises(ValueError):
-        playback.width(0.80)
+    curve = model["curves"][0]
+    assert (curve["widths"], curve["heights"]) == (WIDTHS, HEIGHTS)
+    assert interpolate.height_at(curve["widths"], curve["heights"], 20e-12) == pytest.approx(reference(20e-12))
 
 
 def test_model_file_missing_or_garbled_fails(tmp_path):
