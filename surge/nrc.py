@@ -25,6 +25,7 @@ TAU_FRACTION = 1 - math.exp(-1)
 WINDOW_TAUS = 5
 CHECK_TAUS = 20
 STEP_EDGE = 1e-12
+TAU_POINTS = 1000
 TAU_TRIES = 6
 
 
@@ -275,9 +276,17 @@ class CellBench:
             f"wrdata sweep.txt v({spec.pin.lower()}) v(out)\ndestroy all"
         )
         if not sweep_file.exists():
-            raise CurveFailed("DC sweep wrote no output")
-        data = np.loadtxt(sweep_file)
+            raise SpiceError("the DC sweep wrote no output")
+        try:
+            data = np.loadtxt(sweep_file, ndmin=2)
+        except ValueError as error:
+            raise SpiceError(f"unreadable DC sweep output: {error}") from error
+        if data.shape[1] != 4 or len(data) < 2:
+            raise SpiceError(f"DC sweep output holds {data.shape[0]} rows of {data.shape[1]} columns")
         amplitude = np.abs(data[:, 1] - rest)
+        span = abs(other - rest)
+        if not abs(amplitude[-1] - span) <= SWEEP_STEP / 2:
+            raise SpiceError(f"DC sweep stopped at {amplitude[-1]:.4f} V of {span:.4f} V")
         return amplitude, data[:, 3]
 
     def time_constant(self, spec):
@@ -291,21 +300,20 @@ class CellBench:
         target = self.vdd * (1 - TAU_FRACTION) if spec.state == "high" else self.vdd * TAU_FRACTION
         stop = 200e-12
         for _ in range(TAU_TRIES):
-            lines = self.session.command(
+            step = stop / TAU_POINTS
+            self.session.transient(
                 f"alter @{name}[pulse] = [ {num(rest)} {num(other)} {num(STEP_EDGE)} {num(STEP_EDGE)} {num(STEP_EDGE)} 1 2 ]\n"
-                f"tran {num(stop / 400)} {num(stop)} 0 {num(stop / 400)}\n"
-                f"meas tran surge_tau trig v({spec.pin.lower()}) val={num(self.vdd / 2)} {edge}=1 "
-                f"targ v(out) val={num(target)} {out_edge}=1\n"
-                "print surge_tau\ndestroy all"
+                f"tran {num(step)} {num(stop)} 0 {num(step)}",
+                stop,
+                keep=True,
             )
-            if self.session.dead:
-                raise SpiceError("ngspice ended during the step response")
-            try:
-                value = parse_values(lines, ["surge_tau"])["surge_tau"]
-            except SpiceError:
-                stop *= 4
-                continue
-            if value > 0:
+            value = self.session.measure(
+                f"meas tran surge_tau trig v({spec.pin.lower()}) val={num(self.vdd / 2)} {edge}=1 "
+                f"targ v(out) val={num(target)} {out_edge}=1",
+                "surge_tau",
+            )
+            self.session.checked("destroy all")
+            if value is not None and value > 0:
                 return value
             stop *= 4
         raise CurveFailed("the output does not follow a full-swing input step")
@@ -323,21 +331,17 @@ class CellBench:
             f"alter @{name}[pulse] = [ {num(rest)} {num(peak)} {num(delay)} {num(width / 4)} {num(width / 4)} {num(0.75 * width)} 1 ]\n"
             f"tran {num(tmax)} {num(stop)} 0 {num(tmax)}\n"
             f"let surge_extreme = {extreme}(v(out))\n"
-            "let surge_end = time[length(time)-1]\n"
-            "let surge_start = v(out)[0]\n"
-            "print surge_extreme\nprint surge_end\nprint surge_start\ndestroy all"
+            "let surge_start = v(out)[0]"
         )
         return text, stop
 
     def _run_trial(self, session, spec, width, height, tmax):
         text, stop = self._trial_commands(spec, width, height, tmax)
-        values = session.values(text, ["surge_extreme", "surge_end", "surge_start"])
+        values = session.transient(text, stop, ["surge_extreme", "surge_start"])
         if not rests_at(values["surge_start"], self.vdd, spec.state):
             raise CurveFailed(
                 f"state mismatch: the transient starts at {values['surge_start']:.3f} V, labelled {spec.state}"
             )
-        if values["surge_end"] < stop * (1 - 1e-6):
-            raise SpiceError(f"transient stopped at {values['surge_end']:g} s of {stop:g} s")
         return values["surge_extreme"]
 
     def pulse(self, width, height):
@@ -442,6 +446,10 @@ class CellBench:
             self._restart_if_dead()
             result.status = "failed"
             result.reason = f"ngspice failed outside a trial: {error}"
+        except Exception as error:
+            self._restart_if_dead()
+            result.status = "failed"
+            result.reason = f"{type(error).__name__}: {error}"
         result.trials = self.trials
         result.retries = self.retries
         return result

@@ -12,13 +12,18 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 DECKS = Path(__file__).parent / "decks"
 
 ERROR_PATTERNS = (
-    re.compile(r"^\s*error", re.IGNORECASE),
+    re.compile(r"^\s*(fatal )?error", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
     re.compile(r"unknown (subckt|model|device)", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"is not available or has zero length", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
 )
+
+# relative distance of a transient's last time point from its stop time
+END_TOLERANCE = 1e-6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(" + NUMBER + r")\s*$")
@@ -68,6 +73,16 @@ def prepare_folder(folder):
 
 def error_lines(lines):
     return [line for line in lines if any(p.search(line) for p in ERROR_PATTERNS)]
+
+
+def measure_missed(line, name):
+    """True for the line ngspice 45 prints when `meas` finds no target crossing."""
+    return re.match(rf"^\s*Error: measure\s+{re.escape(name)}\s+trig\(TARG\)\s*:\s*out of interval", line) is not None
+
+
+def check_end(end, stop):
+    if not abs(end - stop) <= END_TOLERANCE * stop:
+        raise SpiceError(f"transient stopped at {end:g} s of {stop:g} s")
 
 
 def parse_values(lines, names):
@@ -163,6 +178,36 @@ class Session:
     def values(self, text, names):
         """Run commands that must print each name once, and fail on any error line."""
         return parse_values(self.checked(text), names)
+
+    def transient(self, text, stop, names=(), keep=False):
+        """Run commands holding one `tran`, print names, and fail unless it reached its stop time.
+
+        The plot is destroyed afterwards unless keep is set.
+        """
+        prints = "".join(f"print {name}\n" for name in names)
+        values = self.values(
+            f"{text}\nlet surge_end = time[length(time)-1]\nprint surge_end\n{prints}"
+            + ("" if keep else "destroy all"),
+            ["surge_end", *names],
+        )
+        check_end(values["surge_end"], stop)
+        return values
+
+    def measure(self, text, name):
+        """Run a `meas` on the current plot: its value, or None when the target is never crossed.
+
+        ngspice prints an error line for a `meas` whose target is not reached
+        in the window. We take only that line as an answer, and any other
+        error line, a missed trigger included, fails as usual.
+        """
+        lines = self.command(text)
+        missed = [line for line in lines if measure_missed(line, name)]
+        errors = [line for line in error_lines(lines) if line not in missed]
+        if errors:
+            raise SpiceError(errors[0].strip(), "\n".join(lines))
+        if missed:
+            return None
+        return self.values(f"print {name}", [name])[name]
 
     def close(self):
         if self.process.poll() is None and not self.dead:
