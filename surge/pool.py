@@ -3,7 +3,8 @@
 import hashlib
 import json
 import queue
-from concurrent.futures import ThreadPoolExecutor
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 SOURCES = Path(__file__).parent
@@ -33,11 +34,24 @@ class Cache:
         digest.update(json.dumps(job, sort_keys=True).encode())
         return digest.hexdigest()
 
-    def get(self, key):
+    def get(self, key, fields=(), report=None):
+        """The stored result, or None; an entry that is unreadable or lacks a field is a miss and is reported."""
         path = self.folder / f"{key}.json"
         if not path.exists():
             return None
-        return json.loads(path.read_text())
+        try:
+            result = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            reason = str(error)
+        else:
+            if not isinstance(result, dict):
+                reason = f"holds a {type(result).__name__}, not a result"
+            elif any(field not in result for field in fields):
+                reason = "no " + ", ".join(field for field in fields if field not in result)
+            else:
+                return result
+        print(f"cache: unreadable entry {path} ({reason}), simulating again", file=report or sys.stderr)
+        return None
 
     def put(self, key, result):
         path = self.folder / f"{key}.json"
@@ -63,13 +77,25 @@ class Pool:
         finally:
             self.free.put(folder)
 
-    def map(self, function, arguments):
-        """Results in the order of the arguments; an exception in a job is returned, not raised."""
+    def map(self, function, arguments, done=None):
+        """Results in the order of the arguments; an exception in a job is returned, not raised.
+
+        done(argument, result) is called in the calling thread as each job finishes.
+        """
+        arguments = list(arguments)
+
         def guarded(argument):
             try:
                 return self._run(function, argument)
             except Exception as error:  # every job reports, so one crash loses no other result
                 return error
 
+        results = [None] * len(arguments)
         with ThreadPoolExecutor(max_workers=self.workers) as executor:
-            return list(executor.map(guarded, arguments))
+            futures = {executor.submit(guarded, argument): index for index, argument in enumerate(arguments)}
+            for future in as_completed(futures):
+                index = futures[future]
+                results[index] = future.result()
+                if done is not None:
+                    done(arguments[index], results[index])
+        return results

@@ -1,3 +1,5 @@
+import threading
+
 import pytest
 
 from surge import capacitance, pending
@@ -63,6 +65,60 @@ def test_pool_gives_each_worker_its_own_folder_and_keeps_going_after_a_crash(tmp
     assert [r for r in results if not isinstance(r, Exception)] == [0, 10, 30, 40, 50]
     assert isinstance(results[2], RuntimeError)
     assert len(set(seen)) <= 3
+
+
+@pytest.mark.parametrize("workers", [2, 4])
+def test_jobs_in_flight_at_once_have_different_folders(tmp_path, workers):
+    pool = Pool(tmp_path, workers)
+    # The timeout only turns a pool that never runs its jobs side by side into a failure, not a hang.
+    barrier = threading.Barrier(workers, timeout=60)
+
+    def job(folder, argument):
+        barrier.wait()
+        return folder
+
+    folders = pool.map(job, range(workers))
+    assert not any(isinstance(folder, Exception) for folder in folders)
+    assert len(set(folders)) == workers
+
+
+def test_every_finished_job_is_reported_once_with_its_result(tmp_path):
+    reported = {}
+
+    def job(folder, argument):
+        if argument == 3:
+            raise RuntimeError("crash")
+        return argument * 10
+
+    def done(argument, result):
+        assert argument not in reported
+        reported[argument] = result
+
+    results = Pool(tmp_path, 2).map(job, range(5), done=done)
+    assert [reported[argument] for argument in range(5)] == results
+    assert isinstance(reported[3], RuntimeError)
+
+
+def test_an_unreadable_cache_entry_is_a_miss(tmp_path, capsys):
+    cache = Cache(tmp_path, {})
+    key = cache.key("deck", {"width": 1})
+    cache.put(key, {"value": 3})
+    path = tmp_path / f"{key}.json"
+    path.write_text("{garbage")
+    assert cache.get(key) is None
+    report = capsys.readouterr().err.splitlines()
+    assert len(report) == 1 and str(path) in report[0]
+    cache.put(key, {"value": 4})
+    assert cache.get(key, ["value"]) == {"value": 4}
+    assert capsys.readouterr().err == ""
+
+
+def test_a_cache_entry_without_a_field_is_a_miss(tmp_path, capsys):
+    cache = Cache(tmp_path, {})
+    key = cache.key("deck", {"width": 1})
+    cache.put(key, {"value": 3})
+    assert cache.get(key, ["value", "trials"]) is None
+    assert "no trials" in capsys.readouterr().err
 
 
 # charge over swing
