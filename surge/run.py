@@ -15,14 +15,14 @@ LOAD_MULTIPLES = (1, 4)
 LIMIT_CELL = "inv_1"
 LIMIT_FORM = "hd"
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+RESULT_FIELDS = {"capacitance": ("pins",), "limit": ("widths", "delta_max"), "curves": ("curves", "trials")}
 
 
 class Study:
     """Kit facts shared by every job of one run."""
 
-    def __init__(self, build, workers, eta=nrc.ETA):
+    def __init__(self, build, workers):
         self.build = Path(build)
-        self.eta = eta
         self.models = kit.model_section(CORNER)
         root = kit.pdk_root()
         self.model_shas = {
@@ -67,12 +67,16 @@ class Study:
             "load": 1e-15,
         }
 
-    def cached(self, folder, kind, context, job, work):
+    def key(self, kind, context, job):
         deck = json.dumps(context, sort_keys=True)
-        key = self.cache.key(deck, dict(job, kind=kind, netlist=self.netlist_shas[context["form"]]))
-        hit = self.cache.get(key)
+        return self.cache.key(deck, dict(job, kind=kind, netlist=self.netlist_shas[context["form"]]))
+
+    def cached(self, folder, kind, context, job, work):
+        """A job's result from the cache, or from work(folder); hits are marked cached."""
+        key = self.key(kind, context, job)
+        hit = self.cache.get(key, RESULT_FIELDS.get(kind, ()))
         if hit is not None:
-            return hit
+            return dict(hit, cached=True)
         result = work(folder)
         if result.get("failed"):
             return result
@@ -121,13 +125,18 @@ def largest_capacitance(capacitances):
     return max(values)
 
 
+def limit_load(capacitances):
+    """The largest load of the study, at which Δmax is measured."""
+    return max(LOAD_MULTIPLES) * largest_capacitance(capacitances)
+
+
 def limit_job(study, folder, load):
     context = study.deck_context(LIMIT_FORM, LIMIT_CELL)
     library = kit.form_info(LIMIT_FORM).library
 
     def work(folder):
         widths = {}
-        bench = nrc.CellBench(folder, context, context["vdd"], study.eta, log_name="limit.log")
+        bench = nrc.CellBench(folder, context, context["vdd"], nrc.ETA, log_name="limit.log")
         try:
             for spec in curve_specs(library, LIMIT_CELL, {"A": 1.0}, multiples=(1,)):
                 spec.load = load
@@ -141,7 +150,7 @@ def limit_job(study, folder, load):
             bench.close()
         return {"widths": widths, "delta_max": integration_limit(widths)}
 
-    return study.cached(folder, "limit", context, {"load": load, "eta": study.eta}, work)
+    return study.cached(folder, "limit", context, {"load": load, "eta": nrc.ETA}, work)
 
 
 # curves
@@ -167,7 +176,7 @@ def curves_job(study, folder, form, cell, capacitances, delta_max):
     specs = curve_specs(library, cell, capacitances)
 
     def work(folder):
-        bench = nrc.CellBench(folder, context, context["vdd"], study.eta, log_name=f"{form}_{cell}.log")
+        bench = nrc.CellBench(folder, context, context["vdd"], nrc.ETA, log_name=f"{form}_{cell}.log")
         try:
             curves = [bench.curve(spec, delta_max) for spec in specs]
         finally:
@@ -180,16 +189,87 @@ def curves_job(study, folder, form, cell, capacitances, delta_max):
             )
         return result
 
-    job = {"specs": [asdict(spec) for spec in specs], "delta_max": delta_max, "eta": study.eta}
+    job = {"specs": [asdict(spec) for spec in specs], "delta_max": delta_max, "eta": nrc.ETA}
     return study.cached(folder, "curves", context, job, work)
 
 
-def run(forms, cells, build="build", models_root=None, workers=None, out=sys.stdout):
+# progress and failures
+
+def failure(result):
+    """The reason a job failed, or None."""
+    if isinstance(result, Exception):
+        return f"{type(result).__name__}: {result}"
+    return result.get("failed")
+
+
+def counter(stream, total, describe):
+    """A pool callback that prints one numbered line per finished job."""
+    count = 0
+
+    def done(job, result):
+        nonlocal count
+        count += 1
+        print(f"[{count}/{total}] {describe(job, result)}", file=stream, flush=True)
+
+    return done
+
+
+def cached_mark(result):
+    return " (cached)" if isinstance(result, dict) and result.get("cached") else ""
+
+
+def describe_capacitance(job, result):
+    form, cell = job
+    if isinstance(result, Exception):
+        return f"capacitance {form} {cell}: failed: {failure(result)}"
+    pins = ", ".join(f"{pin} {data['capacitance'] * 1e15:.3f} fF" for pin, data in result["pins"].items())
+    return f"capacitance {form} {cell}: {pins}{cached_mark(result)}"
+
+
+def describe_limit(load, result):
+    head = f"integration limit, {LIMIT_FORM} {LIMIT_CELL} at {load * 1e15:.2f} fF"
+    reason = failure(result)
+    if reason:
+        return f"{head}: failed: {reason}"
+    widths = ", ".join(f"{state} {width * 1e12:.2f} ps" for state, width in sorted(result["widths"].items()))
+    return f"{head}: delta_max {result['delta_max'] * 1e12:.2f} ps ({widths}){cached_mark(result)}"
+
+
+def describe_curves(job, result):
+    form, cell = job
+    if isinstance(result, Exception):
+        return f"{form} {cell}: failed: {failure(result)}"
+    records = result["curves"]
+    good = [record for record in records if record["status"] == "ok"]
+    text = f"{form} {cell}: {len(good)} of {len(records)} curves"
+    psis = [record["psi"] for record in good]
+    if psis:
+        text += f", psi {min(psis) * 1e12:.1f} to {max(psis) * 1e12:.1f} V*ps"
+    return text + f", {result['trials']} trials{cached_mark(result)}"
+
+
+def drop_stale(path, out):
+    """Remove a model file left by an earlier run, so that nothing judges it as this run's."""
+    if path.exists():
+        path.unlink()
+        print(f"removed the model file of an earlier run, {path}", file=out)
+
+
+def run(forms, cells, build="build", models_root=None, workers=None, out=None, progress=None):
     """Measure and write the model files; returns the exit status."""
+    out = out or sys.stdout
+    progress = progress or sys.stderr
     workers = workers or len(os.sched_getaffinity(0)) or 1
     study = Study(build, workers)
     models_root = Path(models_root or Path(build) / "models")
-    status = 0
+    jobs = [(form, cell) for form in forms for cell in cells]
+    paths = {job: model_file.model_path(models_root, CORNER, *job) for job in jobs}
+
+    def fail_every_cell(reason):
+        for form, cell in jobs:
+            print(f"failed: {form} {cell}: {reason}", file=out)
+            drop_stale(paths[(form, cell)], out)
+        return 1
 
     findings = kit.twin_check(kit.STUDY_CELLS)
     for finding in findings:
@@ -198,41 +278,56 @@ def run(forms, cells, build="build", models_root=None, workers=None, out=sys.std
 
     # capacitance of every pin, every form
     cap_jobs = [(form, cell) for form in kit.FORMS for cell in present]
-    results = study.pool.map(lambda folder, job: capacitance_job(study, folder, *job), cap_jobs)
+    results = study.pool.map(
+        lambda folder, job: capacitance_job(study, folder, *job), cap_jobs,
+        done=counter(progress, len(cap_jobs), describe_capacitance),
+    )
     capacitances = {}
+    missing = []
     for (form, cell), result in zip(cap_jobs, results):
         if isinstance(result, Exception):
-            raise result
+            print(f"failed: capacitance {form} {cell}: {failure(result)}", file=out)
+            missing.append(f"{form} {cell}")
+            continue
         capacitances[(form, cell)] = {pin: data["capacitance"] for pin, data in result["pins"].items()}
         for pin, data in result["pins"].items():
             print(f"capacitance {form} {cell} {pin} = {data['capacitance'] * 1e15:.3f} fF", file=out)
-    largest = largest_capacitance(capacitances)
 
-    # integration limit
-    limit = study.pool.map(lambda folder, load: limit_job(study, folder, load), [4 * largest])[0]
-    if isinstance(limit, Exception):
-        raise limit
-    if limit.get("failed"):
-        print(f"error: integration limit: {limit['failed']}", file=out)
-        return 1
+    # integration limit, which needs every pin's capacitance
+    if missing:
+        print(f"error: integration limit: no capacitance of {', '.join(missing)}", file=out)
+        return fail_every_cell("no integration limit")
+    load = limit_load(capacitances)
+    limit = study.pool.map(
+        lambda folder, load: limit_job(study, folder, load), [load],
+        done=counter(progress, 1, describe_limit),
+    )[0]
+    reason = failure(limit)
+    if reason:
+        print(f"error: integration limit: {reason}", file=out)
+        return fail_every_cell("no integration limit")
     delta_max = limit["delta_max"]
-    print(f"delta_max = {delta_max * 1e12:.2f} ps (hd {LIMIT_CELL} at {4 * largest * 1e15:.2f} fF)", file=out)
+    print(f"delta_max = {delta_max * 1e12:.2f} ps (hd {LIMIT_CELL} at {load * 1e15:.2f} fF)", file=out)
 
     # curves
-    jobs = [(form, cell) for form in forms for cell in cells]
     results = study.pool.map(
-        lambda folder, job: curves_job(study, folder, job[0], job[1], capacitances[job], delta_max), jobs
+        lambda folder, job: curves_job(study, folder, job[0], job[1], capacitances[job], delta_max), jobs,
+        done=counter(progress, len(jobs), describe_curves),
     )
+    status = 0
     for (form, cell), result in zip(jobs, results):
+        path = paths[(form, cell)]
         if isinstance(result, Exception):
-            raise result
+            print(f"failed: {form} {cell}: {failure(result)}", file=out)
+            drop_stale(path, out)
+            status = 1
+            continue
         info = kit.form_info(form)
         vdd, temp = kit.operating_point(info.library, CORNER)
         head = model_file.header(
-            info.library, form, kit.cell_name(info.library, cell), CORNER, vdd, temp, study.eta, delta_max,
+            info.library, form, kit.cell_name(info.library, cell), CORNER, vdd, temp, nrc.ETA, delta_max,
             study.netlist_shas[form], study.model_shas,
         )
-        path = model_file.model_path(models_root, CORNER, form, cell)
         model_file.write(path, {"header": head, "curves": result["curves"]})
         good = sum(record["status"] == "ok" for record in result["curves"])
         print(f"{form} {cell}: {good} of {len(result['curves'])} curves, {path}", file=out)
