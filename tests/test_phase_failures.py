@@ -10,7 +10,8 @@ from surge.run import Study
 VDD = 1.8
 CHECK_VERDICTS = ("does not sensitise", "state mismatch")
 
-# one line for each pattern, as ngspice 45 printed them in tests/test_ngspice_errors.py
+# One line for each pattern, as ngspice 45 printed them in the small failure decks of
+# the error-text tests, with node and vector names changed to this bench's.
 ERROR_TEXTS = [
     'doAnalyses: TRAN:  Timestep too small; time = 5e-10, timestep = 1.25e-24: trouble with node "out"',
     "tran simulation(s) aborted",
