@@ -51,7 +51,8 @@ REWRITES = {
 
 
 class Faulty(spice.Session):
-    """A session that fails in one phase: an error line, a killed process, a short run or a bad command."""
+    """A session that fails in one phase: an error line, a killed process, a short run, garbled output
+    or a command that ngspice refuses."""
 
     phase = None
     mode = None
@@ -67,6 +68,8 @@ class Faulty(spice.Session):
         lines = super().command(text)
         if hit and self.mode == "line":
             lines = lines + [self.text]
+        if hit and self.mode == "garble":
+            (self.folder / "sweep.txt").write_text(" 0.0 0.0 0.0 1.8\n 1e-3 1e-3 garbled\n")
         if hit and self.mode == "short":
             if self.phase == "sweep":
                 sweep = self.folder / "sweep.txt"
@@ -153,7 +156,27 @@ def test_a_run_that_stops_short_is_an_ngspice_error(bench, plant, phase):
         run_phase(bench, phase)
 
 
+def test_garbled_sweep_output_is_an_ngspice_error(bench, plant):
+    plant("sweep", "garble")
+    with pytest.raises(spice.SpiceError, match="unreadable DC sweep output"):
+        run_phase(bench, "sweep")
+
+
 # whole curves
+
+def test_garbled_sweep_output_fails_only_its_curve(bench, plant):
+    plant("sweep", "garble")
+    check_reason(bench.curve(SPEC, 300e-12), "sweep")
+
+
+def test_an_unexpected_exception_fails_only_its_curve(bench, plant, monkeypatch):
+    monkeypatch.setattr(bench, "time_constant", lambda spec: 1 / 0)
+    curve = bench.curve(SPEC, 300e-12)
+    assert curve.status == "failed" and curve.reason == "ZeroDivisionError: division by zero"
+    monkeypatch.undo()
+    vmin, margin, tau, _ = bench.prepare(SPEC)
+    assert 0.6 < margin < vmin < 1.0 and tau > 0
+
 
 @pytest.mark.parametrize("phase", PHASES)
 @pytest.mark.parametrize("mode", ["rewrite", "line", "kill"])
