@@ -5,7 +5,7 @@ import json
 import math
 from pathlib import Path
 
-from surge import __version__, interpolate
+from surge import __version__, interpolate, nrc
 
 FORMAT = "surge-nrc 1"
 
@@ -20,7 +20,7 @@ PULSE = {
 WINDOW = {
     "end": "trailing edge end plus five output time constants",
     "time_constants": 5,
-    "max_step_per_width": 0.05,
+    "max_step_per_width": nrc.MAX_STEP_PER_WIDTH,
 }
 
 CURVE_FIELDS = (

@@ -23,6 +23,8 @@ SWEEP_STEP = 1e-3
 REST_TOLERANCE = 0.10
 TAU_FRACTION = 1 - math.exp(-1)
 WINDOW_TAUS = 5
+# Δ/20 read the inv_8 (output high) up to 4.4 mV low at Δc(VDD) against Δ/400, Δ/40 within 1.6 mV
+MAX_STEP_PER_WIDTH = 1 / 40
 CHECK_TAUS = 20
 STEP_EDGE = 1e-12
 TAU_TRIES = 6
@@ -343,7 +345,7 @@ class CellBench:
     def pulse(self, width, height):
         """Output extreme for one pulse; a failed transient is retried once in its own process."""
         spec = self.spec
-        tmax = width / 20
+        tmax = width * MAX_STEP_PER_WIDTH
         self.trials += 1
         try:
             return self._run_trial(self.session, spec, width, height, tmax)

@@ -60,7 +60,7 @@ class FailingBench(nrc.CellBench):
 
     def _trial_commands(self, spec, width, height, tmax):
         text, stop = super()._trial_commands(spec, width, height, tmax)
-        retry = tmax < width / 20 * 0.5
+        retry = tmax < width * nrc.MAX_STEP_PER_WIDTH * 0.5
         if self.bad_width and abs(width - self.bad_width) < 1e-18 and (self.fail_retry or not retry):
             text = text.replace(f"tran {nrc.num(tmax)} {nrc.num(stop)}", f"tran {nrc.num(tmax)} -1")
         return text, stop
