@@ -39,9 +39,7 @@ POWER_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 # pulse and window that this bench implements
 PULSE_SHAPE = "symmetric trapezoid from an ideal source"
 PULSE_WIDTH = "at half height"
-WINDOW_END = "trailing edge end plus {} output time constants"
-COUNT_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six",
-               7: "seven", 8: "eight", 9: "nine", 10: "ten", 11: "eleven", 12: "twelve"}
+WINDOW_END = "end of the trailing edge plus time_constants output time constants"
 SHAPE_TOLERANCE = 1e-9
 
 # circuit checks
@@ -318,9 +316,8 @@ def read_shape(head):
     taus = header_number(window, "time_constants", "window")
     if taus <= 0:
         raise BadInput(f"window time_constants {taus:g} must be positive")
-    end = WINDOW_END.format(COUNT_WORDS.get(taus, format(taus, "g")))
-    if window.get("end") != end:
-        raise BadInput(f"window end {window.get('end')!r} is not implemented here, expected {end!r}")
+    if window.get("end") != WINDOW_END:
+        raise BadInput(f"window end {window.get('end')!r} is not implemented here, only {WINDOW_END!r}")
     max_step = header_number(window, "max_step_per_width", "window")
     if not 0 < max_step <= edge:
         raise BadInput(f"window max_step_per_width {max_step:g} must lie above 0 and at most the edge {edge:g}")

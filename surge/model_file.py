@@ -17,7 +17,7 @@ PULSE = {
 }
 
 WINDOW = {
-    "end": "trailing edge end plus five output time constants",
+    "end": "end of the trailing edge plus time_constants output time constants",
     "time_constants": 5,
     "max_step_per_width": nrc.MAX_STEP_PER_WIDTH,
 }

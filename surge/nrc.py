@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from surge import interpolate, psi as psi_module
-from surge.spice import Session, SpiceError, num, parse_values, render
+from surge.spice import Session, SpiceError, num, render
 
 ETA = 0.25
 

@@ -245,8 +245,7 @@ REFUSED = {
     "no_time_constants": set_field("window", "time_constants", DELETE),
     "time_constants_as_text": set_field("window", "time_constants", "5"),
     "zero_time_constants": set_field("window", "time_constants", 0),
-    "time_constants_against_end": set_field("window", "time_constants", 6),
-    "end": set_field("window", "end", "pulse end plus five output time constants"),
+    "end": set_field("window", "end", "end of the pulse plus time_constants output time constants"),
     "no_step": set_field("window", "max_step_per_width", DELETE),
     "zero_step": set_field("window", "max_step_per_width", 0),
     "step_past_the_edge": set_field("window", "max_step_per_width", 0.25 + 1e-9),
@@ -351,3 +350,24 @@ def test_side_input_at_0_is_unsensitized(tmp_path, capsys):
     assert status == 1
     assert printed == {"curves": "1", "unsensitized": "1", "state_mismatch": "0"}
     assert "unsensitized, the output does not follow a full-swing step" in err
+
+
+# Copies that must agree with the product
+
+def test_bench_and_product_sample_and_end_the_step_response_alike():
+    from surge import nrc, spice
+    assert playback.TAU_POINTS == nrc.TAU_POINTS
+    assert playback.END_TOLERANCE == spice.END_TOLERANCE
+    assert playback.TAU_SHARE == nrc.TAU_FRACTION
+    assert playback.CHECK_TAUS == nrc.CHECK_TAUS
+    assert playback.REST_TOLERANCE == nrc.REST_TOLERANCE
+
+
+def test_the_header_gives_the_bench_the_product_pulse_and_window():
+    from surge import model_file, nrc
+    head = model_file.header("sky130_fd_sc_hd", "hd", "sky130_fd_sc_hd__inv_8", "tt", 1.8, 25.0, nrc.ETA,
+                             300e-12, "0" * 64, {})
+    shape = playback.read_shape(head)
+    assert (shape.delay, shape.edge, shape.flat) == (0.25, 0.25, 0.75)
+    assert shape.window_taus == nrc.WINDOW_TAUS
+    assert shape.max_step == nrc.MAX_STEP_PER_WIDTH

@@ -248,7 +248,7 @@ def test_transient_end_within_one_ppm(scripted, setting, share, fails):
 def test_pulse_and_window_follow_the_header(scripted, setting):
     head = setting.model["header"]
     head["pulse"] = dict(head["pulse"], delay_per_width=0.5, edge_per_width=0.2, flat_per_width=0.8)
-    head["window"] = dict(head["window"], end="trailing edge end plus seven output time constants",
+    head["window"] = dict(head["window"], end="end of the trailing edge plus time_constants output time constants",
                           time_constants=7, max_step_per_width=0.02)
     setting.shape = playback.read_shape(head)
     bench = playback.CurveBench(setting.folder, "curve0", setting, setting.model["curves"][0])
@@ -267,7 +267,7 @@ def test_pulse_and_window_follow_the_header(scripted, setting):
 
 def test_sample_header_gives_the_product_pulse():
     shape = playback.read_shape(copy.deepcopy(json.loads(CASE.read_text())["header"]))
-    assert shape == playback.Shape(0.25, 0.25, 0.75, 5.0, 0.05)
+    assert shape == playback.Shape(0.25, 0.25, 0.75, 5.0, 0.025)
     assert shape.stop(100 * PS, 40 * PS) == pytest.approx(350 * PS, rel=1e-12, abs=0)
 
 
