@@ -126,7 +126,10 @@ def sweep_figures(amplitude, vout, vdd, state, eta):
 
 
 def log_grid(start, stop, count):
-    return [float(x) for x in np.exp(np.linspace(math.log(start), math.log(stop), count))]
+    # exp(log(x)) can miss x by an ulp, and a last width just short of Δmax has no ψ
+    grid = [float(x) for x in np.exp(np.linspace(math.log(start), math.log(stop), count))]
+    grid[0], grid[-1] = float(start), float(stop)
+    return grid
 
 
 def bisect_height(flips, low, high, stop=HEIGHT_STOP, steps=HEIGHT_STEPS):

@@ -168,6 +168,13 @@ def test_garbled_sweep_fails(amplitude, vout):
         nrc.sweep_figures(amplitude, vout, VDD, "high", 0.25)
 
 
+@pytest.mark.parametrize("stop", [1.01987e-9, 300.76e-12, 301.38e-12] + list(np.geomspace(20e-12, 2e-9, 40)))
+def test_grid_ends_exactly_at_its_limits(stop):
+    grid = nrc.log_grid(5.52e-12, stop, 12)
+    assert grid[0] == 5.52e-12 and grid[-1] == stop
+    assert all(a < b for a, b in zip(grid, grid[1:]))
+
+
 def test_grid_is_log_spaced_from_the_critical_width():
     grid = nrc.log_grid(7e-12, 300e-12, 12)
     assert grid[0] == pytest.approx(7e-12) and grid[-1] == pytest.approx(300e-12)
