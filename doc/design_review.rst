@@ -108,7 +108,9 @@ lacks, and per-trial status and retry are simpler to detect and test this
 way. The requirements ask for ngspice in batch mode; pipe mode is the
 scripted, non-interactive mode that a driving program uses, and no run needs
 a terminal. One reviewer, who saw only the requirements, the plan and the
-change, worked cases through it on scratch decks.
+change, worked cases through it on scratch decks. Those decks and their logs
+were not kept, so the figures in the table below (the pfet Vth of the retry
+folder, for example) can't be rerun from the repository.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +188,9 @@ Two cases were found by reading the plan and the specification. Both concern
 Monte Carlo, which is not built yet, so each rule now stands in the pending
 row of that part. Each was first shown by the shortest simulation that would
 show it, with the kit's mismatch (section ``tt_mm``) on scratch decks.
+Those decks and their logs were not kept, so the spreads and sample counts
+below can't be rerun from the repository. The Monte Carlo build will measure
+them again with its own committed decks.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +227,167 @@ show it, with the kit's mismatch (section ``tt_mm``) on scratch decks.
        Δc(VDD) of all samples.
      - Not built yet. The rule stands in the pending row
        ``surge:montecarlo:samples``.
+
+Review of the first path
+------------------------
+
+Once inv_8 and nand3_1 were built in the three forms, the code and the method
+were read again, and each suspected fault was tried as a change on a copy. The
+search itself held: an independent critical-height search at widths that
+neither the product nor its bench uses agreed with the committed models
+within 2 mV. The cases below are the places where a fault passed CI, a
+finished result was lost, or a figure had no test that could fail. The copies
+used in that review were not kept. Each fix came with a test that failed on
+the code before it, and the planted bench bugs are kept as patches in
+``tests/mutants/``, each applied to a copy by ``tests/test_mutants.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The pending check matched check names and keywords, so ``hd:spec``,
+       ``hd:spec:*``, ``hd:spec:inv_8_*`` and ``*:spec:nand3_1*`` passed it,
+       signoff ended SIGNOFF OPEN with exit 0 and CI was green with a
+       playback row missed. A row at 12 mV against 10 mV under
+       ``toy:spec:*  tool: ...`` did the same.
+     - high
+     - The keyword matcher is gone. ``surge.verdict`` reads every item of
+       each report.json after signoff and accepts OPEN only for a
+       ``liberty:.../present`` item under a row that names it and gives its
+       measured error, or for an item of signoff's own checks (never
+       ``spec`` or ``goals``) under a ``tool:`` row whose ``stand-in: NAME``
+       recorded a pass in ``build/checks/NAME.json`` during the same make
+       invocation. The pending list refuses a row whose name is neither a
+       configuration nor ``surge``.
+     - ``tests/test_verdict.py`` on ten real signoff reports in
+       ``tests/fixtures/signoff_reports/`` (made by
+       ``tests/cases/verdict/make_fixtures.py``); ``tests/test_pending.py``
+   * - 2
+     - A ``ValueError`` in one curves job was re-raised before any model
+       file was written, so the finished cells were lost.
+     - high
+     - Every exception of a capacitance, limit or curves job, and of a
+       curve, becomes a failed record with its reason. Every other model
+       file is written, a model file of the failed cell left by an earlier
+       run is removed, and the run exits 1.
+     - ``test_one_crashed_job_loses_no_other_model_file`` (four jobs, one
+       raises) and the other crashed-job tests in ``tests/test_run.py``
+   * - 3
+     - The step response ran outside the checked path with no end-time
+       check, so an injected "Timestep too small" still gave a time
+       constant, and a failed measurement read "does not sensitise", the
+       text by which the a21oi_2 fault is to be caught.
+     - high
+     - The rest point, the DC sweep and the step response run through the
+       checked path with the end-time check. Only ngspice's own "out of
+       interval" line of the ``meas`` is taken as a missed target. Any other
+       failure reads "ngspice failed outside a trial" with the log line.
+     - ``tests/test_phase_failures.py`` injects every caught error text
+       into each phase and checks that none gives "does not sensitise" or
+       "state mismatch"; ``tests/test_ngspice_errors.py`` uses real ngspice
+       failures
+   * - 4
+     - Linear interpolation in Δ in place of PCHIP in ln Δ inside the
+       playback bench moved a height by 31 mV and passed every test. Dead
+       code stood in the package (``CurveModel``, ``width_at``,
+       ``library_cells``, ``Vector.inverting``, the ``eta`` argument of
+       ``Study``).
+     - high
+     - The bench's lookups are tested against hand-computed
+       Fritsch-Carlson values. The dead code is removed.
+     - ``test_model_height_against_hand_values`` and
+       ``test_model_width_against_hand_values`` (first, a middle and the
+       last interval, both directions); mutant ``linear_in_delta``
+   * - 5
+     - Loosening the bench's rest check to 10 VDD or removing its
+       long-pulse flip check passed every test.
+     - high
+     - Model files with a swapped state label and with nand3_1 B at 0 are
+       played back against the kit netlist, and the rest check is tested
+       just past and just inside 10 % of the rail.
+     - ``test_swapped_state_label_is_a_state_mismatch``,
+       ``test_side_input_at_0_is_unsensitized`` and the rest-level tests;
+       mutants ``rest_ten_vdd`` and ``no_long_pulse_check``
+   * - 6
+     - Δmax at the largest capacitance instead of four times it, or loads
+       at 1x and 2x, passed every test.
+     - medium
+     - The limit's load is one product function, ``run.limit_load``.
+     - ``test_delta_max_against_a_bisection_of_our_own`` (301.22 ps from
+       the test's own deck and bisection against the product's 301.38 ps,
+       +0.05 %); the load tests in ``tests/test_run.py``
+   * - 7
+     - The pool test passed when every worker got ``worker0``, and a cache
+       key without the model files' digests passed every test.
+     - medium
+     - None needed in the product.
+     - ``test_jobs_in_flight_at_once_have_different_folders`` (a barrier);
+       ``test_study_key_follows_every_model_file_byte_and_the_ngspice_version``
+   * - 8
+     - The bench and the product differed in the step response's sample
+       step (stop/400 against stop/1000), the end-time tolerance (1e-6
+       against 1e-5) and the ``.subckt`` reading, and the bench hard-coded
+       the pulse and window that the model header declares.
+     - medium
+     - Both sample at stop/1000 and check the end time two-sided at 1e-6.
+       The bench reads the pulse, window and step from the header and
+       refuses a shape it does not implement or a header without
+       ``temperature``. Real ngspice failures whose lines the driver
+       missed (a singular matrix and a missing vector) are caught now.
+     - the header and agreement tests in ``tests/test_playback.py``;
+       ``tests/test_ngspice_errors.py``
+   * - 9
+     - At a maximum step of Δ/20 the hd inv_8 (output high, 1x load) read
+       3.53 mV low at Δc(VDD) against the same search at Δ/200, and nine
+       of 36 curve points of inv_8 and nand3_1 in the three forms were more
+       than 2 mV off.
+     - medium
+     - The step is Δ/40, stated in the model header, so the bench follows
+       it. The worst of the 36 points is then 1.56 mV from Δ/400.
+     - ``test_height_against_a_ten_times_finer_step``; the table in
+       ``tests/cases/time_step/step_40.txt`` and its generator
+   * - 10
+     - The hd_cdl ``no_liberty`` reason said that the hd Liberty is signed
+       off in hd.toml, which no Liberty yet is. ``make setup`` with a
+       virtual environment present and ngspice off PATH said "Nothing to
+       be done". This file quoted scratch decks that are not kept.
+     - low
+     - The reason says what is true. Every make target checks the tools
+       first. The sections above say that their decks were not kept.
+     - the make tests in ``tests/test_verdict.py``
+   * - 11
+     - ``surge run`` was silent for minutes.
+     - low
+     - One numbered line per finished capacitance, limit or curves job on
+       stderr, with the figures of that job.
+     - ``test_progress_is_one_numbered_line_per_finished_job``
+   * - 12
+     - Mutants of the bench's searches survived every test: the height
+       bisection's midpoint and its two flags, the width search's first
+       bracket, doubling and halving steps, the offset grid's clearance
+       and the height bound above VDD.
+     - medium
+     - Tests of the searches on synthetic flip rules with hand values.
+     - ``tests/test_playback_search.py``; eleven mutants of these in
+       ``tests/mutants/``, each killed
+   * - 13
+     - A cache entry overwritten with ``{garbage`` ended ``surge run`` with
+       a JSON traceback.
+     - medium
+     - An unreadable entry, or one that lacks a field, is a miss, is
+       reported in one line with its path and is simulated again.
+     - ``test_an_unreadable_cache_entry_is_simulated_again``
+   * - 14
+     - Found while signing off these repairs: the width grid's last point
+       was ``exp(log(end))``, which can fall an ulp short of Δmax, and ψ
+       then refused the curve. Under the η fault the hd inv_8 build failed
+       this way, which signoff counts as no catch.
+     - high
+     - The grid's first and last widths are set to the limits exactly.
+     - ``test_grid_ends_exactly_at_its_limits``; the η fault in CI

@@ -99,4 +99,5 @@ def test_delta_max_against_a_bisection_of_our_own(tmp_path):
     ours = max(critical_width(process) for process in bisections)
     product = run.limit_job(study, tmp_path / "limit", run.limit_load(capacitances))
     assert "failed" not in product, product.get("failed")
+    print(f"delta_max: product {product['delta_max'] * 1e12:.2f} ps, own bisection {ours * 1e12:.2f} ps")
     assert product["delta_max"] == pytest.approx(ours, rel=0.01)

@@ -15,7 +15,7 @@ On a fresh machine of this kind, from the repository root:
 | Command | What it does |
 |---|---|
 | `make run` | creates `.venv`, installs the package and runs the main job, `surge run`, on the kits here |
-| `make check` | creates `.venv`, runs the unit tests, runs the main job, signs off the three configurations and prints the pending list |
+| `make check` | creates `.venv`, runs the unit tests, runs the main job, signs off the three configurations, judges their reports and prints the pending list |
 
 `.ci/run` calls `make check`. The main job measures inv_8 and nand3_1 in the
 three netlist forms for now and writes `build/models/tt/<form>/<cell>.nrc.json`.
@@ -31,8 +31,9 @@ the six study cells in both libraries.
 | `signoff` on PATH | the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off |
 | `$PDK_ROOT` | sky130A with sky130_fd_sc_hd and sky130_fd_pr, and sky130_fd_sc_hdll |
 
-No Debian package is needed beyond what the machine ships. `make` checks for
-ngspice and signoff and stops with an error when either is missing.
+No Debian package is needed beyond what the machine ships. Every `make`
+target checks for ngspice and signoff first and stops with an error when
+either is missing.
 
 ## Netlist forms
 
@@ -69,19 +70,49 @@ records the review of that change.
    interpolant by more than 2 mV, up to 32 widths.
 5. ψ is the trapezoid of VDD − H up to Δmax.
 
+The maximum time step of a trial is Δ/40, and the model header states it. At
+Δ/20 the hd inv_8 (output high, 1x load) read 3.5 mV low at Δc(VDD) against a
+ten times finer step (`tests/test_time_step.py` on the code before commit
+2dc9b0f), and nine of 36 points of inv_8 and nand3_1 in the three forms were
+more than 2 mV off (`tests/cases/time_step/step_40.txt`, which its script
+made). Measured with an empty cache before and after that commit, the finer
+step raised the CPU time of the 16 hd inv_8 and nand3_1 curves from 92 s to
+132 s, and a whole `surge run --forms hd --cells inv_8,nand3_1 --jobs 2`
+from 1 min 12 s to about 1 min 40 s.
+
+`surge run` prints one numbered line per finished job on stderr, for example
+`[3/6] hd inv_8: 4 of 4 curves, psi 138.2 to 273.4 V*ps, 860 trials`.
 Results are cached in `build/cache` under the SHA-256 of the deck, the job,
 the netlist, every model file, the ngspice version and the package's source.
-A failed curve is never cached and gets no value, and the run exits non-zero
-after writing every other result.
+An unreadable cache entry is reported with its path and simulated again. A
+failed job or curve is never cached and gets no value. Every other model file
+is still written, a model file of the failed cell left by an earlier run is
+removed, and the run exits 1. An ngspice failure in the rest point, the DC
+sweep or the step response reads "ngspice failed outside a trial", so it can
+never pass for a curve that does not sensitise.
 
 ## Sign-off
 
 `signoff/hd.toml`, `signoff/hd_cdl.toml` and `signoff/hdll.toml` include the
 locked limits and specification rows. signoff runs `benches/nrc_playback.py`
 as bench `nrc_<cell>` against its own netlist of the cell and holds the seven
-figures it prints to the locked rows. The two planted faults are patches in
-`tests/faults/`. What is not built yet stands in `signoff/pending`, which CI
-prints, and no accuracy gate may stand there.
+figures it prints to the locked rows. The bench is a second implementation
+of the searches, which shares only the ngspice driver and the model file
+reader with the product, and it takes the pulse, window and time step from
+the model header. The two planted faults are patches in `tests/faults/`, and
+deliberate bugs of the bench are patches in `tests/mutants/`, each applied to
+a copy by `tests/test_mutants.py`.
+
+signoff ends SIGNOFF OPEN, with exit 0, when everything that failed stands on
+the pending list, so CI does not stop at signoff's verdict. After signoff,
+`python -m surge.verdict` reads every item of each report.json. It accepts
+SIGNOFF PASS, and SIGNOFF OPEN only where each open item is either a cell or
+corner left out of the Liberty (its `present` row names the item and gives
+the measured error) or an item of signoff's own checks under a `tool:` row
+whose `stand-in: NAME` recorded a pass in `build/checks/NAME.json` during the
+same make invocation. A row of our benches (`spec`) is never accepted. What
+is not built yet stands in `signoff/pending`, which CI prints, and a row
+there must name a configuration or `surge`.
 
 The committed `models/tt/<form>/*.nrc.json` are generated files. They are
 written by `surge run` (see `surge/model_file.py`), say so in their header,
@@ -90,8 +121,9 @@ change that moves them, copy `build/models/tt` over `models/tt`.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 3b4bb9a with an empty HOME,
-restricted to two cores with `taskset -c 0,1`, took 6 min 41 s (user 9 min
-11 s). signoff reported 44 s for the hd fault and 85 s for the hdll fault
-within that. An earlier run of the same kind on commit 2f413fd took 7 min
-32 s, and doc/results.rst gives the figures of that run.
+A whole `.ci/run` on a clean clone of commit 959e838 with an empty HOME,
+restricted to two cores with `taskset -c 0,1`, took 12 min 54 s (user 17 min
+55 s). The unit tests took 83 s of that, and signoff reported 81 s for the hd
+fault and 158 s for the hdll fault. The earlier record, 6 min 41 s on commit
+3b4bb9a, had no verdict, mutant, time-step or Δmax tests and a trial step of
+Δ/20. doc/results.rst gives the figures of the 959e838 run.
