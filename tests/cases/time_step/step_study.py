@@ -127,7 +127,7 @@ def main():
     measure_parser = commands.add_parser("measure")
     measure_parser.add_argument("cases", nargs="+", help="FORM:CELL")
     measure_parser.add_argument("--steps", type=int, required=True, help="N of the step Δ/N")
-    measure_parser.add_argument("--folder", default="/tmp/time_step")
+    measure_parser.add_argument("--folder", default="build/time_step")
     measure_parser.add_argument("--out", required=True)
     table_parser = commands.add_parser("table")
     table_parser.add_argument("results", nargs="+")
