@@ -34,7 +34,7 @@ class Cache:
         digest.update(json.dumps(job, sort_keys=True).encode())
         return digest.hexdigest()
 
-    def get(self, key, fields=(), report=None):
+    def get(self, key, fields=()):
         """The stored result, or None; an entry that is unreadable or lacks a field is a miss and is reported."""
         path = self.folder / f"{key}.json"
         if not path.exists():
@@ -50,7 +50,7 @@ class Cache:
                 reason = "no " + ", ".join(field for field in fields if field not in result)
             else:
                 return result
-        print(f"cache: unreadable entry {path} ({reason}), simulating again", file=report or sys.stderr)
+        print(f"cache: unreadable entry {path} ({reason}), simulating again", file=sys.stderr)
         return None
 
     def put(self, key, result):

@@ -46,6 +46,15 @@ def write_record(folder, check, passed, run=None):
     return path
 
 
+def read_json(path, what):
+    if not path.is_file():
+        raise Refused(f"no {what} at {path}")
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise Refused(f"{what} {path} is unreadable ({error})")
+
+
 def stand_in_passed(folder, check, run):
     """Raise Refused unless the record of check says it passed in this run."""
     if not run:
@@ -53,10 +62,7 @@ def stand_in_passed(folder, check, run):
     path = record_path(folder, check)
     if not path.is_file():
         raise Refused(f"stand-in {check} did not run (no {path})")
-    try:
-        record = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise Refused(f"stand-in record {path} is unreadable ({error})")
+    record = read_json(path, "stand-in record")
     if not isinstance(record, dict) or record.get("check") != check:
         raise Refused(f"stand-in record {path} is not a record of {check}")
     if record.get("run") != run:
@@ -122,12 +128,7 @@ def judge_item(name, check, item, rows, records, run):
 # reports
 
 def read_report(path):
-    if not path.is_file():
-        raise Refused(f"no report at {path}")
-    try:
-        report = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise Refused(f"{path} is unreadable ({error})")
+    report = read_json(path, "report")
     if not isinstance(report, dict):
         raise Refused(f"{path} holds no report")
     return report
