@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from surge import interpolate, psi as psi_module
+from surge import interpolate, kit, logic, psi as psi_module
 from surge.spice import Session, SpiceError, num, render
 
 ETA = 0.25
@@ -21,6 +21,10 @@ MAX_WIDTHS = 32
 REFINE_TOLERANCE = 2e-3
 SWEEP_STEP = 1e-3
 REST_TOLERANCE = 0.10
+# Test current of the rest op, drawn toward the other rail and 0 A in every other
+# analysis. At 1 uA the weakest driven hd output (mux2i_1, xor2_1 high) moved
+# 8.4 mV, and 1 nA already took a disabled ebufn_2 Z past the other rail.
+REST_PULL = 1e-6
 TAU_FRACTION = 1 - math.exp(-1)
 WINDOW_TAUS = 5
 # Δ/20 read the inv_8 (output high) up to 4.4 mV low at Δc(VDD) against Δ/400, Δ/40 within 1.6 mV
@@ -78,6 +82,26 @@ def rests_at(out, vdd, state):
     """True when a DC output lies within 10 % of VDD of the rail its state names."""
     rail = vdd if state == "high" else 0.0
     return abs(out - rail) <= REST_TOLERANCE * vdd
+
+
+def rest_pull(state):
+    """Current of the test source (out to ground) that pulls the output away from its labelled rail."""
+    return REST_PULL if state == "high" else -REST_PULL
+
+
+def disabling_levels(three_state, spec):
+    """Levels of the three-state function's inputs under which the curve's output floats, or None.
+
+    The pin is tried at rest and at the far end of its pulse.
+    """
+    if three_state is None:
+        return None
+    levels = {**spec.side, spec.pin: spec.rest}
+    for level in (spec.rest, 1 - spec.rest):
+        levels[spec.pin] = level
+        if three_state(levels):
+            return {pin: levels[pin] for pin in three_state.inputs}
+    return None
 
 
 def flipped(extreme, vdd, state, eta):
@@ -221,6 +245,8 @@ class CellBench:
         self.vdd = vdd
         self.eta = eta
         self.inputs = deck_context["inputs"]
+        text = deck_context["three_state"]
+        self.three_state = logic.parse_function(text) if text else None
         self.deck_text = render("nrc.sp", **deck_context)
         self.log_name = log_name
         self.session = Session(self.folder, self.deck_text, log_name=log_name)
@@ -240,6 +266,22 @@ class CellBench:
 
     # circuit state
 
+    def _output_name(self):
+        ports = kit.subckt_ports(self.context["netlist"])
+        return next(port for port, node in zip(ports, self.context["ports"]) if node == "out")
+
+    def _check_enabled(self, spec):
+        disabling = disabling_levels(self.three_state, spec)
+        if disabling is None:
+            return
+        under = " ".join(f"{pin}={level}" for pin, level in disabling.items())
+        if disabling.get(spec.pin, spec.rest) != spec.rest:
+            under += f" at the far end of the pulse on {spec.pin}"
+        raise CurveFailed(
+            f"output disabled: {self._output_name()} is in high impedance under {under} "
+            f'(three_state "{self.three_state.text}")'
+        )
+
     def _level_commands(self, spec):
         commands = []
         levels = dict(spec.side)
@@ -247,11 +289,14 @@ class CellBench:
         for pin in self.inputs:
             if pin not in levels:
                 raise CurveFailed(f"no level given for input {pin}")
+        self._check_enabled(spec)
+        for pin in self.inputs:
             volts = self.vdd * levels[pin]
             name = f"vpin_{pin.lower()}"
             commands.append(f"alter {name} dc = {num(volts)}")
             commands.append(f"alter @{name}[pulse] = [ {num(volts)} {num(volts)} 0 1e-12 1e-12 1e-12 1 ]")
         commands.append(f"alter @cload[capacitance] = {num(spec.load)}")
+        commands.append("alter ipull dc = 0")
         return commands
 
     def select(self, spec, session=None):
@@ -261,9 +306,11 @@ class CellBench:
             self.spec = spec
 
     def rest_output(self, spec):
+        """DC output at rest with the test current on; a floating output follows the current far off its rail."""
         self.select(spec)
+        self.session.checked(f"alter ipull dc = {num(rest_pull(spec.state))}")
         values = self.session.values(
-            "op\nlet surge_out = v(out)\nprint surge_out\ndestroy all", ["surge_out"]
+            "op\nlet surge_out = v(out)\nprint surge_out\nalter ipull dc = 0\ndestroy all", ["surge_out"]
         )
         return values["surge_out"]
 

@@ -65,6 +65,7 @@ class Study:
             "inputs": inputs,
             "ports": nodes,
             "load": 1e-15,
+            "three_state": pins[outputs[0]]["three_state"],
         }
 
     def key(self, kind, context, job):

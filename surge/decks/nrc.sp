@@ -10,4 +10,6 @@ vpin_{{ pin|lower }} {{ pin|lower }} 0 dc 0 pulse(0 0 0 1p 1p 1p 1)
 {% endfor %}
 xdut {{ ports|join(' ') }} {{ cell }}
 cload out 0 {{ load }}
+* test current of the rest check, 0 A in every other analysis
+ipull out 0 dc 0
 .end
