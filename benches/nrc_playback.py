@@ -45,6 +45,8 @@ SHAPE_TOLERANCE = 1e-9
 # circuit checks
 REST_TOLERANCE = 0.10
 CHECK_TAUS = 20
+# test current of the rest op, which a driven output barely notices and a floating one follows off its rail
+REST_PULL = 1e-6
 STEP_EDGE = 1e-12
 TAU_SHARE = 1 - math.exp(-1)
 TAU_FIRST_STOP = 200e-12
@@ -425,7 +427,8 @@ def deck_text(setting, curve):
             nodes.append(f"in_{name.lower()}")
             if name != pin:
                 lines.append(f"vside_{name.lower()} in_{name.lower()} 0 dc {num(setting.vdd * levels[name])}")
-    lines += [f"xdut {' '.join(nodes)} {setting.cell}", f"cload out 0 {num(curve['load'])}", ".end", ""]
+    lines += [f"xdut {' '.join(nodes)} {setting.cell}", f"cload out 0 {num(curve['load'])}", "ipull out 0 dc 0",
+              ".end", ""]
     return "\n".join(lines)
 
 
@@ -449,7 +452,12 @@ class CurveBench:
         self.session.close()
 
     def rest_output(self):
-        return self.session.values("op\nlet pb_rest = v(out)\nprint pb_rest\ndestroy all", ["pb_rest"])["pb_rest"]
+        """DC output with the test current drawn toward the rail opposite the labelled one."""
+        pull = REST_PULL if self.state == "high" else -REST_PULL
+        self.session.checked(f"alter ipull dc = {num(pull)}")
+        return self.session.values(
+            "op\nlet pb_rest = v(out)\nprint pb_rest\nalter ipull dc = 0\ndestroy all", ["pb_rest"]
+        )["pb_rest"]
 
     def time_constant(self):
         """Input 50 % to output (1 - 1/e) of the swing for a full-swing step; None if the output never gets there."""

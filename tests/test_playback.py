@@ -352,6 +352,64 @@ def test_side_input_at_0_is_unsensitized(tmp_path, capsys):
     assert "unsensitized, the output does not follow a full-swing step" in err
 
 
+# ebufn_2 with its output enabled and disabled, against the kit's netlist
+
+EBUFN = Path(__file__).parent / "cases" / "rest_pull" / "ebufn_2.nrc.json"
+
+
+def leaky_netlist(netlist, cell):
+    """The cell renamed, in a wrapper of the old name whose output leaks to VPWR through 10 Mohm."""
+    ports = " ".join(kit.subckt_ports(netlist))
+    core = netlist.replace(f".subckt {cell} ", f".subckt {cell}_core ", 1)
+    return f"{core}\n.subckt {cell} {ports}\nxcore {ports} {cell}_core\nrleak Z VPWR 10meg\n.ends\n"
+
+
+def play_ebufn_rest(tmp_path, capsys, monkeypatch, state, enable, netlist_text=None):
+    """The x1 curve of one state with TE_B set, played back up to its rest check."""
+    def stop(bench):
+        raise playback.Unchecked("stopped after the rest check")
+
+    monkeypatch.setattr(playback.CurveBench, "time_constant", stop)
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(kit.model_section("tt") + [".temp 25", ".param vdd=1.8", ""]))
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(netlist_text or kit.cell_netlist("hd", "ebufn_2"))
+    (tmp_path / "run").mkdir()
+    model = json.loads(EBUFN.read_text())
+    curve = next(curve for curve in model["curves"] if curve["state"] == state and curve["load_multiple"] == 1)
+    curve["side"]["TE_B"] = enable
+    model["curves"] = [curve]
+    path = tmp_path / "edited.nrc.json"
+    path.write_text(json.dumps(model))
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "run"),
+               "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25"}
+    status = playback.main(["--model", str(path), "--eta", "0.25", "--workers", "1"], environ)
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    return status, printed, output.err
+
+
+@pytest.mark.parametrize("state", ["high", "low"])
+def test_disabled_ebufn_2_output_is_a_state_mismatch(tmp_path, capsys, monkeypatch, state):
+    status, printed, err = play_ebufn_rest(tmp_path, capsys, monkeypatch, state, 1)
+    assert status == 1
+    assert printed == {"curves": "1", "unsensitized": "0", "state_mismatch": "1"}
+    assert "state mismatch, output rests at" in err
+
+
+@pytest.mark.parametrize("state", ["high", "low"])
+def test_enabled_ebufn_2_output_passes_the_rest_check(tmp_path, capsys, monkeypatch, state):
+    status, printed, err = play_ebufn_rest(tmp_path, capsys, monkeypatch, state, 0)
+    assert printed == {"curves": "1", "unsensitized": "0", "state_mismatch": "0", "wrong_side": "0"}
+    assert "not played back: unchecked, stopped after the rest check" in err
+
+
+def test_disabled_output_held_near_a_rail_by_a_leak_is_a_state_mismatch(tmp_path, capsys, monkeypatch):
+    netlist = leaky_netlist(kit.cell_netlist("hd", "ebufn_2"), "sky130_fd_sc_hd__ebufn_2")
+    status, printed, err = play_ebufn_rest(tmp_path, capsys, monkeypatch, "high", 1, netlist)
+    assert printed == {"curves": "1", "unsensitized": "0", "state_mismatch": "1"}
+
+
 # Copies that must agree with the product
 
 def test_bench_and_product_sample_and_end_the_step_response_alike():
@@ -361,6 +419,7 @@ def test_bench_and_product_sample_and_end_the_step_response_alike():
     assert playback.TAU_SHARE == nrc.TAU_FRACTION
     assert playback.CHECK_TAUS == nrc.CHECK_TAUS
     assert playback.REST_TOLERANCE == nrc.REST_TOLERANCE
+    assert playback.REST_PULL == nrc.REST_PULL
 
 
 def test_the_header_gives_the_bench_the_product_pulse_and_window():

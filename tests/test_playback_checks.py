@@ -188,13 +188,12 @@ def scripted(monkeypatch):
     return ScriptedSpice
 
 
-@pytest.fixture
-def setting(tmp_path):
+def one_curve_setting(tmp_path, state):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cell.sp").write_text(".subckt sky130_fd_sc_hd__inv_8 A VGND VNB VPB VPWR Y\n.ends\n")
     (tmp_path / "run").mkdir()
     model = json.loads(CASE.read_text())
-    model["curves"] = [curve for curve in model["curves"] if curve["state"] == "high"][:1]
+    model["curves"] = [curve for curve in model["curves"] if curve["state"] == state][:1]
     (tmp_path / "one.nrc.json").write_text(json.dumps(model))
     environ = {
         "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
@@ -205,6 +204,11 @@ def setting(tmp_path):
     }
     arguments = playback.arguments_of(["--model", str(tmp_path / "one.nrc.json"), "--eta", "0.25"])
     return playback.read_setting(arguments, environ)
+
+
+@pytest.fixture
+def setting(tmp_path):
+    return one_curve_setting(tmp_path, "high")
 
 
 ERROR_TEXTS = [
@@ -279,3 +283,67 @@ def test_ngspice_error_in_the_step_response_fails_the_bench(scripted, setting, c
     output = capsys.readouterr()
     assert output.out.splitlines() == ["curves = 1", "unsensitized = 0", "state_mismatch = 0", "wrong_side = 0"]
     assert "not played back: unchecked, doAnalyses: TRAN:  Timestep too small" in output.err
+
+
+# Rest op under the test current
+
+class PulledSpice(ScriptedSpice):
+    """The healthy script, with an output that moves by `shift` off its rail while the test current flows."""
+
+    rail = 1.8
+    shift = 0.0
+    op_pulls = []
+    tran_pulls = []
+
+    def __init__(self, folder, deck_text, deck_name="deck.sp", log_name="ngspice.log"):
+        super().__init__(folder, deck_text, deck_name, log_name)
+        self.pull = 0.0
+
+    def command(self, text):
+        lines = super().command(text)
+        for line in text.splitlines():
+            pull = re.match(r"^alter ipull dc = (\S+)$", line)
+            if pull:
+                self.pull = float(pull.group(1))
+            elif line == "op":
+                PulledSpice.op_pulls.append(self.pull)
+                out = self.rail
+                if self.pull:
+                    out += -self.shift if self.pull > 0 else self.shift
+                lines = [f"pb_rest = {out!r}"]
+            elif line.startswith("tran "):
+                PulledSpice.tran_pulls.append(self.pull)
+        return lines
+
+
+@pytest.fixture
+def pulled(scripted, monkeypatch):
+    monkeypatch.setattr(playback, "Session", PulledSpice)
+    monkeypatch.setattr(PulledSpice, "rail", 1.8)
+    monkeypatch.setattr(PulledSpice, "shift", 0.0)
+    monkeypatch.setattr(PulledSpice, "op_pulls", [])
+    monkeypatch.setattr(PulledSpice, "tran_pulls", [])
+    return PulledSpice
+
+
+@pytest.mark.parametrize("state, rail", [("high", 1.8), ("low", 0.0)])
+def test_output_that_the_pull_moves_just_past_ten_percent_is_a_state_mismatch(pulled, tmp_path, state, rail):
+    setting = one_curve_setting(tmp_path, state)
+    pulled.rail, pulled.shift = rail, 0.1001 * 1.8
+    results = playback.play(setting, 1)
+    assert [result.status for result in results] == ["state mismatch"]
+    assert playback.figures(setting.model, results)["state_mismatch"] == 1
+    assert pulled.op_pulls == [playback.REST_PULL if state == "high" else -playback.REST_PULL]
+    assert pulled.tran_pulls == []
+
+
+@pytest.mark.parametrize("state, rail", [("high", 1.8), ("low", 0.0)])
+def test_output_that_the_pull_moves_just_inside_ten_percent_goes_on(pulled, tmp_path, state, rail):
+    setting = one_curve_setting(tmp_path, state)
+    pulled.rail, pulled.shift = rail, 0.0999 * 1.8
+    results = playback.play(setting, 1)
+    assert results[0].status != "state mismatch"
+    assert results[0].rest_output == pytest.approx(rail + (-1 if state == "high" else 1) * 0.0999 * 1.8, abs=1e-12)
+    assert playback.figures(setting.model, results)["state_mismatch"] == 0
+    # the step response and every trial after the rest op run without the test current
+    assert pulled.tran_pulls and set(pulled.tran_pulls) == {0.0}
