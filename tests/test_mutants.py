@@ -25,6 +25,7 @@ KILLED_BY = {
     "offset_clearance": [SEARCH],
     "offset_move_direction": [SEARCH],
     "above_vdd_5mv": [SEARCH],
+    "rest_no_pull": [CHECKS],
 }
 
 

@@ -90,6 +90,12 @@ MUTANTS = {
         "ABOVE_VDD = 50e-3\n",
         "ABOVE_VDD = 5e-3\n",
     ),
+    "rest_no_pull": (
+        "Deliberate test bug: the rest op draws no test current, so a floating\n"
+        "output that leaks to its labelled rail passes the rest check.\n",
+        "REST_PULL = 1e-6\n",
+        "REST_PULL = 0.0\n",
+    ),
 }
 
 
