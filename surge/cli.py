@@ -22,7 +22,7 @@ def main(argv=None):
 
     run_parser = commands.add_parser("run", help="measure curves and write NRC model files")
     run_parser.add_argument("--forms", default=",".join(kit.FORMS))
-    run_parser.add_argument("--cells", default="inv_8,nand3_1")
+    run_parser.add_argument("--cells", default=",".join(kit.STUDY_CELLS))
     run_parser.add_argument("--build", default="build")
     run_parser.add_argument("--models", default=None, help="model folder (default BUILD/models)")
     run_parser.add_argument("--jobs", type=int, default=None, help="workers (default: cores)")

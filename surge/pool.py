@@ -91,11 +91,16 @@ class Pool:
                 return error
 
         results = [None] * len(arguments)
-        with ThreadPoolExecutor(max_workers=self.workers) as executor:
+        executor = ThreadPoolExecutor(max_workers=self.workers)
+        try:
             futures = {executor.submit(guarded, argument): index for index, argument in enumerate(arguments)}
             for future in as_completed(futures):
                 index = futures[future]
                 results[index] = future.result()
                 if done is not None:
                     done(arguments[index], results[index])
+        finally:
+            # On an interrupt the queued jobs are dropped and the running ones finish, so a stopped run
+            # ends soon and keeps what its finished jobs stored.
+            executor.shutdown(wait=True, cancel_futures=True)
         return results

@@ -3,6 +3,7 @@
 import json
 import os
 import sys
+import time
 from dataclasses import asdict
 from pathlib import Path
 
@@ -15,7 +16,8 @@ LOAD_MULTIPLES = (1, 4)
 LIMIT_CELL = "inv_1"
 LIMIT_FORM = "hd"
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-RESULT_FIELDS = {"capacitance": ("pins",), "limit": ("widths", "delta_max"), "curves": ("curves", "trials")}
+LIMIT_STATES = ("high", "low")
+RESULT_FIELDS = {"capacitance": ("pins",), "limit": ("width",), "curve": ("curve", "trials")}
 
 
 class Study:
@@ -112,7 +114,7 @@ def capacitance_job(study, folder, form, cell):
 
 def integration_limit(widths):
     """Δmax: the larger critical width of the two steady states."""
-    if set(widths) != {"high", "low"}:
+    if set(widths) != set(LIMIT_STATES):
         raise ValueError(f"need both steady states, got {sorted(widths)}")
     return max(widths["high"], widths["low"])
 
@@ -130,27 +132,32 @@ def limit_load(capacitances):
     return max(LOAD_MULTIPLES) * largest_capacitance(capacitances)
 
 
-def limit_job(study, folder, load):
-    context = study.deck_context(LIMIT_FORM, LIMIT_CELL)
+def limit_spec(load, state):
     library = kit.form_info(LIMIT_FORM).library
+    for spec in curve_specs(library, LIMIT_CELL, {"A": 1.0}, multiples=(1,)):
+        if spec.state == state:
+            spec.load = load
+            spec.load_multiple = 0
+            return spec
+    raise ValueError(f"{LIMIT_FORM} {LIMIT_CELL} has no curve with its output {state}")
+
+
+def limit_job(study, folder, load, state):
+    """Full-height critical width of the limit cell in one steady state."""
+    context = study.deck_context(LIMIT_FORM, LIMIT_CELL)
+    spec = limit_spec(load, state)
 
     def work(folder):
-        widths = {}
-        bench = nrc.CellBench(folder, context, context["vdd"], nrc.ETA, log_name="limit.log")
+        bench = nrc.CellBench(folder, context, context["vdd"], nrc.ETA, log_name=f"limit_{state}.log")
         try:
-            for spec in curve_specs(library, LIMIT_CELL, {"A": 1.0}, multiples=(1,)):
-                spec.load = load
-                spec.load_multiple = 0
-                try:
-                    width, _ = bench.critical_width(spec)
-                except nrc.CurveFailed as error:
-                    return {"failed": f"{spec.label}: {error}"}
-                widths[spec.state] = width
+            width, _ = bench.critical_width(spec)
+        except nrc.CurveFailed as error:
+            return {"failed": f"{spec.label}: {error}"}
         finally:
             bench.close()
-        return {"widths": widths, "delta_max": integration_limit(widths)}
+        return {"width": width}
 
-    return study.cached(folder, "limit", context, {"load": load, "eta": nrc.ETA}, work)
+    return study.cached(folder, "limit", context, {"spec": asdict(spec), "eta": nrc.ETA}, work)
 
 
 # curves
@@ -170,27 +177,37 @@ def curve_specs(library, cell, capacitances, multiples=LOAD_MULTIPLES):
     return specs
 
 
-def curves_job(study, folder, form, cell, capacitances, delta_max):
+def curve_job(study, folder, form, cell, spec, delta_max):
+    """One curve in its own ngspice process; the result holds its model file record."""
     context = study.deck_context(form, cell)
-    library = kit.form_info(form).library
-    specs = curve_specs(library, cell, capacitances)
 
     def work(folder):
-        bench = nrc.CellBench(folder, context, context["vdd"], nrc.ETA, log_name=f"{form}_{cell}.log")
+        bench = nrc.CellBench(folder, context, context["vdd"], nrc.ETA, log_name=f"{form}_{cell}_{spec.label}.log")
         try:
-            curves = [bench.curve(spec, delta_max) for spec in specs]
+            curve = bench.curve(spec, delta_max)
         finally:
             bench.close()
-        records = [model_file.curve_record(curve) for curve in curves]
-        result = {"curves": records, "trials": sum(c.trials for c in curves)}
-        if any(record["status"] != "ok" for record in records):
-            result["failed"] = "; ".join(
-                f"{spec.label}: {record['reason']}" for spec, record in zip(specs, records) if record["status"] != "ok"
-            )
+        result = {"curve": model_file.curve_record(curve), "trials": curve.trials}
+        if curve.status != "ok":
+            result["failed"] = curve.reason
         return result
 
-    job = {"specs": [asdict(spec) for spec in specs], "delta_max": delta_max, "eta": nrc.ETA}
-    return study.cached(folder, "curves", context, job, work)
+    job = {"spec": asdict(spec), "delta_max": delta_max, "eta": nrc.ETA}
+    return study.cached(folder, "curve", context, job, work)
+
+
+def failed_record(spec, reason):
+    return model_file.curve_record(nrc.Curve(spec, status="failed", reason=reason))
+
+
+def job_order(specs):
+    """Curve jobs as (form, cell, index), the cells with the most curves first.
+
+    Jobs start in this order, so the run ends on the few curves of the small
+    cells and the workers run out of work at about the same time.
+    """
+    cells = sorted(specs, key=lambda job: -len(specs[job]))
+    return [(form, cell, index) for form, cell in cells for index in range(len(specs[(form, cell)]))]
 
 
 # progress and failures
@@ -226,26 +243,26 @@ def describe_capacitance(job, result):
     return f"capacitance {form} {cell}: {pins}{cached_mark(result)}"
 
 
-def describe_limit(load, result):
-    head = f"integration limit, {LIMIT_FORM} {LIMIT_CELL} at {load * 1e15:.2f} fF"
+def limit_describer(load):
+    def describe(state, result):
+        head = f"integration limit, {LIMIT_FORM} {LIMIT_CELL} at {load * 1e15:.2f} fF, output {state}"
+        reason = failure(result)
+        if reason:
+            return f"{head}: failed: {reason}"
+        return f"{head}: delta_c {result['width'] * 1e12:.2f} ps{cached_mark(result)}"
+
+    return describe
+
+
+def describe_curve(job, result):
+    form, cell, spec = job
+    head = f"{form} {cell} {spec.label}"
     reason = failure(result)
     if reason:
-        return f"{head}: failed: {reason}"
-    widths = ", ".join(f"{state} {width * 1e12:.2f} ps" for state, width in sorted(result["widths"].items()))
-    return f"{head}: delta_max {result['delta_max'] * 1e12:.2f} ps ({widths}){cached_mark(result)}"
-
-
-def describe_curves(job, result):
-    form, cell = job
-    if isinstance(result, Exception):
-        return f"{form} {cell}: failed: {failure(result)}"
-    records = result["curves"]
-    good = [record for record in records if record["status"] == "ok"]
-    text = f"{form} {cell}: {len(good)} of {len(records)} curves"
-    psis = [record["psi"] for record in good]
-    if psis:
-        text += f", psi {min(psis) * 1e12:.1f} to {max(psis) * 1e12:.1f} V*ps"
-    return text + f", {result['trials']} trials{cached_mark(result)}"
+        return f"{head}: failed: {reason}{cached_mark(result)}"
+    record = result["curve"]
+    return (f"{head}: delta_c {record['delta_c'] * 1e12:.2f} ps, psi {record['psi'] * 1e12:.1f} V*ps, "
+            f"{result['trials']} trials{cached_mark(result)}")
 
 
 def drop_stale(path, out):
@@ -255,11 +272,47 @@ def drop_stale(path, out):
         print(f"removed the model file of an earlier run, {path}", file=out)
 
 
+# run time
+
+CPU_FIELDS = ("user", "system", "children_user", "children_system")
+
+
+def run_time(start, end, wall):
+    """Wall and CPU seconds and their ratio, from two os.times() readings and the wall clock.
+
+    CPU counts the process and every child it has waited for, which is where
+    the ngspice runs show up.
+    """
+    cpu = sum(getattr(end, name) - getattr(start, name) for name in CPU_FIELDS)
+    if not wall > 0:
+        raise ValueError(f"wall time {wall!r} s is not positive")
+    if not cpu >= 0:
+        raise ValueError(f"CPU time {cpu!r} s is negative, the readings are swapped or garbled")
+    return wall, cpu, cpu / wall
+
+
+def time_line(start, end, wall, workers, curves, cached):
+    wall, cpu, ratio = run_time(start, end, wall)
+    return (f"time: wall {wall:.1f} s, cpu {cpu:.1f} s, cpu/wall {ratio:.2f} on {workers} workers, "
+            f"{curves} curves ({cached} cached)")
+
+
+# main job
+
 def run(forms, cells, build="build", models_root=None, workers=None, out=None, progress=None):
-    """Measure and write the model files; returns the exit status."""
+    """Measure and write the model files, then print the run time; returns the exit status."""
     out = out or sys.stdout
     progress = progress or sys.stderr
     workers = workers or len(os.sched_getaffinity(0)) or 1
+    start, clock = os.times(), time.monotonic()
+    tally = {"curves": 0, "cached": 0}
+    status = measure(forms, cells, build, models_root, workers, out, progress, tally)
+    wall = time.monotonic() - clock
+    print(time_line(start, os.times(), wall, workers, tally["curves"], tally["cached"]), file=out)
+    return status
+
+
+def measure(forms, cells, build, models_root, workers, out, progress, tally):
     study = Study(build, workers)
     models_root = Path(models_root or Path(build) / "models")
     jobs = [(form, cell) for form in forms for cell in cells]
@@ -298,40 +351,55 @@ def run(forms, cells, build="build", models_root=None, workers=None, out=None, p
         print(f"error: integration limit: no capacitance of {', '.join(missing)}", file=out)
         return fail_every_cell("no integration limit")
     load = limit_load(capacitances)
-    limit = study.pool.map(
-        lambda folder, load: limit_job(study, folder, load), [load],
-        done=counter(progress, 1, describe_limit),
-    )[0]
-    reason = failure(limit)
-    if reason:
-        print(f"error: integration limit: {reason}", file=out)
+    results = study.pool.map(
+        lambda folder, state: limit_job(study, folder, load, state), LIMIT_STATES,
+        done=counter(progress, len(LIMIT_STATES), limit_describer(load)),
+    )
+    reasons = [f"{state}: {failure(result)}" for state, result in zip(LIMIT_STATES, results) if failure(result)]
+    if reasons:
+        print(f"error: integration limit: {'; '.join(reasons)}", file=out)
         return fail_every_cell("no integration limit")
-    delta_max = limit["delta_max"]
+    delta_max = integration_limit({state: result["width"] for state, result in zip(LIMIT_STATES, results)})
     print(f"delta_max = {delta_max * 1e12:.2f} ps (hd {LIMIT_CELL} at {load * 1e15:.2f} fF)", file=out)
 
-    # curves
-    results = study.pool.map(
-        lambda folder, job: curves_job(study, folder, job[0], job[1], capacitances[job], delta_max), jobs,
-        done=counter(progress, len(jobs), describe_curves),
-    )
+    # curves, one job each
     status = 0
-    for (form, cell), result in zip(jobs, results):
-        path = paths[(form, cell)]
-        if isinstance(result, Exception):
-            print(f"failed: {form} {cell}: {failure(result)}", file=out)
-            drop_stale(path, out)
+    specs = {}
+    for form, cell in jobs:
+        try:
+            specs[(form, cell)] = curve_specs(kit.form_info(form).library, cell, capacitances[(form, cell)])
+        except Exception as error:
+            print(f"failed: {form} {cell}: no curves: {failure(error)}", file=out)
+            drop_stale(paths[(form, cell)], out)
             status = 1
+    order = job_order(specs)
+    curve_jobs = [(form, cell, specs[(form, cell)][index]) for form, cell, index in order]
+    results = study.pool.map(
+        lambda folder, job: curve_job(study, folder, *job, delta_max), curve_jobs,
+        done=counter(progress, len(curve_jobs), describe_curve),
+    )
+    tally["curves"] = len(curve_jobs)
+    tally["cached"] = sum(bool(cached_mark(result)) for result in results)
+    records = {}
+    for slot, (form, cell, spec), result in zip(order, curve_jobs, results):
+        records[slot] = failed_record(spec, failure(result)) if isinstance(result, Exception) else result["curve"]
+
+    # model files, curves in their spec order
+    for form, cell in jobs:
+        if (form, cell) not in specs:
             continue
+        path = paths[(form, cell)]
+        curves = [records[(form, cell, index)] for index in range(len(specs[(form, cell)]))]
         info = kit.form_info(form)
         vdd, temp = kit.operating_point(info.library, CORNER)
         head = model_file.header(
             info.library, form, kit.cell_name(info.library, cell), CORNER, vdd, temp, nrc.ETA, delta_max,
             study.netlist_shas[form], study.model_shas,
         )
-        model_file.write(path, {"header": head, "curves": result["curves"]})
-        good = sum(record["status"] == "ok" for record in result["curves"])
-        print(f"{form} {cell}: {good} of {len(result['curves'])} curves, {path}", file=out)
-        for record in result["curves"]:
+        model_file.write(path, {"header": head, "curves": curves})
+        good = sum(record["status"] == "ok" for record in curves)
+        print(f"{form} {cell}: {good} of {len(curves)} curves, {path}", file=out)
+        for record in curves:
             if record["status"] != "ok":
                 print(f"failed: {form} {cell} {record['pin']} {record['state']} x{record['load_multiple']}: "
                       f"{record['reason']}", file=out)
