@@ -97,7 +97,9 @@ def test_delta_max_against_a_bisection_of_our_own(tmp_path):
 
     bisections = [start_bisection(tmp_path / state, state, load) for state in ("high", "low")]
     ours = max(critical_width(process) for process in bisections)
-    product = run.limit_job(study, tmp_path / "limit", run.limit_load(capacitances))
-    assert "failed" not in product, product.get("failed")
-    print(f"delta_max: product {product['delta_max'] * 1e12:.2f} ps, own bisection {ours * 1e12:.2f} ps")
-    assert product["delta_max"] == pytest.approx(ours, rel=0.01)
+    product = {state: run.limit_job(study, tmp_path / f"limit_{state}", run.limit_load(capacitances), state)
+               for state in run.LIMIT_STATES}
+    assert not any("failed" in result for result in product.values()), product
+    delta_max = run.integration_limit({state: result["width"] for state, result in product.items()})
+    print(f"delta_max: product {delta_max * 1e12:.2f} ps, own bisection {ours * 1e12:.2f} ps")
+    assert delta_max == pytest.approx(ours, rel=0.01)
