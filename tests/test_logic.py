@@ -113,6 +113,71 @@ def test_controlling_side_is_not_kept():
     assert sides == {(("A2", 1), ("B1", 0))}
 
 
+# Hand table, written from each Liberty function: pin, side vector, pin rest level for
+# output high and for output low
+HAND_TABLE = {
+    # Y = !((A1&A2) | B1)
+    "a21oi_2": ("Y", {
+        "A1": [({"A2": 1, "B1": 0}, 0, 1)],
+        "A2": [({"A1": 1, "B1": 0}, 0, 1)],
+        "B1": [({"A1": 0, "A2": 0}, 0, 1), ({"A1": 0, "A2": 1}, 0, 1), ({"A1": 1, "A2": 0}, 0, 1)],
+    }),
+    # Y = !((A0&!S) | (A1&S))
+    "mux2i_1": ("Y", {
+        "A0": [({"A1": 0, "S": 0}, 0, 1), ({"A1": 1, "S": 0}, 0, 1)],
+        "A1": [({"A0": 0, "S": 1}, 0, 1), ({"A0": 1, "S": 1}, 0, 1)],
+        "S": [({"A0": 0, "A1": 1}, 0, 1), ({"A0": 1, "A1": 0}, 1, 0)],
+    }),
+    # X = A^B
+    "xor2_1": ("X", {
+        "A": [({"B": 0}, 1, 0), ({"B": 1}, 0, 1)],
+        "B": [({"A": 0}, 1, 0), ({"A": 1}, 0, 1)],
+    }),
+    # Z = A, high impedance while TE_B is 1, so TE_B is never a noise pin
+    "ebufn_2": ("Z", {
+        "A": [({"TE_B": 0}, 1, 0)],
+        "TE_B": [],
+    }),
+}
+
+
+def hand_rows(cell):
+    output, pins = HAND_TABLE[cell]
+    return Counter((pin, tuple(sorted(side.items())), output, high, low)
+                   for pin, rows in pins.items() for side, high, low in rows)
+
+
+@pytest.mark.parametrize("library", kit.LIBRARIES)
+@pytest.mark.parametrize("cell", sorted(HAND_TABLE))
+def test_vectors_match_the_hand_table(library, cell):
+    from surge.liberty_read import cell_pins
+
+    inputs = {name for name, pin in cell_pins(library, cell).items() if pin["direction"] == "input"}
+    assert inputs == set(HAND_TABLE[cell][1])
+
+    vectors = logic.sensitisation(library, cell)
+    found = Counter((vector.pin, vector.side, vector.output, vector.rest_for_output_high,
+                     vector.rest(False)) for vector in vectors)
+    assert found == hand_rows(cell)
+
+
+@pytest.mark.parametrize("library", kit.LIBRARIES)
+@pytest.mark.parametrize("cell", sorted(HAND_TABLE))
+def test_curves_match_the_hand_table(library, cell):
+    curves = logic.curves(library, cell)
+    assert len(curves) == 2 * sum(hand_rows(cell).values())
+
+    # each vector gives its output-high curve, then its output-low curve
+    found = Counter()
+    for high, low in zip(curves[0::2], curves[1::2]):
+        assert high.vector == low.vector
+        assert (high.state, low.state) == ("high", "low")
+        assert high.levels() == {**dict(high.side), high.pin: high.rest}
+        assert low.levels() == {**dict(low.side), low.pin: low.rest}
+        found[(high.pin, high.side, high.output, high.rest, low.rest)] += 1
+    assert found == hand_rows(cell)
+
+
 def test_unknown_library():
     with pytest.raises(KitError):
         logic.sensitisation("nokit", "inv_8")
