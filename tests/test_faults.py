@@ -37,7 +37,7 @@ try:
             curve = bench.curve(spec, delta_max)
             records.append(dict(model_file.curve_record(curve), trials=curve.trials))
         else:
-            vmin, margin, tau, check_width = bench.prepare(spec)
+            vmin, margin, tau, _ = bench.prepare(spec)
             records.append({"pin": spec.pin, "side": spec.side, "state": spec.state, "rest": spec.rest,
                             "vmin": vmin, "noise_margin": margin, "tau": tau})
 finally:
