@@ -391,3 +391,88 @@ the code before it, and the planted bench bugs are kept as patches in
      - high
      - The grid's first and last widths are set to the limits exactly.
      - ``test_grid_ends_exactly_at_its_limits``; the η fault in CI
+
+One curve per job
+-----------------
+
+With a job per cell, a fresh run of the 48 curves of inv_8 and nand3_1 on
+eight cores kept them busy less than half the time (66 s wall against 243 s
+of CPU), and a run stopped part-way kept nothing of an unfinished cell. A job
+is now one curve, with its own ngspice process and the cell's deck, and each
+curve is cached as soon as it finishes. The integration limit is two jobs,
+one per steady state. One reviewer, who saw only the requirements, the plan
+and this change, worked cases through it and timed model loading on scratch
+decks, which were not kept. The first three rows concern parts that are not
+built yet, so their fix is a rule for that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The curve's cache key holds Δmax but not the end of its width range.
+       A prediction study that needs a base curve out to Δmax/β2 (about
+       333 ps for β2 = 0.9) would get the nominal curve, which ends near
+       300 ps, from the cache, or the nominal model would gain the study's
+       widths.
+     - medium
+     - None yet: today the range end follows from Δmax and Δc(VDD) by a
+       rule in the code, which is part of the key. The prediction step must
+       put every setting that it sends as a command (range end, VT shift,
+       VDD, ``sw_polycd``) into the key. The load is keyed in farads, not by
+       its multiple.
+     - ``test_a_failed_run_keeps_its_finished_curves`` for today's key;
+       the prediction build for its own
+   * - 2
+     - One process per curve under Monte Carlo loads the models 16,000 times
+       for 100 samples of 160 curves. The reviewer timed 0.71 s a load for
+       ``tt_mm``, which adds about 2.9 h to the plan's Monte Carlo budget.
+     - medium
+     - Monte Carlo keeps one process per sample, cell and form, as its
+       pending row states, and caches each curve with the seed in the deck
+       text. The reviewer showed that one deck text with ``.option seed``
+       gives the same draw in two processes.
+     - the Monte Carlo build
+   * - 3
+     - The plan's Monte Carlo CPU figure, 3.2 h, implies 10 ms a transient,
+       while its own measurement is 18 to 25 ms, which gives 5.8 to 8.0 h.
+     - medium
+     - None here. The Monte Carlo build measures its own budget before CI
+       takes any part of it.
+     - the Monte Carlo build
+   * - 4
+     - Every curve depends on Δmax. If one of the two limit jobs failed and
+       the run went on with the other state's width, every ψ would be
+       wrong.
+     - low
+     - Already so: without both states no curve is queued, no model file is
+       written, a model file of an earlier run is removed, and the run exits
+       1.
+     - ``test_a_crashed_limit_state_fails_every_cell``
+   * - 5
+     - The plan gives an ngspice failure exit status 2, while a curve that
+       fails inside a job exits 1 with its record written.
+     - low
+     - The README states the rule: 2 for bad input found before any job
+       starts, 1 for failed curves, ngspice failures in a job included.
+     - ``test_bad_selection_exits_with_status_2``,
+       ``test_a_crashed_curve_is_a_failed_record_in_its_own_cell``
+   * - 6
+     - A run killed while it stores a curve could leave a truncated entry
+       under a valid key.
+     - low
+     - Already so: an entry is written to a temporary file and renamed, and
+       an unreadable entry is a miss that is simulated again.
+     - ``test_an_unreadable_cache_entry_is_simulated_again``
+   * - 7
+     - The CPU time counts only child processes that ``surge run`` itself
+       waits for, so a pool on remote workers would report almost none.
+     - low
+     - None: the pool runs local threads only. A pool on other machines must
+       return each job's ngspice CPU with its result.
+     - ``test_the_reported_cpu_time_holds_a_child_process``

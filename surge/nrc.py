@@ -237,7 +237,7 @@ def refine(widths, heights, measure, tolerance=REFINE_TOLERANCE, most=MAX_WIDTHS
 
 
 class CellBench:
-    """Every search of one cell in one form, in one ngspice process."""
+    """The searches of one cell in one form, in one ngspice process a curve."""
 
     def __init__(self, folder, deck_context, vdd, eta=ETA, log_name="ngspice.log"):
         self.folder = Path(folder)

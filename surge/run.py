@@ -400,9 +400,8 @@ def measure(forms, cells, build, models_root, workers, out, progress, tally):
         model_file.write(path, {"header": head, "curves": curves})
         good = sum(record["status"] == "ok" for record in curves)
         print(f"{form} {cell}: {good} of {len(curves)} curves, {path}", file=out)
-        for record in curves:
+        for spec, record in zip(specs[(form, cell)], curves):
             if record["status"] != "ok":
-                print(f"failed: {form} {cell} {record['pin']} {record['state']} x{record['load_multiple']}: "
-                      f"{record['reason']}", file=out)
+                print(f"failed: {form} {cell} {spec.label}: {record['reason']}", file=out)
                 status = 1
     return status

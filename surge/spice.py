@@ -109,9 +109,8 @@ def parse_values(lines, names):
 class Session:
     """One ngspice process in pipe mode, fed command by command.
 
-    We drive the searches from Python through one process a cell, so the
-    deck loads once and, under Monte Carlo, every measurement of a sample
-    sees the same draw.
+    We drive the searches of one curve from Python through one process, so
+    the deck loads once a curve and the trials of that curve share it.
     """
 
     def __init__(self, folder, deck_text, deck_name="deck.sp", log_name="ngspice.log"):

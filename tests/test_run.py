@@ -194,7 +194,7 @@ def test_a_crashed_curve_is_a_failed_record_in_its_own_cell(tmp_path, monkeypatc
     assert status == 1
     assert model_files_written(tmp_path) == [
         "tt/hd/inv_8.nrc.json", "tt/hd/nand3_1.nrc.json", "tt/hdll/inv_8.nrc.json", "tt/hdll/nand3_1.nrc.json"]
-    assert "failed: hdll nand3_1 B low x4: ValueError: could not convert string 'garbled' to float64" in out
+    assert "failed: hdll nand3_1 B_A1C1_low_x4: ValueError: could not convert string 'garbled' to float64" in out
     for form in FORMS:
         for cell in CELLS:
             records = model_file.load(model_file.model_path(tmp_path / "models", "tt", form, cell))["curves"]

@@ -17,10 +17,12 @@ On a fresh machine of this kind, from the repository root:
 | `make run` | creates `.venv`, installs the package and runs the main job, `surge run`, on the kits here |
 | `make check` | creates `.venv`, runs the unit tests, runs the main job, signs off the three configurations, judges their reports and prints the pending list |
 
-`.ci/run` calls `make check`. The main job measures inv_8 and nand3_1 in the
-three netlist forms for now and writes `build/models/tt/<form>/<cell>.nrc.json`.
-`surge run --forms hd --cells inv_8` restricts it, and `surge twins` looks up
-the six study cells in both libraries.
+`.ci/run` calls `make check`. The main job measures the six study cells
+(inv_8, nand3_1, a21oi_2, mux2i_1, xor2_1 and ebufn_2) in the three netlist
+forms, 80 curves per form, and writes
+`build/models/tt/<form>/<cell>.nrc.json`. `surge run --forms hd --cells inv_8`
+restricts it, and `surge twins` looks up the six study cells in both
+libraries.
 
 ## What the machine must have
 
@@ -50,9 +52,9 @@ twins are therefore compared in the same form, hd_cdl against hdll.
 
 ## How a curve is measured
 
-All searches of one cell run in one ngspice process. The process is started
-in pipe mode (`ngspice -p`) and driven from Python, which sends the `alter`,
-`tran` and `print` commands of each trial. The requirements name batch mode.
+Each curve is one job of the pool, with its own ngspice process and deck.
+The process is started in pipe mode (`ngspice -p`) and driven from Python,
+which sends the `alter`, `tran` and `print` commands of each trial. The requirements name batch mode.
 We use pipe mode because the refinement rule needs PCHIP between trials, and
 a failed trial must be seen and retried on its own. doc/design_review.rst
 records the review of that change.
@@ -64,6 +66,12 @@ records the review of that change.
 3. For each curve the product checks that the output rests at the labelled
    rail and that the pin sensitises the output, then takes Vmin and the static
    noise margin from a 1 mV DC sweep and the output time constant from a step.
+   The rest point is solved with a 1 µA test current drawn toward the other
+   rail, so a floating output fails as a state mismatch instead of resting
+   near a rail on leakage (the weakest driven hd output moved 8.4 mV, see
+   `tests/cases/rest_pull/`). ebufn_2 is measured enabled, with TE_B held
+   low, and a curve whose levels would disable Z is refused before any
+   simulation.
 4. Δc(VDD) is found by bisection on Δ at full height, 12 log-spaced widths
    follow up to max(Δmax, 4 Δc), and each height is a bisection to 0.5 mV.
    Geometric midpoints are kept where they differ from the PCHIP
@@ -81,13 +89,21 @@ step raised the CPU time of the 16 hd inv_8 and nand3_1 curves from 92 s to
 from 1 min 12 s to about 1 min 40 s.
 
 `surge run` prints one numbered line per finished job on stderr, for example
-`[3/6] hd inv_8: 4 of 4 curves, psi 138.2 to 273.4 V*ps, 860 trials`.
-Results are cached in `build/cache` under the SHA-256 of the deck, the job,
-the netlist, every model file, the ngspice version and the package's source.
-An unreadable cache entry is reported with its path and simulated again. A
-failed job or curve is never cached and gets no value. Every other model file
-is still written, a model file of the failed cell left by an earlier run is
-removed, and the run exits 1. An ngspice failure in the rest point, the DC
+`[17/240] hd nand3_1 A_B1C1_high_x1: delta_c 15.07 ps, psi 241.8 V*ps, 211 trials`,
+and ends with its wall time, its CPU time (its own and that of the ngspice
+processes) and their ratio, for example
+`time: wall 480.6 s, cpu 941.4 s, cpu/wall 1.96 on 2 workers, 80 curves (0 cached)`.
+The cells with the most curves are queued first. Each curve is cached in
+`build/cache` as soon as it finishes, under the SHA-256 of the deck, the
+curve, Δmax, η, the netlist, every model file, the ngspice version and the
+package's source, so a run that is stopped part-way keeps every finished
+curve. An unreadable cache entry is reported with its path and simulated
+again. A failed curve is never cached and gets no value. It is written as a
+failed record with its reason in its cell's model file, every other curve and
+model file is still written, and the run exits 1. Without Δmax no curve is
+measured, a model file left by an earlier run is removed, and the run exits 1.
+Bad input found before any job starts (an unknown form or cell, a kit file
+that can't be read) exits with status 2. An ngspice failure in the rest point, the DC
 sweep or the step response reads "ngspice failed outside a trial", so it can
 never pass for a curve that does not sensitise.
 
@@ -99,9 +115,16 @@ as bench `nrc_<cell>` against its own netlist of the cell and holds the seven
 figures it prints to the locked rows. The bench is a second implementation
 of the searches, which shares only the ngspice driver and the model file
 reader with the product, and it takes the pulse, window and time step from
-the model header. The two planted faults are patches in `tests/faults/`, and
-deliberate bugs of the bench are patches in `tests/mutants/`, each applied to
-a copy by `tests/test_mutants.py`.
+the model header. The four planted faults built so far are patches in
+`tests/faults/`, each entered as a [[fault]] of its configuration. η at 75 %
+must fail the hd inv_8 wrong_side row, and the doubled pull-down length of
+the hdll nand3_1 must fail its psi_error row. The steady states swapped on
+xor2_1 and a side input made controlling on a21oi_2 make the product itself
+refuse the curves, so those entries run the product on the hd cell and look
+for "state mismatch" and "does not sensitise". `tests/test_faults.py` applies
+both patches to a copy and shows that the product's checks, not a crash,
+print these texts. Deliberate bugs of the bench are patches in
+`tests/mutants/`, each applied to a copy by `tests/test_mutants.py`.
 
 signoff ends SIGNOFF OPEN, with exit 0, when everything that failed stands on
 the pending list, so CI does not stop at signoff's verdict. After signoff,
