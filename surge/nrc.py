@@ -214,8 +214,13 @@ def bracket_width(flips, start, limit, steps=WIDTH_STEPS):
     raise CurveFailed("no flipping width found")
 
 
-def refine(widths, heights, measure, tolerance=REFINE_TOLERANCE, most=MAX_WIDTHS):
-    """Add geometric midpoints where the measured height leaves the interpolant by more than tolerance."""
+def refine(widths, heights, measure, near=None, tolerance=REFINE_TOLERANCE, most=MAX_WIDTHS):
+    """Add geometric midpoints where the measured height leaves the interpolant by more than tolerance.
+
+    near(width, height, tolerance), when given, is asked first and answers True
+    when the critical height lies within tolerance of the interpolant, which
+    two pulses decide. Only a midpoint that is not near is bisected.
+    """
     widths = list(widths)
     heights = list(heights)
     pending = list(zip(widths[:-1], widths[1:]))
@@ -227,6 +232,8 @@ def refine(widths, heights, measure, tolerance=REFINE_TOLERANCE, most=MAX_WIDTHS
             middle = math.sqrt(left * right)
             i = widths.index(left)
             predicted = interpolate.height_at(widths, heights, middle)
+            if near is not None and near(middle, predicted, tolerance):
+                continue
             measured = measure(middle, heights[i + 1], heights[i])
             if abs(measured - predicted) > tolerance:
                 widths.insert(i + 1, middle)
@@ -486,7 +493,13 @@ class CellBench:
                 low_end = max(vmin, lower_height - 2 * HEIGHT_STOP)
                 return bisect_height(lambda h: self.flips(width, h), low_end, upper_height)
 
-            widths, heights = refine(widths, heights, measure)
+            # A pulse at the interpolant plus the tolerance must flip and one at
+            # minus the tolerance must hold, which costs two trials where a
+            # bisection of the midpoint costs five to ten.
+            def near(width, predicted, tolerance):
+                return self.flips(width, predicted + tolerance) and not self.flips(width, predicted - tolerance)
+
+            widths, heights = refine(widths, heights, measure, near)
             result.widths = [float(w) for w in widths]
             result.heights = [float(h) for h in heights]
             result.psi = psi_module.psi(result.widths, result.heights, self.vdd, delta_max)

@@ -111,6 +111,74 @@ def test_refinement_keeps_a_midpoint_just_past_two_millivolts():
     assert kept == widths
 
 
+# The kept height is the upper end of a 0.5 mV bracket, so below the
+# interpolant a midpoint is kept only past 2.5 mV.
+@pytest.mark.parametrize("offset, bisected, kept", [
+    (2.01e-3, True, True), (1.99e-3, False, False), (-1.99e-3, False, False),
+    (-2.01e-3, True, False), (-2.6e-3, True, True),
+])
+def test_refinement_asks_two_pulses_first(offset, bisected, kept):
+    from surge import interpolate
+    widths = [1e-12, 4e-12, 16e-12]
+    heights = [1.8, 1.2, 1.0]
+    middle = 2e-12
+    predicted = interpolate.height_at(widths, heights, middle)
+    trials = []
+
+    def threshold(width):
+        if math.isclose(width, middle):
+            return predicted + offset
+        return interpolate.height_at(widths, heights, width)
+
+    def flips(width, height):
+        trials.append((width, height))
+        return height >= threshold(width)
+
+    def near(width, height, tolerance):
+        return flips(width, height + tolerance) and not flips(width, height - tolerance)
+
+    def measure(width, lower, upper):
+        return nrc.bisect_height(lambda h: flips(width, h), max(0.0, lower - 1e-3), upper)
+
+    result, result_heights = nrc.refine(widths, heights, measure, near, most=4)
+    assert (middle in result) == kept
+    if kept:
+        assert abs(result_heights[1] - (predicted + offset)) <= nrc.HEIGHT_STOP
+    at_middle = [height for width, height in trials if width == middle]
+    assert len(at_middle) > 2 if bisected else len(at_middle) <= 2
+
+
+def test_refinement_with_two_pulses_keeps_what_bisection_keeps():
+    # a curve whose midpoints lie up to a few millivolts off the interpolant of its grid
+    def true_height(width):
+        return 0.8 + 1.0 / (1 + (width / 5e-12) ** 1.5) + 0.004 * math.sin(7 * math.log(width))
+
+    widths = list(np.geomspace(2e-12, 300e-12, 12))
+    heights = [true_height(w) for w in widths]
+    counts = {"two pulses": 0, "bisection": 0}
+
+    def rule(name):
+        def flips(width, height):
+            counts[name] += 1
+            return height >= true_height(width)
+
+        def measure(width, lower, upper):
+            return nrc.bisect_height(lambda h: flips(width, h), max(0.0, lower - 1e-3), upper + 0.05)
+
+        def near(width, height, tolerance):
+            return flips(width, height + tolerance) and not flips(width, height - tolerance)
+
+        return flips, measure, near
+
+    _, measure, near = rule("two pulses")
+    with_near = nrc.refine(widths, heights, measure, near)
+    _, measure, _ = rule("bisection")
+    without = nrc.refine(widths, heights, measure)
+    assert with_near[0] == without[0]
+    assert len(with_near[0]) > len(widths)
+    assert counts["two pulses"] < counts["bisection"]
+
+
 def test_refinement_stops_at_thirty_two_widths():
     widths = list(np.geomspace(1e-12, 1e-10, 12))
     heights = list(np.linspace(1.8, 0.8, 12))

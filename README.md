@@ -75,7 +75,11 @@ records the review of that change.
 4. Δc(VDD) is found by bisection on Δ at full height, 12 log-spaced widths
    follow up to max(Δmax, 4 Δc), and each height is a bisection to 0.5 mV.
    Geometric midpoints are kept where they differ from the PCHIP
-   interpolant by more than 2 mV, up to 32 widths.
+   interpolant by more than 2 mV, up to 32 widths. Two pulses decide that
+   first, one at the interpolant plus 2 mV, which must flip, and one at minus
+   2 mV, which must hold. Only a midpoint that fails either is bisected. On
+   the 36 hd curves of inv_8, nand3_1 and a21oi_2 this cut the trials from
+   218 to 157 a curve, and the model files came out byte for byte the same.
 5. ψ is the trapezoid of VDD − H up to Δmax.
 
 The maximum time step of a trial is Δ/40, and the model header states it. At
