@@ -58,6 +58,9 @@ END_TOLERANCE = 1e-6
 HEIGHT_STOP = 0.5e-3
 BELOW_VMIN = 20e-3
 ABOVE_VDD = 50e-3
+GUESS_SPAN = 5e-3
+# doubling moves of a guess bracket end, after which the end goes to the full bracket
+GUESS_MOVES = 4
 LOW_END_STEP = 0.1
 DELTA_C_STOP = 0.1e-12
 WIDTH_STOP_SHARE = 1e-3
@@ -533,23 +536,80 @@ class CurveBench:
                 low, hold_seen = middle, True
         raise Unchecked(f"height search at {width:.4g} s did not close in {SEARCH_STEPS} steps")
 
-    def critical_height(self, width, vmin):
-        """Smallest height seen to flip, to 0.5 mV; None when the bracket top does not flip."""
-        low, high, flip_seen, hold_seen = self._bisect_height(width, vmin - BELOW_VMIN, self.vdd + ABOVE_VDD)
+    def _hold_below(self, width, flipping):
+        """A holding low end below a height seen to flip, stepping down by LOW_END_STEP to 0."""
+        high = flipping
+        for _ in range(SEARCH_STEPS):
+            if high <= 0:
+                raise Unchecked(f"a pulse of height 0 flips the output at {width:.4g} s")
+            self.low_end_moves += 1
+            low = max(0.0, high - LOW_END_STEP)
+            if not self.flips(width, low):
+                return low, high
+            high = low
+        raise Unchecked(f"no height at {width:.4g} s holds the output")
+
+    def _move_out(self, width, end, bound, flip):
+        """Moves one end of a guess bracket toward bound until its trial flips, or holds for flip False.
+
+        The step starts at the bracket width and doubles, and after GUESS_MOVES
+        moves the end goes to the bound. Gives the last end passed over (or
+        None) and the end found (None when the bound too is on the wrong side).
+        """
+        passed, step = None, 2 * GUESS_SPAN
+        for move in range(GUESS_MOVES + 2):
+            if self.flips(width, end) == flip:
+                return passed, end
+            if end == bound:
+                break
+            passed = end
+            if move == GUESS_MOVES:
+                end = bound
+            elif bound > end:
+                end = min(end + step, bound)
+            else:
+                end = max(end - step, bound)
+            step *= 2
+        return passed, None
+
+    def critical_height(self, width, vmin, guess=None):
+        """Smallest height seen to flip, to 0.5 mV; None when the bracket top does not flip.
+
+        Without a guess the search starts from the full bracket, Vmin - 20 mV
+        to VDD + 50 mV. A guess only places the first bracket, 5 mV either side
+        of it, and both of its ends are tried before the bisection.
+        """
+        floor, top = vmin - BELOW_VMIN, self.vdd + ABOVE_VDD
+        if guess is None:
+            return self._full_height(width, floor, top)
+        if not math.isfinite(guess):
+            raise Unchecked(f"height guess {guess!r} at {width:.4g} s")
+
+        centre = min(max(guess, floor), top)
+        low, high = max(centre - GUESS_SPAN, floor), min(centre + GUESS_SPAN, top)
+        held, high = self._move_out(width, high, top, True)
+        if high is None:
+            return None
+        if held is not None:
+            low = held
+        else:
+            flipping, low = self._move_out(width, low, floor, False)
+            if flipping is not None:
+                high = flipping
+            if low is None:
+                # the model's Vmin is far off, as in the full search
+                low, high = self._hold_below(width, floor)
+        low, high, _, _ = self._bisect_height(width, low, high)
+        return high
+
+    def _full_height(self, width, floor, top):
+        low, high, flip_seen, hold_seen = self._bisect_height(width, floor, top)
         if not flip_seen and not self.flips(width, high):
             return None
-        if not hold_seen:
+        if not hold_seen and self.flips(width, low):
             # A low end that flips means the model's Vmin is far off. We move
             # it down and search again, so the figures show by how much.
-            for _ in range(SEARCH_STEPS):
-                if not self.flips(width, low):
-                    break
-                if low <= 0:
-                    raise Unchecked(f"a pulse of height 0 flips the output at {width:.4g} s")
-                self.low_end_moves += 1
-                high, low = low, max(0.0, low - LOW_END_STEP)
-            else:
-                raise Unchecked(f"no height at {width:.4g} s holds the output")
+            low, high = self._hold_below(width, low)
             low, high, _, _ = self._bisect_height(width, low, high)
         return high
 
@@ -649,7 +709,7 @@ def play_curve(bench, setting, curve, result):
     for interval, fraction in height_check_points(model.widths):
         width = interval_point(model.widths, interval, fraction)
         expected = model.height(width)
-        direct = bench.critical_height(width, vmin)
+        direct = bench.critical_height(width, vmin, guess=expected)
         bound = direct is None
         if bound:
             # no flip up to the bracket top, so the error is at least this
@@ -684,7 +744,9 @@ def play_curve(bench, setting, curve, result):
         widths = offset_grid(result.delta_c, last, len(model.widths), model.widths)
         heights = []
         for width in widths:
-            height = bench.critical_height(width, vmin)
+            # below the model's first width the full bracket is searched
+            guess = model.height(width) if model.widths[0] <= width <= model.widths[-1] else None
+            height = bench.critical_height(width, vmin, guess=guess)
             if height is None:
                 raise Unchecked(f"no flip up to {vdd + ABOVE_VDD:.3f} V at {width:.4g} s on the offset grid")
             heights.append(height)

@@ -2,6 +2,7 @@ import importlib.util
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 SCRIPT = Path(__file__).parents[1] / "benches" / "nrc_playback.py"
@@ -110,6 +111,140 @@ def test_critical_height_fails_when_height_zero_flips():
         above(-1.0).critical_height(10 * PS, 0.8)
 
 
+# Critical height from a guess
+
+def full_and_guessed(level, guess, vmin=0.8):
+    full, guessed = above(level), above(level)
+    return full, full.critical_height(10 * PS, vmin), guessed, guessed.critical_height(10 * PS, vmin, guess=guess)
+
+
+def tried_heights(bench):
+    return [height for _, height in bench.tried]
+
+
+def assert_bracketed(bench, height):
+    """The height was tried and flipped, and a hold was tried within 0.5 mV below it."""
+    assert height in tried_heights(bench) and bench.rule(10 * PS, height)
+    holds = [other for other in tried_heights(bench) if not bench.rule(10 * PS, other)]
+    assert any(height - playback.HEIGHT_STOP <= other < height for other in holds)
+
+
+# Guesses for a critical height of 1.0001 V, and the trials each takes. The
+# full search takes 12. Near guesses take the two ends of a 10 mV bracket and
+# five halvings. A guess 50 mV low moves its upper end three times and halves
+# 40 mV seven times. A guess 400 mV high, or one above the full bracket,
+# moves its lower end five times down to Vmin - 20 mV and then halves what is
+# left of the full bracket.
+GUESSES = {
+    "exact": (1.0001, 7),
+    "3_mv_low": (0.9971, 7),
+    "3_mv_high": (1.0031, 7),
+    "50_mv_low": (0.9501, 11),
+    "400_mv_high": (1.4001, 17),
+    "above_the_bracket": (2.5, 18),
+}
+
+
+@pytest.mark.parametrize("guess, trials", GUESSES.values(), ids=GUESSES.keys())
+def test_guessed_height_agrees_with_the_full_search(guess, trials):
+    full, full_height, bench, height = full_and_guessed(1.0001, guess)
+    assert full.trials == 12
+    assert 1.0001 <= height < 1.0001 + playback.HEIGHT_STOP
+    assert abs(height - full_height) < playback.HEIGHT_STOP
+    assert_bracketed(bench, height)
+    assert bench.trials == trials
+    assert all(0.78 <= tried <= 1.85 for tried in tried_heights(bench))
+
+
+def test_exact_guess_tries_both_bracket_ends_first():
+    bench = above(1.0001)
+    bench.critical_height(10 * PS, 0.8, guess=1.0001)
+    assert tried_heights(bench)[:2] == [pytest.approx(1.0051, abs=1e-12), pytest.approx(0.9951, abs=1e-12)]
+
+
+@pytest.mark.parametrize("guess", [1.0, 1.8, 1.849, 1.86, 5.0])
+def test_guessed_height_above_the_bracket_top_is_none(guess):
+    full, full_height, bench, height = full_and_guessed(1.8501, guess)
+    assert full_height is None and height is None
+    assert tried_heights(bench)[-1] == pytest.approx(1.85, abs=1e-12)
+
+
+def test_guessed_height_below_a_wrong_vmin_moves_the_low_end_as_the_full_search():
+    full, full_height, bench, height = full_and_guessed(0.55, 1.0)
+    assert height == pytest.approx(full_height, abs=1e-12)
+    assert bench.low_end_moves == full.low_end_moves == 3
+    assert_bracketed(bench, height)
+
+
+def test_guessed_height_fails_when_height_zero_flips():
+    with pytest.raises(playback.Unchecked, match="height 0"):
+        above(-1.0).critical_height(10 * PS, 0.8, guess=1.0)
+
+
+def test_guessed_height_that_holds_everywhere_in_the_bracket():
+    # threshold 30 mV above the guess: every trial of the first bracket holds
+    bench = above(1.0301)
+    height = bench.critical_height(10 * PS, 0.8, guess=1.0)
+    assert 1.0301 <= height < 1.0301 + playback.HEIGHT_STOP
+    assert_bracketed(bench, height)
+
+
+def test_guessed_height_that_flips_everywhere_in_the_bracket():
+    bench = above(0.9699)
+    height = bench.critical_height(10 * PS, 0.8, guess=1.0)
+    assert 0.9699 <= height < 0.9699 + playback.HEIGHT_STOP
+    assert_bracketed(bench, height)
+
+
+def test_guessed_height_refuses_a_guess_that_is_not_a_number():
+    for guess in (math.nan, math.inf):
+        with pytest.raises(playback.Unchecked, match="guess"):
+            above(1.0).critical_height(10 * PS, 0.8, guess=guess)
+
+
+# The first bracket is 0.995 to 1.005 V around a guess of 1 V. Each case gives
+# the heights tried before the bisection, in mV above 1 V.
+EDGES = {
+    "upper_inside": (1.005, [5, -5]),
+    "upper_outside": (1.0051, [5, 15]),
+    "lower_inside": (0.9951, [5, -5]),
+    "lower_outside": (0.995, [5, -5, -15]),
+}
+
+
+@pytest.mark.parametrize("level, before", EDGES.values(), ids=EDGES.keys())
+def test_guess_bracket_edges(level, before):
+    bench = above(level)
+    height = bench.critical_height(10 * PS, 0.8, guess=1.0)
+    assert level <= height < level + playback.HEIGHT_STOP
+    assert_bracketed(bench, height)
+    heights = [round(1e3 * (tried - 1.0), 6) for tried in tried_heights(bench)]
+    assert heights[:len(before)] == before
+    assert all(abs(1e3 * (tried - level)) < 10 for tried in tried_heights(bench)[len(before):])
+
+
+# Four moves of 10, 20, 40 and 80 mV reach 155 mV past the first bracket's
+# ends; the next move goes to the full bracket's end (0.48 or 1.85 V, with a
+# Vmin of 0.5 V).
+LIMITS = {
+    "up_last_doubling": (1.1549, [5, 15, 35, 75, 155]),
+    "up_past_the_limit": (1.1551, [5, 15, 35, 75, 155, 850]),
+    "down_last_doubling": (0.8451, [5, -5, -15, -35, -75, -155]),
+    "down_past_the_limit": (0.845, [5, -5, -15, -35, -75, -155, -520]),
+}
+
+
+@pytest.mark.parametrize("level, before", LIMITS.values(), ids=LIMITS.keys())
+def test_outward_moves_up_to_their_count_limit(level, before):
+    bench = above(level)
+    height = bench.critical_height(10 * PS, 0.5, guess=1.0)
+    assert level <= height < level + playback.HEIGHT_STOP
+    assert_bracketed(bench, height)
+    heights = [round(1e3 * (tried - 1.0), 6) for tried in tried_heights(bench)]
+    assert heights[:len(before)] == before
+    assert bench.low_end_moves == 0
+
+
 # Critical width
 
 def tried_widths(bench):
@@ -211,3 +346,66 @@ def test_offset_grid_input_limits():
     for first, last, count in ((10 * PS, 20 * PS, 1), (20 * PS, 20 * PS, 3), (0.0, 20 * PS, 3)):
         with pytest.raises(ValueError, match="no offset grid"):
             playback.offset_grid(first, last, count, [15 * PS])
+
+
+# Guesses in the playback of one curve
+
+class CurveRuleBench(RuleBench):
+    """A whole curve played on the rule H(Δ) = 0.8 V + 2 ps V / Δ, which flips at VDD from 2 ps on."""
+
+    def __init__(self, use_guess):
+        super().__init__(lambda width, height: height >= 0.8 + 2 * PS / width)
+        self.use_guess = use_guess
+        self.guesses = []
+
+    def rest_output(self):
+        return self.vdd
+
+    def time_constant(self):
+        return 40 * PS
+
+    def critical_height(self, width, vmin, guess=None):
+        self.guesses.append((width, guess))
+        return super().critical_height(width, vmin, guess if self.use_guess else None)
+
+
+def rule_curve():
+    # the model starts at 2.2 ps, past the direct Δc(VDD) of 2 ps
+    widths = list(np.geomspace(2.2 * PS, 300 * PS, 12))
+    return {"state": "high", "vmin": 0.8, "delta_c": 2.2 * PS, "widths": widths,
+            "heights": [0.8 + 2 * PS / width for width in widths]}
+
+
+def play_rule_curve(use_guess):
+    bench = CurveRuleBench(use_guess)
+    setting = playback.Setting(model=None, path=None, cell="inv_8", vdd=1.8, eta=0.25, delta_max=300 * PS,
+                               shape=None, header=None, netlist=None, folder=None, ports=[], output="Y")
+    result = playback.CurveResult(0, "curve 0")
+    playback.play_curve(bench, setting, rule_curve(), result)
+    return bench, result
+
+
+def test_playback_guesses_the_model_height_where_the_model_has_one():
+    bench, result = play_rule_curve(use_guess=True)
+    curve = rule_curve()
+    model = playback.ModelCurve(curve["widths"], curve["heights"])
+    checks = [playback.interval_point(model.widths, *point) for point in playback.height_check_points(model.widths)]
+    grid = result.direct_widths
+    assert grid[0] < model.widths[0] < grid[1]
+    assert bench.guesses == [
+        *((width, model.height(width)) for width in checks),
+        (grid[0], None),
+        *((width, model.height(width)) for width in grid[1:]),
+    ]
+
+
+def test_playback_with_guesses_gives_the_figures_of_the_full_search():
+    full_bench, full = play_rule_curve(use_guess=False)
+    bench, result = play_rule_curve(use_guess=True)
+    assert result.status == full.status == "checked"
+    assert result.direct_widths == full.direct_widths
+    assert np.max(np.abs(np.subtract(result.direct_heights, full.direct_heights))) < playback.HEIGHT_STOP
+    for check, full_check in zip(result.height_checks, full.height_checks):
+        assert abs(check["error_mv"] - full_check["error_mv"]) < 1e3 * playback.HEIGHT_STOP
+    assert abs(result.psi_error_pct - full.psi_error_pct) < 0.05
+    assert bench.trials < full_bench.trials - 4 * len(result.direct_widths)
