@@ -26,6 +26,14 @@ KILLED_BY = {
     "offset_move_direction": [SEARCH],
     "above_vdd_5mv": [SEARCH],
     "rest_no_pull": [CHECKS],
+    "guess_upper_unchecked": [SEARCH],
+    "guess_lower_unchecked": [SEARCH],
+    "guess_bracket_sign": [SEARCH],
+    "guess_step_not_doubled": [SEARCH],
+    "guess_late_jump": [SEARCH],
+    "guess_not_clamped": [SEARCH],
+    "guess_unused": [SEARCH],
+    "grid_guess_unused": [SEARCH],
 }
 
 

@@ -96,6 +96,54 @@ MUTANTS = {
         "REST_PULL = 1e-6\n",
         "REST_PULL = 0.0\n",
     ),
+    "guess_upper_unchecked": (
+        "Deliberate test bug: the upper end of a guess bracket is never tried, so\n"
+        "a critical height above the bracket is not followed up.\n",
+        "        held, high = self._move_out(width, high, top, True)\n",
+        "        held = None\n",
+    ),
+    "guess_lower_unchecked": (
+        "Deliberate test bug: the lower end of a guess bracket is never tried, so\n"
+        "a critical height below the bracket is not followed down.\n",
+        "            flipping, low = self._move_out(width, low, floor, False)\n",
+        "            flipping = None\n",
+    ),
+    "guess_bracket_sign": (
+        "Deliberate test bug: the guess bracket's ends are swapped, the upper one\n"
+        "5 mV below the guess and the lower one 5 mV above it.\n",
+        "max(centre - GUESS_SPAN, floor), min(centre + GUESS_SPAN, top)",
+        "max(centre + GUESS_SPAN, floor), min(centre - GUESS_SPAN, top)",
+    ),
+    "guess_step_not_doubled": (
+        "Deliberate test bug: an end of the guess bracket moves outward by the same\n"
+        "step every time instead of doubling it.\n",
+        "            step *= 2\n",
+        "            step *= 1\n",
+    ),
+    "guess_late_jump": (
+        "Deliberate test bug: an end of the guess bracket goes to the full bracket's\n"
+        "end one move later than the count limit.\n",
+        "            if move == GUESS_MOVES:\n",
+        "            if move == GUESS_MOVES + 1:\n",
+    ),
+    "guess_not_clamped": (
+        "Deliberate test bug: a guess outside the full bracket is not brought into\n"
+        "it, so trials above VDD + 50 mV are run.\n",
+        "        centre = min(max(guess, floor), top)\n",
+        "        centre = guess\n",
+    ),
+    "guess_unused": (
+        "Deliberate test bug: the height checks at unseen widths search the full\n"
+        "bracket instead of starting from the model's height.\n",
+        "bench.critical_height(width, vmin, guess=expected)",
+        "bench.critical_height(width, vmin, guess=None)",
+    ),
+    "grid_guess_unused": (
+        "Deliberate test bug: the heights of the offset grid are searched over the\n"
+        "full bracket instead of starting from the model's height.\n",
+        "            height = bench.critical_height(width, vmin, guess=guess)\n",
+        "            height = bench.critical_height(width, vmin)\n",
+    ),
 }
 
 
