@@ -202,13 +202,16 @@ def test_guessed_height_refuses_a_guess_that_is_not_a_number():
             above(1.0).critical_height(10 * PS, 0.8, guess=guess)
 
 
-# The first bracket is 0.995 to 1.005 V around a guess of 1 V. Each case gives
-# the heights tried before the bisection, in mV above 1 V.
+# The first bracket is 0.995 to 1.005 V around a guess of 1 V. A height equal
+# to the critical one flips, so the upper end holds the answer up to 5.0 mV
+# above the guess and the lower end only above 5.0 mV below it. Each case
+# gives the heights tried before the bisection, in mV above 1 V.
 EDGES = {
-    "upper_inside": (1.005, [5, -5]),
-    "upper_outside": (1.0051, [5, 15]),
-    "lower_inside": (0.9951, [5, -5]),
-    "lower_outside": (0.995, [5, -5, -15]),
+    "up_5_0_mv": (1.005, [5, -5]),
+    "up_5_1_mv": (1.0051, [5, 15]),
+    "down_4_9_mv": (0.9951, [5, -5]),
+    "down_5_0_mv": (0.995, [5, -5, -15]),
+    "down_5_1_mv": (0.9949, [5, -5, -15]),
 }
 
 
