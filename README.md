@@ -119,7 +119,12 @@ as bench `nrc_<cell>` against its own netlist of the cell and holds the seven
 figures it prints to the locked rows. The bench is a second implementation
 of the searches, which shares only the ngspice driver and the model file
 reader with the product, and it takes the pulse, window and time step from
-the model header. The four planted faults built so far are patches in
+the model header. Its height searches start from a bracket of the model's
+height ±5 mV, try both ends, and move a wrong end outward (10, 20, 40 and
+80 mV, then the full bracket of Vmin − 20 mV to VDD + 50 mV), so every
+figure still comes from trials on both sides of the answer. On the 80 hd
+curves this took the bench from 244 to 181 trials a curve, and no direct
+height moved by more than 0.42 mV, within the search's 0.5 mV. The four planted faults built so far are patches in
 `tests/faults/`, each entered as a [[fault]] of its configuration. η at 75 %
 must fail the hd inv_8 wrong_side row, and the doubled pull-down length of
 the hdll nand3_1 must fail its psi_error row. The steady states swapped on
