@@ -318,14 +318,15 @@ def test_ports_of_a_missing_cell_fail():
 NAND3 = Path(__file__).parents[1] / "models" / "tt" / "hd" / "nand3_1.nrc.json"
 
 
-def play_nand3_curve(tmp_path, capsys, change):
+def play_one_curve(tmp_path, capsys, model_path, netlist_text, pick, change):
+    """One curve of a model file, edited by change, played back against the given netlist."""
     header = tmp_path / "header.spice"
     header.write_text("\n".join(kit.model_section("tt") + [".temp 25", ".param vdd=1.8", ""]))
     netlist = tmp_path / "cell.sp"
-    netlist.write_text(kit.cell_netlist("hd", "nand3_1"))
+    netlist.write_text(netlist_text)
     (tmp_path / "run").mkdir()
-    model = json.loads(NAND3.read_text())
-    curve = next(curve for curve in model["curves"] if curve["pin"] == "A" and curve["state"] == "high")
+    model = json.loads(model_path.read_text())
+    curve = next(curve for curve in model["curves"] if pick(curve))
     change(curve)
     model["curves"] = [curve]
     path = tmp_path / "edited.nrc.json"
@@ -336,6 +337,11 @@ def play_nand3_curve(tmp_path, capsys, change):
     output = capsys.readouterr()
     printed = dict(line.split(" = ") for line in output.out.splitlines())
     return status, printed, output.err
+
+
+def play_nand3_curve(tmp_path, capsys, change):
+    return play_one_curve(tmp_path, capsys, NAND3, kit.cell_netlist("hd", "nand3_1"),
+                          lambda curve: curve["pin"] == "A" and curve["state"] == "high", change)
 
 
 def test_swapped_state_label_is_a_state_mismatch(tmp_path, capsys):
@@ -370,23 +376,10 @@ def play_ebufn_rest(tmp_path, capsys, monkeypatch, state, enable, netlist_text=N
         raise playback.Unchecked("stopped after the rest check")
 
     monkeypatch.setattr(playback.CurveBench, "time_constant", stop)
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(kit.model_section("tt") + [".temp 25", ".param vdd=1.8", ""]))
-    netlist = tmp_path / "cell.sp"
-    netlist.write_text(netlist_text or kit.cell_netlist("hd", "ebufn_2"))
-    (tmp_path / "run").mkdir()
-    model = json.loads(EBUFN.read_text())
-    curve = next(curve for curve in model["curves"] if curve["state"] == state and curve["load_multiple"] == 1)
-    curve["side"]["TE_B"] = enable
-    model["curves"] = [curve]
-    path = tmp_path / "edited.nrc.json"
-    path.write_text(json.dumps(model))
-    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "run"),
-               "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25"}
-    status = playback.main(["--model", str(path), "--eta", "0.25", "--workers", "1"], environ)
-    output = capsys.readouterr()
-    printed = dict(line.split(" = ") for line in output.out.splitlines())
-    return status, printed, output.err
+    return play_one_curve(
+        tmp_path, capsys, EBUFN, netlist_text or kit.cell_netlist("hd", "ebufn_2"),
+        lambda curve: curve["state"] == state and curve["load_multiple"] == 1,
+        lambda curve: curve["side"].update(TE_B=enable))
 
 
 @pytest.mark.parametrize("state", ["high", "low"])

@@ -207,44 +207,35 @@ def test_guessed_height_refuses_a_guess_that_is_not_a_number():
 # above the guess and the lower end only above 5.0 mV below it. Each case
 # gives the heights tried before the bisection, in mV above 1 V.
 EDGES = {
-    "up_5_0_mv": (1.005, [5, -5]),
-    "up_5_1_mv": (1.0051, [5, 15]),
-    "down_4_9_mv": (0.9951, [5, -5]),
-    "down_5_0_mv": (0.995, [5, -5, -15]),
-    "down_5_1_mv": (0.9949, [5, -5, -15]),
+    "up_5_0_mv": (1.005, 0.8, [5, -5], 10),
+    "up_5_1_mv": (1.0051, 0.8, [5, 15], 10),
+    "down_4_9_mv": (0.9951, 0.8, [5, -5], 10),
+    "down_5_0_mv": (0.995, 0.8, [5, -5, -15], 10),
+    "down_5_1_mv": (0.9949, 0.8, [5, -5, -15], 10),
 }
-
-
-@pytest.mark.parametrize("level, before", EDGES.values(), ids=EDGES.keys())
-def test_guess_bracket_edges(level, before):
-    bench = above(level)
-    height = bench.critical_height(10 * PS, 0.8, guess=1.0)
-    assert level <= height < level + playback.HEIGHT_STOP
-    assert_bracketed(bench, height)
-    heights = [round(1e3 * (tried - 1.0), 6) for tried in tried_heights(bench)]
-    assert heights[:len(before)] == before
-    assert all(abs(1e3 * (tried - level)) < 10 for tried in tried_heights(bench)[len(before):])
 
 
 # Four moves of 10, 20, 40 and 80 mV reach 155 mV past the first bracket's
 # ends; the next move goes to the full bracket's end (0.48 or 1.85 V, with a
 # Vmin of 0.5 V).
 LIMITS = {
-    "up_last_doubling": (1.1549, [5, 15, 35, 75, 155]),
-    "up_past_the_limit": (1.1551, [5, 15, 35, 75, 155, 850]),
-    "down_last_doubling": (0.8451, [5, -5, -15, -35, -75, -155]),
-    "down_past_the_limit": (0.845, [5, -5, -15, -35, -75, -155, -520]),
+    "up_last_doubling": (1.1549, 0.5, [5, 15, 35, 75, 155], None),
+    "up_past_the_limit": (1.1551, 0.5, [5, 15, 35, 75, 155, 850], None),
+    "down_last_doubling": (0.8451, 0.5, [5, -5, -15, -35, -75, -155], None),
+    "down_past_the_limit": (0.845, 0.5, [5, -5, -15, -35, -75, -155, -520], None),
 }
 
 
-@pytest.mark.parametrize("level, before", LIMITS.values(), ids=LIMITS.keys())
-def test_outward_moves_up_to_their_count_limit(level, before):
+@pytest.mark.parametrize("level, vmin, before, tail_mv", [*EDGES.values(), *LIMITS.values()], ids=[*EDGES, *LIMITS])
+def test_guess_bracket_edges_and_move_limits(level, vmin, before, tail_mv):
     bench = above(level)
-    height = bench.critical_height(10 * PS, 0.5, guess=1.0)
+    height = bench.critical_height(10 * PS, vmin, guess=1.0)
     assert level <= height < level + playback.HEIGHT_STOP
     assert_bracketed(bench, height)
     heights = [round(1e3 * (tried - 1.0), 6) for tried in tried_heights(bench)]
     assert heights[:len(before)] == before
+    if tail_mv is not None:
+        assert all(abs(1e3 * (tried - level)) < tail_mv for tried in tried_heights(bench)[len(before):])
     assert bench.low_end_moves == 0
 
 
