@@ -153,9 +153,22 @@ change that moves them, copy `build/models/tt` over `models/tt`.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 959e838 with an empty HOME,
-restricted to two cores with `taskset -c 0,1`, took 12 min 54 s (user 17 min
-55 s). The unit tests took 83 s of that, and signoff reported 81 s for the hd
-fault and 158 s for the hdll fault. The earlier record, 6 min 41 s on commit
-3b4bb9a, had no verdict, mutant, time-step or Δmax tests and a trial step of
-Δ/20. doc/results.rst gives the figures of the 959e838 run.
+A whole `.ci/run` on a clean clone of commit 36de872 with an empty HOME,
+restricted to two cores with `taskset -c 0,1`, took 37 min 7 s (user 64 min
+25 s, system 5 min 48 s). It measured and played back the 240 curves of the
+six study cells in the three forms.
+
+| Part | Wall time |
+|---|---|
+| unit tests (822) | 153 s |
+| `surge run`, 240 curves on two workers (CPU 1797 s) | 902 s |
+| signoff hd: playback 324 s, three faults 167 s | about 8 min |
+| signoff hd_cdl: playback 279 s | about 5 min |
+| signoff hdll: playback 244 s, one fault 102 s | about 6 min |
+
+The earlier record, 12 min 54 s on commit 959e838, measured 48 curves. Two
+changes of this release kept the growth to 240 curves inside the budget. The
+product's refinement asks two pulses before it bisects a midpoint, and the
+bench's height searches start from the model's height (see above). Together
+they took about a quarter off the trials of both. doc/results.rst gives the
+figures of the 36de872 run.
