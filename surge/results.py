@@ -138,6 +138,8 @@ def playback_row(path, report, cell):
     statuses = {}
     for item in spec["items"]:
         if isinstance(item, dict) and item.get("name") in {f"{cell}_{row}" for row in ROWS}:
+            if item["name"] in statuses:
+                raise ResultsError(f"{path}: item {item['name']} stands twice in checks.spec")
             statuses[item["name"]] = item.get("status")
     failed = []
     for row in ROWS:

@@ -249,6 +249,16 @@ def test_missing_item_fails(tmp_path, capsys, row):
     fails(capsys, tree(tmp_path, edit_report=edit), f"no checks.spec item inv_8_{row}")
 
 
+@pytest.mark.parametrize("status", ["pass", "fail"])
+def test_item_given_twice_fails(tmp_path, capsys, status):
+    def edit(form, report):
+        if form == "hd":
+            items = report["checks"]["spec"]["items"]
+            items.append(dict(items[0], status=status))
+
+    fails(capsys, tree(tmp_path, edit_report=edit), "item inv_8_curves stands twice")
+
+
 def test_item_of_unknown_status_fails(tmp_path, capsys):
     def edit(form, report):
         if form == "hd":
