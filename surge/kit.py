@@ -52,6 +52,13 @@ def liberty_path(library: str, corner: str = "tt") -> Path:
     return _hdll_dir() / "nldm" / f"{stem}.lib.gz"
 
 
+def lef_path(library: str) -> Path:
+    check_library(library)
+    if library == "sky130_fd_sc_hd":
+        return _hd_dir() / "lef" / "sky130_fd_sc_hd.lef"
+    return _hdll_dir() / "lef" / "sky130_fd_sc_hdll_merged.lef"
+
+
 # Libraries and forms
 
 @dataclass(frozen=True)
