@@ -19,14 +19,15 @@ class RecordError(Exception):
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
-HEADER_NUMBERS = (
-    "nom_process", "nom_voltage", "nom_temperature",
+NOMINAL = ("nom_process", "nom_voltage", "nom_temperature")
+THRESHOLDS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
     "output_threshold_pct_rise", "output_threshold_pct_fall",
     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
 )
+HEADER_NUMBERS = NOMINAL + THRESHOLDS
 
 # supply pins as the kits write them: (name, pg_type, extra attributes)
 PG_PINS = (
@@ -361,9 +362,7 @@ def _library_head(library, templates) -> list[str]:
         '    leakage_power_unit : "1nW";',
         '    pulling_resistance_unit : "1kohm";',
         '    capacitive_load_unit (1, "pf");',
-        f'    nom_process : {number(header["nom_process"])};',
-        f'    nom_voltage : {number(header["nom_voltage"])};',
-        f'    nom_temperature : {number(header["nom_temperature"])};',
+        *(f"    {key} : {number(header[key])};" for key in NOMINAL),
         f'    operating_conditions ("{conditions["name"]}") {{',
         f'        process : {number(conditions["process"])};',
         f'        voltage : {number(conditions["voltage"])};',
@@ -372,7 +371,7 @@ def _library_head(library, templates) -> list[str]:
         "    }",
         f'    default_operating_conditions : "{conditions["name"]}";',
     ]
-    for key in HEADER_NUMBERS[3:]:
+    for key in THRESHOLDS:
         lines.append(f"    {key} : {number(header[key])};")
     for name, value in header["voltage_map"].items():
         lines.append(f'    voltage_map ("{name}", {number(value)});')
