@@ -467,6 +467,35 @@ def test_yosys_reads_two_cells_clean(tmp_path):
     assert "Imported 2 cell types from liberty file." in output
 
 
+def with_xor2(library):
+    inverter = library["cells"][0]
+    cell = {"name": "sky130_fd_sc_hd__xor2_1", "arcs": [], "pins": [
+        dict(inverter["pins"][0], name="A"),
+        dict(inverter["pins"][0], name="B", capacitance=4.1e-15),
+        {"name": "X", "direction": "output", "function": "(A&!B) | (!A&B)",
+         "three_state": None, "capacitance": None},
+    ]}
+    for pin in "AB":
+        for sense in ("positive_unate", "negative_unate"):
+            arc = copy.deepcopy(inverter["arcs"][0])
+            arc.update(pin="X", related_pin=pin, timing_sense=sense)
+            cell["arcs"].append(arc)
+    library["cells"].append(cell)
+    return library
+
+
+def test_both_senses_of_one_pin_read_clean(tmp_path):
+    path = liberty_write.write(tmp_path / "three.lib", with_xor2(with_disable_transitions(record())))
+    for read in (read_with_opensta, read_with_yosys):
+        status, output, warnings = read(path)
+        assert status == 0, output
+        assert warnings == [], output
+    timings = pin_group(cell_group(parse_liberty(path.read_text()), "sky130_fd_sc_hd__xor2_1"), "X").get_groups("timing")
+    assert [(liberty_write_plain(group.get("related_pin")), liberty_write_plain(group.get("timing_sense")))
+            for group in timings] == [("A", "positive_unate"), ("A", "negative_unate"),
+                                      ("B", "positive_unate"), ("B", "negative_unate")]
+
+
 @pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 warns 1210 (missing rise_transition and "
                    "fall_transition) on a three_state_disable group that holds cell_rise and cell_fall only")
 def test_opensta_reads_disable_arc_without_transitions_clean(tmp_path):
