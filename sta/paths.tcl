@@ -1,0 +1,19 @@
+# OpenSTA: longest paths of the mapped adder, sta -no_init -no_splash -exit sta/paths.tcl
+# with SURGE_LIBERTY, SURGE_MAPPED, SURGE_SLEW_NS, SURGE_LOAD_PF,
+# SURGE_GROUP_PATHS and SURGE_ENDPOINT_PATHS set
+
+read_liberty $::env(SURGE_LIBERTY)
+read_verilog $::env(SURGE_MAPPED)
+link_design adder4
+
+# drive and load
+set_input_transition $::env(SURGE_SLEW_NS) [all_inputs]
+set_load -pin_load $::env(SURGE_LOAD_PF) [all_outputs]
+
+# The deck has no wires, so every net gets a wire capacitance of zero, which
+# also overrides a default_wire_load in the library header.
+set_load 0 [get_nets *]
+
+report_checks -path_delay max -unconstrained \
+    -group_path_count $::env(SURGE_GROUP_PATHS) -endpoint_path_count $::env(SURGE_ENDPOINT_PATHS) \
+    -fields {slew cap input_pins} -format full_clock_expanded -digits 6

@@ -1,0 +1,24 @@
+// Four-bit ripple-carry adder, purely combinational
+module adder4 (
+    input  [3:0] a,
+    input  [3:0] b,
+    input        ci,
+    output [3:0] s,
+    output       co
+);
+
+    wire [4:0] carry;
+    assign carry[0] = ci;
+
+    genvar bit_index;
+    generate
+        for (bit_index = 0; bit_index < 4; bit_index = bit_index + 1) begin : stage
+            assign s[bit_index] = a[bit_index] ^ b[bit_index] ^ carry[bit_index];
+            assign carry[bit_index + 1] = (a[bit_index] & b[bit_index])
+                                        | (carry[bit_index] & (a[bit_index] ^ b[bit_index]));
+        end
+    endgenerate
+
+    assign co = carry[4];
+
+endmodule
