@@ -204,6 +204,10 @@ def parse_mapped(text):
         else:
             raise PathsError(f"mapped netlist: unexpected line {line!r}")
 
+    ports = [name.strip() for name in module.group(2).split(",")]
+    declared = {bit.split("[")[0] for bit in inputs + outputs}
+    if sorted(ports) != sorted(declared):
+        raise PathsError(f"mapped netlist: ports {ports} are declared as {sorted(declared)}")
     for instance in instances:
         unknown = [net for net in instance.pins.values() if net not in wires]
         if unknown:
@@ -298,10 +302,15 @@ def cell_logic(library, cell):
     if len(outputs) != 1:
         raise PathsError(f"{cell}: expected one output, found {len(outputs)}")
     output, text = outputs[0]
+    return truth_table(cell, inputs, output, text)
+
+
+def truth_table(cell, inputs, output, text):
+    """The output of a Liberty function at every input level, through surge.logic."""
     try:
         function = logic.parse_function(text)
     except kit.KitError as error:
-        raise PathsError(str(error)) from None
+        raise PathsError(f"{cell}: {error}") from None
     unknown = set(function.inputs) - set(inputs)
     if unknown:
         raise PathsError(f"{cell}: function {text!r} uses {', '.join(sorted(unknown))}")
@@ -361,6 +370,19 @@ def arc_ranges(library, cell, input_pin, output_pin, input_edge, output_edge):
         raise PathsError(f"{cell}: no {kind} table from {input_pin} to {output_pin} "
                          f"for a {input_edge} input")
     return ranges
+
+
+def outside_tables(library, report):
+    """Stages whose slew or load lies outside a table of their arc, so OpenSTA extrapolated."""
+    outside = []
+    for path in report:
+        for stage in path.stages:
+            for slews, caps in arc_ranges(library, stage.cell, stage.input_pin, stage.output_pin,
+                                          stage.input_edge, stage.output_edge):
+                if not (slews[0] <= stage.input_slew <= slews[1] and caps[0] <= stage.output_cap <= caps[1]):
+                    outside.append(f"{path.label}: {stage.instance} at {stage.input_slew} ns and "
+                                   f"{stage.output_cap} pF lies outside its table")
+    return outside
 
 
 # OpenSTA report
@@ -767,6 +789,15 @@ class Compared:
         return (self.sta_ns - self.spice_ns) / self.spice_ns * 100
 
 
+def settle(path, outcomes):
+    """The path against the slowest of its simulated vectors; outcomes hold (vector, (delay s, stage delays s))."""
+    position, delay = slowest([delay for _, (delay, _) in outcomes])
+    vector, (_, stage_delays) = outcomes[position]
+    return Compared(path.label, path.start, path.end, path.start_edge, path.end_edge, path.arrival, delay * 1e9,
+                    len(outcomes), dict(vector.levels), [stage.delay for stage in path.stages],
+                    [value * 1e9 for value in stage_delays])
+
+
 def judge(compared, warnings, limits):
     """Failures against the locked limits; an empty list passes."""
     failures = []
@@ -812,14 +843,7 @@ def run_check(liberty, form, build, jobs, limits_path=LIMITS, out=sys.stdout):
     report = parse_report([line for line in sta_lines if not WARNING.search(line)])
     check_against_design(report, design)
 
-    outside = []
-    for path in report:
-        for stage in path.stages:
-            for slews, caps in arc_ranges(library, stage.cell, stage.input_pin, stage.output_pin,
-                                          stage.input_edge, stage.output_edge):
-                if not (slews[0] <= stage.input_slew <= slews[1] and caps[0] <= stage.output_cap <= caps[1]):
-                    outside.append(f"{path.label}: {stage.instance} at {stage.input_slew} ns, "
-                                   f"{stage.output_cap} pF lies outside its table")
+    outside = outside_tables(library, report)
     for line in outside:
         print(f"error: {line}", file=out)
 
@@ -846,14 +870,9 @@ def run_check(liberty, form, build, jobs, limits_path=LIMITS, out=sys.stdout):
 
     compared = []
     for number, path in enumerate(report):
-        mine = [(vector, result) for (index, _, vector), result in zip(jobs_list, results) if index == number]
-        if not mine:
-            continue
-        position, delay = slowest([result[0] for _, result in mine])
-        vector, (_, stage_delays) = mine[position]
-        compared.append(Compared(path.label, path.start, path.end, path.start_edge, path.end_edge,
-                                 path.arrival, delay * 1e9, len(mine), dict(vector.levels),
-                                 [stage.delay for stage in path.stages], [value * 1e9 for value in stage_delays]))
+        outcomes = [(vector, result) for (index, _, vector), result in zip(jobs_list, results) if index == number]
+        if outcomes:
+            compared.append(settle(path, outcomes))
 
     print(f"library {library.name} ({liberty}), form {form}", file=out)
     print(f"cells {len(design.instances)}, reported paths {len(report)}, false paths {len(false_paths)}", file=out)

@@ -1,0 +1,404 @@
+import bisect
+import json
+import os
+import shutil
+import stat
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from surge import paths
+
+CASES = Path(__file__).parent / "cases" / "paths"
+HAND = CASES / "hand.lib"
+LIMITS = paths.read_limits()
+
+
+def write_tool(folder, name, body):
+    """A stand-in for a tool on PATH that runs the real one and edits what it prints."""
+    real = shutil.which(name)
+    script = folder / name
+    script.write_text(f"#!/bin/sh\n{body.format(real=real)}\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    return script
+
+
+# Hand sum of the library's arcs
+
+def bilinear(index_1, index_2, values, x, y):
+    column = min(max(bisect.bisect_right(index_2, y) - 1, 0), len(index_2) - 2)
+    row = min(max(bisect.bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
+    x0, x1 = index_1[row], index_1[row + 1]
+    y0, y1 = index_2[column], index_2[column + 1]
+    u = (x - x0) / (x1 - x0)
+    v = (y - y0) / (y1 - y0)
+    return ((1 - u) * (1 - v) * values[row][column] + u * (1 - v) * values[row + 1][column]
+            + (1 - u) * v * values[row][column + 1] + u * v * values[row + 1][column + 1])
+
+
+def test_bilinear_off_grid_and_in_the_last_interval():
+    index_1, index_2 = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
+    values = [[1.0, 2.0, 5.0], [3.0, 7.0, 11.0], [13.0, 17.0, 19.0]]
+    assert bilinear(index_1, index_2, values, 2.0, 20.0) == 7.0
+    assert bilinear(index_1, index_2, values, 1.5, 15.0) == pytest.approx((1 + 2 + 3 + 7) / 4)
+    assert bilinear(index_1, index_2, values, 3.0, 30.0) == pytest.approx((7 + 11 + 17 + 19) / 4)
+    assert bilinear(index_1, index_2, values, 3.0, 20.0) == pytest.approx(12.0)
+    assert bilinear(index_1, index_2, values, 2.0, 35.0) == pytest.approx(7 + 0.75 * 4)
+
+
+def hand_tables():
+    library = parse_liberty(HAND.read_text())
+    tables = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                key = (str(cell.args[0]).strip('"'), str(pin.args[0]).strip('"'),
+                       str(timing["related_pin"]).strip('"'), str(timing["timing_sense"]))
+                tables[key] = {
+                    group.group_name: (
+                        [float(x) for x in str(group["index_1"][0]).strip('"').split(",")],
+                        [float(x) for x in str(group["index_2"][0]).strip('"').split(",")],
+                        [[float(x) for x in str(row).strip('"').split(",")] for row in group["values"]],
+                    )
+                    for group in timing.groups
+                }
+    return tables
+
+
+def arc_value(tables, stage, kind, swap=False):
+    """cell_rise or cell_fall (kind "cell"), rise_transition or fall_transition (kind "transition")."""
+    sense = "positive_unate" if stage.input_edge == stage.output_edge else "negative_unate"
+    edge = stage.output_edge
+    if swap:
+        edge = "fall" if edge == "rise" else "rise"
+    name = f"cell_{edge}" if kind == "cell" else f"{edge}_transition"
+    index_1, index_2, values = tables[(stage.cell, stage.output_pin, stage.input_pin, sense)][name]
+    return bilinear(index_1, index_2, values, stage.input_slew, stage.output_cap)
+
+
+@pytest.fixture(scope="module")
+def hand_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hand")
+    mapped, yosys_lines = paths.map_design(folder, HAND)
+    sta_lines = paths.time_paths(folder, HAND, mapped)
+    return folder, mapped, yosys_lines, sta_lines
+
+
+def test_hand_library_maps_without_warning(hand_run):
+    _, mapped, yosys_lines, sta_lines = hand_run
+    assert paths.warning_lines("yosys", yosys_lines) == []
+    assert paths.warning_lines("sta", sta_lines) == []
+    design = paths.parse_mapped(mapped.read_text())
+    assert {instance.cell.split("__")[1] for instance in design.instances} <= {
+        "buf_1", "inv_1", "nand2_1", "nor2_1", "xor2_1"}
+    assert design.inputs == ["a[0]", "a[1]", "a[2]", "a[3]", "b[0]", "b[1]", "b[2]", "b[3]", "ci"]
+    assert design.outputs == ["s[0]", "s[1]", "s[2]", "s[3]", "co"]
+
+
+def test_longest_path_is_the_hand_sum_of_its_arcs(hand_run):
+    _, mapped, _, sta_lines = hand_run
+    report = paths.parse_report(sta_lines)
+    paths.check_against_design(report, paths.parse_mapped(mapped.read_text()))
+    path = report[0]
+    assert len(path.stages) >= 4
+    tables = hand_tables()
+
+    total = sum(arc_value(tables, stage, "cell") for stage in path.stages)
+    swapped = sum(arc_value(tables, stage, "cell", swap=True) for stage in path.stages)
+    tolerance = 1e-5
+    assert path.arrival == pytest.approx(total, abs=tolerance)
+    assert abs(swapped - total) > 100 * tolerance
+
+    # OpenSTA keeps the worst slew of all arcs into a pin, so a stage's own arc gives at most the reported slew
+    for stage, following in zip(path.stages, path.stages[1:]):
+        assert stage.output_slew >= arc_value(tables, stage, "transition") - 1e-6
+        assert following.input_slew == stage.output_slew
+
+
+def test_hand_library_slews_and_loads_lie_inside_its_tables(hand_run):
+    _, _, _, sta_lines = hand_run
+    library = paths.read_library(HAND)
+    report = paths.parse_report(sta_lines)
+    assert paths.outside_tables(library, report) == []
+
+    report[0].stages[0].output_cap = 0.07
+    outside = paths.outside_tables(library, report)
+    assert len(outside) == 1 and report[0].stages[0].instance in outside[0]
+
+
+# Limits
+
+def compared(*errors_pct):
+    return [paths.Compared(f"path {number}", "a[0]", "s[0]", "rise", "rise", 1.0 + error / 100, 1.0, 1, {})
+            for number, error in enumerate(errors_pct)]
+
+
+def test_locked_limits():
+    assert LIMITS == paths.Limits(least_paths=3, worst_error_pct=10.0, warnings=0)
+
+
+@pytest.mark.parametrize("errors, passes", [
+    ((1.0, -2.0, 9.99), True),
+    ((1.0, -2.0, 10.01), False),
+    ((10.01, 1.0, -2.0), False),
+    ((1.0, -9.99, 2.0), True),
+    ((1.0, -10.01, 2.0), False),
+])
+def test_path_error_just_inside_and_just_past_the_limit(errors, passes):
+    failures = paths.judge(compared(*errors), [], LIMITS)
+    assert (failures == []) is passes
+
+
+def test_fewer_paths_than_the_least_fail():
+    assert paths.judge(compared(1.0, 2.0, 3.0), [], LIMITS) == []
+    failures = paths.judge(compared(1.0, 2.0), [], LIMITS)
+    assert failures == ["2 paths compared, at least 3"]
+
+
+@pytest.mark.parametrize("tool, line", [
+    ("yosys", "Warning: Replacing memory \\mem with list of registers."),
+    ("yosys", "ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\")."),
+    ("sta", "Warning 465: paths.tcl line 1, -wire_load not allowed for net objects."),
+    ("sta", "Warning: hand.lib line 12, default_max_transition is 0.0."),
+])
+def test_one_warning_line_from_either_tool_fails(tool, line):
+    lines = ["ABC: + strash", line, "End of script."]
+    warnings = paths.warning_lines(tool, lines)
+    assert warnings == [f"{tool}: {line}"]
+    assert paths.judge(compared(1.0, 2.0, 3.0), warnings, LIMITS) == [
+        "1 warning lines from Yosys or OpenSTA, at most 0"]
+
+
+def test_worst_error_is_the_largest_magnitude_in_either_order():
+    assert paths.worst_error(compared(3.0, -7.0, 5.0)) == pytest.approx(-7.0)
+    assert paths.worst_error(compared(-3.0, 7.0, -5.0)) == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("text", [
+    "[paths]\nleast_paths = 3\nworst_error_pct = 10\n",
+    "[paths]\nleast_paths = 3\nworst_error_pct = \"10\"\nwarnings = 0\n",
+    "[paths]\nleast_paths = 3.5\nworst_error_pct = 10\nwarnings = 0\n",
+    "[path]\nleast_paths = 3\nworst_error_pct = 10\nwarnings = 0\n",
+    "[paths]\nleast_paths = 3\nworst_error_pct = 10\nwarnings = 0\n[paths]\n",
+    "[paths]\nleast_paths = 3\nworst_error_pct = 10 %\nwarnings = 0\n",
+])
+def test_garbled_limits_fail(tmp_path, text):
+    limits = tmp_path / "paths.toml"
+    limits.write_text(text)
+    with pytest.raises(paths.PathsError):
+        paths.read_limits(limits)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(paths.PathsError, match="cannot read limits"):
+        paths.read_limits(tmp_path / "paths.toml")
+
+
+# Report and netlist parsing
+
+def test_garbled_report_lines_fail(hand_run):
+    _, _, _, sta_lines = hand_run
+    first = sta_lines.index("(Path is unconstrained)") + 1
+    good = sta_lines[:first]
+    assert len(paths.parse_report(good)) == 1
+
+    rows = [number for number, line in enumerate(good) if line.endswith(")") and "/" in line]
+    cases = {
+        "number": (rows[1], lambda line: line.replace("0.", "O.", 1)),
+        "edge": (rows[1], lambda line: line.replace(" ^ ", " ~ ").replace(" v ", " ~ ")),
+        "delay": (rows[1], lambda line: line.replace(line.split()[2], "9.999999", 1)),
+        "extra": (rows[0], lambda line: line + "\nthe report carries on"),
+        "closing": (first - 1, lambda line: ""),
+    }
+    for name, (row, edit) in cases.items():
+        lines = list(good)
+        lines[row:row + 1] = edit(lines[row]).split("\n")
+        with pytest.raises(paths.PathsError):
+            paths.parse_report(lines)
+            pytest.fail(f"garbled {name} passed")
+
+    with pytest.raises(paths.PathsError, match="no path"):
+        paths.parse_report([""])
+    with pytest.raises(paths.PathsError):
+        paths.parse_report(["No paths found."])
+
+
+def test_garbled_netlist_lines_fail(hand_run):
+    _, mapped, _, _ = hand_run
+    text = mapped.read_text()
+    paths.parse_mapped(text)
+    for edit in (
+        lambda text: text.replace("endmodule", "  assign s[0] = ci;\nendmodule"),
+        lambda text: text.replace(".A(", ".A (", 1),
+        lambda text: text.replace("module adder4", "module adder5"),
+        lambda text: text.replace("  input ci;\n", ""),
+    ):
+        with pytest.raises(paths.PathsError):
+            paths.parse_mapped(edit(text))
+
+
+# Sensitisation on a two-gate netlist
+
+def two_gates():
+    """n1 = nand2(a, b), y = a21oi(A1=c, A2=d, B1=n1)."""
+    design = paths.Design(
+        inputs=["a", "b", "c", "d"], outputs=["y"],
+        instances=[paths.Instance("g1", "nand2", {"A": "a", "B": "b", "Y": "n1"}),
+                   paths.Instance("g2", "a21oi", {"A1": "c", "A2": "d", "B1": "n1", "Y": "y"})])
+    logic_of = {
+        "nand2": paths.truth_table("nand2", ["A", "B"], "Y", "!(A&B)"),
+        "a21oi": paths.truth_table("a21oi", ["A1", "A2", "B1"], "Y", "!((A1&A2) | B1)"),
+    }
+    return design, logic_of
+
+
+def two_gate_path(start_edge, middle_edge, end_edge):
+    stages = [paths.Stage("g1", "nand2", "A", "Y", start_edge, middle_edge, 0.1, 0.01, 0.1, 0.05),
+              paths.Stage("g2", "a21oi", "B1", "Y", middle_edge, end_edge, 0.1, 0.01, 0.1, 0.07)]
+    return paths.TimedPath("a", "y", start_edge, end_edge, 0.1, 0.12, stages)
+
+
+def test_every_side_vector_of_a_path_is_found():
+    design, logic_of = two_gates()
+    vectors = paths.sensitising_vectors(design, logic_of, two_gate_path("rise", "fall", "rise"))
+    assert [vector.side for vector in vectors] == [
+        (("g1", "B", 1), ("g2", "A1", 0), ("g2", "A2", 0)),
+        (("g1", "B", 1), ("g2", "A1", 0), ("g2", "A2", 1)),
+        (("g1", "B", 1), ("g2", "A1", 1), ("g2", "A2", 0)),
+    ]
+    assert [dict(vector.levels) for vector in vectors] == [
+        {"b": 1, "c": 0, "d": 0}, {"b": 1, "c": 0, "d": 1}, {"b": 1, "c": 1, "d": 0}]
+
+
+def test_edges_no_vector_gives_are_a_false_path():
+    design, logic_of = two_gates()
+    assert paths.sensitising_vectors(design, logic_of, two_gate_path("rise", "rise", "fall")) == []
+
+
+def test_a_side_pin_that_moves_with_the_start_is_refused():
+    design, logic_of = two_gates()
+    design.instances[1].pins["A1"] = "a"
+    assert paths.sensitising_vectors(design, logic_of, two_gate_path("rise", "fall", "rise")) == []
+
+
+@pytest.mark.parametrize("delays", [(0.20e-9, 0.35e-9, 0.25e-9), (0.35e-9, 0.20e-9, 0.25e-9),
+                                    (0.25e-9, 0.20e-9, 0.35e-9)])
+def test_the_slowest_vector_is_taken(delays):
+    design, logic_of = two_gates()
+    path = two_gate_path("rise", "fall", "rise")
+    vectors = paths.sensitising_vectors(design, logic_of, path)
+    outcomes = [(vector, (delay, [delay / 2, delay / 2])) for vector, delay in zip(vectors, delays)]
+    result = paths.settle(path, outcomes)
+    slow = delays.index(max(delays))
+    assert result.spice_ns == pytest.approx(0.35)
+    assert result.slowest_vector == dict(vectors[slow].levels)
+    assert result.vectors == 3
+    assert result.error_pct == pytest.approx((0.12 - 0.35) / 0.35 * 100)
+
+
+# The command, with the transistor runs replaced
+
+def fake_simulate(error_pct):
+    def simulate(folder, timing, design, logic_of, path, vector, label):
+        delay = path.arrival / (1 + error_pct / 100) * 1e-9
+        return delay, [stage.delay / (1 + error_pct / 100) * 1e-9 for stage in path.stages]
+    return simulate
+
+
+def run_main(tmp_path, *extra):
+    status = paths.main(["--lib", str(HAND), "--form", "hd", "--build", str(tmp_path / "build"), *extra])
+    record = json.loads((tmp_path / "build" / "checks" / "paths_hand.json").read_text())
+    return status, record
+
+
+def test_check_passes_inside_the_limits(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "simulate", fake_simulate(9.9))
+    status, record = run_main(tmp_path)
+    assert status == 0 and record["status"] == "pass"
+    assert record["check"] == "paths_hand"
+    assert len(record["paths"]) >= 3
+    assert record["worst_error_pct"] == pytest.approx(9.9)
+
+
+def test_check_fails_past_the_limits(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "simulate", fake_simulate(10.1))
+    status, record = run_main(tmp_path)
+    assert status == 1 and record["status"] == "fail"
+
+
+@pytest.mark.parametrize("tool", ["yosys", "sta"])
+def test_check_fails_on_a_warning_line(tmp_path, monkeypatch, tool):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    write_tool(bin_folder, tool, '"{real}" "$@"; status=$?; echo "Warning: made up for the test"; exit $status')
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(paths, "simulate", fake_simulate(1.0))
+    status, record = run_main(tmp_path)
+    assert status == 1 and record["status"] == "fail"
+    assert record["warnings"] == [f"{tool}: Warning: made up for the test"]
+
+
+def test_check_fails_on_a_garbled_report_line(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    write_tool(bin_folder, "sta", '"{real}" "$@" | sed "s/data arrival time/data arival time/"')
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(paths, "simulate", fake_simulate(1.0))
+    status, record = run_main(tmp_path)
+    assert status == 2 and record["status"] == "fail"
+    assert "unparsed line" in record["error"]
+
+
+@pytest.mark.parametrize("tool", ["yosys", "sta"])
+def test_check_fails_without_a_tool(tmp_path, monkeypatch, tool):
+    monkeypatch.setattr(paths, tool.upper(), str(tmp_path / tool))
+    monkeypatch.setattr(paths, "simulate", fake_simulate(1.0))
+    status, record = run_main(tmp_path)
+    assert status == 2 and record["status"] == "fail"
+    assert "is not on PATH" in record["error"]
+
+
+def test_check_fails_when_a_tool_fails(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    write_tool(bin_folder, "sta", '"{real}" "$@"; exit 1')
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(paths, "simulate", fake_simulate(1.0))
+    status, record = run_main(tmp_path)
+    assert status == 2 and "exit status 1" in record["error"]
+
+
+def test_check_fails_without_its_limits(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "simulate", fake_simulate(1.0))
+    status, record = run_main(tmp_path, "--limits", str(tmp_path / "paths.toml"))
+    assert status == 2 and "cannot read limits" in record["error"]
+
+
+def test_a_failed_transient_fails_the_check(tmp_path, monkeypatch):
+    def broken(*arguments):
+        raise paths.spice.SpiceError("timestep too small")
+    monkeypatch.setattr(paths, "simulate", broken)
+    status, record = run_main(tmp_path)
+    assert status == 2 and "timestep too small" in record["error"]
+
+
+# The transistor runs
+
+def test_ramp_follows_the_slew_convention():
+    timing = paths.Timing(1.8, 25.0, 0.75, {"slew_lower_threshold_rise": 0.2, "slew_upper_threshold_rise": 0.8},
+                          [], "hdll")
+    assert paths.ramp_seconds(timing, 0.1, "rise") == pytest.approx(0.125e-9)
+
+
+def test_whole_check_with_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "GROUP_PATHS", 12)
+    monkeypatch.setattr(paths, "ENDPOINT_PATHS", 12)
+    status, record = run_main(tmp_path)
+    assert status in (0, 1)
+    assert record["warnings"] == []
+    assert len(record["false_paths"]) + len(record["paths"]) == 12
+    assert len(record["paths"]) >= 3
+    for item in record["paths"]:
+        assert 0.1 < item["spice_ns"] < 2.0
+        assert sum(item["spice_stages_ns"]) == pytest.approx(item["spice_ns"], rel=1e-6)
