@@ -110,6 +110,7 @@ def warning_lines(tool, lines):
 
 def map_design(folder, liberty):
     mapped = Path(folder) / f"{TOP}.v"
+    mapped.unlink(missing_ok=True)
     env = {"SURGE_LIBERTY": str(liberty), "SURGE_MAPPED": str(mapped), "TMPDIR": "/tmp"}
     lines = run_tool([YOSYS, "-c", str(MAP_SCRIPT)], folder, "yosys.out", env)
     if not mapped.is_file():
@@ -586,12 +587,7 @@ def sensitising_vectors(design, logic_of, path):
     """
     others = [name for name in design.inputs if name != path.start]
     before_start = 0 if path.start_edge == "rise" else 1
-    gates = []
-    net = path.start
-    for stage in path.stages:
-        instance = design.instance(stage.instance)
-        gates.append((instance, stage))
-        net = instance.pins[stage.output_pin]
+    gates = [(design.instance(stage.instance), stage) for stage in path.stages]
 
     found = {}
     for values in itertools.product((0, 1), repeat=len(others)):
@@ -674,7 +670,7 @@ def instance_lines(design, form):
 
 @dataclass
 class Timing:
-    """What one transient needs from the library and the report."""
+    """Library header facts, model lines and netlist form shared by every transient."""
 
     vdd: float
     temperature: float
@@ -733,7 +729,6 @@ def simulate(folder, timing, design, logic_of, path, vector, label):
 
         # crossing of every net on the path, for the stage delays in the record
         crossings = []
-        net = path.start
         edges = [(path.start, path.start_edge, "input")]
         for stage in path.stages:
             net = design.instance(stage.instance).pins[stage.output_pin]

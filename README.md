@@ -151,6 +151,47 @@ written by `surge run` (see `surge/model_file.py`), say so in their header,
 and signoff's [[rebuilt]] check compares them with each fresh build. After a
 change that moves them, copy `build/models/tt` over `models/tt`.
 
+## Timed paths
+
+`python -m surge.paths --lib build/lib/tt/<library>.lib --form hd` (or
+`--form hdll`) checks a written library on a small design. Yosys maps the
+four-bit ripple-carry adder in `synth/adder4.v` onto the library with
+`synth/map.tcl`, whose single `abc` pass runs `synth/abc.script`. That script
+is Yosys's default one without `scorr`, which only notes that the network is
+combinational. No `hilomap` or `insbuf` is needed, because the adder has no
+constant and no output wired straight to an input. OpenSTA then runs
+`sta/paths.tcl` on the mapped netlist and reports the 40 longest paths, at
+most 8 to one output, with the slew, load and edge at every pin.
+
+| Setting | Value |
+|---|---|
+| input transition of every input | 0.1 ns |
+| load on every output | 0.01 pF |
+| wire capacitance of every net | 0 (the deck has no wires) |
+
+Every path is then simulated at transistor level on the whole mapped
+netlist, built from the kit's cell netlists of the form given (hd SPICE, or
+the hdll CDL converted). Only the path's start input moves, as a straight
+ramp whose 20 to 80 % time is the slew times `slew_derate_from_library`.
+The other inputs are held at levels under which, by the cells' Liberty
+functions, every net of the path moves with the edge OpenSTA gives and every
+side input of a gate on the path holds still. Where several sets of side
+levels do this, each is simulated and the slowest counts, as it does in the
+tables. A path that no input levels can move alone is a false path, which is
+printed and not compared. Before the edge and at the end of the transient
+every net must sit within 10 % of the rail that the functions predict.
+
+The check prints each path with both delays and its error, then `paths = N`
+and `worst_error_pct = X`, and writes `build/checks/paths_<library>.json`.
+It exits 1 when either tool prints a line containing "warn" (in any case),
+when a stage's slew or load lies outside its tables, when fewer paths than
+`least_paths` are compared, or when one is off by more than
+`worst_error_pct`. The limits are read from the locked
+`signoff/checks/paths.toml`. A missing tool, limits file or library, a
+failed tool or transient and any line of the report or netlist that it does
+not read exit 2. `tests/cases/paths/hand.lib` is a five-cell library with
+made-up tables, used by `tests/test_paths.py`.
+
 ## CI time
 
 A whole `.ci/run` on a clean clone of commit 36de872 with an empty HOME,
