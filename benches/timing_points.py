@@ -301,7 +301,6 @@ class Group:
     timing_type: str
     sense: str
     tables: dict
-    unreadable: dict = field(default_factory=dict)
 
     @property
     def label(self):
@@ -519,7 +518,7 @@ def read_library(path, cell):
             if table.group_name not in TABLES:
                 continue
             label = f"{table.group_name} of {group.label}"
-            if table.group_name in group.tables or table.group_name in group.unreadable:
+            if table.group_name in group.tables:
                 raise BadInput(f"{label} appears twice")
             if table.args and plain(table.args[0]) == "scalar":
                 continue
@@ -632,7 +631,7 @@ def parse_dcalc(lines):
     reports, arcs = {}, None
     sense = timing_type = None
     axis = None
-    for number_, raw in enumerate(lines, 1):
+    for line_number, raw in enumerate(lines, 1):
         line = raw.strip()
         if not line or SEPARATOR.match(line) or TABLE_HEAD.match(line) or TABLE_RULE.match(line) \
                 or TABLE_ROW.match(line) or CONDITIONS.match(line):
@@ -642,7 +641,7 @@ def parse_dcalc(lines):
             arcs = reports.setdefault(int(marker.group(1)), [])
             continue
         if arcs is None:
-            raise Failed(f"OpenSTA line {number_} comes before any point: {raw!r}")
+            raise Failed(f"OpenSTA line {line_number} comes before any point: {raw!r}")
         if line.startswith("Library: ") or line.startswith("Cell: "):
             continue
         if line.startswith("Arc sense: "):
@@ -663,7 +662,7 @@ def parse_dcalc(lines):
             axis = None
             continue
         if not arcs:
-            raise Failed(f"OpenSTA line {number_} comes before any arc: {raw!r}")
+            raise Failed(f"OpenSTA line {line_number} comes before any arc: {raw!r}")
         arc = arcs[-1]
         match = AXIS_SLEW.match(line)
         if match:
@@ -686,7 +685,7 @@ def parse_dcalc(lines):
             elif name == "PVT scale factor":
                 arc.scale.append(value)
             continue
-        raise Failed(f"OpenSTA line {number_} is not one we read: {raw!r}")
+        raise Failed(f"OpenSTA line {line_number} is not one we read: {raw!r}")
     return reports
 
 
@@ -834,9 +833,8 @@ class CellBench:
         ]
         nodes = []
         for port in setting.ports:
-            name_ = port.upper()
-            if name_ in library.voltages:
-                nodes.append("vdd" if library.voltages[name_] > 0 else "0")
+            if port.upper() in library.voltages:
+                nodes.append("vdd" if library.voltages[port.upper()] > 0 else "0")
             elif port == library.output:
                 nodes.append("out")
             else:
@@ -959,11 +957,11 @@ def simulate(setting, points):
                 continue
             name = "disable" if resistor else "arcs"
             benches[name] = CellBench(setting, setting.folder / "ngspice", name, resistor=resistor)
-            for number_, edge in keys:
-                group = groups[number_]
+            for group_number, edge in keys:
+                group = groups[group_number]
                 cases = side_vectors(library.function, library.three_state, group.related_pin,
                                      group.timing_type, group.sense, library.inputs)[edge]
-                for (slew, load), entries in needed[(number_, edge)].items():
+                for (slew, load), entries in needed[(group_number, edge)].items():
                     expected = max(abs(point.library) for point in entries)
                     slowest = None
                     for case in cases:
