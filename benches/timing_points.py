@@ -50,6 +50,8 @@ STEP_SHARE = 1 / 25
 SHORTEST_STEP = 0.05e-12
 LONGEST_STEP = 5e-12
 WINDOW_TRIES = 4
+STEP_TRIES = 3
+STEP_SLACK = 1.5
 WINDOW_GROWTH = 3
 FIRST_WINDOW = 100e-12
 
@@ -862,7 +864,7 @@ class CellBench:
         self.session.checked(f"alter @vin_{pin.lower()}[pulse] = [ {value} {value} 0 1p 1p 1 2 ]")
         self.levels[pin] = ("dc", level)
 
-    def measure(self, group, case, slew, load, expected):
+    def measure(self, group, case, slew, load, expected, guess=None):
         """Delay and output transition (None for a disable arc) of one side vector at one point."""
         library, vdd = self.library, self.vdd
         pin = group.related_pin
@@ -892,8 +894,29 @@ class CellBench:
 
         output_edge = "rise" if case.start == 0 else "fall"
         scale = max(abs(expected), FIRST_WINDOW)
-        step = min(max(min(ramp, scale) * STEP_SHARE, SHORTEST_STEP), LONGEST_STEP) / self.setting.step_factor
+        step = self.step(min(ramp, scale, guess or scale))
         window = LEAD + ramp + 4 * scale
+        for _ in range(STEP_TRIES):
+            window, delay, transition = self.run(group, case, edge, output_edge, step, window)
+            if transition is None:
+                return delay, None
+            # ngspice's own error control lets a fast output after a slow ramp through at
+            # a step of a few ps, so the step follows the edge that was just measured.
+            finer = self.step(min(ramp, transition))
+            if step <= STEP_SLACK * finer:
+                return delay, transition / library.derate
+            step = finer
+        raise Failed(f"{library.cell} {group.label}, side {case.side}: no step fits the output edge "
+                     f"after {STEP_TRIES} runs")
+
+    def step(self, edge_time):
+        return min(max(edge_time * STEP_SHARE, SHORTEST_STEP), LONGEST_STEP) / self.setting.step_factor
+
+    def run(self, group, case, edge, output_edge, step, window):
+        """One point at one step, lengthening the window until the output settles."""
+        library, vdd = self.library, self.vdd
+        pin = group.related_pin
+        disable = group.timing_type == "three_state_disable"
         for _ in range(WINDOW_TRIES):
             self.runs += 1
             values = self.session.transient(
@@ -920,7 +943,7 @@ class CellBench:
 
         trigger = vdd * library.thresholds[f"input_threshold_pct_{edge}"] / 100
         if disable:
-            crossing, target = 1, target
+            crossing = 1
         else:
             crossing, target = "last", vdd * library.thresholds[f"output_threshold_pct_{output_edge}"] / 100
         lines = [f"meas tran tp_delay trig v(in_{pin.lower()}) val={num(trigger)} {edge}=1 "
@@ -934,11 +957,11 @@ class CellBench:
         lines.append("destroy all")
         values = self.session.values("\n".join(lines), names)
         if disable:
-            return values["tp_delay"], None
+            return window, values["tp_delay"], None
         transition = (values["tp_upper"] - values["tp_lower"]) * (1 if output_edge == "rise" else -1)
         if transition <= 0:
             raise Failed(f"{library.cell} {group.label}, side {case.side}: output transition {transition:g} s")
-        return values["tp_delay"], transition / library.derate
+        return window, values["tp_delay"], transition
 
 
 def simulate(setting, points):
@@ -963,9 +986,11 @@ def simulate(setting, points):
                                      group.timing_type, group.sense, library.inputs)[edge]
                 for (slew, load), entries in needed[(group_number, edge)].items():
                     expected = max(abs(point.library) for point in entries)
+                    transitions = [point.library for point in entries if not point.is_delay and point.library > 0]
+                    guess = min(transitions) if transitions else None
                     slowest = None
                     for case in cases:
-                        delay, transition = benches[name].measure(group, case, slew, load, expected)
+                        delay, transition = benches[name].measure(group, case, slew, load, expected, guess)
                         if slowest is None or delay > slowest[0]:
                             slowest = (delay, transition, case.side)
                     for point in entries:
