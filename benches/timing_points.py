@@ -837,7 +837,7 @@ class CellBench:
         for port in setting.ports:
             if port.upper() in library.voltages:
                 nodes.append("vdd" if library.voltages[port.upper()] > 0 else "0")
-            elif port == library.output:
+            elif port.upper() == library.output.upper():
                 nodes.append("out")
             else:
                 nodes.append(f"in_{port.lower()}")
@@ -1050,11 +1050,11 @@ def read_setting(arguments, environ):
 
     ports = subckt_ports(netlist.read_text(), library.cell)
     pins = set(library.inputs) | {library.output}
-    known = pins | set(library.voltages)
-    strange = [port for port in ports if port not in known and port.upper() not in library.voltages]
+    known = {name.upper() for name in pins} | set(library.voltages)
+    strange = [port for port in ports if port.upper() not in known]
     if strange:
         raise BadInput(f"{library.cell} has ports that are neither pins nor rails: {' '.join(strange)}")
-    lacking = sorted(pins - set(ports))
+    lacking = sorted(pin for pin in pins if pin.upper() not in {port.upper() for port in ports})
     if lacking:
         raise BadInput(f"the netlist's {library.cell} lacks pins " + " ".join(lacking))
     return Setting(library, header.resolve(), netlist.resolve(), folder.resolve(), vdd, ports,

@@ -2,7 +2,6 @@ import csv
 import importlib.util
 import math
 import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -18,8 +17,6 @@ bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
 XOR2_FUNCTION = "(A&!B) | (!A&B)"
-
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not on PATH")
 
 
 def edited(tmp_path, old, new, source=HAND):
@@ -225,7 +222,6 @@ def sta_point(library, group_number, table, slew, load):
     return bench.Point(group, table, slew, load)
 
 
-@needs_sta
 def test_opensta_lookup_matches_a_hand_interpolation(tmp_path):
     library = bench.read_library(HAND, "hand_xor2")
     point = sta_point(library, 1, "cell_rise", 0.4e-9, 0.05e-12)
@@ -235,7 +231,6 @@ def test_opensta_lookup_matches_a_hand_interpolation(tmp_path):
     assert point.library == pytest.approx(by_hand, rel=1e-6)
 
 
-@needs_sta
 def test_opensta_lookup_on_a_three_state_output_counts_its_pin_capacitance(tmp_path):
     library = bench.read_library(HAND, "hand_ebuf")
     points = [sta_point(library, 2, "fall_transition", 0.4e-9, 0.05e-12),
@@ -247,7 +242,6 @@ def test_opensta_lookup_on_a_three_state_output_counts_its_pin_capacitance(tmp_p
     assert "set_load 0.0045 " in (tmp_path / "points.tcl").read_text()
 
 
-@needs_sta
 def test_opensta_warning_fails(tmp_path):
     # a disable group without transitions draws a warning from OpenSTA
     path = edited(tmp_path, 'rise_transition ("scalar") {\n                    values ("0.0000000000");\n                }', "")
@@ -334,7 +328,6 @@ def test_missing_environment_exits_2(tmp_path, capsys):
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
 
 
-@needs_sta
 def test_inv_1_against_ngspice(tmp_path, capsys):
     environ = environment(tmp_path, kit.cell_netlist("hd", "inv_1"))
     command = ["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1", "--disable-ohms", "5000"]
@@ -352,3 +345,30 @@ def test_inv_1_against_ngspice(tmp_path, capsys):
         assert 5 < float(row["ngspice_ps"]) < 300
         assert float(row["ratio"]) == pytest.approx(bench.error_ratio(float(row["library_ps"]) * 1e-12,
                                                                       float(row["ngspice_ps"]) * 1e-12), rel=1e-4)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y SLEEP\n.ends\n", "neither pins nor rails: SLEEP"),
+    (".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR\n.ends\n", "lacks pins Y"),
+    (".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n", "no .subckt sky130_fd_sc_hd__inv_1"),
+])
+def test_netlist_that_does_not_fit_the_cell_exits_2(tmp_path, capsys, netlist, message):
+    command = ["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1", "--disable-ohms", "5000"]
+    assert bench.main(command, environment(tmp_path, netlist)) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_library_without_the_disable_resistor_exits_2(tmp_path, capsys):
+    path = edited(tmp_path, "through 5000 ohm to", "through a resistor to", source=CASES / "inv_1.lib")
+    command = ["--lib", str(path), "--cell", "sky130_fd_sc_hd__inv_1", "--disable-ohms", "5000"]
+    assert bench.main(command, environment(tmp_path, INV_1_NETLIST)) == 2
+    assert "states no three_state_disable resistor" in capsys.readouterr().err
+
+
+def test_lower_case_ports_fit_the_pins(tmp_path):
+    netlist = ".subckt sky130_fd_sc_hd__inv_1 a vgnd vnb vpb vpwr y\n.ends\n"
+    environ = environment(tmp_path, netlist)
+    arguments = bench.arguments_of(["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1",
+                                    "--disable-ohms", "5000"])
+    setting = bench.read_setting(arguments, environ)
+    assert setting.ports == ["a", "vgnd", "vnb", "vpb", "vpwr", "y"]
