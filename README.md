@@ -135,6 +135,36 @@ both patches to a copy and shows that the product's checks, not a crash,
 print these texts. Deliberate bugs of the bench are patches in
 `tests/mutants/`, each applied to a copy by `tests/test_mutants.py`.
 
+The written Liberty is checked between its grid points by
+`benches/timing_points.py`, which signoff runs as bench `timing_<cell>` once
+for each cell and library. It reads the cell with liberty-parser and takes
+the geometric midpoint of every interval of both indices of each cell_rise,
+cell_fall, rise_transition and fall_transition table, the last interval
+included, so a 7 × 7 table gives 36 points. One OpenSTA run per cell looks
+every point up with `report_dcalc`, and the bench checks each lookup against
+its own bilinear interpolation of the table. Note that OpenSTA adds an output
+pin's own capacitance to the net, so the load is set to the index less that
+capacitance, and the same capacitor goes into the deck. ngspice then
+simulates each point on signoff's netlist with a straight ramp on the
+related pin, at every side vector of the arc's sense, and keeps the slowest.
+Like the playback bench, it shares only the ngspice driver with the product.
+
+| Figure | Meaning |
+|---|---|
+| points | delay and slew values compared |
+| skipped | centres of tables that the bench cannot simulate, for example a two-index transition table of a three_state_disable arc |
+| worst_error_ratio | largest \|table − ngspice\| over the larger of 5 % of ngspice and 2 ps |
+
+Every point goes to `timing_points.csv` in the run folder. A three-state
+output is held at the rail opposite its final level by a switch that opens
+25 ps before an enabling ramp starts. A disable delay runs to Z moving 10 %
+of the swing, with the resistor of `--disable-ohms` pulling Z toward the
+other rail, and the library's header comment must state the same resistor.
+The largest time step is 1/25 of the faster of the input ramp and the output
+edge just measured. A point whose output turns out faster than the first
+guess is run again, because ngspice's own error control let a 15 ps output
+edge after a 300 ps ramp through with a 0.8 ps error at a 4 ps step.
+
 signoff ends SIGNOFF OPEN, with exit 0, when everything that failed stands on
 the pending list, so CI does not stop at signoff's verdict. After signoff,
 `python -m surge.verdict` reads every item of each report.json. It accepts
