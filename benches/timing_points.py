@@ -813,6 +813,12 @@ class Setting:
     step_factor: float = 1.0
 
 
+def ramp_time(library, slew, edge):
+    """Full swing of a straight ramp whose time between the slew thresholds is slew times the derate."""
+    span = library.thresholds[f"slew_upper_threshold_pct_{edge}"] - library.thresholds[f"slew_lower_threshold_pct_{edge}"]
+    return slew * library.derate * 100 / span
+
+
 class CellBench:
     """The cell's transistors in one ngspice process, a straight ramp on one input at a time."""
 
@@ -877,8 +883,7 @@ class CellBench:
 
         rising = case.pin_edge == "rise"
         edge = "rise" if rising else "fall"
-        span = library.thresholds[f"slew_upper_threshold_pct_{edge}"] - library.thresholds[f"slew_lower_threshold_pct_{edge}"]
-        ramp = slew * library.derate * 100 / span
+        ramp = ramp_time(library, slew, edge)
         start, end = (0.0, vdd) if rising else (vdd, 0.0)
         self.session.checked(f"alter @vin_{pin.lower()}[pulse] = [ {num(start)} {num(end)} {num(LEAD)} "
                              f"{num(ramp)} {num(ramp)} 1 2 ]")

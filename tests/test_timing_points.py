@@ -372,3 +372,13 @@ def test_lower_case_ports_fit_the_pins(tmp_path):
                                     "--disable-ohms", "5000"])
     setting = bench.read_setting(arguments, environ)
     assert setting.ports == ["a", "vgnd", "vnb", "vpb", "vpwr", "y"]
+
+
+def test_ramp_follows_the_slew_thresholds_and_derate(tmp_path):
+    path = edited(tmp_path, "slew_derate_from_library : 1.0;", "slew_derate_from_library : 0.75;")
+    path.write_text(path.read_text().replace("slew_lower_threshold_pct_fall : 20.0;", "slew_lower_threshold_pct_fall : 10.0;")
+                    .replace("slew_upper_threshold_pct_fall : 80.0;", "slew_upper_threshold_pct_fall : 90.0;"))
+    library = bench.read_library(path, "hand_xor2")
+    # 100 ps at derate 0.75 is 75 ps between 20 and 80 %, so 125 ps rail to rail
+    assert bench.ramp_time(library, 100e-12, "rise") == pytest.approx(125e-12)
+    assert bench.ramp_time(library, 100e-12, "fall") == pytest.approx(93.75e-12)
