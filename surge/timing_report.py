@@ -1,0 +1,334 @@
+"""Error histograms of the timing checks, and the disable tables against the kit's."""
+
+import argparse
+import csv
+import json
+import math
+import statistics
+import sys
+from pathlib import Path
+
+from surge import kit, liberty_read
+
+CORNER = "tt"
+
+# bin edges, in per cent of the reference value
+ERROR_EDGES = (-25.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 25.0)
+# bin edges of an error over its bar, max(5 %, 2 ps)
+RATIO_EDGES = (0.1, 0.25, 0.5, 0.75, 1.0)
+BAR_WIDTH = 40
+
+
+class ReportError(Exception):
+    """An input that the histograms can't be made from."""
+
+
+def number(value, where):
+    if isinstance(value, bool):
+        raise ReportError(f"{where} is {value!r}, not a number")
+    try:
+        result = float(value)
+    except (TypeError, ValueError):
+        raise ReportError(f"{where} is {value!r}, not a number") from None
+    if not math.isfinite(result):
+        raise ReportError(f"{where} is {value!r}, not a finite number")
+    return result
+
+
+def relative_pct(value, reference, where):
+    if reference == 0:
+        raise ReportError(f"{where}: reference value is zero")
+    return 100.0 * (value - reference) / abs(reference)
+
+
+# histograms
+
+def bins(values, edges):
+    """Counts of values below edges[0], in each [edges[i], edges[i+1]) and from edges[-1] up."""
+    if list(edges) != sorted(edges) or len(set(edges)) != len(edges):
+        raise ValueError(f"bin edges {edges} are not strictly ascending")
+    counts = [0] * (len(edges) + 1)
+    for value in values:
+        index = sum(value >= edge for edge in edges)
+        counts[index] += 1
+    return counts
+
+
+def bin_labels(edges, unit):
+    labels = [f"< {edges[0]:g}{unit}"]
+    labels += [f"{low:g} to {high:g}{unit}" for low, high in zip(edges, edges[1:])]
+    labels.append(f">= {edges[-1]:g}{unit}")
+    return labels
+
+
+def histogram_lines(title, values, edges, unit):
+    """A text histogram with the count, median and worst magnitude of its values."""
+    if not values:
+        raise ReportError(f"{title}: no values")
+    counts = bins(values, edges)
+    labels = bin_labels(edges, unit)
+    width = max(len(label) for label in labels)
+    peak = max(counts)
+    worst = max(values, key=abs)
+    lines = [f"{title}: {len(values)} values, median {statistics.median(values):.3g}{unit}, "
+             f"worst {worst:.3g}{unit}"]
+    for label, count in zip(labels, counts):
+        bar = "#" * (0 if peak == 0 else round(BAR_WIDTH * count / peak))
+        lines.append(f"  {label:>{width}} | {count:5d} {bar}")
+    return lines
+
+
+# signoff's figures
+
+def read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise ReportError(f"cannot read {what} {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise ReportError(f"{what} {path} is not JSON: {error}") from None
+
+
+def arc_errors(report, where):
+    """Error in % of every arcs item that carries a table value.
+
+    signoff lists two ngspice values an item and its text gives the error
+    against the first, so we take that one too.
+    """
+    checks = report.get("checks") if isinstance(report, dict) else None
+    arcs = checks.get("arcs") if isinstance(checks, dict) else None
+    if not isinstance(arcs, dict) or not isinstance(arcs.get("items"), list):
+        raise ReportError(f"{where} has no arcs section")
+    errors = []
+    for item in arcs["items"]:
+        if not isinstance(item, dict):
+            raise ReportError(f"{where}: arcs item {item!r} is not a record")
+        if "table_ps" not in item:
+            continue
+        name = f"{where}: {item.get('name')}"
+        table = number(item["table_ps"], f"{name} table_ps")
+        simulated = item.get("ngspice_ps")
+        if not isinstance(simulated, list) or not simulated:
+            raise ReportError(f"{name}: ngspice_ps is {simulated!r}, not a list of values")
+        values = [number(value, f"{name} ngspice_ps") for value in simulated]
+        errors.append(relative_pct(table, values[0], name))
+    if not errors:
+        raise ReportError(f"{where}: no arcs item carries a table value")
+    return errors
+
+
+def reference_errors(path):
+    """Error in % of every entry of signoff's comparison with the kit's tables."""
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from None
+    if not rows:
+        raise ReportError(f"{path} holds no entries")
+    errors = []
+    for number_, row in enumerate(rows, start=2):
+        where = f"{path} line {number_}"
+        if None in row or any(row.get(key) is None for key in ("own_ps", "kit_ps")):
+            raise ReportError(f"{where} does not have the columns own_ps and kit_ps")
+        own = number(row["own_ps"], f"{where} own_ps")
+        theirs = number(row["kit_ps"], f"{where} kit_ps")
+        errors.append(relative_pct(own, theirs, where))
+    return errors
+
+
+# the kit's disable tables
+
+def disable_tables(group):
+    """Delay tables of every three_state_disable timing group of a cell group, by (related pin, table)."""
+    tables = {}
+    for pin in group.groups:
+        if pin.group_name != "pin":
+            continue
+        for timing in pin.groups:
+            if timing.group_name != "timing" or liberty_read.plain(timing.get("timing_type")) != "three_state_disable":
+                continue
+            related = liberty_read.plain(timing.get("related_pin"))
+            for table in timing.groups:
+                if table.group_name in ("cell_rise", "cell_fall"):
+                    tables[(related, table.group_name)] = table
+    return tables
+
+
+def table_points(table, where):
+    """(index_1, index_2, value) of every entry, in the file's units."""
+    try:
+        first = [float(value) for value in table.get_array("index_1")[0]]
+        second = [float(value) for value in table.get_array("index_2")[0]]
+        values = table.get_array("values")
+    except Exception as error:  # liberty-parser raises several kinds on a garbled table
+        raise ReportError(f"{where}: unreadable table ({error})") from None
+    if values.shape != (len(first), len(second)):
+        raise ReportError(f"{where}: values are {values.shape}, the indices {len(first)} x {len(second)}")
+    return [(first[i], second[j], float(values[i][j])) for i in range(len(first)) for j in range(len(second))]
+
+
+def disable_errors(own_group, kit_group, where):
+    """Error in % of our disable delays against the kit's at the kit's own index points.
+
+    Our index points are the kit's with points added, so every kit point is
+    also one of ours, and a kit point that we lack fails.
+    """
+    own, theirs = disable_tables(own_group), disable_tables(kit_group)
+    if not theirs:
+        raise ReportError(f"{where}: the kit has no three_state_disable delay table")
+    missing = sorted(set(theirs) - set(own))
+    if missing:
+        raise ReportError(f"{where}: we have no disable table for {missing}")
+    errors = []
+    for key, table in sorted(theirs.items()):
+        ours = {(round(x, 9), round(y, 9)): value for x, y, value in table_points(own[key], f"{where} own {key}")}
+        for x, y, value in table_points(table, f"{where} kit {key}"):
+            mine = ours.get((round(x, 9), round(y, 9)))
+            if mine is None:
+                raise ReportError(f"{where} {key}: no entry of ours at the kit's point ({x:g} ns, {y:g} pF)")
+            errors.append(relative_pct(mine, value, f"{where} {key} at ({x:g}, {y:g})"))
+    return errors
+
+
+# our own checks
+
+def bench_ratios(path):
+    """Error ratio of every point that the unseen-point bench compared."""
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from None
+    if not rows:
+        raise ReportError(f"{path} holds no points")
+    ratios = []
+    for number_, row in enumerate(rows, start=2):
+        where = f"{path} line {number_}"
+        if None in row or row.get("ratio") is None:
+            raise ReportError(f"{where} has no ratio column")
+        ratio = number(row["ratio"], f"{where} ratio")
+        if ratio < 0:
+            raise ReportError(f"{where}: ratio {ratio} is negative")
+        ratios.append(ratio)
+    return ratios
+
+
+def path_errors(path):
+    """Error in % of every compared path of one timed-path record."""
+    record = read_json(path, "timed-path record")
+    paths = record.get("paths") if isinstance(record, dict) else None
+    if not isinstance(paths, list) or not paths:
+        raise ReportError(f"{path} has no compared paths")
+    return [number(item.get("error_pct") if isinstance(item, dict) else None, f"{path} path {index}")
+            for index, item in enumerate(paths)]
+
+
+# the whole report
+
+def bench_files(folder, cells):
+    """The bench's point file of each cell, one each."""
+    files = {}
+    for cell in cells:
+        found = sorted(Path(folder).glob(f"spec/timing_{cell}/*/timing_points.csv"))
+        if len(found) != 1:
+            raise ReportError(f"{folder}: {len(found)} point files of bench timing_{cell}, where one must be")
+        files[cell] = found[0]
+    return files
+
+
+def library_errors(signoff, config, cells, checks, library):
+    folder = Path(signoff) / config
+    sections = {
+        "signoff arcs, table against ngspice (%)": (arc_errors(read_json(folder / "report.json", "report"),
+                                                                 folder / "report.json"), ERROR_EDGES, "%"),
+        f"signoff reference, ours against the kit's tables ({CORNER}, %)": (
+            reference_errors(folder / "models" / f"reference.{CORNER}.csv"), ERROR_EDGES, "%"),
+    }
+    ratios = []
+    for path in bench_files(folder, cells).values():
+        ratios += bench_ratios(path)
+    sections["unseen points, error over max(5 %, 2 ps)"] = (ratios, RATIO_EDGES, "")
+    sections["timed paths, OpenSTA against ngspice (%)"] = (
+        path_errors(Path(checks) / f"paths_{library}.json"), ERROR_EDGES, "%")
+    return sections
+
+
+def disable_section(left_out, kit_library, cell):
+    """Our disable delays against the kit's, for the three-state cell."""
+    from surge.liberty_read import source
+
+    ours = source(Path(left_out)).cell(kit.cell_name(kit_library, cell))
+    theirs = liberty_read.cell_group(kit_library, cell)
+    return disable_errors(ours, theirs, f"{kit_library} {cell}")
+
+
+def render(sections):
+    lines = []
+    for title, (values, edges, unit) in sections.items():
+        lines += histogram_lines(title, values, edges, unit)
+        lines.append("")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m surge.timing_report",
+                                     description="Error histograms of the timing checks of one run.")
+    parser.add_argument("--signoff", default="build/signoff")
+    parser.add_argument("--checks", default="build/checks")
+    parser.add_argument("--configs", default="hd,hdll")
+    parser.add_argument("--cells", default=",".join(kit.TIMING_CELLS))
+    parser.add_argument("--left-out", default="build/lib/tt/left_out")
+    parser.add_argument("--run", default=None, help="the run that made the figures, for the written report")
+    parser.add_argument("--out", default=None, help="also write the report here")
+    arguments = parser.parse_args(argv)
+
+    libraries = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
+    try:
+        configs = [item for item in arguments.configs.split(",") if item]
+        unknown = [item for item in configs if item not in libraries]
+        if unknown or not configs:
+            raise ReportError(f"configurations {unknown or configs} are not hd or hdll")
+        cells = [item for item in arguments.cells.split(",") if item]
+        lines = []
+        for config in configs:
+            kit_library = libraries[config]
+            name = library_name(kit_library)
+            sections = library_errors(arguments.signoff, config, cells, arguments.checks, name)
+            for cell in kit.LEFT_OUT:
+                sections[f"{cell} three_state_disable, ours against the kit's (%)"] = (
+                    disable_section(Path(arguments.left_out) / f"{name}.lib", kit_library, cell), ERROR_EDGES, "%")
+            lines.append(f"{name}")
+            lines.append("")
+            lines += render(sections)
+    except (ReportError, kit.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    if arguments.out:
+        write_report(arguments.out, arguments.run, lines)
+    return 0
+
+
+def library_name(kit_library):
+    return f"surge_{kit_library}__{kit.LIBERTY_CORNERS[CORNER]}"
+
+
+def write_report(path, run, lines):
+    if not run:
+        raise SystemExit("error: --out needs --run, the run that made the figures")
+    head = [
+        "..",
+        "   Generated by python -m surge.timing_report from the signoff reports and",
+        "   our own checks of one run; do not edit.",
+        "",
+        f"The histograms below come from {run}.",
+        "",
+        "::",
+        "",
+    ]
+    Path(path).write_text("\n".join(head + ["   " + line if line else "" for line in lines]) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
