@@ -1,9 +1,13 @@
-"""Command line: surge run, surge twins."""
+"""Command line: surge run, surge lib, surge twins."""
 
 import argparse
 import sys
 
 from surge import kit
+
+
+# netlist form of each timing library
+LIBERTY_FORMS = ("hd", "hdll")
 
 
 def split(text, allowed, what):
@@ -27,6 +31,12 @@ def main(argv=None):
     run_parser.add_argument("--models", default=None, help="model folder (default BUILD/models)")
     run_parser.add_argument("--jobs", type=int, default=None, help="workers (default: cores)")
 
+    lib_parser = commands.add_parser("lib", help="measure timing tables and write the timing Liberty")
+    lib_parser.add_argument("--forms", default="hd,hdll")
+    lib_parser.add_argument("--cells", default=",".join(kit.TIMING_CELLS))
+    lib_parser.add_argument("--build", default="build")
+    lib_parser.add_argument("--jobs", type=int, default=None, help="workers (default: cores)")
+
     commands.add_parser("twins", help="look up every study cell in both libraries")
 
     arguments = parser.parse_args(argv)
@@ -37,6 +47,14 @@ def main(argv=None):
                 print(f"finding: {finding.cell} is missing in {finding.library} ({finding.what})")
             print(f"twins: {len(kit.STUDY_CELLS) - len({f.cell for f in findings})} of {len(kit.STUDY_CELLS)} complete")
             return 0
+        if arguments.command == "lib":
+            from surge import timing
+            forms = split(arguments.forms, LIBERTY_FORMS, "form")
+            cells = split(arguments.cells, kit.TIMING_CELLS, "cell")
+            status = timing.lib(forms, cells, arguments.build, arguments.jobs)
+            if status not in (0, 1):
+                raise RuntimeError(f"the run gave no exit status ({status!r})")
+            return status
         from surge import run
         forms = split(arguments.forms, kit.FORMS, "form")
         cells = split(arguments.cells, kit.STUDY_CELLS, "cell")

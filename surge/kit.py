@@ -15,6 +15,8 @@ class KitError(Exception):
 
 FORMS = ("hd", "hd_cdl", "hdll")
 STUDY_CELLS = ("inv_8", "nand3_1", "a21oi_2", "mux2i_1", "xor2_1", "ebufn_2")
+# the timing Liberty adds the calibration inverters and what a mapper needs
+TIMING_CELLS = STUDY_CELLS + ("inv_1", "inv_2", "inv_4", "buf_1", "nand2_1", "nor2_1")
 LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
 
 # Liberty file name of each corner, which also fixes its VDD and temperature

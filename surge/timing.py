@@ -1,0 +1,1119 @@
+"""Delay, slew and pin capacitance tables for the timing Liberty."""
+
+from __future__ import annotations
+
+import itertools
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from surge import capacitance, kit, liberty_read, logic
+from surge.spice import Session, SpiceError, num, render
+
+CORNER = "tt"
+GENERATOR = "surge lib (surge/timing.py, surge/liberty_write.py)"
+SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
+
+THRESHOLDS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+NOMINALS = ("nom_process", "nom_voltage", "nom_temperature")
+CONDITIONS = ("process", "voltage", "temperature")
+
+# accuracy bar of a table entry, and the share of it that refinement allows
+BAR_RATIO = 0.05
+BAR_FLOOR = 2e-12
+REFINE_SHARE = 0.5
+
+# refinement limits, by count
+REFINE_ROUNDS = 8
+ADDED_PER_AXIS = 12
+COMBINE_ROUNDS = 3
+
+# transient settings
+# 1 ps against 0.1 ps moved the hd inv_1 delays by at most 0.04 ps and the
+# transitions by 0.03 ps (lightest point), far inside the 2 ps floor
+MAX_STEP = 1e-12
+EDGE_DELAY = 20e-12
+SETTLE = 300e-12
+SETTLE_OHM = 20e3
+WINDOW_TRIES = 4
+START_TOLERANCE = 0.10
+
+# Z of ebufn_2 is held at a rail through the drive switch until this long
+# before the enable edge
+RELEASE = 10e-12
+SWITCH_EDGE = 1e-12
+
+# Disable resistor. The hd ebufn_2 driven Z sat within 0.4 % of its rail with
+# 50 kohm to the opposite rail, where 5 kohm pulled it 4 % away, so we take
+# 50 kohm. It also keeps the 10 % move slow enough to be the driver turning off
+# and not the resistor fighting a driver that is still on.
+DISABLE_OHM = 50e3
+DISABLE_MOVE = 0.10
+
+OPEN_OHM = 1e15
+
+
+class ArcFailed(Exception):
+    """A table that could not be measured to the bar, with the reason the report gives."""
+
+
+def library_name(library):
+    kit.check_library(library)
+    return f"surge_{library}__{kit.LIBERTY_CORNERS[CORNER]}"
+
+
+# Header
+
+def _number(header, key, where):
+    value = header.get(key)
+    if value is None:
+        raise kit.KitError(f"{where}: header has no {key}")
+    try:
+        return float(liberty_read.plain(value))
+    except (TypeError, ValueError):
+        raise kit.KitError(f"{where}: header {key} is not a number: {value!r}") from None
+
+
+def read_header(path):
+    """Thresholds, derate, nominal point and supply voltages of a Liberty header."""
+    path = Path(path)
+    where = path.name
+    header = liberty_read.source(path).header()
+    values = {key: _number(header, key, where) for key in NOMINALS}
+
+    name = liberty_read.plain(header.get("default_operating_conditions") or "")
+    groups = [group for group in header.get_groups("operating_conditions")
+              if group.args and liberty_read.plain(group.args[0]) == name]
+    if not name or len(groups) != 1:
+        raise kit.KitError(f"{where}: no operating_conditions group for the default {name!r}")
+    conditions = {"name": name}
+    for key in CONDITIONS:
+        conditions[key] = _number(groups[0], key, f"{where} operating_conditions {name}")
+    tree = groups[0].get("tree_type")
+    conditions["tree_type"] = None if tree is None else liberty_read.plain(tree)
+    values["operating_conditions"] = conditions
+
+    for key in THRESHOLDS:
+        values[key] = _number(header, key, where)
+    for key in THRESHOLDS[:-1]:
+        if not 0 <= values[key] <= 100:
+            raise kit.KitError(f"{where}: {key} {values[key]} is not a percentage")
+    for edge in ("rise", "fall"):
+        lower = values[f"slew_lower_threshold_pct_{edge}"]
+        upper = values[f"slew_upper_threshold_pct_{edge}"]
+        if not lower < upper:
+            raise kit.KitError(f"{where}: slew thresholds of {edge} are {lower} and {upper}")
+    if not values["slew_derate_from_library"] > 0:
+        raise kit.KitError(f"{where}: slew_derate_from_library is not positive")
+
+    supplies = {}
+    for attribute in header.attributes:
+        if attribute.name == "voltage_map":
+            entry = attribute.value
+            if len(entry) != 2:
+                raise kit.KitError(f"{where}: voltage_map {entry!r} is not a name and a voltage")
+            try:
+                supplies[liberty_read.plain(entry[0])] = float(entry[1])
+            except (TypeError, ValueError):
+                raise kit.KitError(f"{where}: voltage_map {entry!r} has no number") from None
+    missing = [name for name in SUPPLIES if name not in supplies]
+    if missing:
+        raise kit.KitError(f"{where}: header has no voltage_map of {', '.join(missing)}")
+    values["voltage_map"] = {name: supplies[name] for name in SUPPLIES}
+    return values
+
+
+def library_header(library):
+    return read_header(kit.liberty_path(library, CORNER))
+
+
+def full_ramp(slew, header, edge):
+    """0-100 % time of a straight ramp whose slew thresholds are `slew` x derate apart."""
+    lower = header[f"slew_lower_threshold_pct_{edge}"]
+    upper = header[f"slew_upper_threshold_pct_{edge}"]
+    return slew * header["slew_derate_from_library"] * 100.0 / (upper - lower)
+
+
+# Arcs
+
+OTHER = {"rise": "fall", "fall": "rise"}
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One input edge of a job and the table entries it gives."""
+
+    timing_type: str
+    sense: str
+    input_edge: str
+    output_edge: str
+    transition: bool = True
+
+    @property
+    def tables(self):
+        names = [f"cell_{self.output_edge}"]
+        if self.transition:
+            names.append(f"{self.output_edge}_transition")
+        return names
+
+    @property
+    def key(self):
+        return (self.timing_type, self.sense, self.output_edge)
+
+
+@dataclass(frozen=True)
+class Job:
+    """One related pin under one side vector, with the edges it measures."""
+
+    pin: str
+    side: tuple
+    edges: tuple
+
+    @property
+    def label(self):
+        side = "".join(f"{name}{level}" for name, level in self.side)
+        return f"{self.pin}_{side or 'none'}"
+
+
+def combinational_edges(sense):
+    edges = []
+    for input_edge in ("rise", "fall"):
+        output_edge = input_edge if sense == "positive_unate" else OTHER[input_edge]
+        edges.append(Edge("combinational", sense, input_edge, output_edge))
+    return tuple(edges)
+
+
+def derive_jobs(function, inputs, three_state=None):
+    """Jobs of every input pin and side vector under which the pin moves the output."""
+    jobs = []
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            low = logic.evaluate(function, {**side, pin: 0}) if pin in function.inputs else None
+            high = logic.evaluate(function, {**side, pin: 1}) if pin in function.inputs else None
+            disabled = [0, 0]
+            if three_state is not None:
+                disabled = [logic.evaluate(three_state, {**side, pin: level}) for level in (0, 1)]
+
+            # data arc, output enabled at both levels of the pin
+            if low is not None and low != high and not any(disabled):
+                sense = "positive_unate" if high else "negative_unate"
+                jobs.append(Job(pin, tuple(sorted(side.items())), combinational_edges(sense)))
+
+            # enable and disable arcs, where the pin alone switches the driver
+            elif disabled[0] != disabled[1]:
+                if low is not None and low != high:
+                    raise kit.KitError(f"{pin} both enables and drives the output under {side}")
+                level = logic.evaluate(function, {**side, pin: 0})
+                driven = "rise" if level else "fall"
+                enable_edge = "fall" if disabled[1] else "rise"
+                enable_sense = "negative_unate" if enable_edge == "fall" else "positive_unate"
+                disable_sense = "positive_unate" if enable_edge == "fall" else "negative_unate"
+                jobs.append(Job(pin, tuple(sorted(side.items())), (
+                    Edge("three_state_enable", enable_sense, enable_edge, driven),
+                    Edge("three_state_disable", disable_sense, OTHER[enable_edge], OTHER[driven], False),
+                )))
+    if not jobs:
+        raise kit.KitError("no input pin controls the output")
+    return jobs
+
+
+@dataclass(frozen=True)
+class CellFacts:
+    name: str
+    inputs: tuple
+    output: str
+    function: str
+    three_state: str | None
+    jobs: tuple
+
+
+def cell_facts(library, cell):
+    pins = liberty_read.cell_pins(library, cell)
+    full = kit.cell_name(library, cell)
+    inputs = tuple(name for name, pin in pins.items() if pin["direction"] == "input")
+    outputs = [name for name, pin in pins.items() if pin["direction"] in ("output", "inout")]
+    if len(outputs) != 1 or pins[outputs[0]]["function"] is None:
+        raise kit.KitError(f"{full}: expected one output with a function, found {outputs}")
+    output = outputs[0]
+    function = logic.parse_function(pins[output]["function"])
+    three_state_text = pins[output]["three_state"]
+    three_state = logic.parse_function(three_state_text) if three_state_text else None
+    try:
+        jobs = derive_jobs(function, inputs, three_state)
+    except kit.KitError as error:
+        raise kit.KitError(f"{full}: {error}") from None
+    return CellFacts(full, inputs, output, pins[output]["function"], three_state_text, tuple(jobs))
+
+
+# Shipped grids
+
+def _index(group, name, where):
+    value = group.get(name)
+    if value is None:
+        raise kit.KitError(f"{where}: no {name}")
+    if isinstance(value, list):
+        if len(value) != 1:
+            raise kit.KitError(f"{where}: {name} has {len(value)} strings")
+        value = value[0]
+    text = liberty_read.plain(value)
+    try:
+        numbers = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise kit.KitError(f"{where}: {name} is not a list of numbers: {text!r}") from None
+    if not numbers:
+        raise kit.KitError(f"{where}: {name} is empty")
+    if any(not math.isfinite(number) or number <= 0 for number in numbers):
+        raise kit.KitError(f"{where}: {name} has a value that is not positive: {text!r}")
+    if any(b <= a for a, b in zip(numbers, numbers[1:])):
+        raise kit.KitError(f"{where}: {name} is not ascending: {text!r}")
+    return numbers
+
+
+def timing_type_matches(shipped, timing_type, output_edge):
+    # hdll splits three-state arcs into _rise and _fall groups
+    return shipped in (timing_type, f"{timing_type}_{output_edge}")
+
+
+def shipped_grid(path, cell, output, related, timing_type, sense, output_edge, tables):
+    """index_1 (s) and index_2 (F) of a shipped table, the union where several groups match."""
+    source = liberty_read.source(Path(path))
+    where = f"{Path(path).name} {cell} {output} from {related} {timing_type} {sense}"
+    group = source.cell(cell)
+    pins = [pin for pin in group.get_groups("pin")
+            if pin.args and liberty_read.plain(pin.args[0]) == output]
+    if len(pins) != 1:
+        raise kit.KitError(f"{Path(path).name}: {cell} has no pin {output}")
+
+    matches = []
+    for timing in pins[0].get_groups("timing"):
+        shipped_related = liberty_read.plain(timing.get("related_pin") or "")
+        shipped_type = liberty_read.plain(timing.get("timing_type") or "combinational")
+        shipped_sense = liberty_read.plain(timing.get("timing_sense") or "")
+        if shipped_related != related or not timing_type_matches(shipped_type, timing_type, output_edge):
+            continue
+        if shipped_sense and shipped_sense != sense:
+            continue
+        for table in timing.groups:
+            if table.group_name in tables:
+                matches.append(table)
+    if not matches:
+        raise kit.KitError(f"{where}: no shipped {' or '.join(tables)} table")
+
+    slews, loads = set(), set()
+    for table in matches:
+        slews.update(_index(table, "index_1", f"{where} {table.group_name}"))
+        loads.update(_index(table, "index_2", f"{where} {table.group_name}"))
+    time_unit, cap_unit = units(source)
+    return [value * time_unit for value in sorted(slews)], [value * cap_unit for value in sorted(loads)]
+
+
+def units(source):
+    header = source.header()
+    time_unit = liberty_read.plain(header.get("time_unit") or "")
+    scales = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1us": 1e-6}
+    if time_unit not in scales:
+        raise kit.KitError(f"{source.path.name}: time_unit {time_unit!r} is not known")
+    load = header.get("capacitive_load_unit")
+    try:
+        amount, unit = float(load[0]), liberty_read.plain(load[1]).lower()
+        cap_scale = amount * {"pf": 1e-12, "ff": 1e-15}[unit]
+    except (TypeError, ValueError, KeyError, IndexError):
+        raise kit.KitError(f"{source.path.name}: capacitive_load_unit {load!r} is not known") from None
+    return scales[time_unit], cap_scale
+
+
+# Refinement
+
+def bar(value):
+    return max(BAR_RATIO * abs(value), BAR_FLOOR)
+
+
+def bilinear(slews, loads, values, slew, load):
+    """OpenSTA's interpolation, linear in each index value, inside the table."""
+    i = _interval(slews, slew)
+    j = _interval(loads, load)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def _interval(axis, x):
+    if len(axis) < 2 or not axis[0] <= x <= axis[-1]:
+        raise ValueError(f"{x} is outside the axis {axis[0]} .. {axis[-1]}")
+    for i in range(len(axis) - 1):
+        if x <= axis[i + 1]:
+            return i
+    return len(axis) - 2
+
+
+def midpoint(a, b):
+    return math.sqrt(a * b)
+
+
+def linear(a, b, fa, fb, x):
+    return fa + (fb - fa) * (x - a) / (b - a)
+
+
+@dataclass
+class Refined:
+    slews: list
+    loads: list
+    points: dict          # (slew, load) -> tuple of values, grid, centres and probes
+    added_slews: list
+    added_loads: list
+    worst: float          # worst centre error over the bar share, of the last round
+    status: str = "ok"
+    reason: str = ""
+
+    def table(self, quantity):
+        return [[self.points[(s, l)][quantity] for l in self.loads] for s in self.slews]
+
+
+def centre_misses(slews, loads, points, value):
+    """Intervals whose centre misses bilinear interpolation by more than the bar share.
+
+    Each miss is (ratio, i, j, quantity, error), ratio being the error over
+    REFINE_SHARE x bar; the worst ratio over every interval comes back too.
+    """
+    misses = []
+    worst = 0.0
+    quantities = len(points[(slews[0], loads[0])])
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            s, l = midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1])
+            measured = value(s, l)
+            cell_worst = None
+            for q in range(quantities):
+                if measured[q] is None:
+                    continue
+                corners = [[points[(slews[a], loads[b])][q] for b in (j, j + 1)] for a in (i, i + 1)]
+                guess = bilinear(slews[i:i + 2], loads[j:j + 2], corners, s, l)
+                error = measured[q] - guess
+                ratio = abs(error) / (REFINE_SHARE * bar(measured[q]))
+                if cell_worst is None or ratio > cell_worst[0]:
+                    cell_worst = (ratio, i, j, q, error)
+            if cell_worst is not None:
+                worst = max(worst, cell_worst[0])
+                if cell_worst[0] > 1:
+                    misses.append(cell_worst)
+    return misses, worst
+
+
+def responsible_axis(slews, loads, miss, value):
+    """"slew" or "load": which midpoint to add for a missed centre.
+
+    We probe the slew midpoint on both load edges of the interval. A new slew
+    row needs those two points anyway, so the probe is free whenever the slew
+    axis is the cause, which it is for most misses (delay is close to linear in
+    load). The slew part of the centre error is the mean of the two edge
+    errors, and the load axis takes the rest.
+    """
+    _, i, j, q, error = miss
+    s = midpoint(slews[i], slews[i + 1])
+    edge_errors = []
+    for b in (j, j + 1):
+        low, high = value(slews[i], loads[b])[q], value(slews[i + 1], loads[b])[q]
+        probe = value(s, loads[b])[q]
+        edge_errors.append(probe - linear(slews[i], slews[i + 1], low, high, s))
+    slew_part = 0.5 * (edge_errors[0] + edge_errors[1])
+    load_part = error - slew_part
+    return "slew" if abs(slew_part) >= abs(load_part) else "load"
+
+
+def refine(simulate, slews, loads, rounds=REFINE_ROUNDS, added_per_axis=ADDED_PER_AXIS):
+    """Grid points, then midpoints where the centre of an interval misses, up to the limits.
+
+    simulate(slew, load) returns a tuple of values (delay, transition), where
+    a transition may be None. Every value comes from simulate.
+    """
+    slews, loads = sorted(slews), sorted(loads)
+    start_slews, start_loads = set(slews), set(loads)
+    points = {}
+
+    def value(s, l):
+        if (s, l) not in points:
+            points[(s, l)] = tuple(simulate(s, l))
+        return points[(s, l)]
+
+    for round_number in range(rounds + 1):
+        for s in slews:
+            for l in loads:
+                value(s, l)
+        misses, worst = centre_misses(slews, loads, points, value)
+        result = Refined(slews, loads, points, sorted(set(slews) - start_slews),
+                         sorted(set(loads) - start_loads), worst)
+        if not misses:
+            return result
+
+        new_slews, new_loads = set(), set()
+        for miss in misses:
+            _, i, j, _, _ = miss
+            if responsible_axis(slews, loads, miss, value) == "slew":
+                new_slews.add(midpoint(slews[i], slews[i + 1]))
+            else:
+                new_loads.add(midpoint(loads[j], loads[j + 1]))
+        too_many = (len(result.added_slews) + len(new_slews) > added_per_axis
+                    or len(result.added_loads) + len(new_loads) > added_per_axis)
+        if round_number == rounds or too_many:
+            ratio, i, j, q, error = max(misses)
+            result.status = "failed"
+            result.reason = (
+                f"{len(misses)} interval centres still miss after {round_number} rounds "
+                f"({len(result.added_slews)} slews and {len(result.added_loads)} loads added); worst "
+                f"{'delay' if q == 0 else 'transition'} error {error * 1e12:.2f} ps, {ratio * REFINE_SHARE:.2f} "
+                f"of the bar, at slew {midpoint(slews[i], slews[i + 1]) * 1e12:.1f} ps and load "
+                f"{midpoint(loads[j], loads[j + 1]) * 1e15:.2f} fF")
+            return result
+        slews = sorted(set(slews) | new_slews)
+        loads = sorted(set(loads) | new_loads)
+    raise AssertionError("refinement loop ended without a result")
+
+
+# Slowest side vector
+
+def slowest(tables):
+    """Per entry, the side vector with the largest delay, and its transition.
+
+    tables maps a side label to {"delay": [[...]], "transition": [[...]] or
+    None} on one grid. Returns the delay and transition tables and, per
+    entry, the label that was picked.
+    """
+    labels = list(tables)
+    if not labels:
+        raise ValueError("no side vector to pick from")
+    first = tables[labels[0]]["delay"]
+    delay, transition, picked = [], [], []
+    for i, row in enumerate(first):
+        delay.append([])
+        transition.append([])
+        picked.append([])
+        for j in range(len(row)):
+            label = max(labels, key=lambda name: tables[name]["delay"][i][j])
+            delay[i].append(tables[label]["delay"][i][j])
+            table = tables[label]["transition"]
+            transition[i].append(None if table is None else table[i][j])
+            picked[i].append(label)
+    return delay, None if tables[labels[0]]["transition"] is None else transition, picked
+
+
+# Bench
+
+class TimingBench:
+    """One cell in one ngspice process: points of any edge of one pin and side vector."""
+
+    def __init__(self, folder, context, header, log_name="timing.log"):
+        self.context = dict(context, three_state=bool(context["three_state"]))
+        self.header = header
+        self.vdd = context["vdd"]
+        self.inputs = context["inputs"]
+        self.session = Session(folder, render("timing.sp", **self.context), log_name=log_name)
+        self.runs = 0
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def _source(self, pin, start, end, delay, ramp):
+        name = f"vpin_{pin.lower()}"
+        return [f"alter {name} dc = {num(start)}",
+                f"alter @{name}[pulse] = [ {num(start)} {num(end)} {num(delay)} {num(ramp)} {num(ramp)} 1 2 ]"]
+
+    def _sides(self, pin, side):
+        commands = []
+        for other in self.inputs:
+            if other == pin:
+                continue
+            if other not in side:
+                raise ValueError(f"no level for side input {other}")
+            level = self.vdd * side[other]
+            commands += self._source(other, level, level, 0, 1e-12)
+        return commands
+
+    def _output_setup(self, load, hold=None, disable=None):
+        commands = [f"alter cload c = {num(load)}"]
+        if self.context["three_state"]:
+            resistor, rail = disable if disable else (OPEN_OHM, 0.0)
+            commands += [f"alter rdisable = {num(resistor)}", f"alter vdisable_rail dc = {num(rail)}"]
+            if hold is None:
+                commands += ["alter vdrive_gate dc = 0",
+                             "alter @vdrive_gate[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 1 ]",
+                             "alter vdrive_rail dc = 0",
+                             "alter @vdrive_rail[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 1 ]"]
+            else:
+                level, release = hold
+                commands += ["alter vdrive_gate dc = 1",
+                             f"alter @vdrive_gate[pulse] = [ 1 0 {num(release)} {num(SWITCH_EDGE)} "
+                             f"{num(SWITCH_EDGE)} 1 2 ]",
+                             f"alter vdrive_rail dc = {num(level)}",
+                             f"alter @vdrive_rail[pulse] = [ {num(level)} {num(level)} 0 1e-12 1e-12 1e-12 1 ]"]
+        elif hold is not None or disable is not None:
+            raise ValueError("only a three-state output has a hold switch and a disable resistor")
+        return commands
+
+    def point(self, pin, side, edge, slew, load, step=MAX_STEP):
+        """Delay and output transition (None for a disable edge) of one input edge.
+
+        load is the external capacitor. A window in which the output does not
+        cross is lengthened, WINDOW_TRIES times at most.
+        """
+        h = self.header
+        vdd = self.vdd
+        ramp = full_ramp(slew, h, edge.input_edge)
+        start, end = (0.0, vdd) if edge.input_edge == "rise" else (vdd, 0.0)
+        out_start = 0.0 if edge.output_edge == "rise" else vdd
+        hold = disable = None
+        if edge.timing_type == "three_state_enable":
+            hold = (out_start, EDGE_DELAY - RELEASE)
+        elif edge.timing_type == "three_state_disable":
+            disable = (DISABLE_OHM, vdd - out_start)
+
+        commands = self._sides(pin, side) + self._source(pin, start, end, EDGE_DELAY, ramp)
+        commands += self._output_setup(load, hold, disable)
+        trigger = f"trig v({pin.lower()}) val={num(vdd * h[f'input_threshold_pct_{edge.input_edge}'] / 100)} " \
+                  f"{edge.input_edge}=1"
+        direction = edge.output_edge
+        measures = [f"meas tran surge_start find v(out) at={num(EDGE_DELAY / 2)}"]
+        if edge.timing_type == "three_state_disable":
+            measures.append(f"meas tran surge_driven find v(out) at={num(EDGE_DELAY)}")
+
+        window = EDGE_DELAY + ramp + SETTLE + SETTLE_OHM * load
+        if disable:
+            window += 3 * DISABLE_OHM * load
+        for _ in range(WINDOW_TRIES):
+            text = "\n".join(commands + [f"tran {num(step)} {num(window)} 0 {num(step)}"])
+            self.session.transient(text, window, keep=True)
+            self.runs += 1
+            try:
+                result = self._read(edge, trigger, direction, vdd, out_start, measures)
+            finally:
+                self.session.checked("destroy all")
+            if result is not None:
+                return result
+            window *= 2
+        raise ArcFailed(f"{pin} {edge.input_edge} ({edge.timing_type}): output did not cross within "
+                        f"{window / 2 * 1e9:.2f} ns after {WINDOW_TRIES} windows, slew "
+                        f"{slew * 1e12:.1f} ps, load {load * 1e15:.2f} fF")
+
+    def _read(self, edge, trigger, direction, vdd, out_start, measures):
+        h = self.header
+        levels = {}
+        for line in measures:
+            name = line.split()[2]
+            value = self.session.measure(line, name)
+            if value is None:
+                raise SpiceError(f"no output level from {name}")
+            levels[name] = value
+        if abs(levels["surge_start"] - out_start) > START_TOLERANCE * vdd:
+            raise ArcFailed(f"{edge.timing_type} {edge.input_edge}: output starts at "
+                            f"{levels['surge_start']:.3f} V, not at {out_start:.2f} V")
+
+        if edge.timing_type == "three_state_disable":
+            driven = levels["surge_driven"]
+            sign = 1 if direction == "rise" else -1
+            target = driven + sign * DISABLE_MOVE * vdd
+            delay = self.session.measure(
+                f"meas tran surge_delay {trigger} targ v(out) val={num(target)} {direction}=1", "surge_delay")
+            return None if delay is None else (delay, None)
+
+        target = vdd * h[f"output_threshold_pct_{direction}"] / 100
+        delay = self.session.measure(
+            f"meas tran surge_delay {trigger} targ v(out) val={num(target)} {direction}=1", "surge_delay")
+        lower = vdd * h[f"slew_lower_threshold_pct_{direction}"] / 100
+        upper = vdd * h[f"slew_upper_threshold_pct_{direction}"] / 100
+        times = []
+        for name, level in (("surge_lower", lower), ("surge_upper", upper)):
+            times.append(self.session.measure(
+                f"meas tran {name} when v(out)={num(level)} {direction}=1", name))
+        if delay is None or None in times:
+            return None
+        transition = abs(times[1] - times[0]) / h["slew_derate_from_library"]
+        return (delay, transition)
+
+    def drive_charge(self, side):
+        """C_Z: charge over swing of a source driving the output through the drive switch."""
+        vdd = self.vdd
+        commands = self._sides(None, side)
+        commands += self._output_setup(0.0)
+        settle = capacitance.SETTLE
+        ramp = capacitance.RAMP
+        start = capacitance.DELAY
+        fall = start + ramp + settle
+        stop = fall + ramp + settle
+        commands += ["alter vdrive_gate dc = 1",
+                     "alter @vdrive_gate[pulse] = [ 1 1 0 1e-12 1e-12 1e-12 1 ]",
+                     "alter vdrive_rail dc = 0",
+                     f"alter @vdrive_rail[pulse] = [ 0 {num(vdd)} {num(start)} {num(ramp)} {num(ramp)} "
+                     f"{num(settle)} {num(2 * stop)} ]",
+                     f"tran {num(capacitance.STEP)} {num(stop)} 0 {num(capacitance.STEP)}",
+                     f"meas tran surge_qrise integ i(vdrive_rail) from=0 to={num(fall)}",
+                     f"meas tran surge_qfall integ i(vdrive_rail) from={num(fall)} to={num(stop)}"]
+        values = self.session.transient("\n".join(commands), stop, ["surge_qrise", "surge_qfall"])
+        return capacitance.from_charges(values["surge_qrise"], values["surge_qfall"], vdd)
+
+
+def disabled_side(three_state, inputs):
+    """Input levels that turn a three-state driver off, the first in counting order."""
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        side = dict(zip(inputs, levels))
+        if logic.evaluate(three_state, side):
+            return side
+    raise kit.KitError(f"no input vector disables {three_state.text!r}")
+
+
+# Jobs
+
+def grid_key(edge):
+    return "/".join(edge.key)
+
+
+def capacitance_job(study, folder, form, cell, facts, header):
+    """Input pin capacitances and, for a three-state output, C_Z with the driver off."""
+    from surge import run
+
+    context = study.deck_context(form, cell)
+    library = kit.form_info(form).library
+    levels = run.pin_levels(library, cell, context["inputs"])
+    off = None
+    if facts.three_state:
+        off = disabled_side(logic.parse_function(facts.three_state), list(facts.inputs))
+
+    def work(folder):
+        pins = capacitance.measure(folder, context, context["vdd"], levels)
+        output = None
+        if off is not None:
+            with TimingBench(folder, context, header, log_name="drive_charge.log") as bench:
+                output = bench.drive_charge(off)
+        return {"pins": pins, "output": output}
+
+    job = {"levels": levels, "off": off, "bench": "lib"}
+    return study.cached(folder, "lib_capacitance", context, job, work)
+
+
+def arc_job(study, folder, form, cell, job, starts, output_capacitance, header):
+    """Every point of both input edges of one pin and side vector, in one ngspice process.
+
+    starts maps grid_key(edge) to the (slews, loads) to begin from. loads are
+    total net capacitances, so the capacitor placed is load - output_capacitance.
+    """
+    context = study.deck_context(form, cell)
+    offset = output_capacitance or 0.0
+
+    def work(folder):
+        edges = []
+        try:
+            with TimingBench(folder, context, header,
+                             log_name=f"timing_{form}_{cell}_{job.label}.log") as bench:
+                for edge in job.edges:
+                    slews, loads = starts[grid_key(edge)]
+
+                    def simulate(slew, load, edge=edge):
+                        external = load - offset
+                        if external <= 0:
+                            raise ArcFailed(f"load {load * 1e15:.3f} fF is below the output's own "
+                                            f"{offset * 1e15:.3f} fF")
+                        return bench.point(job.pin, dict(job.side), edge, slew, external)
+
+                    refined = refine(simulate, slews, loads)
+                    edges.append(edge_record(edge, refined))
+                    if refined.status != "ok":
+                        return {"edges": edges, "failed": f"{edge.timing_type} {edge.input_edge}: {refined.reason}"}
+        except (ArcFailed, SpiceError) as error:
+            return {"edges": edges, "failed": str(error)}
+        return {"edges": edges}
+
+    record = {"pin": job.pin, "side": list(job.side), "starts": starts, "output_capacitance": offset,
+              "header": {key: header[key] for key in THRESHOLDS},
+              "limits": [REFINE_ROUNDS, ADDED_PER_AXIS, REFINE_SHARE, MAX_STEP, WINDOW_TRIES, DISABLE_OHM]}
+    return study.cached(folder, "arc", context, record, work)
+
+
+def edge_record(edge, refined):
+    return {
+        "key": grid_key(edge),
+        "input_edge": edge.input_edge,
+        "slews": refined.slews,
+        "loads": refined.loads,
+        "points": [[s, l, *values] for (s, l), values in refined.points.items()],
+        "added_slews": refined.added_slews,
+        "added_loads": refined.added_loads,
+        "worst": refined.worst,
+        "status": refined.status,
+        "reason": refined.reason,
+    }
+
+
+def point_values(edge_result):
+    return {(row[0], row[1]): tuple(row[2:]) for row in edge_result["points"]}
+
+
+def combine(edge_results, labels):
+    """The slowest-vector tables of one (pin, sense, edge) group and their centre check.
+
+    Every vector must be on one grid. Returns (delay, transition, misses),
+    misses being the (i, j) intervals whose centre is off by more than the
+    bar share, with the worst ratio.
+    """
+    first = edge_results[0]
+    slews, loads = first["slews"], first["loads"]
+    values = [point_values(result) for result in edge_results]
+    tables = {}
+    for label, points in zip(labels, values):
+        has_transition = points[(slews[0], loads[0])][1] is not None
+        tables[label] = {
+            "delay": [[points[(s, l)][0] for l in loads] for s in slews],
+            "transition": [[points[(s, l)][1] for l in loads] for s in slews] if has_transition else None,
+        }
+    delay, transition, _ = slowest(tables)
+    combined = {}
+    for i, s in enumerate(slews):
+        for j, l in enumerate(loads):
+            combined[(s, l)] = (delay[i][j], None if transition is None else transition[i][j])
+
+    def centre(s, l):
+        candidates = [points[(s, l)] for points in values]
+        return max(candidates, key=lambda pair: pair[0])
+
+    misses, worst = centre_misses(slews, loads, combined, centre)
+    return delay, transition, misses, worst
+
+
+def run_arcs(study, cells, header_of, capacitances, out_line):
+    """Arc jobs of every cell, rerun where one group's vectors need a common grid.
+
+    cells maps (form, cell) to CellFacts. Returns per (form, cell) either
+    {"arcs": [...], "simulated": n, "added": {...}} or {"failed": reason}.
+    """
+    starts, jobs = {}, {}
+    for (form, cell), facts in cells.items():
+        info = kit.form_info(form)
+        for job in facts.jobs:
+            grids = {}
+            for edge in job.edges:
+                grids[grid_key(edge)] = shipped_grid(info.liberty, facts.name, facts.output, job.pin,
+                                                     edge.timing_type, edge.sense, edge.output_edge, edge.tables)
+            starts[(form, cell, job.label)] = grids
+            jobs[(form, cell, job.label)] = job
+    shipped = dict(starts)
+
+    results, simulated = {}, {}
+    pending = list(jobs)
+    for round_number in range(COMBINE_ROUNDS + 1):
+        total = len(pending)
+        done_count = [0]
+
+        def done(slot, result, total=total, count=done_count):
+            count[0] += 1
+            out_line(f"[{count[0]}/{total}] {describe_arc(slot, result)}")
+
+        outcomes = study.pool.map(
+            lambda folder, slot: arc_job(study, folder, slot[0], slot[1], jobs[slot], starts[slot],
+                                         capacitances[(slot[0], slot[1])]["output"], header_of(slot[0])),
+            pending, done=done)
+        for slot, outcome in zip(pending, outcomes):
+            if isinstance(outcome, Exception):
+                outcome = {"failed": f"{type(outcome).__name__}: {outcome}", "edges": []}
+            results[slot] = outcome
+            count = sum(len(edge["points"]) for edge in outcome.get("edges", []))
+            tally = simulated.setdefault(slot[:2], {"simulated": 0, "cached": 0, "jobs": 0})
+            tally["cached" if outcome.get("cached") else "simulated"] += count
+            tally["jobs"] += 1
+
+        pending = []
+        for (form, cell), groups in vector_groups(cells, jobs).items():
+            for (pin, key), labels in groups.items():
+                if len(labels) < 2:
+                    continue
+                slots = [(form, cell, label) for label in labels]
+                if any(results[slot].get("failed") for slot in slots):
+                    continue
+                edge_results = [edge_of(results[slot], key) for slot in slots]
+                slews = sorted(set().union(*(result["slews"] for result in edge_results)))
+                loads = sorted(set().union(*(result["loads"] for result in edge_results)))
+                if any(result["slews"] != slews or result["loads"] != loads for result in edge_results):
+                    grid = (slews, loads)
+                else:
+                    _, _, misses, _ = combine(edge_results, labels)
+                    if not misses:
+                        continue
+                    # a change of the slowest vector inside an interval is no curvature of one axis, so both
+                    # midpoints are added
+                    grid = (sorted(set(slews) | {midpoint(slews[i], slews[i + 1]) for _, i, _, _, _ in misses}),
+                            sorted(set(loads) | {midpoint(loads[j], loads[j + 1]) for _, _, j, _, _ in misses}))
+                for slot in slots:
+                    starts[slot] = dict(starts[slot], **{key: grid})
+                    if slot not in pending:
+                        pending.append(slot)
+        if not pending:
+            break
+        if round_number == COMBINE_ROUNDS:
+            for slot in pending:
+                results[slot] = dict(results[slot], failed=(
+                    f"side vectors of {slot[2]} still need a common grid after {COMBINE_ROUNDS} reruns"))
+            break
+        out_line(f"rerun {len(pending)} jobs on the common grid of their side vectors")
+    return assemble(cells, jobs, results, simulated, shipped)
+
+
+def vector_groups(cells, jobs):
+    """Per (form, cell): grid key with pin -> job labels of its side vectors."""
+    groups = {}
+    for (form, cell, label), job in jobs.items():
+        for edge in job.edges:
+            key = grid_key(edge)
+            groups.setdefault((form, cell), {}).setdefault((job.pin, key), []).append(label)
+    return groups
+
+
+def edge_of(result, key):
+    for edge in result["edges"]:
+        if edge["key"] == key:
+            return edge
+    raise KeyError(key)
+
+
+TYPE_ORDER = ("combinational", "three_state_enable", "three_state_disable")
+
+
+def assemble(cells, jobs, results, simulated, shipped):
+    """Arcs of every cell from its job results; a cell with any failed job gets its reasons instead."""
+    groups = vector_groups(cells, jobs)
+    cell_results = {}
+    for (form, cell), facts in cells.items():
+        slots = [(form, cell, job.label) for job in facts.jobs]
+        reasons = [f"{slot[2]}: {results[slot]['failed']}" for slot in slots if results[slot].get("failed")]
+        tally = simulated.get((form, cell), {"simulated": 0, "cached": 0, "jobs": 0})
+        if reasons:
+            cell_results[(form, cell)] = {"failed": "; ".join(reasons), **tally}
+            continue
+
+        arcs, added, entries = {}, [], 0
+        for (pin, key), labels in groups[(form, cell)].items():
+            picked = [(form, cell, label) for label in labels]
+            edge_results = [edge_of(results[slot], key) for slot in picked]
+            delay, transition, misses, worst = combine(edge_results, labels)
+            if misses:
+                reasons.append(f"{pin} {key}: slowest-vector table misses at {len(misses)} centres, "
+                               f"worst {worst * REFINE_SHARE:.2f} of the bar")
+                continue
+            timing_type, sense, output_edge = key.split("/")
+            first = edge_results[0]
+            tables = arcs.setdefault((pin, timing_type, sense), {})
+            tables[f"cell_{output_edge}"] = {"index_1": first["slews"], "index_2": first["loads"], "values": delay}
+            if transition is not None:
+                tables[f"{output_edge}_transition"] = {
+                    "index_1": first["slews"], "index_2": first["loads"], "values": transition}
+            entries += len(first["slews"]) * len(first["loads"])
+            start_slews, start_loads = shipped[picked[0]][key]
+            added.append({"pin": pin, "table": key,
+                          "slews": [value for value in first["slews"] if value not in start_slews],
+                          "loads": [value for value in first["loads"] if value not in start_loads]})
+        if reasons:
+            cell_results[(form, cell)] = {"failed": "; ".join(reasons), **tally}
+            continue
+
+        ordered = sorted(arcs.items(), key=lambda item: (
+            list(facts.inputs).index(item[0][0]), TYPE_ORDER.index(item[0][1]), item[0][2]))
+        cell_results[(form, cell)] = {
+            "arcs": [{"pin": facts.output, "related_pin": pin, "timing_sense": sense, "timing_type": timing_type,
+                      "tables": dict(sorted(tables.items()))}
+                     for (pin, timing_type, sense), tables in ordered],
+            "added": added,
+            "entries": entries,
+            **tally,
+        }
+    return cell_results
+
+
+def describe_arc(slot, result):
+    form, cell, label = slot
+    head = f"{form} {cell} {label}"
+    if isinstance(result, Exception):
+        return f"{head}: failed: {type(result).__name__}: {result}"
+    edges = result.get("edges", [])
+    points = sum(len(edge["points"]) for edge in edges)
+    added = ", ".join(f"{edge['input_edge']} +{len(edge['added_slews'])}s/+{len(edge['added_loads'])}l"
+                      for edge in edges)
+    worst = max((edge["worst"] for edge in edges), default=0.0) * REFINE_SHARE
+    mark = " (cached)" if result.get("cached") else ""
+    if result.get("failed"):
+        return f"{head}: failed: {result['failed']}{mark}"
+    return f"{head}: {points} points, added {added}, worst centre {worst:.2f} of the bar{mark}"
+
+
+# Library
+
+def cell_record(facts, pins, output_capacitance, arcs):
+    entries = []
+    for name in facts.inputs:
+        data = pins[name]
+        entries.append({"name": name, "direction": "input", "capacitance": data["capacitance"],
+                        "rise_capacitance": data["rise_capacitance"], "fall_capacitance": data["fall_capacitance"]})
+    entries.append({"name": facts.output, "direction": "output", "function": facts.function,
+                    "three_state": facts.three_state,
+                    "capacitance": None if output_capacitance is None else output_capacitance["capacitance"]})
+    return {"name": facts.name, "pins": entries, "arcs": arcs}
+
+
+def library_record(form, header, sources, cells, left_out):
+    library = kit.form_info(form).library
+    return {
+        "name": library_name(library),
+        "kit_library": library,
+        "form": form,
+        "corner": CORNER,
+        "generator": GENERATOR,
+        "sources": sources,
+        "header": header,
+        "disable_resistor_ohm": DISABLE_OHM,
+        "cells": cells,
+        "left_out": left_out,
+    }
+
+
+def lib(forms, cells, build="build", workers=None, out=None, progress=None):
+    """Measure and write one library record (and Liberty, with a writer) per form; returns the exit status."""
+    import json
+    import os
+    import sys
+    import time
+
+    from surge import run
+    from surge.model_file import sha256_of
+
+    out = out or sys.stdout
+    progress = progress or sys.stderr
+    workers = workers or len(os.sched_getaffinity(0)) or 1
+    start, clock = os.times(), time.monotonic()
+    study = run.Study(build, workers)
+    status = 0
+
+    def line(text):
+        print(text, file=progress, flush=True)
+
+    headers = {form: library_header(kit.form_info(form).library) for form in forms}
+    facts = {(form, cell): cell_facts(kit.form_info(form).library, cell) for form in forms for cell in cells}
+
+    # pin capacitance and C_Z
+    cap_slots = list(facts)
+    cap_results = study.pool.map(
+        lambda folder, slot: capacitance_job(study, folder, *slot, facts[slot], headers[slot[0]]), cap_slots,
+        done=run.counter(progress, len(cap_slots), describe_capacitance))
+    capacitances, failed = {}, {}
+    for slot, result in zip(cap_slots, cap_results):
+        if isinstance(result, Exception):
+            failed[slot] = f"capacitance: {type(result).__name__}: {result}"
+        else:
+            capacitances[slot] = result
+
+    # arcs
+    measured = {slot: value for slot, value in facts.items() if slot in capacitances}
+    arc_results = run_arcs(study, measured, lambda form: headers[form], capacitances, line)
+    points = cached = 0
+    for slot, result in arc_results.items():
+        points += result["simulated"]
+        cached += result["cached"]
+        if result.get("failed"):
+            failed[slot] = result["failed"]
+
+    # records
+    writer = None
+    try:
+        from surge import liberty_write as writer
+    except ImportError:
+        print("no liberty writer on this branch, writing the record only", file=out)
+    folder = Path(build) / "lib" / CORNER
+    folder.mkdir(parents=True, exist_ok=True)
+    for form in forms:
+        library = kit.form_info(form).library
+        root = kit.pdk_root()
+        netlist = kit.form_info(form).netlist
+        sources = {"netlist": "$PDK_ROOT/" + str(netlist.relative_to(root)),
+                   "netlist_sha256": study.netlist_shas[form], "models": study.model_shas}
+        records, left_out = [], []
+        for cell in cells:
+            slot = (form, cell)
+            if slot in failed:
+                left_out.append({"name": facts[slot].name, "reason": failed[slot]})
+                print(f"failed: {form} {cell}: {failed[slot]}", file=out)
+                status = 1
+                continue
+            result = arc_results[slot]
+            records.append(cell_record(facts[slot], capacitances[slot]["pins"], capacitances[slot]["output"],
+                                       result["arcs"]))
+            added_slews = sum(len(entry["slews"]) for entry in result["added"])
+            added_loads = sum(len(entry["loads"]) for entry in result["added"])
+            print(f"{form} {cell}: {result['simulated']} points simulated ({result['cached']} cached), "
+                  f"{result['entries']} table entries, added {added_slews} slews and {added_loads} loads "
+                  f"over {len(result['added'])} tables", file=out)
+        record = library_record(form, headers[form], sources, records, left_out)
+        path = folder / f"{library_name(library)}.json"
+        path.write_text(json.dumps(record, indent=1) + "\n")
+        print(f"{form}: {len(records)} of {len(cells)} cells, {path}", file=out)
+        liberty = folder / f"{library_name(library)}.lib"
+        if writer is not None:
+            writer.write(liberty, record)
+            print(f"{form}: {liberty}", file=out)
+        elif liberty.exists():
+            liberty.unlink()
+            print(f"removed the Liberty of an earlier run, {liberty}", file=out)
+
+    wall = time.monotonic() - clock
+    wall, cpu, ratio = run.run_time(start, os.times(), wall)
+    print(f"time: wall {wall:.1f} s, cpu {cpu:.1f} s, cpu/wall {ratio:.2f} on {workers} workers, "
+          f"{points} points ({cached} cached)", file=out)
+    return status
+
+
+def describe_capacitance(slot, result):
+    form, cell = slot
+    if isinstance(result, Exception):
+        return f"capacitance {form} {cell}: failed: {type(result).__name__}: {result}"
+    pins = ", ".join(f"{pin} {data['capacitance'] * 1e15:.3f} fF" for pin, data in result["pins"].items())
+    if result.get("output"):
+        pins += f", output {result['output']['capacitance'] * 1e15:.3f} fF (driver off)"
+    mark = " (cached)" if result.get("cached") else ""
+    return f"capacitance {form} {cell}: {pins}{mark}"
+
+
+# ebufn_2 trial point
+
+class _Models:
+    models = None
+
+
+def ebufn_point(folder, form, slew, total_capacitance, header=None):
+    """C_Z and both A to Z edges of ebufn_2 at one slew and total net capacitance (SI units)."""
+    from surge import run
+
+    facts = cell_facts(kit.form_info(form).library, "ebufn_2")
+    header = header or library_header(kit.form_info(form).library)
+    study = _Models()
+    study.models = kit.model_section(CORNER)
+    context = run.Study.deck_context(study, form, "ebufn_2")
+    job = next(job for job in facts.jobs if job.pin == "A")
+    with TimingBench(folder, context, header, log_name="ebufn_point.log") as bench:
+        off = disabled_side(logic.parse_function(facts.three_state), list(facts.inputs))
+        c_z = bench.drive_charge(off)["capacitance"]
+        external = total_capacitance - c_z
+        if external <= 0:
+            raise ArcFailed(f"total {total_capacitance * 1e15:.3f} fF is below C_Z {c_z * 1e15:.3f} fF")
+        result = {"c_z": c_z}
+        for edge in job.edges:
+            delay, transition = bench.point(job.pin, dict(job.side), edge, slew, external)
+            result[f"cell_{edge.output_edge}"] = delay
+            result[f"{edge.output_edge}_transition"] = transition
+    return result
