@@ -35,8 +35,9 @@ ADDED_PER_AXIS = 12
 COMBINE_ROUNDS = 3
 
 # transient settings
-# 1 ps against 0.1 ps moved the hd inv_1 delays by at most 0.04 ps and the
-# transitions by 0.03 ps (lightest point), far inside the 2 ps floor
+# 1 ps against 0.1 ps moved hd inv_1 delays by at most 0.02 ps and
+# transitions by at most 0.04 ps at the grid corners and one inner point,
+# far inside the 2 ps floor
 MAX_STEP = 1e-12
 EDGE_DELAY = 20e-12
 SETTLE = 300e-12
@@ -49,11 +50,11 @@ START_TOLERANCE = 0.10
 RELEASE = 10e-12
 SWITCH_EDGE = 1e-12
 
-# Disable resistor. The hd ebufn_2 driven Z sat within 0.4 % of its rail with
-# 50 kohm to the opposite rail, where 5 kohm pulled it 4 % away, so we take
-# 50 kohm. It also keeps the 10 % move slow enough to be the driver turning off
-# and not the resistor fighting a driver that is still on.
-DISABLE_OHM = 50e3
+# Disable resistor. The enabled ebufn_2 holds Z against a resistor to the
+# other rail only weakly (two devices in series). With Z high, 5, 20, 50 and
+# 100 kohm to ground pulled it 68, 21, 8.5 and 4.3 % of VDD below the rail in
+# both hd and hdll (1.4 % with Z low at 100 kohm), so we take 100 kohm.
+DISABLE_OHM = 100e3
 DISABLE_MOVE = 0.10
 
 OPEN_OHM = 1e15
@@ -592,7 +593,7 @@ class TimingBench:
 
         window = EDGE_DELAY + ramp + SETTLE + SETTLE_OHM * load
         if disable:
-            window += 3 * DISABLE_OHM * load
+            window += 0.3 * DISABLE_OHM * load
         for _ in range(WINDOW_TRIES):
             text = "\n".join(commands + [f"tran {num(step)} {num(window)} 0 {num(step)}"])
             self.session.transient(text, window, keep=True)
@@ -821,7 +822,7 @@ def run_arcs(study, cells, header_of, capacitances, out_line):
 
         outcomes = study.pool.map(
             lambda folder, slot: arc_job(study, folder, slot[0], slot[1], jobs[slot], starts[slot],
-                                         capacitances[(slot[0], slot[1])]["output"], header_of(slot[0])),
+                                         output_farads(capacitances[(slot[0], slot[1])]), header_of(slot[0])),
             pending, done=done)
         for slot, outcome in zip(pending, outcomes):
             if isinstance(outcome, Exception):
@@ -866,6 +867,11 @@ def run_arcs(study, cells, header_of, capacitances, out_line):
             break
         out_line(f"rerun {len(pending)} jobs on the common grid of their side vectors")
     return assemble(cells, jobs, results, simulated, shipped)
+
+
+def output_farads(result):
+    output = result["output"]
+    return None if output is None else output["capacitance"]
 
 
 def vector_groups(cells, jobs):
