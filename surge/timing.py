@@ -35,10 +35,13 @@ ADDED_PER_AXIS = 12
 COMBINE_ROUNDS = 3
 
 # transient settings
-# 1 ps against 0.1 ps moved hd inv_1 delays by at most 0.02 ps and
-# transitions by at most 0.04 ps at the grid corners and one inner point,
-# far inside the 2 ps floor
+# The maximum step is 1 ps, or a 4000th of the window where that is longer
+# (heavy loads only). 1 ps against 0.1 ps moved hd inv_1 delays by at most
+# 0.02 ps and transitions by 0.04 ps at its grid corners, far inside the 2 ps
+# floor. At hd inv_8 with 1035 fF, 5 ps against 0.1 ps moved them by 0.3 ps,
+# where 5 % is 21 ps or more.
 MAX_STEP = 1e-12
+WINDOW_STEPS = 4000
 EDGE_DELAY = 20e-12
 SETTLE = 300e-12
 SETTLE_OHM = 20e3
@@ -518,6 +521,7 @@ class TimingBench:
         self.inputs = context["inputs"]
         self.session = Session(folder, render("timing.sp", **self.context), log_name=log_name)
         self.runs = 0
+        self.readback = {}
 
     def close(self):
         self.session.close()
@@ -565,11 +569,13 @@ class TimingBench:
             raise ValueError("only a three-state output has a hold switch and a disable resistor")
         return commands
 
-    def point(self, pin, side, edge, slew, load, step=MAX_STEP):
+    def point(self, pin, side, edge, slew, load, step=None, readback=False):
         """Delay and output transition (None for a disable edge) of one input edge.
 
         load is the external capacitor. A window in which the output does not
-        cross is lengthened, WINDOW_TRIES times at most.
+        cross is lengthened, WINDOW_TRIES times at most. With readback, the
+        input's own threshold crossings and the output's slew crossings are
+        kept in self.readback.
         """
         h = self.header
         vdd = self.vdd
@@ -590,16 +596,22 @@ class TimingBench:
         measures = [f"meas tran surge_start find v(out) at={num(EDGE_DELAY / 2)}"]
         if edge.timing_type == "three_state_disable":
             measures.append(f"meas tran surge_driven find v(out) at={num(EDGE_DELAY)}")
+        if readback:
+            for name, key in (("surge_in_mid", "input_threshold_pct"), ("surge_in_lower", "slew_lower_threshold_pct"),
+                              ("surge_in_upper", "slew_upper_threshold_pct")):
+                level = vdd * h[f"{key}_{edge.input_edge}"] / 100
+                measures.append(f"meas tran {name} when v({pin.lower()})={num(level)} {edge.input_edge}=1")
 
         window = EDGE_DELAY + ramp + SETTLE + SETTLE_OHM * load
         if disable:
             window += 0.3 * DISABLE_OHM * load
         for _ in range(WINDOW_TRIES):
-            text = "\n".join(commands + [f"tran {num(step)} {num(window)} 0 {num(step)}"])
+            tmax = step or max(MAX_STEP, window / WINDOW_STEPS)
+            text = "\n".join(commands + [f"tran {num(tmax)} {num(window)} 0 {num(tmax)}"])
             self.session.transient(text, window, keep=True)
             self.runs += 1
             try:
-                result = self._read(edge, trigger, direction, vdd, out_start, measures)
+                result = self._read(edge, trigger, direction, vdd, out_start, measures, readback)
             finally:
                 self.session.checked("destroy all")
             if result is not None:
@@ -609,7 +621,7 @@ class TimingBench:
                         f"{window / 2 * 1e9:.2f} ns after {WINDOW_TRIES} windows, slew "
                         f"{slew * 1e12:.1f} ps, load {load * 1e15:.2f} fF")
 
-    def _read(self, edge, trigger, direction, vdd, out_start, measures):
+    def _read(self, edge, trigger, direction, vdd, out_start, measures, readback):
         h = self.header
         levels = {}
         for line in measures:
@@ -618,6 +630,7 @@ class TimingBench:
             if value is None:
                 raise SpiceError(f"no output level from {name}")
             levels[name] = value
+        self.readback = dict(levels)
         if abs(levels["surge_start"] - out_start) > START_TOLERANCE * vdd:
             raise ArcFailed(f"{edge.timing_type} {edge.input_edge}: output starts at "
                             f"{levels['surge_start']:.3f} V, not at {out_start:.2f} V")
@@ -633,15 +646,23 @@ class TimingBench:
         target = vdd * h[f"output_threshold_pct_{direction}"] / 100
         delay = self.session.measure(
             f"meas tran surge_delay {trigger} targ v(out) val={num(target)} {direction}=1", "surge_delay")
+        if delay is None:
+            return None
+
+        # trig and targ in crossing order, so a target beyond the window reads as a miss
         lower = vdd * h[f"slew_lower_threshold_pct_{direction}"] / 100
         upper = vdd * h[f"slew_upper_threshold_pct_{direction}"] / 100
-        times = []
-        for name, level in (("surge_lower", lower), ("surge_upper", upper)):
-            times.append(self.session.measure(
-                f"meas tran {name} when v(out)={num(level)} {direction}=1", name))
-        if delay is None or None in times:
+        first, second = (lower, upper) if direction == "rise" else (upper, lower)
+        slew = self.session.measure(
+            f"meas tran surge_slew trig v(out) val={num(first)} {direction}=1 "
+            f"targ v(out) val={num(second)} {direction}=1", "surge_slew")
+        if slew is None:
             return None
-        transition = abs(times[1] - times[0]) / h["slew_derate_from_library"]
+        if readback:
+            for name, level in (("output_lower", lower), ("output_upper", upper)):
+                self.readback[name] = self.session.measure(
+                    f"meas tran surge_{name} when v(out)={num(level)} {direction}=1", f"surge_{name}")
+        transition = slew / h["slew_derate_from_library"]
         return (delay, transition)
 
     def drive_charge(self, side):
@@ -738,7 +759,8 @@ def arc_job(study, folder, form, cell, job, starts, output_capacitance, header):
 
     record = {"pin": job.pin, "side": list(job.side), "starts": starts, "output_capacitance": offset,
               "header": {key: header[key] for key in THRESHOLDS},
-              "limits": [REFINE_ROUNDS, ADDED_PER_AXIS, REFINE_SHARE, MAX_STEP, WINDOW_TRIES, DISABLE_OHM]}
+              "limits": [REFINE_ROUNDS, ADDED_PER_AXIS, REFINE_SHARE, MAX_STEP, WINDOW_STEPS, WINDOW_TRIES,
+                         DISABLE_OHM]}
     return study.cached(folder, "arc", context, record, work)
 
 
@@ -1098,18 +1120,22 @@ def describe_capacitance(slot, result):
 # ebufn_2 trial point
 
 class _Models:
-    models = None
+    def __init__(self):
+        self.models = kit.model_section(CORNER)
+
+
+def bench_context(form, cell):
+    """The deck context of Study.deck_context, without a build folder or cache."""
+    from surge import run
+
+    return run.Study.deck_context(_Models(), form, cell)
 
 
 def ebufn_point(folder, form, slew, total_capacitance, header=None):
     """C_Z and both A to Z edges of ebufn_2 at one slew and total net capacitance (SI units)."""
-    from surge import run
-
     facts = cell_facts(kit.form_info(form).library, "ebufn_2")
     header = header or library_header(kit.form_info(form).library)
-    study = _Models()
-    study.models = kit.model_section(CORNER)
-    context = run.Study.deck_context(study, form, "ebufn_2")
+    context = bench_context(form, "ebufn_2")
     job = next(job for job in facts.jobs if job.pin == "A")
     with TimingBench(folder, context, header, log_name="ebufn_point.log") as bench:
         off = disabled_side(logic.parse_function(facts.three_state), list(facts.inputs))
