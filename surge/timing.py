@@ -53,8 +53,8 @@ START_TOLERANCE = 0.10
 RELEASE = 10e-12
 SWITCH_EDGE = 1e-12
 
-# Disable resistor. The enabled ebufn_2 holds Z against a resistor to the
-# other rail only weakly (two devices in series). With Z high, 5, 20, 50 and
+# Disable resistor. The enabled ebufn_2 holds Z only weakly against a
+# resistor to the other rail. With Z high, 5, 20, 50 and
 # 100 kohm to ground pulled it 68, 21, 8.5 and 4.3 % of VDD below the rail in
 # both hd and hdll (1.4 % with Z low at 100 kohm), so we take 100 kohm.
 DISABLE_OHM = 100e3
@@ -268,12 +268,12 @@ def _index(group, name, where):
             raise kit.KitError(f"{where}: {name} has {len(value)} strings")
         value = value[0]
     text = liberty_read.plain(value)
+    if not text.strip():
+        raise kit.KitError(f"{where}: {name} is empty")
     try:
         numbers = [float(word) for word in text.split(",")]
     except ValueError:
         raise kit.KitError(f"{where}: {name} is not a list of numbers: {text!r}") from None
-    if not numbers:
-        raise kit.KitError(f"{where}: {name} is empty")
     if any(not math.isfinite(number) or number <= 0 for number in numbers):
         raise kit.KitError(f"{where}: {name} has a value that is not positive: {text!r}")
     if any(b <= a for a, b in zip(numbers, numbers[1:])):

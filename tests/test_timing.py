@@ -55,7 +55,7 @@ def test_grid_is_union_in_si_units():
 @pytest.mark.parametrize("cell, says", [
     ("case__words", "not a list of numbers"),
     ("case__descending", "not ascending"),
-    ("case__empty", "index_1"),
+    ("case__empty", "index_1 is empty"),
 ])
 def test_garbled_index_fails(cell, says):
     with pytest.raises(kit.KitError, match=says):
@@ -267,3 +267,36 @@ def test_point_limit_reached_fails():
 def test_none_transition_is_skipped():
     result = timing.refine(lambda s, l: (plane(s, l), None), SLEWS, LOADS)
     assert result.status == "ok" and result.added_slews == []
+
+
+# slowest-vector tables on a common grid
+
+def vector_edge(delay):
+    slews, loads = [1e-11, 1e-10], [1e-15, 1e-14]
+    points = [[s, l, delay(s, l), 0.5 * delay(s, l)] for s in slews for l in loads]
+    centre = (timing.midpoint(*slews), timing.midpoint(*loads))
+    points.append([*centre, delay(*centre), 0.5 * delay(*centre)])
+    return {"slews": slews, "loads": loads, "points": points}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_combined_table_misses_where_the_slowest_vector_changes_inside(order):
+    def flat(s, l):
+        return 20e-12 + 1e-3 * l
+
+    def peaked(s, l):
+        # slower only at the centre, by 1.2 ps over the flat vector
+        centre = math.isclose(s, timing.midpoint(1e-11, 1e-10))
+        return flat(s, l) + (1.2e-12 if centre else -1e-12)
+
+    edges = [vector_edge(flat), vector_edge(peaked)]
+    labels = ["flat", "peaked"]
+    delay, _, misses, _ = timing.combine([edges[k] for k in order], [labels[k] for k in order])
+    assert delay[0][0] == pytest.approx(flat(1e-11, 1e-15))
+    assert len(misses) == 1
+
+
+def test_combined_table_of_one_slowest_vector_has_no_miss():
+    edges = [vector_edge(lambda s, l: 20e-12 + 1e-3 * l), vector_edge(lambda s, l: 10e-12 + 1e-3 * l)]
+    _, _, misses, worst = timing.combine(edges, ["slow", "fast"])
+    assert misses == [] and worst < 1e-6
