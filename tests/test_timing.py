@@ -300,3 +300,48 @@ def test_combined_table_of_one_slowest_vector_has_no_miss():
     edges = [vector_edge(lambda s, l: 20e-12 + 1e-3 * l), vector_edge(lambda s, l: 10e-12 + 1e-3 * l)]
     _, _, misses, worst = timing.combine(edges, ["slow", "fast"])
     assert misses == [] and worst < 1e-6
+
+
+# command
+
+@pytest.mark.parametrize("arguments", [["lib", "--forms", "hd_cdl"], ["lib", "--cells", "inv_1,nokit_1"]])
+def test_lib_refuses_unknown_forms_and_cells(arguments):
+    from surge import cli
+    assert cli.main(arguments) == 2
+
+
+def stand_in_capacitance(study, folder, form, cell, facts, header):
+    pins = {name: {"capacitance": 2e-15, "rise_capacitance": 2e-15, "fall_capacitance": 2e-15}
+            for name in facts.inputs}
+    return {"pins": pins, "output": None}
+
+
+def stand_in_arcs(failing):
+    def arc_job(study, folder, form, cell, job, starts, output_capacitance, header):
+        if cell == failing:
+            return {"edges": [], "failed": "stand-in failure"}
+        edges = []
+        for edge in job.edges:
+            slews, loads = starts[timing.grid_key(edge)]
+            grid = [(s, l) for s in slews for l in loads]
+            centres = [(timing.midpoint(a, b), timing.midpoint(c, d))
+                       for a, b in zip(slews, slews[1:]) for c, d in zip(loads, loads[1:])]
+            points = [[s, l, plane(s, l), plane(s, l)] for s, l in grid + centres]
+            edges.append({"key": timing.grid_key(edge), "input_edge": edge.input_edge, "slews": slews,
+                          "loads": loads, "points": points, "added_slews": [], "added_loads": [],
+                          "worst": 0.0, "status": "ok", "reason": ""})
+        return {"edges": edges}
+    return arc_job
+
+
+def test_failed_cell_is_left_out_and_the_rest_written(tmp_path, monkeypatch, capsys):
+    import json
+    monkeypatch.setattr(timing, "capacitance_job", stand_in_capacitance)
+    monkeypatch.setattr(timing, "arc_job", stand_in_arcs("buf_1"))
+    status = timing.lib(["hd"], ["inv_1", "buf_1"], build=tmp_path, workers=2)
+    assert status == 1
+    record = json.loads((tmp_path / "lib" / "tt" / "surge_sky130_fd_sc_hd__tt_025C_1v80.json").read_text())
+    assert [cell["name"] for cell in record["cells"]] == ["sky130_fd_sc_hd__inv_1"]
+    assert record["left_out"][0]["name"] == "sky130_fd_sc_hd__buf_1"
+    assert "stand-in failure" in record["left_out"][0]["reason"]
+    assert "failed: hd buf_1" in capsys.readouterr().out
