@@ -375,11 +375,15 @@ def _library_head(library, templates) -> list[str]:
         lines.append(f"    {key} : {number(header[key])};")
     for name, value in header["voltage_map"].items():
         lines.append(f'    voltage_map ("{name}", {number(value)});')
+    # ABC's Liberty reader crashes on a template without indices, so each
+    # template gets placeholder indices 1 to N, as the kits write them
     for rows, columns in sorted(templates):
         lines += [
             f'    lu_table_template ("table_{rows}x{columns}") {{',
             '        variable_1 : "input_net_transition";',
             '        variable_2 : "total_output_net_capacitance";',
+            f'        index_1 ("{", ".join(str(k) for k in range(1, rows + 1))}");',
+            f'        index_2 ("{", ".join(str(k) for k in range(1, columns + 1))}");',
             "    }",
         ]
     return lines

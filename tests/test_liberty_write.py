@@ -97,6 +97,9 @@ def test_library_units_and_header():
     for template in library.get_groups("lu_table_template"):
         assert liberty_write_plain(template.get("variable_1")) == "input_net_transition"
         assert liberty_write_plain(template.get("variable_2")) == "total_output_net_capacitance"
+        rows, columns = (int(size) for size in liberty_write_plain(template.args[0]).split("_")[1].split("x"))
+        assert list(template.get_array("index_1")[0]) == list(range(1, rows + 1))
+        assert list(template.get_array("index_2")[0]) == list(range(1, columns + 1))
     assert "driver_waveform" not in liberty_write.text(record())
 
 
@@ -514,16 +517,19 @@ def test_yosys_reads_disable_arc_without_transitions_clean(tmp_path):
 
 def test_broken_library_is_caught(tmp_path):
     path = tmp_path / "two.lib"
-    path.write_text(liberty_write.text(with_disable_transitions(record())).replace("index_2 (", "index_2 ((", 1))
+    text = liberty_write.text(with_disable_transitions(record()))
+    position = text.index("index_2 (", text.index("cell ("))
+    line = text[:position].count("\n") + 1
+    path.write_text(text[:position] + "index_2 ((" + text[position + len("index_2 ("):])
 
     status, output, warnings = read_with_opensta(path)
     assert status != 0
     assert "surge: read done" not in output
-    assert warnings == ["Error: 164 LIBRARY line 99, syntax error"]
+    assert warnings == [f"Error: 164 LIBRARY line {line}, syntax error"]
 
     status, output, warnings = read_with_yosys(path)
     assert status != 0
-    assert warnings == ["ERROR: Syntax error in liberty file on line 99."]
+    assert warnings == [f"ERROR: Syntax error in liberty file on line {line}."]
 
 
 # OpenSTA's look-ups
@@ -603,3 +609,13 @@ def test_opensta_look_up_off_the_grid_in_the_last_interval(dcalc):
     # the transposed reading of the corner values would give another number
     values = tables["cell_rise"]["values"]
     assert values[0][-1] != values[-1][0]
+
+
+def test_abc_reads_the_library(tmp_path):
+    # ABC's own Liberty reader, which Yosys's abc pass runs, crashed on templates without indices
+    if shutil.which("yosys-abc") is None:
+        pytest.fail("yosys-abc is not on PATH")
+    path = tmp_path / "two_cells.lib"
+    liberty_write.write(path, with_disable_transitions(record()))
+    result = subprocess.run(["yosys-abc", "-c", f"read_lib -v {path}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
