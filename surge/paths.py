@@ -824,7 +824,8 @@ def run_check(liberty, form, build, jobs, limits_path=LIMITS, out=sys.stdout):
     library = read_library(liberty)
     if form not in ("hd", "hdll"):
         raise PathsError(f"form {form!r} is neither hd nor hdll")
-    folder = Path(build) / "paths" / library_stem(liberty)
+    # the tools run inside this folder, so every path handed to them is absolute
+    folder = (Path(build) / "paths" / library_stem(liberty)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     mapped, yosys_lines = map_design(folder, Path(liberty).resolve())

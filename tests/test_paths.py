@@ -402,3 +402,12 @@ def test_whole_check_with_ngspice(tmp_path, monkeypatch):
     for item in record["paths"]:
         assert 0.1 < item["spice_ns"] < 2.0
         assert sum(item["spice_stages_ns"]) == pytest.approx(item["spice_ns"], rel=1e-6)
+
+
+def test_a_relative_build_folder_works(tmp_path, monkeypatch):
+    # the tools run inside the check's folder, so a relative --build once sent Yosys a path it could not open
+    monkeypatch.setattr(paths, "simulate", fake_simulate(1.0))
+    monkeypatch.chdir(tmp_path)
+    status = paths.main(["--lib", str(HAND), "--form", "hd", "--build", "build"])
+    record = json.loads((tmp_path / "build" / "checks" / "paths_hand.json").read_text())
+    assert status == 0 and record["status"] == "pass"
