@@ -577,8 +577,6 @@ def plan(library):
                 reason = f"timing_type {group.timing_type} is not timed here"
             elif group.sense not in SENSES:
                 reason = f"timing_sense {group.sense or 'none'} is not timed here"
-            elif group.timing_type == "three_state_disable" and not name.startswith("cell_"):
-                reason = "a disable transition has no convention here"
             elif group.timing_type != "combinational" and library.three_state is None:
                 reason = "the output has no three_state function"
             elif table.index_2[0] < library.output_capacitance:
@@ -871,7 +869,11 @@ class CellBench:
         self.levels[pin] = ("dc", level)
 
     def measure(self, group, case, slew, load, expected, guess=None):
-        """Delay and output transition (None for a disable arc) of one side vector at one point."""
+        """Delay and output transition of one side vector at one point.
+
+        A disable arc's transition is that of Z pulled by the resistor, between
+        the slew thresholds.
+        """
         library, vdd = self.library, self.vdd
         pin = group.related_pin
         disable = group.timing_type == "three_state_disable"
@@ -903,8 +905,6 @@ class CellBench:
         window = LEAD + ramp + 4 * scale
         for _ in range(STEP_TRIES):
             window, delay, transition = self.run(group, case, edge, output_edge, step, window)
-            if transition is None:
-                return delay, None
             # ngspice's own error control lets a fast output after a slow ramp through at
             # a step of a few ps, so the step follows the edge that was just measured.
             finer = self.step(min(ramp, transition))
@@ -934,8 +934,11 @@ class CellBench:
                 self.session.checked("destroy all")
                 raise Failed(f"{library.cell} {group.label}, side {case.side}: the output starts at {first:.3f} V")
             if disable:
+                # the resistor must take Z past the far slew threshold, for the transition
+                far = vdd * library.thresholds[f"slew_{'upper' if output_edge == 'rise' else 'lower'}_threshold_pct_"
+                                               f"{output_edge}"] / 100
                 target = first + DISABLE_MOVE * vdd * (1 if output_edge == "rise" else -1)
-                settled = last > target if output_edge == "rise" else last < target
+                settled = last > max(target, far) if output_edge == "rise" else last < min(target, far)
             else:
                 settled = abs(last - vdd * (1 - case.start)) <= SETTLE_SHARE * vdd
             if settled:
@@ -954,15 +957,12 @@ class CellBench:
         lines = [f"meas tran tp_delay trig v(in_{pin.lower()}) val={num(trigger)} {edge}=1 "
                  f"targ v(out) val={num(target)} {output_edge}={crossing}", "print tp_delay"]
         names = ["tp_delay"]
-        if not disable:
-            for name in ("lower", "upper"):
-                level = vdd * library.thresholds[f"slew_{name}_threshold_pct_{output_edge}"] / 100
-                lines += [f"meas tran tp_{name} when v(out)={num(level)} {output_edge}=last", f"print tp_{name}"]
-                names.append(f"tp_{name}")
+        for name in ("lower", "upper"):
+            level = vdd * library.thresholds[f"slew_{name}_threshold_pct_{output_edge}"] / 100
+            lines += [f"meas tran tp_{name} when v(out)={num(level)} {output_edge}=last", f"print tp_{name}"]
+            names.append(f"tp_{name}")
         lines.append("destroy all")
         values = self.session.values("\n".join(lines), names)
-        if disable:
-            return window, values["tp_delay"], None
         transition = (values["tp_upper"] - values["tp_lower"]) * (1 if output_edge == "rise" else -1)
         if transition <= 0:
             raise Failed(f"{library.cell} {group.label}, side {case.side}: output transition {transition:g} s")

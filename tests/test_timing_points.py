@@ -167,10 +167,20 @@ def test_hand_library_plan():
     assert (len(points), skipped) == (40, [])
 
 
-def test_table_that_cannot_be_timed_counts_its_centres_as_skipped(tmp_path):
+def test_disable_transition_tables_are_timed(tmp_path):
     path = edited(tmp_path, 'rise_transition ("scalar") {\n                    values ("0.0000000000");',
                   'rise_transition ("table_3x3") {\n                    index_1 ("0.01, 0.1, 1.0");\n'
                   '                    index_2 ("0.0045, 0.0135, 0.1035");\n'
+                  '                    values ("1, 2, 3", "4, 5, 6", "7, 8, 9");')
+    points, skipped = bench.plan(bench.read_library(path, "hand_ebuf"))
+    assert (len(points), skipped) == (44, [])
+
+
+def test_table_that_cannot_be_timed_counts_its_centres_as_skipped(tmp_path):
+    # a load index below Z's own 3.5 fF can't be placed on the output
+    path = edited(tmp_path, 'rise_transition ("scalar") {\n                    values ("0.0000000000");',
+                  'rise_transition ("table_3x3") {\n                    index_1 ("0.01, 0.1, 1.0");\n'
+                  '                    index_2 ("0.0010, 0.0135, 0.1035");\n'
                   '                    values ("1, 2, 3", "4, 5, 6", "7, 8, 9");')
     points, skipped = bench.plan(bench.read_library(path, "hand_ebuf"))
     assert len(points) == 40

@@ -152,14 +152,16 @@ Like the playback bench, it shares only the ngspice driver with the product.
 | Figure | Meaning |
 |---|---|
 | points | delay and slew values compared |
-| skipped | centres of tables that the bench cannot simulate, for example a two-index transition table of a three_state_disable arc |
+| skipped | centres of tables that the bench cannot simulate, for example one whose load index starts below the output pin's own capacitance |
 | worst_error_ratio | largest \|table − ngspice\| over the larger of 5 % of ngspice and 2 ps |
 
 Every point goes to `timing_points.csv` in the run folder. A three-state
 output is held at the rail opposite its final level by a switch that opens
 25 ps before an enabling ramp starts. A disable delay runs to Z moving 10 %
 of the swing, with the resistor of `--disable-ohms` pulling Z toward the
-other rail, and the library's header comment must state the same resistor.
+other rail, and its transition is the time between Z crossing the slew
+thresholds as the resistor pulls it. The library's header comment must state
+the same resistor.
 The largest time step is 1/25 of the faster of the input ramp and the output
 edge just measured. A point whose output turns out faster than the first
 guess is run again, because ngspice's own error control let a 15 ps output
