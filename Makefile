@@ -3,6 +3,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CONFIGS := hd hd_cdl hdll
+LIBRARY_FORMS := hd hdll
 export PATH := $(abspath $(BIN)):$(PATH)
 
 # One identifier for each make invocation. Our own checks record it with their
@@ -15,6 +16,9 @@ export SURGE_RUN
 tools:
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
+	@command -v sta >/dev/null || { echo "error: OpenSTA (sta) is not on PATH" >&2; exit 1; }
+	@command -v yosys >/dev/null || { echo "error: yosys is not on PATH" >&2; exit 1; }
+	@command -v yosys-abc >/dev/null || { echo "error: yosys-abc is not on PATH" >&2; exit 1; }
 
 $(BIN)/surge: pyproject.toml | tools
 	$(PYTHON) -m venv $(VENV)
@@ -25,15 +29,22 @@ setup: tools $(BIN)/surge
 
 run: tools setup
 	$(BIN)/surge run
+	$(BIN)/surge lib
 
 test: tools setup
 	$(BIN)/python -m pytest tests -q
 
-# every configuration runs whole, and then the verdict reads each report
+# every configuration runs whole, then our own timing checks, then the
+# verdict reads each report; a failed step does not stop the later ones
 signoff: tools setup
 	@status=0; for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || status=1; \
 	done; \
+	for form in $(LIBRARY_FORMS); do \
+		$(BIN)/python -m surge.paths --lib build/lib/tt/surge_sky130_fd_sc_$${form}__tt_025C_1v80.lib \
+			--form $$form || status=1; \
+	done; \
+	$(BIN)/python -m surge.timing_report || status=1; \
 	$(BIN)/python -m surge.verdict $(CONFIGS) || status=1; \
 	exit $$status
 

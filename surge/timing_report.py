@@ -224,6 +224,39 @@ def path_errors(path):
             for index, item in enumerate(paths)]
 
 
+# stand-in for signoff's arcs check on a left-out three-state cell
+
+TIMING_ROWS = ("timing_points", "timing_skipped", "timing_worst")
+
+
+def timing_rows_passed(report, cell, where):
+    """True when signoff judged all three locked timing rows of the cell and each passed."""
+    checks = report.get("checks") if isinstance(report, dict) else None
+    spec = checks.get("spec") if isinstance(checks, dict) else None
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise ReportError(f"{where} has no spec section")
+    states = {}
+    for item in spec["items"]:
+        if isinstance(item, dict) and item.get("name") in {f"{cell}_{row}" for row in TIMING_ROWS}:
+            if item["name"] in states:
+                raise ReportError(f"{where} lists {item['name']} twice")
+            states[item["name"]] = item.get("status")
+    missing = [f"{cell}_{row}" for row in TIMING_ROWS if f"{cell}_{row}" not in states]
+    if missing:
+        raise ReportError(f"{where} has no item {', '.join(missing)}")
+    return all(status == "pass" for status in states.values())
+
+
+def record_stand_in(signoff, checks, config, cell):
+    """The stand-in record three_state_CONFIG: the cell's timing rows, run on its left-out library, all passed."""
+    from surge import verdict
+
+    folder = Path(signoff) / config
+    passed = timing_rows_passed(read_json(folder / "report.json", "report"), cell, folder / "report.json")
+    verdict.write_record(checks, f"three_state_{config}", passed)
+    return passed
+
+
 # the whole report
 
 def bench_files(folder, cells):
@@ -290,14 +323,16 @@ def main(argv=None):
         if unknown or not configs:
             raise ReportError(f"configurations {unknown or configs} are not hd or hdll")
         cells = [item for item in arguments.cells.split(",") if item]
-        lines = []
+        lines, failed = [], []
         for config in configs:
             kit_library = libraries[config]
             name = library_name(kit_library)
             sections = library_errors(arguments.signoff, config, cells, arguments.checks, name)
-            for cell in kit.LEFT_OUT:
+            for cell in left_out_cells():
                 sections[f"{cell} three_state_disable, ours against the kit's (%)"] = (
                     disable_section(Path(arguments.left_out) / f"{name}.lib", kit_library, cell), ERROR_EDGES, "%")
+                if not record_stand_in(arguments.signoff, arguments.checks, config, cell):
+                    failed.append(f"stand-in three_state_{config}: the timing rows of {cell} did not all pass")
             lines.append(f"{name}")
             lines.append("")
             lines += render(sections)
@@ -307,7 +342,15 @@ def main(argv=None):
     print("\n".join(lines))
     if arguments.out:
         write_report(arguments.out, arguments.run, lines)
-    return 0
+    for reason in failed:
+        print(f"fail: {reason}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+def left_out_cells():
+    from surge import timing
+
+    return sorted(timing.LEFT_OUT)
 
 
 def library_name(kit_library):

@@ -125,3 +125,72 @@ def test_path_errors(tmp_path):
     path.write_text(json.dumps({"paths": [{"error": 1}]}))
     with pytest.raises(ReportError):
         timing_report.path_errors(path)
+
+
+# the stand-in record of a left-out three-state cell
+
+def spec_report(states):
+    return {"checks": {"spec": {"items": [{"name": f"ebufn_2_{row}", "status": state}
+                                          for row, state in states.items()]}}}
+
+
+def test_timing_rows_pass_only_when_all_three_pass():
+    rows = {"timing_points": "pass", "timing_skipped": "pass", "timing_worst": "pass"}
+    assert timing_report.timing_rows_passed(spec_report(rows), "ebufn_2", "r")
+    for row in rows:
+        assert not timing_report.timing_rows_passed(spec_report(dict(rows, **{row: "fail"})), "ebufn_2", "r")
+
+
+@pytest.mark.parametrize("report", [
+    {},
+    {"checks": {"spec": {}}},
+    spec_report({"timing_points": "pass", "timing_skipped": "pass"}),
+    {"checks": {"spec": {"items": [{"name": "ebufn_2_timing_worst", "status": "pass"}] * 2 + [
+        {"name": "ebufn_2_timing_points", "status": "pass"}, {"name": "ebufn_2_timing_skipped", "status": "pass"}]}}},
+])
+def test_missing_or_doubled_timing_rows_fail(report):
+    with pytest.raises(ReportError):
+        timing_report.timing_rows_passed(report, "ebufn_2", "r")
+
+
+def test_stand_in_record_is_written_with_this_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SURGE_RUN", "run-1")
+    (tmp_path / "signoff" / "hd").mkdir(parents=True)
+    rows = {"timing_points": "pass", "timing_skipped": "pass", "timing_worst": "fail"}
+    (tmp_path / "signoff" / "hd" / "report.json").write_text(json.dumps(spec_report(rows)))
+    assert not timing_report.record_stand_in(tmp_path / "signoff", tmp_path / "checks", "hd", "ebufn_2")
+    record = json.loads((tmp_path / "checks" / "three_state_hd.json").read_text())
+    assert record == {"check": "three_state_hd", "status": "fail", "run": "run-1"}
+
+
+# disable delays against the kit's
+
+CASES = FIXTURES.parent.parent / "cases" / "timing_report"
+
+
+def cell_of(path):
+    from liberty.parser import parse_liberty
+
+    return parse_liberty(path.read_text()).get_groups("cell")[0]
+
+
+def test_disable_errors_at_the_kits_points_only():
+    errors = timing_report.disable_errors(cell_of(CASES / "own_disable.lib"), cell_of(CASES / "kit_disable.lib"), "t")
+    # cell_fall equal everywhere; cell_rise +10 % at the first point and -25 % at the last, the added row ignored
+    assert sorted(errors) == pytest.approx(sorted([0, 0, 0, 0, 10.0, 0, 0, -25.0]))
+
+
+def test_a_kit_point_we_lack_fails(tmp_path):
+    text = (CASES / "own_disable.lib").read_text().replace('index_2 ("0.003, 0.01");', 'index_2 ("0.004, 0.01");', 1)
+    path = tmp_path / "own.lib"
+    path.write_text(text)
+    with pytest.raises(ReportError, match="no entry of ours"):
+        timing_report.disable_errors(cell_of(path), cell_of(CASES / "kit_disable.lib"), "t")
+
+
+def test_no_disable_table_of_ours_fails(tmp_path):
+    text = (CASES / "own_disable.lib").read_text().replace("three_state_disable", "three_state_enable")
+    path = tmp_path / "own.lib"
+    path.write_text(text)
+    with pytest.raises(ReportError, match="no disable table"):
+        timing_report.disable_errors(cell_of(path), cell_of(CASES / "kit_disable.lib"), "t")

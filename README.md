@@ -14,15 +14,16 @@ On a fresh machine of this kind, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make run` | creates `.venv`, installs the package and runs the main job, `surge run`, on the kits here |
-| `make check` | creates `.venv`, runs the unit tests, runs the main job, signs off the three configurations, judges their reports and prints the pending list |
+| `make run` | creates `.venv`, installs the package and runs the main job, `surge run` and `surge lib`, on the kits here |
+| `make check` | creates `.venv`, runs the unit tests, runs the main job, signs off the three configurations, runs the timed-path check and the timing histograms, judges the reports and prints the pending list |
 
-`.ci/run` calls `make check`. The main job measures the six study cells
+`.ci/run` calls `make check`. `surge run` measures the six study cells
 (inv_8, nand3_1, a21oi_2, mux2i_1, xor2_1 and ebufn_2) in the three netlist
 forms, 80 curves per form, and writes
 `build/models/tt/<form>/<cell>.nrc.json`. `surge run --forms hd --cells inv_8`
 restricts it, and `surge twins` looks up the six study cells in both
-libraries.
+libraries. `surge lib` writes the timing Liberty of hd and hdll (see below),
+and takes `--forms` and `--cells` the same way.
 
 ## What the machine must have
 
@@ -31,11 +32,12 @@ libraries.
 | Python 3.11 with `venv` | the package; pip installs numpy, scipy, jinja2, liberty-parser, lark, sympy and pytest into `.venv` |
 | ngspice 45 on PATH | every simulation, one thread a run (`set num_threads=1` in each run folder's `.spiceinit`) |
 | `signoff` on PATH | the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off |
+| OpenSTA 3.1.0 (`sta`), Yosys 0.69 and `yosys-abc` on PATH | the unseen-point bench and the timed-path check |
 | `$PDK_ROOT` | sky130A with sky130_fd_sc_hd and sky130_fd_pr, and sky130_fd_sc_hdll |
 
 No Debian package is needed beyond what the machine ships. Every `make`
-target checks for ngspice and signoff first and stops with an error when
-either is missing.
+target checks for ngspice, signoff, OpenSTA, Yosys and yosys-abc first and
+stops with an error when one is missing.
 
 ## Netlist forms
 
