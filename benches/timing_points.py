@@ -820,11 +820,12 @@ def ramp_time(library, slew, edge):
 class CellBench:
     """The cell's transistors in one ngspice process, a straight ramp on one input at a time."""
 
-    def __init__(self, setting, folder, name, resistor=False):
+    def __init__(self, setting, folder, name, resistor=False, held=False):
         self.setting = setting
         self.library = setting.library
         self.vdd = setting.vdd
         self.resistor = resistor
+        self.held = held
         self.levels = {}
         self.runs = 0
         self.session = Session(folder, self.deck(name), deck_name=f"{name}.sp", log_name=f"{name}.log")
@@ -846,7 +847,12 @@ class CellBench:
             else:
                 nodes.append(f"in_{port.lower()}")
                 lines.append(f"vin_{port.lower()} in_{port.lower()} 0 pulse(0 0 0 1p 1p 1 2)")
-        lines += [f"xdut {' '.join(nodes)} {library.cell}", "cload out 0 1f"]
+        lines.append(f"xdut {' '.join(nodes)} {library.cell}")
+        if self.held:
+            lines.append(f"vmid out 0 dc {num(self.vdd / 2)}")
+            lines += [".end", ""]
+            return "\n".join(lines)
+        lines.append("cload out 0 1f")
         if self.resistor:
             lines += [f"rdisable out pull {num(setting.disable_ohms)}", "vpull pull 0 dc 0"]
         elif library.three_state is not None:
@@ -869,11 +875,7 @@ class CellBench:
         self.levels[pin] = ("dc", level)
 
     def measure(self, group, case, slew, load, expected, guess=None):
-        """Delay and output transition of one side vector at one point.
-
-        A disable arc's transition is that of Z pulled by the resistor, between
-        the slew thresholds.
-        """
+        """Delay and output transition (None for a disable arc) of one side vector at one point."""
         library, vdd = self.library, self.vdd
         pin = group.related_pin
         disable = group.timing_type == "three_state_disable"
@@ -905,6 +907,8 @@ class CellBench:
         window = LEAD + ramp + 4 * scale
         for _ in range(STEP_TRIES):
             window, delay, transition = self.run(group, case, edge, output_edge, step, window)
+            if transition is None:
+                return delay, None
             # ngspice's own error control lets a fast output after a slow ramp through at
             # a step of a few ps, so the step follows the edge that was just measured.
             finer = self.step(min(ramp, transition))
@@ -913,6 +917,59 @@ class CellBench:
             step = finer
         raise Failed(f"{library.cell} {group.label}, side {case.side}: no step fits the output edge "
                      f"after {STEP_TRIES} runs")
+
+    def turn_off(self, group, case, slew):
+        """A disable arc's transition: the driver's current into Z, held at half VDD, falling between the
+        slew thresholds of its on value, over the derate."""
+        library, vdd = self.library, self.vdd
+        pin = group.related_pin
+        for name, level in case.side.items():
+            self.set_level(name, level)
+        for name in library.inputs:
+            if name != pin and name not in case.side:
+                self.set_level(name, 0)
+        rising = case.pin_edge == "rise"
+        edge = "rise" if rising else "fall"
+        ramp = ramp_time(library, slew, edge)
+        start, end = (0.0, vdd) if rising else (vdd, 0.0)
+        self.session.checked(f"alter @vin_{pin.lower()}[pulse] = [ {num(start)} {num(end)} {num(LEAD)} "
+                             f"{num(ramp)} {num(ramp)} 1 2 ]")
+        self.levels[pin] = ("ramp",)
+        step = self.step(min(ramp, FIRST_WINDOW))
+        window = LEAD + ramp + FIRST_WINDOW
+        for _ in range(WINDOW_TRIES):
+            self.runs += 1
+            values = self.session.transient(
+                f"tran {num(step)} {num(window)} 0 {num(step)}\nlet tp_i = i(vmid)\n"
+                "let tp_on = tp_i[0]\nlet tp_end = tp_i[length(tp_i)-1]",
+                window, names=("tp_on", "tp_end"), keep=True,
+            )
+            on, last = values["tp_on"], values["tp_end"]
+            if on == 0 or (on > 0) != (case.start == 1):
+                self.session.checked("destroy all")
+                raise Failed(f"{library.cell} {group.label}, side {case.side}: the driver's current into Z at "
+                             f"half VDD is {on:g} A before the edge")
+            lower = library.thresholds[f"slew_lower_threshold_pct_{'rise' if case.start == 0 else 'fall'}"] / 100
+            if abs(last) < lower * abs(on) / 2:
+                break
+            self.session.checked("destroy all")
+            window *= WINDOW_GROWTH
+        else:
+            raise Failed(f"{library.cell} {group.label}, side {case.side}: the driver has not turned off "
+                         f"by {window / WINDOW_GROWTH:.4g} s")
+        sense = "fall" if on > 0 else "rise"
+        table_edge = "rise" if case.start == 0 else "fall"
+        lines, names = [], []
+        for name in ("upper", "lower"):
+            level = on * library.thresholds[f"slew_{name}_threshold_pct_{table_edge}"] / 100
+            lines += [f"meas tran tp_{name} when i(vmid)={level!r} {sense}=1", f"print tp_{name}"]
+            names.append(f"tp_{name}")
+        lines.append("destroy all")
+        values = self.session.values("\n".join(lines), names)
+        transition = values["tp_lower"] - values["tp_upper"]
+        if transition <= 0:
+            raise Failed(f"{library.cell} {group.label}, side {case.side}: turn-off time {transition:g} s")
+        return transition / library.derate
 
     def step(self, edge_time):
         return min(max(edge_time * STEP_SHARE, SHORTEST_STEP), LONGEST_STEP) / self.setting.step_factor
@@ -934,11 +991,8 @@ class CellBench:
                 self.session.checked("destroy all")
                 raise Failed(f"{library.cell} {group.label}, side {case.side}: the output starts at {first:.3f} V")
             if disable:
-                # the resistor must take Z past the far slew threshold, for the transition
-                far = vdd * library.thresholds[f"slew_{'upper' if output_edge == 'rise' else 'lower'}_threshold_pct_"
-                                               f"{output_edge}"] / 100
                 target = first + DISABLE_MOVE * vdd * (1 if output_edge == "rise" else -1)
-                settled = last > max(target, far) if output_edge == "rise" else last < min(target, far)
+                settled = last > target if output_edge == "rise" else last < target
             else:
                 settled = abs(last - vdd * (1 - case.start)) <= SETTLE_SHARE * vdd
             if settled:
@@ -957,12 +1011,15 @@ class CellBench:
         lines = [f"meas tran tp_delay trig v(in_{pin.lower()}) val={num(trigger)} {edge}=1 "
                  f"targ v(out) val={num(target)} {output_edge}={crossing}", "print tp_delay"]
         names = ["tp_delay"]
-        for name in ("lower", "upper"):
-            level = vdd * library.thresholds[f"slew_{name}_threshold_pct_{output_edge}"] / 100
-            lines += [f"meas tran tp_{name} when v(out)={num(level)} {output_edge}=last", f"print tp_{name}"]
-            names.append(f"tp_{name}")
+        if not disable:
+            for name in ("lower", "upper"):
+                level = vdd * library.thresholds[f"slew_{name}_threshold_pct_{output_edge}"] / 100
+                lines += [f"meas tran tp_{name} when v(out)={num(level)} {output_edge}=last", f"print tp_{name}"]
+                names.append(f"tp_{name}")
         lines.append("destroy all")
         values = self.session.values("\n".join(lines), names)
+        if disable:
+            return window, values["tp_delay"], None
         transition = (values["tp_upper"] - values["tp_lower"]) * (1 if output_edge == "rise" else -1)
         if transition <= 0:
             raise Failed(f"{library.cell} {group.label}, side {case.side}: output transition {transition:g} s")
@@ -977,7 +1034,7 @@ def simulate(setting, points):
         needed.setdefault((point.group.number, point.edge), {}).setdefault((point.slew, point.load), []).append(point)
 
     groups = {group.number: group for group in library.groups}
-    benches, runs = {}, 0
+    benches, runs, turn_offs = {}, 0, {}
     try:
         for resistor in (False, True):
             keys = [key for key in needed if (groups[key[0]].timing_type == "three_state_disable") == resistor]
@@ -985,6 +1042,8 @@ def simulate(setting, points):
                 continue
             name = "disable" if resistor else "arcs"
             benches[name] = CellBench(setting, setting.folder / "ngspice", name, resistor=resistor)
+            if resistor:
+                benches["turnoff"] = CellBench(setting, setting.folder / "ngspice", "turnoff", held=True)
             for group_number, edge in keys:
                 group = groups[group_number]
                 cases = side_vectors(library.function, library.three_state, group.related_pin,
@@ -998,11 +1057,21 @@ def simulate(setting, points):
                         delay, transition = benches[name].measure(group, case, slew, load, expected, guess)
                         if slowest is None or delay > slowest[0]:
                             slowest = (delay, transition, case.side)
+                    if resistor and any(not point.is_delay for point in entries):
+                        # the driver's turn-off does not depend on the load, so one run serves each slew
+                        case = next(case for case in cases if case.side == slowest[2])
+                        key = (group_number, edge, slew, tuple(sorted(case.side.items())))
+                        if key not in turn_offs:
+                            turn_offs[key] = benches["turnoff"].turn_off(group, case, slew)
+                        slowest = (slowest[0], turn_offs[key], slowest[2])
                     for point in entries:
                         point.ngspice = slowest[0] if point.is_delay else slowest[1]
                         point.side = slowest[2]
             runs += benches[name].runs
             benches.pop(name).close()
+            if resistor:
+                runs += benches["turnoff"].runs
+                benches.pop("turnoff").close()
     except SpiceError as error:
         raise Failed(f"ngspice: {error}") from None
     finally:

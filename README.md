@@ -161,9 +161,13 @@ Every point goes to `timing_points.csv` in the run folder. A three-state
 output is held at the rail opposite its final level by a switch that opens
 25 ps before an enabling ramp starts. A disable delay runs to Z moving 10 %
 of the swing, with the resistor of `--disable-ohms` pulling Z toward the
-other rail, and its transition is the time between Z crossing the slew
-thresholds as the resistor pulls it. The library's header comment must state
-the same resistor.
+other rail, and the library's header comment must state the same resistor.
+A disable transition is the driver's turn-off: with Z held at half VDD by
+an ideal source, the time for the driver's current into Z to fall between
+the slew thresholds of its value before the edge, over the derate. A
+transition of Z under the resistor would be set by the resistor and the
+load, and OpenSTA carries the largest transition of any arc into Z onto
+every path through it.
 The largest time step is 1/25 of the faster of the input ramp and the output
 edge just measured. A point whose output turns out faster than the first
 guess is run again, because ngspice's own error control let a 15 ps output
