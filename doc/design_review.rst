@@ -476,3 +476,104 @@ built yet, so their fix is a rule for that part.
      - None: the pool runs local threads only. A pool on other machines must
        return each job's ngspice CPU with its result.
      - ``test_the_reported_cpu_time_holds_a_child_process``
+
+Timing Liberty
+--------------
+
+The timing Liberty of hd and hdll was built as the plan describes, with
+four changes made while it was built: ebufn_2 is left out of the library
+that signoff reads, the refinement probes each interval off its centre, the
+side vectors of one sense share one job, and a disable arc's transition is
+the driver's turn-off. One reviewer, who saw only the requirements, the
+plan and these changes, worked cases through them on scratch decks and
+OpenSTA runs, which were not kept.
+
+Before that, ebufn_2's A to Z tables, indexed by total net capacitance and
+measured with the index less C_Z, were put through signoff's arcs check by
+hand (``tests/cases/three_state_trial/``). signoff placed the index itself
+on Z (4.009 fF at a 10 ps slew), so the table read 13.5 % (fall delay) and
+28.1 % (rise delay) fast, and the slews 34.0 % and 49.2 % fast. The same
+decks showed that the kit's own Z tables follow the index as the external
+capacitor, not the index less C_Z as the plan says: at the kit's first
+point, 3.2537 fF, the kit gives 87.75 ps (rise) and 102.30 ps (fall), and
+ngspice gives 84.37 and 97.45 ps with 3.2537 fF on Z, and 57.97 and
+82.04 ps with 0.44 fF. The reviewer reproduced all four numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - A disable transition taken as Z moving under the 100 kΩ resistor is
+       set by the resistor and the load (0.43 to 17.7 ns on hd ebufn_2 at
+       0.75 to 125 fF). OpenSTA carries the largest transition of any arc
+       into Z onto every path through it, and with such tables a path
+       through ebufn_2 into a nand2_1 went from 248 to 492 ps.
+     - high
+     - A disable transition is the driver's turn-off: with Z held at half
+       VDD, the time for the driver's current into Z to fall between the
+       slew thresholds of its value before the edge, over the derate. The
+       disable delay stays as the plan defines it (the resistor, 10 % of the
+       swing). It is set by the resistor and the load too, so it lies far
+       from the kit's flat disable tables, and its median error against
+       them is reported and not gated. The reviewer proposed the turn-off
+       for the delay as well. That question stands in the pending list.
+     - ``timing_ebufn_2`` on the three-state library; the disable median in
+       the timing report
+   * - 2
+     - The plan's CI table adds up to 79 CPU-min, and the timing tables
+       (first measured at 54 min of CPU) and the unseen-point benches had
+       no line. At that rate CI would pass 60 min on two cores.
+     - high
+     - One job per pin and sense, off-centre probes, and a time step and
+       window guessed from the nearest measured point. Both forms now take
+       about 12 min of CPU. The README records a whole two-core CI run.
+     - the two-core CI run in the README
+   * - 3
+     - A side file that holds only ebufn_2 under the main library's name
+       clashes with it when both are read ("library already exists"), and
+       with no buffer it can't be mapped, while every library written must
+       map a small design.
+     - medium
+     - The second file is the whole library plus the left-out cells, under
+       its own name (``..._three_state``), and the timed-path check maps and
+       times the adder with it as with the main library.
+     - the timed-path check on both libraries of each form
+   * - 4
+     - Once ebufn_2 is out of the library that signoff reads, nothing
+       compares C_Z with a second simulation, and ``timing_ebufn_2`` can't
+       see a wrong C_Z, because the same value sets its external capacitor
+       and OpenSTA's sum. C_Z also depends on A (2.55 fF at A = 0, 2.97 and
+       3.17 fF at A = 1 with TE_B high).
+     - medium
+     - C_Z is the mean charge over swing over every input vector that turns
+       the driver off, both edges, and a unit test compares it with a second
+       simulation of its own.
+     - ``tests/test_timing_spice.py``
+   * - 5
+     - The error at the probe, one third of an interval in ln slew and two
+       thirds in ln load, is 0.37 to 1.49 times the error at the centre on
+       hd inv_1 (median about 0.9), so a table that passes its probes at a
+       share s of the bar can miss it at a centre by up to s / 0.37.
+     - medium
+     - None in the method. The share is 0.6, and no centre of any table
+       missed: the worst bench figure of the CI run is given in the results.
+       A table whose centre misses fails its locked row, and the cell is
+       then left out with its error.
+     - the ``timing_<cell>`` rows
+   * - 6
+     - In s0 = a0 ^ b0 ^ ci, side levels with a0 ≠ b0 also sensitise ci to
+       s0 but turn a rising path into a falling one, so taking the slowest
+       sensitising vector could compare the wrong edge.
+     - medium
+     - Already so: a vector is taken only when every net of the path moves
+       with the edge that OpenSTA reports, and the slowest of those counts.
+       The ramp's 20 to 80 % time is the 0.1 ns input transition times the
+       derate, so its full length is 167 ps on hd.
+     - ``test_every_side_vector_of_a_path_is_found``,
+       ``test_edges_no_vector_gives_are_a_false_path``
