@@ -344,7 +344,10 @@ def _comment(library) -> list[str]:
     lines += [
         f" * three_state_disable: each delay is measured with a {resistor} ohm resistor from the",
         " * output to the rail opposite its driven level, from the enable pin's input threshold",
-        " * to the output moving 10 % of the swing away from its driven level.",
+        " * to the output moving 10 % of the swing away from its driven level. In the same runs,",
+        " * rise_transition (output was low, pulled up) and fall_transition (output was high, pulled",
+        " * down) are the time between the output crossing the library's slew thresholds of VDD,",
+        " * divided by slew_derate_from_library.",
         " */",
     ]
     return lines
