@@ -37,8 +37,8 @@ ADDED_PER_AXIS = 12
 
 # transient settings
 # The largest step is a 25th of the faster of the input ramp and the output
-# edge (20-80 % time), the edge taken from the nearest point measured before.
-# A point whose own edge asks for a step 1.5 times finer runs again.
+# edge (20-80 % time), the edge guessed from the points measured before. A
+# point whose own edge asks for a step 1.5 times finer runs again.
 STEP_SHARE = 1 / 25
 SHORTEST_STEP = 0.05e-12
 LONGEST_STEP = 50e-12
@@ -51,13 +51,14 @@ FIRST_EDGE = 25e-12
 DISABLE_EDGE_SHARE = 0.1
 RAMP_PIECES = 25
 
-# The window ends WINDOW_PAD after 1.5 times the neighbour's delay and edge
-# (grown with the load) past the input threshold, and doubles when the output
-# has not crossed its last slew threshold. A job's first point has a wide one.
+# The window ends WINDOW_PAD after 1.5 times the guessed delay and edge past
+# the input threshold, and doubles when the output has not crossed its last
+# slew threshold. A job's first point has a wide one.
 WINDOW_MARGIN = 1.5
-WINDOW_PAD = 20e-12
+WINDOW_PAD = 5e-12
 WINDOW_TRIES = 4
-EDGE_DELAY = 20e-12
+EDGE_DELAY = 4e-12
+THREE_STATE_DELAY = 20e-12
 SETTLE = 300e-12
 SETTLE_OHM = 20e3
 FIRST_DISABLE_SPAN = 2.0
@@ -669,38 +670,37 @@ class TimingBench:
         disabling = edge.timing_type == "three_state_disable"
         out_start = 0.0 if edge.output_edge == "rise" else vdd
         hold = disable = None
+        lead = EDGE_DELAY if edge.timing_type == "combinational" else THREE_STATE_DELAY
         if edge.timing_type == "three_state_enable":
-            hold = (out_start, EDGE_DELAY - RELEASE)
+            hold = (out_start, lead - RELEASE)
         elif disabling:
             disable = (DISABLE_OHM, vdd - out_start)
 
-        commands = self._sides(pin, side) + self._source(pin, start, end, EDGE_DELAY, ramp)
+        commands = self._sides(pin, side) + self._source(pin, start, end, lead, ramp)
         commands += self._output_setup(load, hold, disable)
-        crossing = EDGE_DELAY + ramp * h[f"input_threshold_pct_{edge.input_edge}"] / 100
+        crossing = lead + ramp * h[f"input_threshold_pct_{edge.input_edge}"] / 100
         trigger = f"trig v({pin.lower()}) val={num(vdd * h[f'input_threshold_pct_{edge.input_edge}'] / 100)} " \
                   f"{edge.input_edge}=1"
-        measures = [f"meas tran surge_start find v(out) at={num(EDGE_DELAY / 2)}"]
+        measures = [f"meas tran surge_start find v(out) at={num(lead / 2)}"]
         if disabling:
-            measures.append(f"meas tran surge_driven find v(out) at={num(EDGE_DELAY)}")
+            measures.append(f"meas tran surge_driven find v(out) at={num(lead)}")
         if readback:
             for name, key in (("surge_in_mid", "input_threshold_pct"), ("surge_in_lower", "slew_lower_threshold_pct"),
                               ("surge_in_upper", "slew_upper_threshold_pct")):
                 level = vdd * h[f"{key}_{edge.input_edge}"] / 100
                 measures.append(f"meas tran {name} when v({pin.lower()})={num(level)} {edge.input_edge}=1")
 
-        # step and window from the nearest point measured, or a wide first window
+        # step and window from the points measured before, or a wide first window
         memory = self.seen.setdefault((pin, tuple(sorted(side.items())), edge), {})
-        guess = nearest(memory, slew, load)
+        guess = expected(memory, slew, load)
         if guess is None:
-            window = EDGE_DELAY + ramp + SETTLE + SETTLE_OHM * load
+            window = lead + ramp + SETTLE + SETTLE_OHM * load
             if disabling:
                 window += FIRST_DISABLE_SPAN * DISABLE_OHM * load
             fastest = FIRST_EDGE
         else:
-            (near_slew, near_load), (near_ramp, near_delay, near_edge) = guess
-            grown = max(1.0, load / near_load)
-            window = (crossing + WINDOW_MARGIN * (max(near_delay, 0.0) + near_edge) * grown
-                      + max(0.0, ramp - near_ramp) + WINDOW_PAD)
+            near_ramp, near_delay, near_edge, longest = guess
+            window = crossing + WINDOW_MARGIN * longest + max(0.0, ramp - near_ramp) + WINDOW_PAD
             fastest = DISABLE_EDGE_SHARE * near_edge if disabling else near_edge
         step = self.step(fastest, step_factor)
 
@@ -811,6 +811,48 @@ def nearest(memory, slew, load):
 
     key = min(below or memory, key=distance)
     return key, memory[key]
+
+
+def along_load(row, load):
+    """(ramp, delay, edge) of one slew row at a load, linear between its points and beyond its last two."""
+    loads = sorted(row)
+    if load <= loads[0]:
+        return row[loads[0]]
+    upper = next((k for k in range(1, len(loads)) if loads[k] >= load), len(loads) - 1)
+    low, high = loads[upper - 1], loads[upper]
+    weight = (load - low) / (high - low)
+    ramp = row[low][0]
+    delay, edge = (row[low][q] + weight * (row[high][q] - row[low][q]) for q in (1, 2))
+    if load > high:
+        # past the row, never below its last point
+        delay, edge = max(delay, row[high][1]), max(edge, row[high][2])
+    return ramp, delay, edge
+
+
+def expected(memory, slew, load):
+    """Guessed (ramp, delay, edge, delay plus edge) of a point from the points measured before.
+
+    The slew rows next to the point, each with two points or more, are read
+    along the load. The faster edge sets the step and the slower delay plus
+    edge the window. Without such a row the nearest point stands in.
+    """
+    rows = {}
+    for (s, l), values in memory.items():
+        rows.setdefault(s, {})[l] = values
+    rows = {s: row for s, row in rows.items() if len(row) >= 2}
+    below = [s for s in rows if s <= slew]
+    above = [s for s in rows if s >= slew]
+    picked = ([max(below)] if below else []) + ([min(above)] if above else [])
+    if not picked:
+        found = nearest(memory, slew, load)
+        if found is None:
+            return None
+        ramp, delay, edge = found[1]
+        return ramp, delay, edge, max(delay, 0.0) + edge
+    guesses = [along_load(rows[s], load) for s in picked]
+    edge = min(guess[2] for guess in guesses)
+    longest = max(max(guess[1], 0.0) + guess[2] for guess in guesses)
+    return guesses[0][0], max(guess[1] for guess in guesses), edge, longest
 
 
 def disabled_side(three_state, inputs):

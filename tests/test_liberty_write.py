@@ -112,6 +112,8 @@ def test_header_comment_names_sources_and_resistor():
     assert "fedcba9876543210" * 4 in comment
     assert "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" in comment
     assert "three_state_disable" in comment and "5000 ohm" in comment
+    assert "rise_transition (output was low, pulled up)" in comment
+    assert "divided by slew_derate_from_library" in comment
     assert not re.search(r"20\d\d-\d\d-\d\d", text)
 
 
@@ -496,13 +498,14 @@ def test_both_senses_of_one_pin_read_clean(tmp_path):
                                       ("B", "positive_unate"), ("B", "negative_unate")]
 
 
-@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1.0 warns 1210 (missing rise_transition and "
-                   "fall_transition) on a three_state_disable group that holds cell_rise and cell_fall only")
-def test_opensta_reads_disable_arc_without_transitions_clean(tmp_path):
+# surge lib now measures disable transitions, because OpenSTA 3.1.0 warns 1210 without them
+def test_opensta_warns_on_a_disable_arc_without_transitions(tmp_path):
     path = liberty_write.write(tmp_path / "two.lib", record())
     status, output, warnings = read_with_opensta(path)
     assert status == 0, output
-    assert warnings == [], output
+    assert all(line.startswith("Warning 1210") for line in warnings), output
+    assert sorted(line.split(", ")[-1] for line in warnings) == [
+        "missing fall_transition.", "missing rise_transition."], output
 
 
 def test_yosys_reads_disable_arc_without_transitions_clean(tmp_path):

@@ -74,66 +74,88 @@ def test_missing_table_fails():
 
 # arcs
 
-def jobs_of(function, inputs, three_state=None):
+def vectors_of(function, inputs, three_state=None):
     parsed = logic.parse_function(function)
     enable = logic.parse_function(three_state) if three_state else None
-    return timing.derive_jobs(parsed, inputs, enable)
+    return timing.derive_vectors(parsed, inputs, enable)
 
 
 def test_xor_senses_take_their_own_input_edges():
-    jobs = jobs_of("(A&!B) | (!A&B)", ("A", "B"))
-    a_jobs = {job.side: job for job in jobs if job.pin == "A"}
-    positive = a_jobs[(("B", 0),)]
-    negative = a_jobs[(("B", 1),)]
-    rise = {edge.sense: edge for job in (positive, negative) for edge in job.edges if edge.output_edge == "rise"}
+    vectors = vectors_of("(A&!B) | (!A&B)", ("A", "B"))
+    a_vectors = {vector.side: vector for vector in vectors if vector.pin == "A"}
+    positive = a_vectors[(("B", 0),)]
+    negative = a_vectors[(("B", 1),)]
+    rise = {edge.sense: edge for vector in (positive, negative) for edge in vector.edges
+            if edge.output_edge == "rise"}
     assert rise["positive_unate"].input_edge == "rise"
     assert rise["negative_unate"].input_edge == "fall"
-    assert len(jobs) == 4
+    assert len(vectors) == 4
 
 
 def test_ebufn_arcs():
-    jobs = jobs_of("(A)", ("A", "TE_B"), "(TE_B)")
-    data = [job for job in jobs if job.pin == "A"]
-    assert [job.side for job in data] == [(("TE_B", 0),)]
+    vectors = vectors_of("(A)", ("A", "TE_B"), "(TE_B)")
+    data = [vector for vector in vectors if vector.pin == "A"]
+    assert [vector.side for vector in data] == [(("TE_B", 0),)]
     assert data[0].edges == timing.combinational_edges("positive_unate")
-    enables = {job.side: job for job in jobs if job.pin == "TE_B"}
+    enables = {vector.side: vector for vector in vectors if vector.pin == "TE_B"}
     high = enables[(("A", 1),)].edges
     assert high[0] == timing.Edge("three_state_enable", "negative_unate", "fall", "rise")
-    assert high[1] == timing.Edge("three_state_disable", "positive_unate", "rise", "fall", False)
-    assert enables[(("A", 0),)].edges[1].tables == ["cell_rise"]
+    assert high[1] == timing.Edge("three_state_disable", "positive_unate", "rise", "fall")
+    disable_rise = enables[(("A", 0),)].edges[1]
+    assert disable_rise.tables == ["cell_rise", "rise_transition"]
+    assert disable_rise.grid_tables == ["cell_rise"]
 
 
-def fake_edge(edge, value):
+def test_one_job_per_pin_and_sense_holds_every_side_vector():
+    jobs = timing.sense_jobs(vectors_of("(!A1&!B1) | (!A2&!B1)", ("A1", "A2", "B1")))
+    by_label = {job.label: job for job in jobs}
+    assert sorted(by_label) == ["A1_negative_unate", "A2_negative_unate", "B1_negative_unate"]
+    b1 = by_label["B1_negative_unate"]
+    assert sorted({side for side, _ in b1.entries}) == [
+        (("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
+    assert b1.keys == ["combinational/negative_unate/fall", "combinational/negative_unate/rise"]
+    assert len(b1.entries_of("combinational/negative_unate/fall")) == 3
+
+
+def test_ebufn_jobs_split_enable_and_disable_by_sense():
+    jobs = {job.label: job for job in timing.sense_jobs(vectors_of("(A)", ("A", "TE_B"), "(TE_B)"))}
+    assert sorted(jobs) == ["A_positive_unate", "TE_B_negative_unate", "TE_B_positive_unate"]
+    assert jobs["TE_B_positive_unate"].keys == ["three_state_disable/positive_unate/rise",
+                                                "three_state_disable/positive_unate/fall"]
+    assert jobs["TE_B_negative_unate"].keys == ["three_state_enable/negative_unate/fall",
+                                                "three_state_enable/negative_unate/rise"]
+
+
+def fake_edge(key, value):
     slews, loads = [1e-11, 1e-10], [1e-15, 1e-14]
-    transition = None if not edge.transition else value / 2
-    points = [[s, l, value, transition] for s in slews for l in loads]
-    points.append([timing.midpoint(*slews), timing.midpoint(*loads), value, transition])
-    return {"key": timing.grid_key(edge), "input_edge": edge.input_edge, "slews": slews, "loads": loads,
-            "points": points,
+    points = [[s, l, value, value / 2] for s in slews for l in loads]
+    points.append([*timing.probe(slews, loads, 0, 0), value, value / 2])
+    return {"key": key, "input_edge": "rise", "vectors": 1, "slews": slews, "loads": loads, "points": points,
+            "simulations": len(points), "runs": len(points),
             "added_slews": [], "added_loads": [], "worst": 0.0, "status": "ok", "reason": ""}
 
 
 def test_xor_tables_come_from_their_own_jobs():
-    facts = timing.CellFacts("case__xor2_1", ("A", "B"), "X", "(A&!B) | (!A&B)", None,
-                             tuple(jobs_of("(A&!B) | (!A&B)", ("A", "B"))))
+    jobs_list = timing.sense_jobs(vectors_of("(A&!B) | (!A&B)", ("A", "B")))
+    facts = timing.CellFacts("case__xor2_1", ("A", "B"), "X", "(A&!B) | (!A&B)", None, tuple(jobs_list))
     jobs, results = {}, {}
     for number, job in enumerate(facts.jobs):
         slot = ("hd", "xor2_1", job.label)
         jobs[slot] = job
-        # value names the job and the input edge: 10 x job + 1 (rise) or 2 (fall)
-        results[slot] = {"edges": [fake_edge(edge, (10 * number + (1 if edge.input_edge == "rise" else 2)) * 1e-12)
-                                   for edge in job.edges]}
-    shipped = {slot: {timing.grid_key(edge): ([1e-11, 1e-10], [1e-15, 1e-14]) for edge in job.edges}
-               for slot, job in jobs.items()}
+        # value names the job and the output edge: 10 x job + 1 (rise) or 2 (fall)
+        results[slot] = {"edges": [fake_edge(key, (10 * number + (1 if key.endswith("rise") else 2)) * 1e-12)
+                                   for key in job.keys]}
+    shipped = {slot: {key: ([1e-11, 1e-10], [1e-15, 1e-14]) for key in job.keys} for slot, job in jobs.items()}
     cells = timing.assemble({("hd", "xor2_1"): facts}, jobs, results, {}, shipped)
     arcs = {(arc["related_pin"], arc["timing_sense"]): arc["tables"] for arc in cells[("hd", "xor2_1")]["arcs"]}
     number = {job.label: index for index, job in enumerate(facts.jobs)}
-    positive = number["A_B0"]
-    negative = number["A_B1"]
+    positive = number["A_positive_unate"]
+    negative = number["A_negative_unate"]
     assert arcs[("A", "positive_unate")]["cell_rise"]["values"][0][0] == pytest.approx((10 * positive + 1) * 1e-12)
-    assert arcs[("A", "negative_unate")]["cell_rise"]["values"][0][0] == pytest.approx((10 * negative + 2) * 1e-12)
-    assert arcs[("A", "negative_unate")]["fall_transition"]["values"][1][1] == pytest.approx(
+    assert arcs[("A", "negative_unate")]["cell_fall"]["values"][0][0] == pytest.approx((10 * negative + 2) * 1e-12)
+    assert arcs[("A", "negative_unate")]["rise_transition"]["values"][1][1] == pytest.approx(
         (10 * negative + 1) * 0.5e-12)
+    assert cells[("hd", "xor2_1")]["added_entries"] == 0
 
 
 # slowest side vector
@@ -160,6 +182,20 @@ def test_slowest_needs_a_vector():
         timing.slowest({})
 
 
+@pytest.mark.parametrize("values, index", [
+    ([(5e-12, 1e-12), (4e-12, 9e-12)], 0),
+    ([(4e-12, 9e-12), (5e-12, 1e-12)], 1),
+    ([(4e-12, None), (3e-12, None), (6e-12, None)], 2),
+])
+def test_slowest_point_takes_the_largest_delay_whatever_the_transition(values, index):
+    assert timing.slowest_of(values) == index
+
+
+def test_slowest_point_needs_a_vector():
+    with pytest.raises(ValueError):
+        timing.slowest_of([])
+
+
 # interpolation
 
 def test_bilinear_off_grid_in_last_interval():
@@ -181,6 +217,7 @@ def test_bilinear_refuses_a_point_outside():
 
 SLEWS = [10e-12, 20e-12, 40e-12, 80e-12]
 LOADS = [1e-15, 2e-15, 4e-15, 8e-15]
+SHARE_OF_FLOOR = timing.REFINE_SHARE * timing.BAR_FLOOR
 
 
 def plane(s, l):
@@ -188,24 +225,32 @@ def plane(s, l):
     return 5e-12 + 0.1 * s + 2e-3 * l + 1e13 * s * l
 
 
-def bumped(axis, i, j, height):
-    """plane plus a bump that the grid corners don't see, at the centre of interval (i, j).
+def fraction(axis, index, x):
+    return math.log(x / axis[index]) / math.log(axis[index + 1] / axis[index])
 
-    A slew bump lies on the slew midpoint over the interval's loads, so the
-    slew probes see it; a load bump lies on the load midpoint only.
+
+def bumped(axis, i, j, height):
+    """plane plus a parabola in ln of one index over interval (i, j), zero on every grid line.
+
+    At the probe the parabola is 2/9 of its peak, so height is the error the
+    probe sees. A slew bump covers the interval's load edges too, so the
+    slew midpoints measured on them see it.
     """
-    s_mid = timing.midpoint(SLEWS[i], SLEWS[i + 1])
-    l_mid = timing.midpoint(LOADS[j], LOADS[j + 1])
-    calls = []
+    peak = 4.5 * height
 
     def simulate(s, l):
-        calls.append((s, l))
-        on = (axis == "slew" and math.isclose(s, s_mid) and LOADS[j] <= l <= LOADS[j + 1]) or \
-             (axis == "load" and math.isclose(l, l_mid) and SLEWS[i] <= s <= SLEWS[i + 1])
-        value = plane(s, l) + (height if on else 0.0)
+        inside = SLEWS[i] <= s <= SLEWS[i + 1] and LOADS[j] <= l <= LOADS[j + 1]
+        u = fraction(SLEWS, i, s) if axis == "slew" else fraction(LOADS, j, l)
+        value = plane(s, l) + (peak * u * (1 - u) if inside else 0.0)
         return (value, 0.5 * plane(s, l))
 
-    return simulate, calls, s_mid, l_mid
+    return simulate
+
+
+def test_probe_sits_a_third_and_two_thirds_in():
+    s, l = timing.probe(SLEWS, LOADS, 1, 2)
+    assert s == pytest.approx(20e-12 * 2 ** (1 / 3))
+    assert l == pytest.approx(4e-15 * 2 ** (2 / 3))
 
 
 def test_plane_needs_no_point():
@@ -215,41 +260,42 @@ def test_plane_needs_no_point():
     assert result.worst < 1e-6
 
 
-# half the 2 ps floor is 1 ps, so 1.01 ps misses and 0.99 ps doesn't
+# the probe's share of the 2 ps floor, and 1 % either side of it
 @pytest.mark.parametrize("axis", ["slew", "load"])
 @pytest.mark.parametrize("i, j", [(0, 1), (2, 2)])
-def test_bump_just_past_half_bar_adds_its_axis(axis, i, j):
-    simulate, _, s_mid, l_mid = bumped(axis, i, j, 1.01e-12)
-    result = timing.refine(simulate, SLEWS, LOADS)
+def test_bump_just_past_the_share_adds_its_axis(axis, i, j):
+    result = timing.refine(bumped(axis, i, j, 1.01 * SHARE_OF_FLOOR), SLEWS, LOADS)
     assert result.status == "ok"
     if axis == "slew":
-        assert result.added_slews == pytest.approx([s_mid]) and result.added_loads == []
+        assert result.added_slews == pytest.approx([timing.midpoint(SLEWS[i], SLEWS[i + 1])])
+        assert result.added_loads == []
     else:
-        assert result.added_loads == pytest.approx([l_mid]) and result.added_slews == []
+        assert result.added_loads == pytest.approx([timing.midpoint(LOADS[j], LOADS[j + 1])])
+        assert result.added_slews == []
 
 
 @pytest.mark.parametrize("axis", ["slew", "load"])
 @pytest.mark.parametrize("i, j", [(0, 1), (2, 2)])
-def test_bump_just_inside_half_bar_adds_nothing(axis, i, j):
-    simulate, _, _, _ = bumped(axis, i, j, 0.99e-12)
-    result = timing.refine(simulate, SLEWS, LOADS)
+def test_bump_just_inside_the_share_adds_nothing(axis, i, j):
+    result = timing.refine(bumped(axis, i, j, 0.99 * SHARE_OF_FLOOR), SLEWS, LOADS)
     assert result.status == "ok"
     assert result.added_slews == [] and result.added_loads == []
-    assert 0.49 < result.worst * timing.REFINE_SHARE < 0.5
+    assert 0.98 < result.worst < 1.0
 
 
 def test_bump_on_transition_counts_too():
+    bump = bumped("load", 1, 2, 1.01 * SHARE_OF_FLOOR)
+
     def simulate(s, l):
-        on = math.isclose(l, timing.midpoint(LOADS[2], LOADS[3]))
-        return (plane(s, l), 0.5 * plane(s, l) + (1.01e-12 if on else 0.0))
+        delay, _ = bump(s, l)
+        return (plane(s, l), 0.5 * plane(s, l) + delay - plane(s, l))
 
     result = timing.refine(simulate, SLEWS, LOADS)
     assert result.added_loads == pytest.approx([timing.midpoint(LOADS[2], LOADS[3])])
 
 
 def test_limit_reached_fails_with_measured_error():
-    simulate, _, _, _ = bumped("slew", 2, 2, 3e-12)
-    result = timing.refine(simulate, SLEWS, LOADS, rounds=0)
+    result = timing.refine(bumped("slew", 2, 2, 3e-12), SLEWS, LOADS, rounds=0)
     assert result.status == "failed"
     assert "worst delay error 3.00 ps" in result.reason
 
@@ -269,37 +315,51 @@ def test_none_transition_is_skipped():
     assert result.status == "ok" and result.added_slews == []
 
 
-# slowest-vector tables on a common grid
+def test_no_simulated_point_is_the_centre_of_a_final_interval():
+    # curved in both axes, so both gain points over several rounds
+    calls = []
 
-def vector_edge(delay):
-    slews, loads = [1e-11, 1e-10], [1e-15, 1e-14]
-    points = [[s, l, delay(s, l), 0.5 * delay(s, l)] for s in slews for l in loads]
-    centre = (timing.midpoint(*slews), timing.midpoint(*loads))
-    points.append([*centre, delay(*centre), 0.5 * delay(*centre)])
-    return {"slews": slews, "loads": loads, "points": points}
+    def simulate(s, l):
+        calls.append((s, l))
+        value = 2e-12 * math.exp(s / 30e-12) + 3e-12 * math.exp(l / 3e-15)
+        return (value, 0.5 * value)
+
+    result = timing.refine(simulate, SLEWS, LOADS)
+    assert result.status == "ok"
+    assert len(result.added_slews) >= 2 and len(result.added_loads) >= 2
+    assert len(calls) == len(set(calls)) == len(result.points)
+    centres = [(timing.midpoint(a, b), timing.midpoint(c, d))
+               for a, b in zip(result.slews, result.slews[1:]) for c, d in zip(result.loads, result.loads[1:])]
+    for s, l in calls:
+        for cs, cl in centres:
+            assert not (math.isclose(s, cs, rel_tol=1e-6) and math.isclose(l, cl, rel_tol=1e-6)), (s, l)
+    grid = {(s, l) for s in result.slews for l in result.loads}
+    probes = {timing.probe(result.slews, result.loads, i, j)
+              for i in range(len(result.slews) - 1) for j in range(len(result.loads) - 1)}
+    assert grid <= set(calls) and probes <= set(calls)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_combined_table_misses_where_the_slowest_vector_changes_inside(order):
+def test_slowest_of_two_vectors_is_refined_where_it_changes_inside(order):
+    # the peaked vector is slower only around the probe of interval (1, 1), by up to 2 ps
     def flat(s, l):
-        return 20e-12 + 1e-3 * l
+        return (20e-12 + 1e-3 * l, 8e-12)
 
     def peaked(s, l):
-        # slower only at the centre, by 1.2 ps over the flat vector
-        centre = math.isclose(s, timing.midpoint(1e-11, 1e-10))
-        return flat(s, l) + (1.2e-12 if centre else -1e-12)
+        u, v = fraction(SLEWS, 1, s), fraction(LOADS, 1, l)
+        inside = 0 < u < 1 and 0 < v < 1
+        return (flat(s, l)[0] - 1e-12 + (3e-12 * 4.5 * u * (1 - u) * 4 * v * (1 - v) if inside else 0.0), 9e-12)
 
-    edges = [vector_edge(flat), vector_edge(peaked)]
-    labels = ["flat", "peaked"]
-    delay, _, misses, _ = timing.combine([edges[k] for k in order], [labels[k] for k in order])
-    assert delay[0][0] == pytest.approx(flat(1e-11, 1e-15))
-    assert len(misses) == 1
+    vectors = [flat, peaked]
 
+    def simulate(s, l):
+        values = [vectors[k](s, l) for k in order]
+        return values[timing.slowest_of(values)]
 
-def test_combined_table_of_one_slowest_vector_has_no_miss():
-    edges = [vector_edge(lambda s, l: 20e-12 + 1e-3 * l), vector_edge(lambda s, l: 10e-12 + 1e-3 * l)]
-    _, _, misses, worst = timing.combine(edges, ["slow", "fast"])
-    assert misses == [] and worst < 1e-6
+    result = timing.refine(simulate, SLEWS, LOADS)
+    assert result.status == "ok"
+    assert result.added_slews or result.added_loads
+    assert result.points[(SLEWS[0], LOADS[0])] == flat(SLEWS[0], LOADS[0])
 
 
 # command
@@ -313,7 +373,7 @@ def test_lib_refuses_unknown_forms_and_cells(arguments):
 def stand_in_capacitance(study, folder, form, cell, facts, header):
     pins = {name: {"capacitance": 2e-15, "rise_capacitance": 2e-15, "fall_capacitance": 2e-15}
             for name in facts.inputs}
-    return {"pins": pins, "output": None}
+    return {"pins": pins, "output": {"capacitance": 0.4e-15} if facts.three_state else None}
 
 
 def stand_in_arcs(failing):
@@ -321,14 +381,14 @@ def stand_in_arcs(failing):
         if cell == failing:
             return {"edges": [], "failed": "stand-in failure"}
         edges = []
-        for edge in job.edges:
-            slews, loads = starts[timing.grid_key(edge)]
+        for key in job.keys:
+            slews, loads = starts[key]
             grid = [(s, l) for s in slews for l in loads]
-            centres = [(timing.midpoint(a, b), timing.midpoint(c, d))
-                       for a, b in zip(slews, slews[1:]) for c, d in zip(loads, loads[1:])]
-            points = [[s, l, plane(s, l), plane(s, l)] for s, l in grid + centres]
-            edges.append({"key": timing.grid_key(edge), "input_edge": edge.input_edge, "slews": slews,
-                          "loads": loads, "points": points, "added_slews": [], "added_loads": [],
+            probes = [timing.probe(slews, loads, i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+            points = [[s, l, plane(s, l), plane(s, l)] for s, l in grid + probes]
+            edges.append({"key": key, "input_edge": job.entries_of(key)[0][1].input_edge, "vectors": 1,
+                          "slews": slews, "loads": loads, "points": points, "simulations": len(points),
+                          "runs": len(points), "added_slews": [], "added_loads": [],
                           "worst": 0.0, "status": "ok", "reason": ""})
         return {"edges": edges}
     return arc_job
@@ -345,3 +405,43 @@ def test_failed_cell_is_left_out_and_the_rest_written(tmp_path, monkeypatch, cap
     assert record["left_out"][0]["name"] == "sky130_fd_sc_hd__buf_1"
     assert "stand-in failure" in record["left_out"][0]["reason"]
     assert "failed: hd buf_1" in capsys.readouterr().out
+
+
+def library_cells(path):
+    import json
+    return [cell["name"] for cell in json.loads(path.read_text())["cells"]]
+
+
+def test_left_out_cell_goes_to_its_own_library(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(timing, "capacitance_job", stand_in_capacitance)
+    monkeypatch.setattr(timing, "arc_job", stand_in_arcs(None))
+    status = timing.lib(["hd"], ["inv_1", "ebufn_2"], build=tmp_path, workers=2)
+    assert status == 0
+    folder = tmp_path / "lib" / "tt"
+    name = "surge_sky130_fd_sc_hd__tt_025C_1v80"
+    assert library_cells(folder / f"{name}.json") == ["sky130_fd_sc_hd__inv_1"]
+    assert library_cells(folder / "left_out" / f"{name}.json") == ["sky130_fd_sc_hd__ebufn_2"]
+    main = (folder / f"{name}.lib").read_text()
+    aside = (folder / "left_out" / f"{name}.lib").read_text()
+    assert "ebufn_2" not in main and "inv_1" not in aside
+    assert f'library ("{name}")' in aside
+    assert aside[:aside.index("*/")] == main[:main.index("*/")]
+    assert "left out: hd ebufn_2" in capsys.readouterr().out and "C_Z" in timing.LEFT_OUT["ebufn_2"]
+
+
+def test_left_out_cell_that_fails_is_in_neither_library(tmp_path, monkeypatch, capsys):
+    import json
+    monkeypatch.setattr(timing, "capacitance_job", stand_in_capacitance)
+    monkeypatch.setattr(timing, "arc_job", stand_in_arcs("ebufn_2"))
+    folder = tmp_path / "lib" / "tt" / "left_out"
+    folder.mkdir(parents=True)
+    (folder / "surge_sky130_fd_sc_hd__tt_025C_1v80.lib").write_text("earlier run")
+    status = timing.lib(["hd"], ["inv_1", "ebufn_2"], build=tmp_path, workers=2)
+    assert status == 1
+    assert not (folder / "surge_sky130_fd_sc_hd__tt_025C_1v80.lib").exists()
+    record = json.loads((tmp_path / "lib" / "tt" / "surge_sky130_fd_sc_hd__tt_025C_1v80.json").read_text())
+    assert [cell["name"] for cell in record["cells"]] == ["sky130_fd_sc_hd__inv_1"]
+    assert record["left_out"][0]["name"] == "sky130_fd_sc_hd__ebufn_2"
+    assert "stand-in failure" in record["left_out"][0]["reason"]
+    out = capsys.readouterr().out
+    assert "failed: hd ebufn_2" in out and "left out: hd ebufn_2" not in out

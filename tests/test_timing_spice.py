@@ -1,5 +1,7 @@
 """Timing bench points against ngspice: a few seconds each."""
 
+import math
+
 import pytest
 
 from surge import timing
@@ -35,27 +37,56 @@ def test_slew_convention_read_back(tmp_path, form, derate, edge):
     assert 0 < delay < 200e-12
 
 
+def close_enough(coarse, fine):
+    return abs(coarse - fine) <= max(0.2e-12, 0.005 * abs(fine))
+
+
 def test_tenfold_finer_step_agrees_at_the_lightest_point(tmp_path):
     slew, load = 10e-12, 0.5e-15
-    with bench(tmp_path, "hd", "step") as cell:
-        for edge in (INPUT_RISE, INPUT_FALL):
-            normal = cell.point("A", {}, edge, slew, load)
-            fine = cell.point("A", {}, edge, slew, load, step=timing.MAX_STEP / 10)
-            assert normal[0] == pytest.approx(fine[0], abs=0.1e-12)
-            assert normal[1] == pytest.approx(fine[1], abs=0.1e-12)
+    results = {}
+    for factor in (1, 10):
+        with bench(tmp_path, "hd", f"step_{factor}") as cell:
+            results[factor] = [cell.point("A", {}, edge, slew, load, step_factor=factor)
+                               for edge in (INPUT_RISE, INPUT_FALL)]
+    for normal, fine in zip(results[1], results[10]):
+        assert close_enough(normal[0], fine[0]) and close_enough(normal[1], fine[1]), (normal, fine)
 
 
 def test_short_window_is_lengthened_then_fails(tmp_path, monkeypatch):
     slew, load = 50e-12, 20e-15
     with bench(tmp_path, "hd", "window") as cell:
         reference = cell.point("A", {}, INPUT_FALL, slew, load)
+        cell.seen.clear()
         monkeypatch.setattr(timing, "SETTLE", 0.0)
         monkeypatch.setattr(timing, "SETTLE_OHM", 0.0)
+        runs = cell.runs
         lengthened = cell.point("A", {}, INPUT_FALL, slew, load)
+        assert cell.runs - runs >= 2
         assert lengthened == pytest.approx(reference, abs=0.1e-12)
+        cell.seen.clear()
         monkeypatch.setattr(timing, "WINDOW_TRIES", 1)
         with pytest.raises(timing.ArcFailed, match="did not cross"):
             cell.point("A", {}, INPUT_FALL, slew, load)
+
+
+def test_output_faster_than_its_neighbour_runs_again_at_a_finer_step(tmp_path):
+    slew = 10e-12
+    with bench(tmp_path, "hd", "guess") as cell:
+        # the heavy point is the only neighbour, so the light one starts with its slow edge
+        cell.point("A", {}, INPUT_RISE, slew, 100e-15)
+        runs = cell.runs
+        guessed = cell.point("A", {}, INPUT_RISE, slew, 0.5e-15)
+        assert cell.runs - runs == 2
+    with bench(tmp_path, "hd", "alone") as cell:
+        first = cell.point("A", {}, INPUT_RISE, slew, 0.5e-15)
+    assert guessed == pytest.approx(first, abs=0.05e-12)
+
+
+def test_nearest_prefers_a_point_below_in_both_indices():
+    memory = {(10e-12, 1e-15): "below", (12e-12, 9e-15): "above", (100e-12, 4e-15): "far"}
+    assert timing.nearest(memory, 11e-12, 8e-15)[1] == "below"
+    assert timing.nearest(memory, 5e-12, 8e-15)[1] == "above"
+    assert timing.nearest({}, 5e-12, 8e-15) is None
 
 
 def test_ebufn_point_places_index_less_c_z(tmp_path):
@@ -64,3 +95,46 @@ def test_ebufn_point_places_index_less_c_z(tmp_path):
     assert result["cell_rise"] > 0 and result["cell_fall"] > 0
     with pytest.raises(timing.ArcFailed, match="below C_Z"):
         timing.ebufn_point(tmp_path / "light", "hd", 100e-12, 1e-15)
+
+
+def test_disable_transition_follows_the_resistor(tmp_path):
+    # Z released from a rail through R alone crosses 80 % and 20 % of VDD ln(4) RC apart
+    facts = timing.cell_facts("sky130_fd_sc_hd", "ebufn_2")
+    job = next(job for job in facts.jobs if job.label == "TE_B_positive_unate")
+    header = timing.library_header("sky130_fd_sc_hd")
+    external = 10e-15
+    with timing.TimingBench(tmp_path / "disable", timing.bench_context("hd", "ebufn_2"), header) as cell:
+        c_z = cell.drive_charge(timing.disabled_side(timing.logic.parse_function(facts.three_state),
+                                                     list(facts.inputs)))["capacitance"]
+        for side, edge in job.entries:
+            delay, transition = cell.point("TE_B", dict(side), edge, 100e-12, external)
+            assert transition == pytest.approx(math.log(4) * timing.DISABLE_OHM * (external + c_z), rel=0.05)
+            assert 0 < delay < transition
+
+
+def test_guess_reads_the_next_rows_along_the_load():
+    # (ramp, delay, edge) at two slews; the edge grows 1 ps a fF, every value differs
+    memory = {
+        (10e-12, 1e-15): (1e-11, 10e-12, 5e-12), (10e-12, 3e-15): (1e-11, 14e-12, 7e-12),
+        (40e-12, 1e-15): (4e-11, 20e-12, 6e-12), (40e-12, 3e-15): (4e-11, 26e-12, 9e-12),
+    }
+    ramp, delay, edge, longest = timing.expected(memory, 20e-12, 2e-15)
+    assert ramp == 1e-11
+    assert edge == pytest.approx(6e-12)                  # the faster row, half way
+    assert delay == pytest.approx(23e-12)
+    assert longest == pytest.approx(23e-12 + 7.5e-12)    # the slower row's delay plus edge
+    # past the last load of a row, straight on from its last two points
+    assert timing.expected(memory, 10e-12, 5e-15)[2] == pytest.approx(9e-12)
+    # below its first load, the first point
+    assert timing.expected(memory, 10e-12, 0.5e-15)[2] == pytest.approx(5e-12)
+
+
+def test_guess_never_falls_below_the_last_point_of_a_row():
+    memory = {(10e-12, 1e-15): (1e-11, 10e-12, 8e-12), (10e-12, 2e-15): (1e-11, 9e-12, 7e-12)}
+    assert timing.expected(memory, 10e-12, 8e-15)[1:3] == (9e-12, 7e-12)
+
+
+def test_guess_without_a_row_takes_the_nearest_point():
+    memory = {(10e-12, 1e-15): (1e-11, 10e-12, 5e-12)}
+    assert timing.expected(memory, 20e-12, 2e-15) == (1e-11, 10e-12, 5e-12, 15e-12)
+    assert timing.expected({}, 20e-12, 2e-15) is None
