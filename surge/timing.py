@@ -24,7 +24,9 @@ THRESHOLDS = (
 NOMINALS = ("nom_process", "nom_voltage", "nom_temperature")
 CONDITIONS = ("process", "voltage", "temperature")
 
-# accuracy bar of a table entry, and the share of it that refinement allows
+# Accuracy bar of a table entry, and the share of it that a probe may miss.
+# A probe carries 8/9 of a smooth table's error at the interval centre, so
+# 0.6 at the probe leaves centres near 0.68 of the bar.
 BAR_RATIO = 0.05
 BAR_FLOOR = 2e-12
 REFINE_SHARE = 0.6
