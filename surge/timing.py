@@ -32,6 +32,7 @@ BAR_FLOOR = 2e-12
 REFINE_SHARE = 0.6
 PROBE_SLEW = 1 / 3
 PROBE_LOAD = 2 / 3
+NEAR_SHARE = 0.75
 
 # refinement limits, by count
 REFINE_ROUNDS = 8
@@ -452,9 +453,10 @@ def probe_misses(slews, loads, points, value):
     """Intervals whose probe misses bilinear interpolation by more than the bar share.
 
     Each miss is (ratio, i, j, quantity, error), ratio being the error over
-    REFINE_SHARE x bar; the worst ratio over every interval comes back too.
+    REFINE_SHARE x bar. The near misses (ratio above NEAR_SHARE) and the worst
+    ratio over every interval come back too.
     """
-    misses = []
+    misses, near = [], []
     worst = 0.0
     quantities = len(points[(slews[0], loads[0])])
     for i in range(len(slews) - 1):
@@ -475,7 +477,35 @@ def probe_misses(slews, loads, points, value):
                 worst = max(worst, cell_worst[0])
                 if cell_worst[0] > 1:
                     misses.append(cell_worst)
-    return misses, worst
+                elif cell_worst[0] > NEAR_SHARE:
+                    near.append(cell_worst)
+    return misses, near, worst
+
+
+def slew_edge_errors(slews, loads, i, j, value):
+    """Per load edge of interval (i, j) and quantity: the slew midpoint's error against the straight line."""
+    s = midpoint(slews[i], slews[i + 1])
+    errors = []
+    for b in (j, j + 1):
+        low, high, middle = value(slews[i], loads[b]), value(slews[i + 1], loads[b]), value(s, loads[b])
+        errors.append([None if middle[q] is None else middle[q] - linear(slews[i], slews[i + 1], low[q], high[q], s)
+                       for q in range(len(middle))])
+    return s, errors
+
+
+def slew_edge_miss(slews, loads, i, j, value):
+    """The worst slew-midpoint error on the load edges of interval (i, j), as a miss tuple."""
+    s, errors = slew_edge_errors(slews, loads, i, j, value)
+    worst = None
+    for b, edge_errors in zip((j, j + 1), errors):
+        measured = value(s, loads[b])
+        for q, error in enumerate(edge_errors):
+            if error is None:
+                continue
+            ratio = abs(error) / (REFINE_SHARE * bar(measured[q]))
+            if worst is None or ratio > worst[0]:
+                worst = (ratio, i, j, q, error)
+    return worst
 
 
 def responsible_axis(slews, loads, miss, value):
@@ -489,12 +519,9 @@ def responsible_axis(slews, loads, miss, value):
     axis takes the rest.
     """
     _, i, j, q, error = miss
-    s = midpoint(slews[i], slews[i + 1])
+    s, errors = slew_edge_errors(slews, loads, i, j, value)
+    edge_errors = [errors[0][q], errors[1][q]]
     probe_slew, probe_load = probe(slews, loads, i, j)
-    edge_errors = []
-    for b in (j, j + 1):
-        low, high = value(slews[i], loads[b])[q], value(slews[i + 1], loads[b])[q]
-        edge_errors.append(value(s, loads[b])[q] - linear(slews[i], slews[i + 1], low, high, s))
     scale = ((probe_slew - slews[i]) * (slews[i + 1] - probe_slew)) / ((s - slews[i]) * (slews[i + 1] - s))
     weight = (probe_load - loads[j]) / (loads[j + 1] - loads[j])
     slew_part = scale * ((1 - weight) * edge_errors[0] + weight * edge_errors[1])
@@ -521,10 +548,18 @@ def refine(simulate, slews, loads, rounds=REFINE_ROUNDS, added_per_axis=ADDED_PE
         for s in slews:
             for l in loads:
                 value(s, l)
-        misses, worst = probe_misses(slews, loads, points, value)
+        misses, near, worst = probe_misses(slews, loads, points, value)
+
+        # A near miss also checks the slew midpoints on its load edges, because a
+        # bend along the slew between the probe and the centre shows there.
+        edge_misses = []
+        for _, i, j, _, _ in near:
+            miss = slew_edge_miss(slews, loads, i, j, value)
+            if miss is not None and miss[0] > 1:
+                edge_misses.append(miss)
         result = Refined(slews, loads, points, sorted(set(slews) - start_slews),
                          sorted(set(loads) - start_loads), worst)
-        if not misses:
+        if not misses and not edge_misses:
             return result
 
         new_slews, new_loads = set(), set()
@@ -534,6 +569,9 @@ def refine(simulate, slews, loads, rounds=REFINE_ROUNDS, added_per_axis=ADDED_PE
                 new_slews.add(midpoint(slews[i], slews[i + 1]))
             else:
                 new_loads.add(midpoint(loads[j], loads[j + 1]))
+        for _, i, _, _, _ in edge_misses:
+            new_slews.add(midpoint(slews[i], slews[i + 1]))
+        misses = misses + edge_misses
         too_many = (len(result.added_slews) + len(new_slews) > added_per_axis
                     or len(result.added_loads) + len(new_loads) > added_per_axis)
         if round_number == rounds or too_many:
@@ -541,7 +579,7 @@ def refine(simulate, slews, loads, rounds=REFINE_ROUNDS, added_per_axis=ADDED_PE
             s, l = probe(slews, loads, i, j)
             result.status = "failed"
             result.reason = (
-                f"{len(misses)} interval probes still miss after {round_number} rounds "
+                f"{len(misses)} interval probes or slew midpoints still miss after {round_number} rounds "
                 f"({len(result.added_slews)} slews and {len(result.added_loads)} loads added); worst "
                 f"{'delay' if q == 0 else 'transition'} error {error * 1e12:.2f} ps, {ratio * REFINE_SHARE:.2f} "
                 f"of the bar, at slew {s * 1e12:.1f} ps and load {l * 1e15:.2f} fF")
@@ -938,7 +976,7 @@ def arc_job(study, folder, form, cell, job, starts, output_capacitance, header):
                                                               for side, edge in job.entries],
               "starts": starts, "output_capacitance": offset,
               "header": {key: header[key] for key in THRESHOLDS},
-              "limits": [REFINE_ROUNDS, ADDED_PER_AXIS, REFINE_SHARE, PROBE_SLEW, PROBE_LOAD, STEP_SHARE,
+              "limits": [REFINE_ROUNDS, ADDED_PER_AXIS, REFINE_SHARE, PROBE_SLEW, PROBE_LOAD, NEAR_SHARE, STEP_SHARE,
                          SHORTEST_STEP, LONGEST_STEP, STEP_SLACK, STEP_TRIES, RAMP_PIECES, WINDOW_MARGIN,
                          WINDOW_PAD, WINDOW_TRIES, DISABLE_OHM]}
     return study.cached(folder, "arc", context, record, work)

@@ -274,13 +274,45 @@ def test_bump_just_past_the_share_adds_its_axis(axis, i, j):
         assert result.added_slews == []
 
 
-@pytest.mark.parametrize("axis", ["slew", "load"])
 @pytest.mark.parametrize("i, j", [(0, 1), (2, 2)])
-def test_bump_just_inside_the_share_adds_nothing(axis, i, j):
-    result = timing.refine(bumped(axis, i, j, 0.99 * SHARE_OF_FLOOR), SLEWS, LOADS)
+def test_load_bump_just_inside_the_share_adds_nothing(i, j):
+    result = timing.refine(bumped("load", i, j, 0.99 * SHARE_OF_FLOOR), SLEWS, LOADS)
     assert result.status == "ok"
     assert result.added_slews == [] and result.added_loads == []
     assert 0.98 < result.worst < 1.0
+
+
+# a near miss checks the slew midpoints on the load edges, where a parabola is 9/8 of the probe's error
+@pytest.mark.parametrize("i, j", [(0, 1), (2, 2)])
+def test_slew_bump_just_inside_the_share_is_caught_on_the_load_edges(i, j):
+    result = timing.refine(bumped("slew", i, j, 0.99 * SHARE_OF_FLOOR), SLEWS, LOADS)
+    assert result.status == "ok"
+    assert result.added_slews == pytest.approx([timing.midpoint(SLEWS[i], SLEWS[i + 1])])
+    assert result.added_loads == []
+
+
+def bend_at_slew_midpoint(probe_share):
+    """A narrow bend at the slew midpoint of interval (1, 1), unseen by the probe, plus a load
+    parabola that the probe sees at probe_share of the near-miss limit."""
+    load_bump = bumped("load", 1, 1, probe_share * timing.NEAR_SHARE * SHARE_OF_FLOOR)
+
+    def simulate(s, l):
+        u = fraction(SLEWS, 1, s)
+        tent = max(0.0, 1 - abs(u - 0.5) / 0.1) if LOADS[1] <= l <= LOADS[2] else 0.0
+        value, transition = load_bump(s, l)
+        return (value + 2 * SHARE_OF_FLOOR * tent, transition)
+
+    return simulate
+
+
+def test_bend_between_probe_and_centre_is_caught_after_a_near_miss():
+    result = timing.refine(bend_at_slew_midpoint(1.05), SLEWS, LOADS)
+    assert timing.midpoint(SLEWS[1], SLEWS[2]) in result.added_slews
+
+
+def test_bend_without_a_near_miss_is_not_looked_for():
+    result = timing.refine(bend_at_slew_midpoint(0.95), SLEWS, LOADS)
+    assert result.added_slews == [] and result.added_loads == []
 
 
 def test_bump_on_transition_counts_too():

@@ -111,6 +111,45 @@ that can't be read) exits with status 2. An ngspice failure in the rest point, t
 sweep or the step response reads "ngspice failed outside a trial", so it can
 never pass for a curve that does not sensitise.
 
+## How a timing table is measured
+
+`surge lib` writes one timing Liberty per kit at tt,
+`build/lib/tt/surge_<kit library>__tt_025C_1v80.lib`, from the hd SPICE
+netlist and the hdll CDL. It runs one job per related pin and timing sense,
+each in one ngspice process. A job holds every side vector of that sense,
+and at each point of a table it simulates all of them and keeps the one
+with the largest delay, together with its transition. The tables start from
+the shipped grid (indices only). Each interval is then probed at a third of
+its ln slew span and two thirds of its ln load span, and a midpoint is added
+where bilinear interpolation misses the probe by more than 0.6 of the bar
+(5 % or 2 ps). We stay off the interval centres because the unseen-point
+bench checks exactly those. To pick the axis, the slew midpoint is simulated
+on both load edges of a missed interval, and these points lie on grid loads,
+so they are never a centre either.
+
+The largest time step is 1/25 of the output's 20-80 % time, guessed from the
+points already measured along the load in the neighbouring slew rows. The
+input ramp is a PWL of 25 equal pieces, so its corners keep the step under
+1/25 of the ramp while it lasts. A point whose output comes out more than
+1.5 times faster than guessed runs again at the finer step. The window ends
+5 ps after 1.5 times the guessed delay and edge past the input threshold,
+and it doubles (four times at most) when the output has not crossed its last
+slew threshold. At the corners of the hd inv_1 grid a ten times finer step
+moved no delay or transition by more than 0.33 ps, 0.08 %
+(`tests/cases/timing_step/step_check.py`).
+
+A three_state_disable arc is measured with a 100 kΩ resistor from Z to the
+rail opposite its driven level. Its delay runs from TE_B's input threshold
+to Z moving 10 % of the swing from its driven level, and its rise_transition
+(Z was low) and fall_transition (Z was high) are the time between Z
+crossing the slew thresholds, divided by slew_derate_from_library. The
+written header comment states both. ebufn_2 goes to a library of its own,
+`build/lib/tt/left_out/`, with the same name and header, because signoff's
+arcs check places each index of a three-state output as the external
+capacitor while our Z tables follow OpenSTA, which adds C_Z to the net. A
+cell whose measurement fails is in neither file, is listed under `left_out`
+in the JSON record with its error, and `surge lib` exits 1.
+
 ## Sign-off
 
 `signoff/hd.toml`, `signoff/hd_cdl.toml` and `signoff/hdll.toml` include the
