@@ -54,10 +54,10 @@ FIRST_EDGE = 25e-12
 DISABLE_EDGE_SHARE = 0.1
 RAMP_PIECES = 25
 
-# The window ends WINDOW_PAD after 1.5 times the guessed delay and edge past
+# The window ends WINDOW_PAD after 1.2 times the guessed delay and edge past
 # the input threshold, and doubles when the output has not crossed its last
 # slew threshold. A job's first point has a wide one.
-WINDOW_MARGIN = 1.5
+WINDOW_MARGIN = 1.2
 WINDOW_PAD = 5e-12
 WINDOW_TRIES = 4
 EDGE_DELAY = 4e-12

@@ -132,7 +132,7 @@ points already measured along the load in the neighbouring slew rows. The
 input ramp is a PWL of 25 equal pieces, so its corners keep the step under
 1/25 of the ramp while it lasts. A point whose output comes out more than
 1.5 times faster than guessed runs again at the finer step. The window ends
-5 ps after 1.5 times the guessed delay and edge past the input threshold,
+5 ps after 1.2 times the guessed delay and edge past the input threshold,
 and it doubles (four times at most) when the output has not crossed its last
 slew threshold. At the corners of the hd inv_1 grid a ten times finer step
 moved no delay or transition by more than 0.33 ps, 0.08 %
