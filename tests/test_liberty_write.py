@@ -517,16 +517,18 @@ def test_yosys_reads_disable_arc_without_transitions_clean(tmp_path):
 
 def test_broken_library_is_caught(tmp_path):
     path = tmp_path / "two.lib"
-    path.write_text(liberty_write.text(with_disable_transitions(record())).replace("index_2 (", "index_2 ((", 1))
+    text = liberty_write.text(with_disable_transitions(record()))
+    line = text[:text.index("index_2 (")].count("\n") + 1
+    path.write_text(text.replace("index_2 (", "index_2 ((", 1))
 
     status, output, warnings = read_with_opensta(path)
     assert status != 0
     assert "surge: read done" not in output
-    assert warnings == ["Error: 164 LIBRARY line 99, syntax error"]
+    assert warnings == [f"Error: 164 LIBRARY line {line}, syntax error"]
 
     status, output, warnings = read_with_yosys(path)
     assert status != 0
-    assert warnings == ["ERROR: Syntax error in liberty file on line 99."]
+    assert warnings == [f"ERROR: Syntax error in liberty file on line {line}."]
 
 
 # OpenSTA's look-ups
