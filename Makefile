@@ -41,8 +41,10 @@ signoff: tools setup
 		signoff run signoff/$$config.toml || status=1; \
 	done; \
 	for form in $(LIBRARY_FORMS); do \
-		$(BIN)/python -m surge.paths --lib build/lib/tt/surge_sky130_fd_sc_$${form}__tt_025C_1v80.lib \
-			--form $$form || status=1; \
+		name=surge_sky130_fd_sc_$${form}__tt_025C_1v80; \
+		for lib in build/lib/tt/$$name.lib build/lib/tt/three_state/$${name}_three_state.lib; do \
+			$(BIN)/python -m surge.paths --lib $$lib --form $$form || status=1; \
+		done; \
 	done; \
 	$(BIN)/python -m surge.timing_report || status=1; \
 	$(BIN)/python -m surge.verdict $(CONFIGS) || status=1; \

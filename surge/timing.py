@@ -81,8 +81,8 @@ DISABLE_MOVE = 0.10
 
 OPEN_OHM = 1e15
 
-# Cells written to a library of their own under left_out/, for a reason of a
-# tool and not of the measurement
+# Cells left out of the main library for a reason of a tool, not of the
+# measurement. The three-state library holds them with every other cell.
 LEFT_OUT = {
     "ebufn_2": "signoff's arcs check places each index of a three-state output as the external capacitor, "
                "while our Z tables follow OpenSTA, which adds C_Z to the net",
@@ -637,6 +637,7 @@ class TimingBench:
         self.runs = 0
         self.readback = {}
         self.seen = {}
+        self.turn_offs = {}
 
     def close(self):
         self.session.close()
@@ -750,6 +751,8 @@ class TimingBench:
             needed = self.step(DISABLE_EDGE_SHARE * edge_time if disabling else edge_time, step_factor)
             if step <= STEP_SLACK * needed:
                 memory[(slew, load)] = (ramp, delay, edge_time)
+                if disabling:
+                    return delay, self.turn_off(pin, side, edge, slew, step_factor)
                 return delay, edge_time / h["slew_derate_from_library"]
             step = needed
         raise ArcFailed(f"{pin} {edge.input_edge} ({edge.timing_type}): no step fits the output edge after "
@@ -800,6 +803,10 @@ class TimingBench:
             f"meas tran surge_delay {trigger} targ v(out) val={num(target)} {direction}=1", "surge_delay")
         if delay is None:
             return None
+        if edge.timing_type == "three_state_disable":
+            # Z's own slew under the resistor is not the table's transition (see turn_off),
+            # so the delay alone sets the step
+            return delay, delay
 
         # trig and targ in crossing order, so a target beyond the window reads as a miss
         lower = vdd * h[f"slew_lower_threshold_pct_{direction}"] / 100
@@ -817,6 +824,65 @@ class TimingBench:
                 self.readback[name] = self.session.measure(
                     f"meas tran surge_{name} when v(out)={num(level)} {direction}=1", f"surge_{name}")
         return delay, slew
+
+    def turn_off(self, pin, side, edge, slew, step_factor=1.0):
+        """A disable edge's transition: the driver's turn-off, which no load sets.
+
+        Z is held at half VDD through the drive switch, and the transition is
+        the time for the driver's current into Z to fall from the upper to the
+        lower slew threshold of its value before the edge, over the derate.
+        Z's own slew under the disable resistor would be set by the resistor
+        and the load, and OpenSTA carries the largest transition of any arc
+        into Z onto every path through it. One run serves every load.
+        """
+        key = (pin, tuple(sorted(side.items())), edge, slew, step_factor)
+        if key in self.turn_offs:
+            return self.turn_offs[key]
+        h = self.header
+        vdd = self.vdd
+        ramp = full_ramp(slew, h, edge.input_edge)
+        start, end = (0.0, vdd) if edge.input_edge == "rise" else (vdd, 0.0)
+        lead = THREE_STATE_DELAY
+        commands = self._sides(pin, side) + self._source(pin, start, end, lead, ramp)
+        commands += self._output_setup(0.0, hold=(vdd / 2, 2.0))
+        driven_high = edge.output_edge == "fall"
+        step = self.step(FIRST_EDGE, step_factor)
+        window = lead + ramp + SETTLE
+        for _ in range(WINDOW_TRIES):
+            text = "\n".join(commands + [f"tran {num(step)} {num(window)} 0 {num(step)}"])
+            values = self.session.transient(
+                text + f"\nmeas tran surge_on find i(vdrive_rail) at={num(lead / 2)}"
+                "\nlet surge_last = i(vdrive_rail)[length(time)-1]", window, names=("surge_on", "surge_last"),
+                keep=True)
+            self.runs += 1
+            on, last = values["surge_on"], values["surge_last"]
+            # the driver pushes current into vdrive_rail when it holds Z high
+            if on == 0 or (on > 0) != driven_high:
+                self.session.checked("destroy all")
+                raise ArcFailed(f"{pin} {edge.input_edge} (three_state_disable): the driver's current into Z at "
+                                f"half VDD is {on:g} A before the edge")
+            lower = h[f"slew_lower_threshold_pct_{edge.output_edge}"] / 100
+            if abs(last) < lower * abs(on) / 2:
+                break
+            self.session.checked("destroy all")
+            window *= 2
+        else:
+            raise ArcFailed(f"{pin} {edge.input_edge} (three_state_disable): the driver has not turned off "
+                            f"within {window / 2 * 1e9:.2f} ns, slew {slew * 1e12:.1f} ps")
+        sense = "fall" if on > 0 else "rise"
+        crossings = {}
+        try:
+            for name in ("upper", "lower"):
+                level = on * h[f"slew_{name}_threshold_pct_{edge.output_edge}"] / 100
+                crossings[name] = self.session.measure(
+                    f"meas tran surge_{name} when i(vdrive_rail)={level!r} {sense}=1", f"surge_{name}")
+        finally:
+            self.session.checked("destroy all")
+        if None in crossings.values() or not crossings["lower"] > crossings["upper"]:
+            raise ArcFailed(f"{pin} {edge.input_edge} (three_state_disable): turn-off crossings {crossings}")
+        transition = (crossings["lower"] - crossings["upper"]) / h["slew_derate_from_library"]
+        self.turn_offs[key] = transition
+        return transition
 
     def drive_charge(self, side):
         """C_Z: charge over swing of a source driving the output through the drive switch."""
@@ -895,13 +961,29 @@ def expected(memory, slew, load):
     return guesses[0][0], max(guess[1] for guess in guesses), edge, longest
 
 
-def disabled_side(three_state, inputs):
-    """Input levels that turn a three-state driver off, the first in counting order."""
+def disabled_sides(three_state, inputs):
+    """Every input vector that turns a three-state driver off, in counting order."""
+    sides = []
     for levels in itertools.product((0, 1), repeat=len(inputs)):
         side = dict(zip(inputs, levels))
         if logic.evaluate(three_state, side):
-            return side
-    raise kit.KitError(f"no input vector disables {three_state.text!r}")
+            sides.append(side)
+    if not sides:
+        raise kit.KitError(f"no input vector disables {three_state.text!r}")
+    return sides
+
+
+def output_capacitance(bench, sides):
+    """C_Z: charge over swing with the driver off, the mean over every vector that turns it off.
+
+    It depends on the data input behind the driver (hd ebufn_2: 2.55 fF at A = 0,
+    3.08 fF at A = 1), and a Liberty pin has one capacitance.
+    """
+    charges = [bench.drive_charge(side) for side in sides]
+    result = {key: sum(charge[key] for charge in charges) / len(charges)
+              for key in ("rise_capacitance", "fall_capacitance", "capacitance")}
+    result["vectors"] = len(charges)
+    return result
 
 
 # Jobs
@@ -919,14 +1001,14 @@ def capacitance_job(study, folder, form, cell, facts, header):
     levels = run.pin_levels(library, cell, context["inputs"])
     off = None
     if facts.three_state:
-        off = disabled_side(logic.parse_function(facts.three_state), list(facts.inputs))
+        off = disabled_sides(logic.parse_function(facts.three_state), list(facts.inputs))
 
     def work(folder):
         pins = capacitance.measure(folder, context, context["vdd"], levels)
         output = None
         if off is not None:
             with TimingBench(folder, context, header, log_name="drive_charge.log") as bench:
-                output = bench.drive_charge(off)
+                output = output_capacitance(bench, off)
         return {"pins": pins, "output": output}
 
     job = {"levels": levels, "off": off, "bench": "lib"}
@@ -1129,10 +1211,15 @@ def cell_record(facts, pins, output_capacitance, arcs):
     return {"name": facts.name, "pins": entries, "arcs": arcs}
 
 
-def library_record(form, header, sources, cells, left_out):
+def three_state_name(name):
+    """The library that adds the left-out three-state cells to the main one."""
+    return f"{name}_three_state"
+
+
+def library_record(form, header, sources, cells, left_out, name=None):
     library = kit.form_info(form).library
     return {
-        "name": library_name(library),
+        "name": name or library_name(library),
         "kit_library": library,
         "form": form,
         "corner": CORNER,
@@ -1204,7 +1291,7 @@ def lib(forms, cells, build="build", workers=None, out=None, progress=None):
         netlist = kit.form_info(form).netlist
         sources = {"netlist": "$PDK_ROOT/" + str(netlist.relative_to(root)),
                    "netlist_sha256": study.netlist_shas[form], "models": study.model_shas}
-        records, set_aside, left_out = [], [], []
+        records, every, left_out = [], [], []
         for cell in cells:
             slot = (form, cell)
             if slot in failed:
@@ -1215,7 +1302,9 @@ def lib(forms, cells, build="build", workers=None, out=None, progress=None):
             result = arc_results[slot]
             record = cell_record(facts[slot], capacitances[slot]["pins"], capacitances[slot]["output"],
                                  result["arcs"])
-            (set_aside if cell in LEFT_OUT else records).append(record)
+            every.append(record)
+            if cell not in LEFT_OUT:
+                records.append(record)
             added_slews = sum(len(entry["slews"]) for entry in result["added"])
             added_loads = sum(len(entry["loads"]) for entry in result["added"])
             print(f"{form} {cell}: {result['simulated']} points simulated ({result['cached']} cached) at "
@@ -1224,17 +1313,19 @@ def lib(forms, cells, build="build", workers=None, out=None, progress=None):
                   f"over {len(result['added'])} tables)", file=out)
 
         name = library_name(library)
-        for target, cells_of, kind in ((folder, records, "main"), (folder / "left_out", set_aside, "left out")):
-            liberty = target / f"{name}.lib"
-            path = target / f"{name}.json"
-            if not cells_of and kind == "left out":
+        three_state = len(every) > len(records)
+        for target, cells_of, kind, file_name in ((folder, records, "main", name),
+                                                  (folder / "three_state", every, "three-state", three_state_name(name))):
+            liberty = target / f"{file_name}.lib"
+            path = target / f"{file_name}.json"
+            if kind == "three-state" and not three_state:
                 for stale in (liberty, path):
                     if stale.exists():
                         stale.unlink()
-                        print(f"removed the left-out file of an earlier run, {stale}", file=out)
+                        print(f"removed the three-state file of an earlier run, {stale}", file=out)
                 continue
             target.mkdir(parents=True, exist_ok=True)
-            record = library_record(form, headers[form], sources, cells_of, left_out)
+            record = library_record(form, headers[form], sources, cells_of, left_out, file_name)
             path.write_text(json.dumps(record, indent=1) + "\n")
             print(f"{form}: {len(cells_of)} of {len(cells)} cells in the {kind} record, {path}", file=out)
             if writer is not None:
@@ -1245,8 +1336,8 @@ def lib(forms, cells, build="build", workers=None, out=None, progress=None):
                 print(f"removed the Liberty of an earlier run, {liberty}", file=out)
         for cell in cells:
             if cell in LEFT_OUT and (form, cell) not in failed:
-                print(f"left out: {form} {cell}, in {folder / 'left_out' / (name + '.lib')}: {LEFT_OUT[cell]}",
-                      file=out)
+                print(f"left out: {form} {cell}, in {folder / 'three_state' / (three_state_name(name) + '.lib')} "
+                      f"only: {LEFT_OUT[cell]}", file=out)
 
     wall = time.monotonic() - clock
     wall, cpu, ratio = run.run_time(start, os.times(), wall)
@@ -1287,8 +1378,8 @@ def ebufn_point(folder, form, slew, total_capacitance, header=None):
     context = bench_context(form, "ebufn_2")
     job = next(job for job in facts.jobs if job.pin == "A")
     with TimingBench(folder, context, header, log_name="ebufn_point.log") as bench:
-        off = disabled_side(logic.parse_function(facts.three_state), list(facts.inputs))
-        c_z = bench.drive_charge(off)["capacitance"]
+        off = disabled_sides(logic.parse_function(facts.three_state), list(facts.inputs))
+        c_z = output_capacitance(bench, off)["capacitance"]
         external = total_capacitance - c_z
         if external <= 0:
             raise ArcFailed(f"total {total_capacitance * 1e15:.3f} fF is below C_Z {c_z * 1e15:.3f} fF")

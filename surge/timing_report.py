@@ -139,20 +139,27 @@ def reference_errors(path):
 
 # the kit's disable tables
 
-def disable_tables(group):
-    """Delay tables of every three_state_disable timing group of a cell group, by (related pin, table)."""
+def timing_tables(group, timing_types, names):
+    """Tables of the timing groups of a cell group, by (related pin, timing type, sense, table)."""
     tables = {}
     for pin in group.groups:
         if pin.group_name != "pin":
             continue
         for timing in pin.groups:
-            if timing.group_name != "timing" or liberty_read.plain(timing.get("timing_type")) != "three_state_disable":
+            kind = liberty_read.plain(timing.get("timing_type")) if timing.group_name == "timing" else None
+            if kind not in timing_types:
                 continue
             related = liberty_read.plain(timing.get("related_pin"))
+            sense = liberty_read.plain(timing.get("timing_sense"))
             for table in timing.groups:
-                if table.group_name in ("cell_rise", "cell_fall"):
-                    tables[(related, table.group_name)] = table
+                if table.group_name in names:
+                    tables[(related, kind, sense, table.group_name)] = table
     return tables
+
+
+def disable_tables(group):
+    """Delay tables of every three_state_disable timing group of a cell group."""
+    return timing_tables(group, ("three_state_disable",), ("cell_rise", "cell_fall"))
 
 
 def table_points(table, where):
@@ -168,18 +175,17 @@ def table_points(table, where):
     return [(first[i], second[j], float(values[i][j])) for i in range(len(first)) for j in range(len(second))]
 
 
-def disable_errors(own_group, kit_group, where):
-    """Error in % of our disable delays against the kit's at the kit's own index points.
+def table_errors(own, theirs, where):
+    """Error in % of our tables against the kit's at the kit's own index points.
 
     Our index points are the kit's with points added, so every kit point is
     also one of ours, and a kit point that we lack fails.
     """
-    own, theirs = disable_tables(own_group), disable_tables(kit_group)
     if not theirs:
-        raise ReportError(f"{where}: the kit has no three_state_disable delay table")
+        raise ReportError(f"{where}: the kit has no such table")
     missing = sorted(set(theirs) - set(own))
     if missing:
-        raise ReportError(f"{where}: we have no disable table for {missing}")
+        raise ReportError(f"{where}: we have no table for {missing}")
     errors = []
     for key, table in sorted(theirs.items()):
         ours = {(round(x, 9), round(y, 9)): value for x, y, value in table_points(own[key], f"{where} own {key}")}
@@ -189,6 +195,22 @@ def disable_errors(own_group, kit_group, where):
                 raise ReportError(f"{where} {key}: no entry of ours at the kit's point ({x:g} ns, {y:g} pF)")
             errors.append(relative_pct(mine, value, f"{where} {key} at ({x:g}, {y:g})"))
     return errors
+
+
+def disable_errors(own_group, kit_group, where):
+    """Our disable delays against the kit's."""
+    return table_errors(disable_tables(own_group), disable_tables(kit_group), f"{where} three_state_disable")
+
+
+def driven_errors(own_group, kit_group, where):
+    """Our delay and slew tables of the arcs that drive the output, against the kit's.
+
+    The kit's disable transitions are scalar zeros, so a disable arc is left
+    to disable_errors.
+    """
+    kinds = ("combinational", "three_state_enable")
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    return table_errors(timing_tables(own_group, kinds, names), timing_tables(kit_group, kinds, names), where)
 
 
 # our own checks
@@ -248,7 +270,7 @@ def timing_rows_passed(report, cell, where):
 
 
 def record_stand_in(signoff, checks, config, cell):
-    """The stand-in record three_state_CONFIG: the cell's timing rows, run on its left-out library, all passed."""
+    """The stand-in record three_state_CONFIG: the cell's timing rows, run on the three-state library, all passed."""
     from surge import verdict
 
     folder = Path(signoff) / config
@@ -287,13 +309,19 @@ def library_errors(signoff, config, cells, checks, library):
     return sections
 
 
-def disable_section(left_out, kit_library, cell):
-    """Our disable delays against the kit's, for the three-state cell."""
+def three_state_sections(path, kit_library, cell):
+    """The three-state cell's tables against the kit's: the driven arcs, and the disable delays."""
     from surge.liberty_read import source
 
-    ours = source(Path(left_out)).cell(kit.cell_name(kit_library, cell))
+    ours = source(Path(path)).cell(kit.cell_name(kit_library, cell))
     theirs = liberty_read.cell_group(kit_library, cell)
-    return disable_errors(ours, theirs, f"{kit_library} {cell}")
+    where = f"{kit_library} {cell}"
+    return {
+        f"{cell} combinational and enable tables, ours against the kit's (%)": (
+            driven_errors(ours, theirs, where), ERROR_EDGES, "%"),
+        f"{cell} three_state_disable delays, ours against the kit's (%)": (
+            disable_errors(ours, theirs, where), ERROR_EDGES, "%"),
+    }
 
 
 def render(sections):
@@ -311,7 +339,7 @@ def main(argv=None):
     parser.add_argument("--checks", default="build/checks")
     parser.add_argument("--configs", default="hd,hdll")
     parser.add_argument("--cells", default=",".join(kit.TIMING_CELLS))
-    parser.add_argument("--left-out", default="build/lib/tt/left_out")
+    parser.add_argument("--three-state", default="build/lib/tt/three_state")
     parser.add_argument("--run", default=None, help="the run that made the figures, for the written report")
     parser.add_argument("--out", default=None, help="also write the report here")
     arguments = parser.parse_args(argv)
@@ -328,9 +356,12 @@ def main(argv=None):
             kit_library = libraries[config]
             name = library_name(kit_library)
             sections = library_errors(arguments.signoff, config, cells, arguments.checks, name)
+            if left_out_cells():
+                sections["timed paths, three-state library, OpenSTA against ngspice (%)"] = (
+                    path_errors(Path(arguments.checks) / f"paths_{name}_three_state.json"), ERROR_EDGES, "%")
             for cell in left_out_cells():
-                sections[f"{cell} three_state_disable, ours against the kit's (%)"] = (
-                    disable_section(Path(arguments.left_out) / f"{name}.lib", kit_library, cell), ERROR_EDGES, "%")
+                sections.update(three_state_sections(
+                    Path(arguments.three_state) / f"{name}_three_state.lib", kit_library, cell))
                 if not record_stand_in(arguments.signoff, arguments.checks, config, cell):
                     failed.append(f"stand-in three_state_{config}: the timing rows of {cell} did not all pass")
             lines.append(f"{name}")

@@ -444,20 +444,21 @@ def library_cells(path):
     return [cell["name"] for cell in json.loads(path.read_text())["cells"]]
 
 
-def test_left_out_cell_goes_to_its_own_library(tmp_path, monkeypatch, capsys):
+def test_left_out_cell_goes_to_the_three_state_library_only(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(timing, "capacitance_job", stand_in_capacitance)
     monkeypatch.setattr(timing, "arc_job", stand_in_arcs(None))
-    status = timing.lib(["hd"], ["inv_1", "ebufn_2"], build=tmp_path, workers=2)
+    status = timing.lib(["hd"], ["ebufn_2", "inv_1"], build=tmp_path, workers=2)
     assert status == 0
     folder = tmp_path / "lib" / "tt"
     name = "surge_sky130_fd_sc_hd__tt_025C_1v80"
     assert library_cells(folder / f"{name}.json") == ["sky130_fd_sc_hd__inv_1"]
-    assert library_cells(folder / "left_out" / f"{name}.json") == ["sky130_fd_sc_hd__ebufn_2"]
+    assert library_cells(folder / "three_state" / f"{name}_three_state.json") == [
+        "sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__inv_1"]
     main = (folder / f"{name}.lib").read_text()
-    aside = (folder / "left_out" / f"{name}.lib").read_text()
-    assert "ebufn_2" not in main and "inv_1" not in aside
-    assert f'library ("{name}")' in aside
-    assert aside[:aside.index("*/")] == main[:main.index("*/")]
+    whole = (folder / "three_state" / f"{name}_three_state.lib").read_text()
+    assert "ebufn_2" not in main and "inv_1" in whole and "ebufn_2" in whole
+    assert f'library ("{name}_three_state")' in whole
+    assert whole[:whole.index("*/")] == main[:main.index("*/")]
     assert "left out: hd ebufn_2" in capsys.readouterr().out and "C_Z" in timing.LEFT_OUT["ebufn_2"]
 
 
@@ -465,12 +466,12 @@ def test_left_out_cell_that_fails_is_in_neither_library(tmp_path, monkeypatch, c
     import json
     monkeypatch.setattr(timing, "capacitance_job", stand_in_capacitance)
     monkeypatch.setattr(timing, "arc_job", stand_in_arcs("ebufn_2"))
-    folder = tmp_path / "lib" / "tt" / "left_out"
+    folder = tmp_path / "lib" / "tt" / "three_state"
     folder.mkdir(parents=True)
-    (folder / "surge_sky130_fd_sc_hd__tt_025C_1v80.lib").write_text("earlier run")
+    (folder / "surge_sky130_fd_sc_hd__tt_025C_1v80_three_state.lib").write_text("earlier run")
     status = timing.lib(["hd"], ["inv_1", "ebufn_2"], build=tmp_path, workers=2)
     assert status == 1
-    assert not (folder / "surge_sky130_fd_sc_hd__tt_025C_1v80.lib").exists()
+    assert not (folder / "surge_sky130_fd_sc_hd__tt_025C_1v80_three_state.lib").exists()
     record = json.loads((tmp_path / "lib" / "tt" / "surge_sky130_fd_sc_hd__tt_025C_1v80.json").read_text())
     assert [cell["name"] for cell in record["cells"]] == ["sky130_fd_sc_hd__inv_1"]
     assert record["left_out"][0]["name"] == "sky130_fd_sc_hd__ebufn_2"

@@ -192,5 +192,10 @@ def test_no_disable_table_of_ours_fails(tmp_path):
     text = (CASES / "own_disable.lib").read_text().replace("three_state_disable", "three_state_enable")
     path = tmp_path / "own.lib"
     path.write_text(text)
-    with pytest.raises(ReportError, match="no disable table"):
+    with pytest.raises(ReportError, match="we have no table"):
         timing_report.disable_errors(cell_of(path), cell_of(CASES / "kit_disable.lib"), "t")
+
+
+def test_driven_tables_leave_the_disable_arc_out():
+    errors = timing_report.driven_errors(cell_of(CASES / "kit_disable.lib"), cell_of(CASES / "kit_disable.lib"), "t")
+    assert errors == [0.0] * 4

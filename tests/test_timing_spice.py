@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from surge import timing
+from surge import kit, timing
+from surge.spice import Session, num
 
 INPUT_RISE = timing.Edge("combinational", "negative_unate", "rise", "fall")
 INPUT_FALL = timing.Edge("combinational", "negative_unate", "fall", "rise")
@@ -97,19 +98,39 @@ def test_ebufn_point_places_index_less_c_z(tmp_path):
         timing.ebufn_point(tmp_path / "light", "hd", 100e-12, 1e-15)
 
 
-def test_disable_transition_follows_the_resistor(tmp_path):
-    # Z released from a rail through R alone crosses 80 % and 20 % of VDD ln(4) RC apart
+def turn_off_by_hand(folder, slew, a_level):
+    """A second simulation of the turn-off: its own deck, Z on an ideal half-VDD source."""
+    header = timing.library_header("sky130_fd_sc_hd")
+    ramp = slew * header["slew_derate_from_library"] * 100 / 60
+    lines = ["* turn-off of ebufn_2 by hand", *kit.model_section("tt"), ".temp 25",
+             kit.cell_netlist("hd", "ebufn_2"), "vdd vdd 0 1.8", f"va a 0 {1.8 * a_level}",
+             f"vte te_b 0 pwl(0 0 20p 0 {num(20e-12 + ramp)} 1.8 1 1.8)", "vz z 0 0.9",
+             "x1 a te_b 0 0 vdd vdd z sky130_fd_sc_hd__ebufn_2", ".end", ""]
+    with Session(folder, "\n".join(lines)) as session:
+        session.checked(f"tran 0.05p {num(20e-12 + ramp + 300e-12)}")
+        on = session.values("let i_on = i(vz)[0]\nprint i_on", ["i_on"])["i_on"]
+        sense = "fall" if on > 0 else "rise"
+        upper = session.measure(f"meas tran t_upper when i(vz)={0.8 * on!r} {sense}=1", "t_upper")
+        lower = session.measure(f"meas tran t_lower when i(vz)={0.2 * on!r} {sense}=1", "t_lower")
+    return lower - upper
+
+
+def test_disable_transition_is_the_drivers_turn_off(tmp_path):
+    # the driver's current into Z at half VDD falls from 80 % to 20 %, whatever the load
     facts = timing.cell_facts("sky130_fd_sc_hd", "ebufn_2")
     job = next(job for job in facts.jobs if job.label == "TE_B_positive_unate")
     header = timing.library_header("sky130_fd_sc_hd")
-    external = 10e-15
     with timing.TimingBench(tmp_path / "disable", timing.bench_context("hd", "ebufn_2"), header) as cell:
-        c_z = cell.drive_charge(timing.disabled_side(timing.logic.parse_function(facts.three_state),
-                                                     list(facts.inputs)))["capacitance"]
         for side, edge in job.entries:
-            delay, transition = cell.point("TE_B", dict(side), edge, 100e-12, external)
-            assert transition == pytest.approx(math.log(4) * timing.DISABLE_OHM * (external + c_z), rel=0.05)
-            assert 0 < delay < transition
+            light = cell.point("TE_B", dict(side), edge, 100e-12, 10e-15)
+            heavy = cell.point("TE_B", dict(side), edge, 100e-12, 100e-15)
+            assert light[1] == heavy[1]
+            assert heavy[0] > light[0] > 0
+            # Z was low for cell_rise and high for cell_fall, so A is 0 and 1
+            level = 0 if edge.output_edge == "rise" else 1
+            assert dict(side)["A"] == level
+            assert light[1] == pytest.approx(turn_off_by_hand(tmp_path / f"hand_{level}", 100e-12, level), rel=0.03)
+            assert 2e-12 < light[1] < 100e-12
 
 
 def test_guess_reads_the_next_rows_along_the_load():
@@ -138,3 +159,27 @@ def test_guess_without_a_row_takes_the_nearest_point():
     memory = {(10e-12, 1e-15): (1e-11, 10e-12, 5e-12)}
     assert timing.expected(memory, 20e-12, 2e-15) == (1e-11, 10e-12, 5e-12, 15e-12)
     assert timing.expected({}, 20e-12, 2e-15) is None
+
+
+def capacitance_by_ac(folder, a_level):
+    """A second simulation of C_Z: small-signal at half VDD, from its own deck."""
+    lines = ["* C_Z of ebufn_2 by hand", *kit.model_section("tt"), ".temp 25",
+             kit.cell_netlist("hd", "ebufn_2"), "vdd vdd 0 1.8", f"va a 0 {1.8 * a_level}", "vte te_b 0 1.8",
+             "vz z 0 dc 0.9 ac 1", "x1 a te_b 0 0 vdd vdd z sky130_fd_sc_hd__ebufn_2", ".end", ""]
+    with Session(folder, "\n".join(lines)) as session:
+        session.checked("ac lin 1 1e8 1e8")
+        return session.values("let c_ac = -imag(i(vz))/(2*pi*1e8)\nprint c_ac", ["c_ac"])["c_ac"]
+
+
+def test_c_z_against_a_small_signal_simulation(tmp_path):
+    # charge over swing averages the junctions over the whole swing and AC takes them at half VDD,
+    # so the two differ by about 15 %, and a factor of 2 or a driver left on stands far outside
+    facts = timing.cell_facts("sky130_fd_sc_hd", "ebufn_2")
+    sides = timing.disabled_sides(timing.logic.parse_function(facts.three_state), list(facts.inputs))
+    assert sides == [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]
+    header = timing.library_header("sky130_fd_sc_hd")
+    with timing.TimingBench(tmp_path / "c_z", timing.bench_context("hd", "ebufn_2"), header) as cell:
+        c_z = timing.output_capacitance(cell, sides)
+    by_ac = [capacitance_by_ac(tmp_path / f"ac_{level}", level) for level in (0, 1)]
+    assert c_z["vectors"] == 2
+    assert c_z["capacitance"] == pytest.approx(sum(by_ac) / 2, rel=0.25)
