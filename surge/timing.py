@@ -748,6 +748,13 @@ class TimingBench:
         for _ in range(STEP_TRIES):
             delay, edge_time, window = self._run(commands, edge, trigger, vdd, out_start, measures, readback,
                                                  step, window, slew, load, pin)
+            if disabling:
+                # A slow ramp can turn the driver off before TE_B reaches its threshold, so a
+                # disable delay may be negative. Its step follows the time from the ramp's start.
+                edge_time = delay + crossing - lead
+                if not edge_time > 0:
+                    raise ArcFailed(f"{pin} {edge.input_edge} (three_state_disable): Z moved before the ramp, "
+                                    f"slew {slew * 1e12:.1f} ps, load {load * 1e15:.2f} fF")
             needed = self.step(DISABLE_EDGE_SHARE * edge_time if disabling else edge_time, step_factor)
             if step <= STEP_SLACK * needed:
                 memory[(slew, load)] = (ramp, delay, edge_time)
@@ -804,9 +811,8 @@ class TimingBench:
         if delay is None:
             return None
         if edge.timing_type == "three_state_disable":
-            # Z's own slew under the resistor is not the table's transition (see turn_off),
-            # so the delay alone sets the step
-            return delay, delay
+            # Z's own slew under the resistor is not the table's transition (see turn_off)
+            return delay, None
 
         # trig and targ in crossing order, so a target beyond the window reads as a miss
         lower = vdd * h[f"slew_lower_threshold_pct_{direction}"] / 100

@@ -117,17 +117,33 @@ never pass for a curve that does not sensitise.
 
 `surge lib` writes one timing Liberty per kit at tt,
 `build/lib/tt/surge_<kit library>__tt_025C_1v80.lib`, from the hd SPICE
-netlist and the hdll CDL. It runs one job per related pin and timing sense,
-each in one ngspice process. A job holds every side vector of that sense,
-and at each point of a table it simulates all of them and keeps the one
-with the largest delay, together with its transition. The tables start from
-the shipped grid (indices only). Each interval is then probed at a third of
-its ln slew span and two thirds of its ln load span, and a midpoint is added
-where bilinear interpolation misses the probe by more than 0.6 of the bar
-(5 % or 2 ps). We stay off the interval centres because the unseen-point
-bench checks exactly those. To pick the axis, the slew midpoint is simulated
-on both load edges of a missed interval, and these points lie on grid loads,
-so they are never a centre either.
+netlist and the hdll CDL, with twelve cells: the six study cells and inv_1,
+inv_2, inv_4, buf_1, nand2_1 and nor2_1. Operating conditions, thresholds and
+slew derating come from each shipped header, and each cell's area from the
+kit's LEF. No value of a shipped table is read, only its indices.
+
+| Quantity | Definition |
+|---|---|
+| input ramp | straight, its full swing lasting index_1 × derate × 100 / (upper − lower slew threshold) |
+| cell_rise, cell_fall | input threshold to output threshold (50 % and 50 %) |
+| rise_transition, fall_transition | time between the slew thresholds (20 % and 80 %), over slew_derate_from_library (1.0 hd, 0.75 hdll) |
+| index_2 | total output net capacitance; a three-state Z gets an external capacitor of index − C_Z, because OpenSTA adds C_Z to the net |
+| pin capacitance | charge over swing, rise and fall separately, side inputs sensitising the pin |
+| C_Z | charge over swing of a source on Z with the driver off, the mean over every input vector that turns it off |
+
+It runs one job per related pin and timing sense, each in one ngspice
+process. A job holds every side vector of that sense, and at each point of a
+table it simulates all of them and keeps the one with the largest delay,
+together with its transition, because the tables carry no `when`. A pin
+that drives the output in both senses (xor2_1 A and B, mux2i_1 S) gets one
+positive_unate and one negative_unate group. The tables start from the
+shipped grid. Each interval is then probed at a third of its ln slew span
+and two thirds of its ln load span, and a midpoint is added where bilinear
+interpolation misses the probe by more than 0.6 of the bar (5 % or 2 ps).
+We stay off the interval centres because the unseen-point bench checks
+exactly those. To pick the axis, the slew midpoint is simulated on both load
+edges of a missed interval, and these points lie on grid loads, so they are
+never a centre either.
 
 The largest time step is 1/25 of the output's 20-80 % time, guessed from the
 points already measured along the load in the neighbouring slew rows. The
@@ -140,17 +156,32 @@ slew threshold. At the corners of the hd inv_1 grid a ten times finer step
 moved no delay or transition by more than 0.33 ps, 0.08 %
 (`tests/cases/timing_step/step_check.py`).
 
-A three_state_disable arc is measured with a 100 kΩ resistor from Z to the
-rail opposite its driven level. Its delay runs from TE_B's input threshold
-to Z moving 10 % of the swing from its driven level, and its rise_transition
-(Z was low) and fall_transition (Z was high) are the time between Z
-crossing the slew thresholds, divided by slew_derate_from_library. The
-written header comment states both. ebufn_2 goes to a library of its own,
-`build/lib/tt/left_out/`, with the same name and header, because signoff's
-arcs check places each index of a three-state output as the external
-capacitor while our Z tables follow OpenSTA, which adds C_Z to the net. A
-cell whose measurement fails is in neither file, is listed under `left_out`
-in the JSON record with its error, and `surge lib` exits 1.
+ebufn_2 has its A to Z arc and the TE_B to Z three_state_enable and
+three_state_disable arcs. An enabling edge starts Z at the rail opposite its
+final level through a switch that opens before the edge. A disable delay is
+measured with a 100 kΩ resistor from Z to the rail opposite its driven level,
+from TE_B's input threshold to Z moving 10 % of the swing from its driven
+level. A disable transition is the driver's turn-off: with Z held at half
+VDD, the time for the driver's current into Z to fall between the slew
+thresholds of its value before the edge, over the derate. Z's own slew under
+the resistor is set by the resistor and the load, and OpenSTA carries the
+largest transition of any arc into Z onto every path through it. The header
+comment states both definitions.
+
+signoff's arcs check places each index of a three-state output on Z as the
+external capacitor, so it reads our Z tables 13.5 % to 28.1 % fast in delay
+(`tests/cases/three_state_trial/`). ebufn_2 is therefore left out of the
+library that signoff reads, and `surge lib` also writes the three-state
+library, `build/lib/tt/three_state/surge_<kit library>__tt_025C_1v80_three_state.lib`,
+which holds all twelve cells. OpenSTA and Yosys read it and the timed-path
+check maps the adder with it, and the bench `timing_ebufn_2` times ebufn_2
+in it. A cell whose measurement fails is in neither file, is listed under
+`left_out` in the JSON record with its error, and `surge lib` exits 1.
+
+The committed `lib/tt/` holds copies of the four libraries, which signoff's
+[[rebuilt]] check compares with each fresh build. After a change that moves
+them, copy `build/lib/tt/*.lib` and `build/lib/tt/three_state/*.lib` over
+them.
 
 ## Sign-off
 
