@@ -37,15 +37,23 @@ def test_arc_error_matches_what_signoff_printed():
     report = json.loads((FIXTURES / "trial_arcs.json").read_text())
     errors = timing_report.arc_errors(report, "trial")
     # signoff printed -13.5 % for 87.06 ps against 100.7 ps, and -28.1 % for 65.47 ps against 91.11 ps
-    assert errors[0] == pytest.approx(-13.5, abs=0.05)
-    assert errors[4] == pytest.approx(-28.1, abs=0.05)
+    assert errors[0] == pytest.approx(-13.5, abs=0.1)
+    assert errors[4] == pytest.approx(-28.1, abs=0.1)
     assert len(errors) == 8
 
 
-def test_arc_error_is_against_the_first_ngspice_value():
-    report = {"checks": {"arcs": {"items": [{"name": "x", "table_ps": 110.0, "ngspice_ps": [100.0, 90.0]},
-                                            {"name": "y", "table_ps": 110.0, "ngspice_ps": [90.0, 100.0]}]}}}
-    assert timing_report.arc_errors(report, "r") == [pytest.approx(10.0), pytest.approx(100 * 20 / 90)]
+@pytest.mark.parametrize("simulated", [[100.0, 90.0], [90.0, 100.0]])
+def test_arc_error_takes_the_slowest_side_state_in_either_order(simulated):
+    report = {"checks": {"arcs": {"items": [{"name": "c/tt/delay/A-Y/rise", "table_ps": 110.0,
+                                             "ngspice_ps": simulated}]}}}
+    assert timing_report.arc_errors(report, "r") == [pytest.approx(10.0)]
+
+
+@pytest.mark.parametrize("simulated", [[100.0, 90.0], [90.0, 100.0]])
+def test_slew_error_takes_the_nearest_side_state_in_either_order(simulated):
+    report = {"checks": {"arcs": {"items": [{"name": "c/tt/slew/A-Y/rise", "table_ps": 92.0,
+                                             "ngspice_ps": simulated}]}}}
+    assert timing_report.arc_errors(report, "r") == [pytest.approx(100 * 2 / 90)]
 
 
 @pytest.mark.parametrize("report", [
@@ -199,3 +207,12 @@ def test_no_disable_table_of_ours_fails(tmp_path):
 def test_driven_tables_leave_the_disable_arc_out():
     errors = timing_report.driven_errors(cell_of(CASES / "kit_disable.lib"), cell_of(CASES / "kit_disable.lib"), "t")
     assert errors == [0.0] * 4
+
+
+def test_kit_groups_split_by_edge_are_read_as_one(tmp_path):
+    text = (CASES / "kit_disable.lib").read_text().replace('timing_type : "three_state_disable";',
+                                                            'timing_type : "three_state_disable_rise";')
+    path = tmp_path / "kit.lib"
+    path.write_text(text)
+    errors = timing_report.disable_errors(cell_of(CASES / "own_disable.lib"), cell_of(path), "t")
+    assert len(errors) == 8

@@ -1,0 +1,6 @@
+include = ["signoff/hdll.limits.toml"]
+[[corner]]
+name = "tt"
+lib = ["build/lib/tt/three_state/surge_sky130_fd_sc_hdll__tt_025C_1v80_three_state.lib"]
+[library]
+cells = ["sky130_fd_sc_hdll__ebufn_2"]

@@ -300,6 +300,19 @@ failed tool or transient and any line of the report or netlist that it does
 not read exit 2. `tests/cases/paths/hand.lib` is a five-cell library with
 made-up tables, used by `tests/test_paths.py`.
 
+## Timing histograms
+
+`python -m surge.timing_report` runs in CI after signoff and the timed-path
+check, and prints an error histogram of every timing check of both
+libraries: signoff's arcs items (a delay against the slowest side state, a
+slew against the nearest one) and its comparison with the kit's tables
+(`models/reference.tt.csv`), the unseen-point benches (error over the bar),
+the timed paths of both libraries of each form, and ebufn_2's tables against
+the kit's, the disable delays apart. It fails on a missing or garbled input.
+It also writes the stand-in record `three_state_<form>`, which passes when
+signoff judged all three timing rows of ebufn_2 and each passed. With
+`--out doc/timing_errors.rst --run "..."` it writes the committed report.
+
 ## CI time
 
 A whole `.ci/run` on a clean clone of commit 36de872 with an empty HOME,

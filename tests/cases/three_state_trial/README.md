@@ -16,3 +16,12 @@ capacitance (the index includes C_Z, which OpenSTA adds to the net).
 Each deck includes `ebufn_2.sp`, the subckt cut from the kit's hd SPICE
 netlist, which is not kept here. C_Z came out 2.549 fF (rise) and 2.548 fF
 (fall) at A = 0, and 3.175 fF and 2.984 fF at A = 1. The trial used 2.81 fF.
+
+The same check was run on the three-state libraries that `surge lib`
+writes, each with a configuration that lists ebufn_2 alone
+(`product_trial_hd.toml`, `product_trial_hdll.toml`, run with
+`--only arcs -v` on the libraries that `surge lib --jobs 8` wrote from the
+code of commit 5b1298e). `product_arcs_hd.txt` and `product_arcs_hdll.txt` hold
+what signoff printed, passed items left out. signoff puts the index on Z,
+so it reads our tables 5.2 % to 10.7 % (hd) and 5.7 % to 17.3 % (hdll) fast
+in delay, and 5.3 % to 32.0 % and 7.4 % to 48.1 % fast in slew.
