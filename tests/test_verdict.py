@@ -349,12 +349,13 @@ def test_no_configuration_is_refused(tmp_path):
 MAKE = shutil.which("make")
 SYSTEM_PATH = "/usr/bin:/bin"
 TARGETS = ["setup", "run", "test", "signoff", "verdict", "pending", "check"]
+TOOLS = ["ngspice", "signoff", "sta", "yosys", "yosys-abc"]
 
 
 def make_copy(tmp_path, tools, venv=True):
     """The Makefile in a folder of its own, with stub tools and, if asked, a venv that is up to date."""
     assert MAKE, "make is not on PATH"
-    for tool in ("ngspice", "signoff"):
+    for tool in TOOLS:
         assert shutil.which(tool, path=SYSTEM_PATH) is None, f"{tool} is in {SYSTEM_PATH}, so it can't be hidden"
     folder = tmp_path / "repo"
     folder.mkdir()
@@ -380,28 +381,24 @@ def make(folder, env, *arguments):
                           capture_output=True, text=True)
 
 
-def test_setup_with_both_tools_and_a_venv_does_nothing(tmp_path):
-    folder, env = make_copy(tmp_path, ["ngspice", "signoff"])
+def test_setup_with_every_tool_and_a_venv_does_nothing(tmp_path):
+    folder, env = make_copy(tmp_path, TOOLS)
     result = make(folder, env, "setup")
     assert result.returncode == 0, result.stderr
     assert result.stdout == ""
 
 
 @pytest.mark.parametrize("target", TARGETS)
-def test_every_target_stops_without_ngspice(tmp_path, target):
-    folder, env = make_copy(tmp_path, ["signoff"])
+@pytest.mark.parametrize("missing, message", [
+    ("ngspice", "ngspice is not on PATH"), ("signoff", "signoff is not on PATH"),
+    ("sta", "OpenSTA (sta) is not on PATH"), ("yosys", "yosys is not on PATH"),
+    ("yosys-abc", "yosys-abc is not on PATH"),
+])
+def test_every_target_stops_without_each_tool(tmp_path, target, missing, message):
+    folder, env = make_copy(tmp_path, [tool for tool in TOOLS if tool != missing])
     result = make(folder, env, target)
     assert result.returncode != 0
-    assert "error: ngspice is not on PATH" in result.stderr
-    assert result.stdout == ""
-
-
-@pytest.mark.parametrize("target", TARGETS)
-def test_every_target_stops_without_signoff(tmp_path, target):
-    folder, env = make_copy(tmp_path, ["ngspice"])
-    result = make(folder, env, target)
-    assert result.returncode != 0
-    assert "error: signoff is not on PATH" in result.stderr
+    assert f"error: {message}" in result.stderr
     assert result.stdout == ""
 
 
@@ -414,7 +411,7 @@ def test_no_venv_is_made_without_the_tools(tmp_path):
 
 
 def test_each_make_invocation_has_its_own_run_identifier(tmp_path):
-    folder, env = make_copy(tmp_path, ["ngspice", "signoff"])
+    folder, env = make_copy(tmp_path, TOOLS)
     env[verdict.RUN_VARIABLE] = "stale"
     show = "show: ; @echo \"$$SURGE_RUN\""
     first = make(folder, env, "--eval", show, "show").stdout.strip()
