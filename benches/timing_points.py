@@ -874,24 +874,27 @@ class CellBench:
         self.session.checked(f"alter @vin_{pin.lower()}[pulse] = [ {value} {value} 0 1p 1p 1 2 ]")
         self.levels[pin] = ("dc", level)
 
+    def drive(self, pin, case, slew):
+        """Side inputs at the case's levels (others low) and a straight ramp on the pin; gives its edge and ramp."""
+        for name, level in case.side.items():
+            self.set_level(name, level)
+        for name in self.library.inputs:
+            if name != pin and name not in case.side:
+                self.set_level(name, 0)
+        edge = "rise" if case.pin_edge == "rise" else "fall"
+        ramp = ramp_time(self.library, slew, edge)
+        start, end = (0.0, self.vdd) if edge == "rise" else (self.vdd, 0.0)
+        self.session.checked(f"alter @vin_{pin.lower()}[pulse] = [ {num(start)} {num(end)} {num(LEAD)} "
+                             f"{num(ramp)} {num(ramp)} 1 2 ]")
+        self.levels[pin] = ("ramp",)
+        return edge, ramp
+
     def measure(self, group, case, slew, load, expected, guess=None):
         """Delay and output transition (None for a disable arc) of one side vector at one point."""
         library, vdd = self.library, self.vdd
         pin = group.related_pin
         disable = group.timing_type == "three_state_disable"
-        for name, level in case.side.items():
-            self.set_level(name, level)
-        for name in library.inputs:
-            if name != pin and name not in case.side:
-                self.set_level(name, 0)
-
-        rising = case.pin_edge == "rise"
-        edge = "rise" if rising else "fall"
-        ramp = ramp_time(library, slew, edge)
-        start, end = (0.0, vdd) if rising else (vdd, 0.0)
-        self.session.checked(f"alter @vin_{pin.lower()}[pulse] = [ {num(start)} {num(end)} {num(LEAD)} "
-                             f"{num(ramp)} {num(ramp)} 1 2 ]")
-        self.levels[pin] = ("ramp",)
+        edge, ramp = self.drive(pin, case, slew)
         self.session.checked(f"alter cload = {num(load - library.output_capacitance)}")
         if disable:
             self.session.checked(f"alter vpull dc = {num(vdd * (1 - case.start))}")
@@ -921,20 +924,8 @@ class CellBench:
     def turn_off(self, group, case, slew):
         """A disable arc's transition: the driver's current into Z, held at half VDD, falling between the
         slew thresholds of its on value, over the derate."""
-        library, vdd = self.library, self.vdd
-        pin = group.related_pin
-        for name, level in case.side.items():
-            self.set_level(name, level)
-        for name in library.inputs:
-            if name != pin and name not in case.side:
-                self.set_level(name, 0)
-        rising = case.pin_edge == "rise"
-        edge = "rise" if rising else "fall"
-        ramp = ramp_time(library, slew, edge)
-        start, end = (0.0, vdd) if rising else (vdd, 0.0)
-        self.session.checked(f"alter @vin_{pin.lower()}[pulse] = [ {num(start)} {num(end)} {num(LEAD)} "
-                             f"{num(ramp)} {num(ramp)} 1 2 ]")
-        self.levels[pin] = ("ramp",)
+        library = self.library
+        _, ramp = self.drive(group.related_pin, case, slew)
         step = self.step(min(ramp, FIRST_WINDOW))
         window = LEAD + ramp + FIRST_WINDOW
         for _ in range(WINDOW_TRIES):

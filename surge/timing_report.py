@@ -123,8 +123,7 @@ def arc_errors(report, where):
     return errors
 
 
-def reference_errors(path):
-    """Error in % of every entry of signoff's comparison with the kit's tables."""
+def csv_rows(path):
     try:
         with open(path, newline="") as stream:
             rows = list(csv.DictReader(stream))
@@ -132,6 +131,12 @@ def reference_errors(path):
         raise ReportError(f"cannot read {path}: {error.strerror}") from None
     if not rows:
         raise ReportError(f"{path} holds no entries")
+    return rows
+
+
+def reference_errors(path):
+    """Error in % of every entry of signoff's comparison with the kit's tables."""
+    rows = csv_rows(path)
     errors = []
     for number_, row in enumerate(rows, start=2):
         where = f"{path} line {number_}"
@@ -226,13 +231,7 @@ def driven_errors(own_group, kit_group, where):
 
 def bench_ratios(path):
     """Error ratio of every point that the unseen-point bench compared."""
-    try:
-        with open(path, newline="") as stream:
-            rows = list(csv.DictReader(stream))
-    except OSError as error:
-        raise ReportError(f"cannot read {path}: {error.strerror}") from None
-    if not rows:
-        raise ReportError(f"{path} holds no points")
+    rows = csv_rows(path)
     ratios = []
     for number_, row in enumerate(rows, start=2):
         where = f"{path} line {number_}"
