@@ -11,6 +11,7 @@ from pathlib import Path
 from surge import kit, liberty_read
 
 CORNER = "tt"
+LIBRARIES = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
 
 # bin edges, in per cent of the reference value
 ERROR_EDGES = (-25.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 25.0)
@@ -332,6 +333,41 @@ def three_state_sections(path, kit_library, cell):
     }
 
 
+def figure(report, name, where):
+    figures = report.get("figures") if isinstance(report, dict) else None
+    if not isinstance(figures, dict) or name not in figures:
+        raise ReportError(f"{where} has no figure {name}")
+    return number(figures[name], f"{where} {name}")
+
+
+def summary_rows(signoff, checks, config, cells, name):
+    """One row a cell: its unseen points, their worst ratio and signoff's arcs items, and the kit median."""
+    path = Path(signoff) / config / "report.json"
+    report = read_json(path, "report")
+    arcs = report.get("checks", {}).get("arcs", {}).get("items", [])
+    rows = []
+    for cell in cells:
+        prefix = f"{kit.cell_name(LIBRARIES[config], cell)}/"
+        items = [item for item in arcs if isinstance(item, dict) and str(item.get("name", "")).startswith(prefix)]
+        passed = sum(item.get("status") == "pass" for item in items)
+        rows.append((cell, int(figure(report, f"spec.{cell}_timing_points", path)),
+                     figure(report, f"spec.{cell}_timing_worst", path),
+                     f"{passed} of {len(items)}" if items else "none, left out (three-state library)"))
+    median = figure(report, f"kit_median_error_{CORNER}_plain_pct", path)
+    paths = read_json(Path(checks) / f"paths_{name}.json", "timed-path record")
+    worst = number(paths.get("worst_error_pct") if isinstance(paths, dict) else None, f"paths_{name} worst")
+    return rows, median, len(path_errors(Path(checks) / f"paths_{name}.json")), worst
+
+
+def summary_lines(name, rows, median, paths, worst):
+    lines = [f"{name}: kit median error {median:.1f} % (signoff's reference check), "
+             f"{paths} timed paths, worst {worst:.2f} %", "",
+             f"  {'cell':<8} {'unseen points':>13} {'worst ratio':>11}   signoff arcs items passed"]
+    for cell, points, ratio, arcs in rows:
+        lines.append(f"  {cell:<8} {points:>13d} {ratio:>11.3f}   {arcs}")
+    return lines + [""]
+
+
 def render(sections):
     lines = []
     for title, (values, edges, unit) in sections.items():
@@ -352,7 +388,7 @@ def main(argv=None):
     parser.add_argument("--out", default=None, help="also write the report here")
     arguments = parser.parse_args(argv)
 
-    libraries = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
+    libraries = LIBRARIES
     try:
         configs = [item for item in arguments.configs.split(",") if item]
         unknown = [item for item in configs if item not in libraries]
@@ -372,8 +408,7 @@ def main(argv=None):
                     Path(arguments.three_state) / f"{name}_three_state.lib", kit_library, cell))
                 if not record_stand_in(arguments.signoff, arguments.checks, config, cell):
                     failed.append(f"stand-in three_state_{config}: the timing rows of {cell} did not all pass")
-            lines.append(f"{name}")
-            lines.append("")
+            lines += summary_lines(name, *summary_rows(arguments.signoff, arguments.checks, config, cells, name))
             lines += render(sections)
     except (ReportError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)

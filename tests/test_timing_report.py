@@ -216,3 +216,25 @@ def test_kit_groups_split_by_edge_are_read_as_one(tmp_path):
     path.write_text(text)
     errors = timing_report.disable_errors(cell_of(CASES / "own_disable.lib"), cell_of(path), "t")
     assert len(errors) == 8
+
+
+def test_summary_rows_read_the_figures_and_arcs_items(tmp_path):
+    (tmp_path / "signoff" / "hd").mkdir(parents=True)
+    report = {"figures": {"kit_median_error_tt_plain_pct": 8.25, "spec.inv_1_timing_points": 400.0,
+                          "spec.inv_1_timing_worst": 0.63, "spec.ebufn_2_timing_points": 504.0,
+                          "spec.ebufn_2_timing_worst": 0.59},
+              "checks": {"arcs": {"items": [
+                  {"name": "sky130_fd_sc_hd__inv_1/tt/delay/A-Y/rise", "status": "pass"},
+                  {"name": "sky130_fd_sc_hd__inv_1/tt/slew/A-Y/rise", "status": "fail"}]}}}
+    (tmp_path / "signoff" / "hd" / "report.json").write_text(json.dumps(report))
+    (tmp_path / "checks").mkdir()
+    (tmp_path / "checks" / "paths_lib.json").write_text(json.dumps(
+        {"worst_error_pct": 2.5, "paths": [{"error_pct": 2.5}, {"error_pct": -1.0}, {"error_pct": 0.5}]}))
+    rows, median, paths, worst = timing_report.summary_rows(
+        tmp_path / "signoff", tmp_path / "checks", "hd", ["inv_1", "ebufn_2"], "lib")
+    assert rows == [("inv_1", 400, 0.63, "1 of 2"), ("ebufn_2", 504, 0.59, "none, left out (three-state library)")]
+    assert (median, paths, worst) == (8.25, 3, 2.5)
+    del report["figures"]["spec.inv_1_timing_worst"]
+    (tmp_path / "signoff" / "hd" / "report.json").write_text(json.dumps(report))
+    with pytest.raises(ReportError, match="no figure spec.inv_1_timing_worst"):
+        timing_report.summary_rows(tmp_path / "signoff", tmp_path / "checks", "hd", ["inv_1"], "lib")
