@@ -344,10 +344,11 @@ def _comment(library) -> list[str]:
     lines += [
         f" * three_state_disable: each delay is measured with a {resistor} ohm resistor from the",
         " * output to the rail opposite its driven level, from the enable pin's input threshold",
-        " * to the output moving 10 % of the swing away from its driven level. In the same runs,",
-        " * rise_transition (output was low, pulled up) and fall_transition (output was high, pulled",
-        " * down) are the time between the output crossing the library's slew thresholds of VDD,",
-        " * divided by slew_derate_from_library.",
+        " * to the output moving 10 % of the swing away from its driven level. Its rise_transition",
+        " * (output was low) and fall_transition (output was high) are the driver's turn-off: with",
+        " * the output held at half VDD, the time for the driver's current into it to fall from the",
+        " * upper to the lower slew threshold of its value before the edge, divided by",
+        " * slew_derate_from_library.",
         " */",
     ]
     return lines

@@ -115,8 +115,8 @@ def test_header_comment_names_sources_and_resistor():
     assert "fedcba9876543210" * 4 in comment
     assert "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" in comment
     assert "three_state_disable" in comment and "5000 ohm" in comment
-    assert "rise_transition (output was low, pulled up)" in comment
-    assert "divided by slew_derate_from_library" in comment
+    assert "driver's turn-off" in comment and "half VDD" in comment
+    assert "divided by\n * slew_derate_from_library" in comment
     assert not re.search(r"20\d\d-\d\d-\d\d", text)
 
 
