@@ -4,6 +4,7 @@ import hashlib
 import json
 import queue
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -83,12 +84,20 @@ class Pool:
         done(argument, result) is called in the calling thread as each job finishes.
         """
         arguments = list(arguments)
+        stopping = threading.Event()
 
         def guarded(argument):
+            # After an interrupt no queued job starts, even one that a free worker takes
+            # before the calling thread has cancelled the queue.
+            if stopping.is_set():
+                return RuntimeError("not run: the run was interrupted")
             try:
                 return self._run(function, argument)
             except Exception as error:  # every job reports, so one crash loses no other result
                 return error
+            except BaseException:
+                stopping.set()
+                raise
 
         results = [None] * len(arguments)
         executor = ThreadPoolExecutor(max_workers=self.workers)

@@ -240,9 +240,9 @@ def test_an_interrupted_run_keeps_its_finished_curves(tmp_path, monkeypatch):
     lab = Lab(monkeypatch, hook=interrupt)
     with pytest.raises(KeyboardInterrupt):
         run_stubbed(tmp_path, workers=1, forms=["hd"])
-    # the job after the interrupted one may have started before the interrupt reached the pool
+    # no job starts after the interrupted one, however late the calling thread cancels the queue
     first = lab.measured
-    assert first[:10] == order[:10] and len(first) <= 11
+    assert first == order[:10]
 
     lab = Lab(monkeypatch)
     assert run_stubbed(tmp_path, workers=1, forms=["hd"])[0] == 0
