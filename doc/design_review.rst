@@ -531,8 +531,9 @@ ngspice gives 84.37 and 97.45 ps with 3.2537 fF on Z, and 57.97 and
        no line. At that rate CI would pass 60 min on two cores.
      - high
      - One job per pin and sense, off-centre probes, and a time step and
-       window guessed from the nearest measured point. Both forms now take
-       about 12 min of CPU. The README records a whole two-core CI run.
+       window guessed from the nearest measured point. Both forms took 14 min
+       of CPU in the two-core CI run of 1e14372, which took 50 min 52 s in
+       all (README).
      - the two-core CI run in the README
    * - 3
      - A side file that holds only ebufn_2 under the main library's name

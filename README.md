@@ -315,22 +315,25 @@ signoff judged all three timing rows of ebufn_2 and each passed. With
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 36de872 with an empty HOME,
-restricted to two cores with `taskset -c 0,1`, took 37 min 7 s (user 64 min
-25 s, system 5 min 48 s). It measured and played back the 240 curves of the
-six study cells in the three forms.
+A whole `.ci/run` on a clean clone of commit 1e14372 with an empty HOME,
+restricted to two cores with `taskset -c 0,1`, took 50 min 52 s (user 86 min
+58 s, system 8 min 58 s). It measured and played back the 240 curves of the
+six study cells in the three forms, wrote the timing Liberty of hd and hdll
+and signed it off.
 
 | Part | Wall time |
 |---|---|
-| unit tests (822) | 153 s |
-| `surge run`, 240 curves on two workers (CPU 1797 s) | 902 s |
-| signoff hd: playback 324 s, three faults 167 s | about 8 min |
-| signoff hd_cdl: playback 279 s | about 5 min |
-| signoff hdll: playback 244 s, one fault 102 s | about 6 min |
+| set-up and unit tests (1119) | about 4 min (tests 210 s) |
+| `surge run`, 240 curves on two workers (CPU 1887 s) | 954 s |
+| `surge lib`, both forms on two workers (CPU 842 s) | 429 s |
+| signoff hd: playback and timing benches 445 s, arcs and logic alongside, three faults 151 s | about 10 min |
+| signoff hd_cdl: playback 256 s | about 4 min |
+| signoff hdll: playback and timing benches 343 s, arcs and logic alongside, one fault 86 s | about 7 min |
+| timed paths on the four libraries | about 2 min |
 
-The earlier record, 12 min 54 s on commit 959e838, measured 48 curves. Two
-changes of this release kept the growth to 240 curves inside the budget. The
-product's refinement asks two pulses before it bisects a midpoint, and the
-bench's height searches start from the model's height (see above). Together
-they took about a quarter off the trials of both. doc/results.rst gives the
-figures of the 36de872 run.
+The earlier record, 37 min 7 s on commit 36de872, had no timing Liberty.
+The first measurement of the timing tables took 54 min of CPU for both forms.
+One job per pin and sense, probes off the interval centres and a time step
+guessed from the nearest point brought it to 14 min, so the run stays inside
+the hour, with about nine minutes to spare. doc/results.rst gives the figures
+of the 1e14372 run.
