@@ -8,20 +8,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from surge import capacitance, kit, liberty_read, logic
+from surge import liberty_write
+from surge.liberty_write import NOMINAL, THRESHOLDS
 from surge.spice import Session, SpiceError, num, render
 
 CORNER = "tt"
 GENERATOR = "surge lib (surge/timing.py, surge/liberty_write.py)"
 SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
 
-THRESHOLDS = (
-    "input_threshold_pct_rise", "input_threshold_pct_fall",
-    "output_threshold_pct_rise", "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
-NOMINALS = ("nom_process", "nom_voltage", "nom_temperature")
 CONDITIONS = ("process", "voltage", "temperature")
 
 # Accuracy bar of a table entry, and the share of it that a probe may miss.
@@ -115,7 +109,7 @@ def read_header(path):
     path = Path(path)
     where = path.name
     header = liberty_read.source(path).header()
-    values = {key: _number(header, key, where) for key in NOMINALS}
+    values = {key: _number(header, key, where) for key in NOMINAL}
 
     name = liberty_read.plain(header.get("default_operating_conditions") or "")
     groups = [group for group in header.get_groups("operating_conditions")
@@ -1239,7 +1233,7 @@ def library_record(form, header, sources, cells, left_out, name=None):
 
 
 def lib(forms, cells, build="build", workers=None, out=None, progress=None):
-    """Measure and write one library record (and Liberty, with a writer) per form; returns the exit status."""
+    """Measure and write one library record and its Liberty per form; returns the exit status."""
     import json
     import os
     import sys
@@ -1283,12 +1277,7 @@ def lib(forms, cells, build="build", workers=None, out=None, progress=None):
         if result.get("failed"):
             failed[slot] = result["failed"]
 
-    # records
-    writer = None
-    try:
-        from surge import liberty_write as writer
-    except ImportError:
-        print("no liberty writer on this branch, writing the record only", file=out)
+    # records and libraries
     folder = Path(build) / "lib" / CORNER
     folder.mkdir(parents=True, exist_ok=True)
     for form in forms:
@@ -1334,12 +1323,8 @@ def lib(forms, cells, build="build", workers=None, out=None, progress=None):
             record = library_record(form, headers[form], sources, cells_of, left_out, file_name)
             path.write_text(json.dumps(record, indent=1) + "\n")
             print(f"{form}: {len(cells_of)} of {len(cells)} cells in the {kind} record, {path}", file=out)
-            if writer is not None:
-                writer.write(liberty, record)
-                print(f"{form}: {liberty}", file=out)
-            elif liberty.exists():
-                liberty.unlink()
-                print(f"removed the Liberty of an earlier run, {liberty}", file=out)
+            liberty_write.write(liberty, record)
+            print(f"{form}: {liberty}", file=out)
         for cell in cells:
             if cell in LEFT_OUT and (form, cell) not in failed:
                 print(f"left out: {form} {cell}, in {folder / 'three_state' / (three_state_name(name) + '.lib')} "
