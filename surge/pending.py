@@ -17,9 +17,14 @@ def matches(pattern, name):
     return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
 
 
+# the CI sample file lies beside the configurations but is none
+NOT_CONFIGURATIONS = {"sample.toml"}
+
+
 def configurations(folder):
-    """Names of the configurations in a signoff folder (NAME.toml, less the limits files)."""
-    return sorted(path.stem for path in Path(folder).glob("*.toml") if not path.name.endswith(".limits.toml"))
+    """Names of the configurations in a signoff folder (NAME.toml, less the limits and the sample file)."""
+    return sorted(path.stem for path in Path(folder).glob("*.toml")
+                  if not path.name.endswith(".limits.toml") and path.name not in NOT_CONFIGURATIONS)
 
 
 def read(path):

@@ -88,3 +88,10 @@ def test_without_configurations_only_surge_rows_stand(tmp_path):
 def test_reasons_lose_what_signoff_strips(tmp_path):
     rows = pending.read(write(tmp_path, "hd:spec:x  a reason here |#\n"))
     assert rows == [("hd:spec:x", "a reason here")]
+
+
+def test_the_sample_file_is_no_configuration(tmp_path):
+    path = write(tmp_path, "sample:spec  some reason here\n")
+    (tmp_path / "sample.toml").write_text("[nrc]\n")
+    assert pending.configurations(tmp_path) == CONFIGS
+    assert pending.main([str(path)]) == 1
