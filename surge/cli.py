@@ -20,20 +20,34 @@ def split(text, allowed, what):
     return items
 
 
+def selection(arguments, section, forms, cells):
+    """Forms and cells from --forms and --cells, or from one section of the sample file."""
+    if arguments.sample is None:
+        return (split(",".join(forms) if arguments.forms is None else arguments.forms, forms, "form"),
+                split(",".join(cells) if arguments.cells is None else arguments.cells, cells, "cell"))
+    if arguments.forms is not None or arguments.cells is not None:
+        raise kit.KitError("--sample names the forms and cells, so it takes no --forms or --cells")
+    from surge import sample
+    chosen = getattr(sample.load(arguments.sample), section)
+    return list(chosen.forms), list(chosen.cells)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="surge", description="Noise rejection curves of sky130 cells.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     run_parser = commands.add_parser("run", help="measure curves and write NRC model files")
-    run_parser.add_argument("--forms", default=",".join(kit.FORMS))
-    run_parser.add_argument("--cells", default=",".join(kit.STUDY_CELLS))
+    run_parser.add_argument("--forms", default=None, help="default: every form")
+    run_parser.add_argument("--cells", default=None, help="default: every study cell")
+    run_parser.add_argument("--sample", default=None, help="the sample file, whose [nrc] names forms and cells")
     run_parser.add_argument("--build", default="build")
     run_parser.add_argument("--models", default=None, help="model folder (default BUILD/models)")
     run_parser.add_argument("--jobs", type=int, default=None, help="workers (default: cores)")
 
     lib_parser = commands.add_parser("lib", help="measure timing tables and write the timing Liberty")
-    lib_parser.add_argument("--forms", default="hd,hdll")
-    lib_parser.add_argument("--cells", default=",".join(kit.TIMING_CELLS))
+    lib_parser.add_argument("--forms", default=None, help="default: hd,hdll")
+    lib_parser.add_argument("--cells", default=None, help="default: every timing cell")
+    lib_parser.add_argument("--sample", default=None, help="the sample file, whose [timing] names forms and cells")
     lib_parser.add_argument("--build", default="build")
     lib_parser.add_argument("--jobs", type=int, default=None, help="workers (default: cores)")
 
@@ -49,15 +63,13 @@ def main(argv=None):
             return 0
         if arguments.command == "lib":
             from surge import timing
-            forms = split(arguments.forms, LIBERTY_FORMS, "form")
-            cells = split(arguments.cells, kit.TIMING_CELLS, "cell")
+            forms, cells = selection(arguments, "timing", LIBERTY_FORMS, kit.TIMING_CELLS)
             status = timing.lib(forms, cells, arguments.build, arguments.jobs)
             if status not in (0, 1):
                 raise RuntimeError(f"the run gave no exit status ({status!r})")
             return status
         from surge import run
-        forms = split(arguments.forms, kit.FORMS, "form")
-        cells = split(arguments.cells, kit.STUDY_CELLS, "cell")
+        forms, cells = selection(arguments, "nrc", kit.FORMS, kit.STUDY_CELLS)
         status = run.run(forms, cells, arguments.build, arguments.models, arguments.jobs)
         if status not in (0, 1):
             raise RuntimeError(f"the run gave no exit status ({status!r})")

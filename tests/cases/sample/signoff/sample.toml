@@ -1,0 +1,8 @@
+# A sample of two forms whose NRC cells are not the library's, in another order than the configurations'
+[nrc]
+forms = ["hd_cdl", "hd"]
+cells = ["xor2_1", "inv_8"]
+
+[timing]
+forms = ["hd"]
+cells = ["nand3_1", "inv_1", "xor2_1", "inv_8"]

@@ -1,0 +1,380 @@
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from surge import cli, kit, model_file, run, sample, timing
+from test_run import Lab
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "sample"
+SAMPLE = ROOT / "signoff" / "sample.toml"
+
+GOOD = """\
+[nrc]
+forms = ["hd", "hd_cdl", "hdll"]
+cells = ["inv_8", "nand3_1", "xor2_1"]
+
+[timing]
+forms = ["hd", "hdll"]
+cells = ["inv_1", "buf_1"]
+"""
+
+
+def write_sample(tmp_path, text):
+    path = tmp_path / "sample.toml"
+    path.write_text(text)
+    return path
+
+
+def refusal(tmp_path, text):
+    with pytest.raises(kit.KitError) as error:
+        sample.load(write_sample(tmp_path, text))
+    return str(error.value)
+
+
+# loader
+
+def test_a_good_sample_is_read(tmp_path):
+    chosen = sample.load(write_sample(tmp_path, GOOD))
+    assert chosen.nrc == sample.Selection(("hd", "hd_cdl", "hdll"), ("inv_8", "nand3_1", "xor2_1"))
+    assert chosen.timing == sample.Selection(("hd", "hdll"), ("inv_1", "buf_1"))
+    assert chosen.forms == ("hd", "hd_cdl", "hdll")
+
+
+def test_one_form_and_one_cell_are_enough(tmp_path):
+    chosen = sample.load(write_sample(tmp_path, GOOD.replace('forms = ["hd", "hd_cdl", "hdll"]', 'forms = ["hd_cdl"]')
+                                      .replace('cells = ["inv_1", "buf_1"]', 'cells = ["buf_1"]')))
+    assert chosen.nrc.forms == ("hd_cdl",) and chosen.timing.cells == ("buf_1",)
+    assert chosen.forms == ("hd", "hd_cdl", "hdll")
+
+
+def test_every_known_name_is_taken(tmp_path):
+    text = (f"[nrc]\nforms = {list(kit.FORMS)!r}\ncells = {list(kit.STUDY_CELLS)!r}\n"
+            f"[timing]\nforms = {list(cli.LIBERTY_FORMS)!r}\ncells = {list(kit.TIMING_CELLS)!r}\n").replace("'", '"')
+    chosen = sample.load(write_sample(tmp_path, text))
+    assert chosen.nrc.cells == kit.STUDY_CELLS and chosen.timing.cells == kit.TIMING_CELLS
+
+
+def test_the_committed_sample_is_read():
+    chosen = sample.load(SAMPLE)
+    assert chosen.nrc == sample.Selection(kit.FORMS, ("inv_8", "nand3_1", "xor2_1"))
+    assert chosen.timing == sample.Selection(("hd", "hdll"), kit.TIMING_CELLS)
+
+
+def test_a_missing_sample_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="no sample file at"):
+        sample.load(tmp_path / "sample.toml")
+
+
+@pytest.mark.parametrize("text, says", [
+    (GOOD.replace("[timing]", "[timing"), "not TOML"),
+    (GOOD.replace('"hdll"]\ncells = ["inv_8"', '"hdll"]\ncells = ["inv_8'), "not TOML"),
+    (GOOD + "[predict]\ncells = [\"inv_8\"]\n", "unknown section predict"),
+    ("forms = [\"hd\"]\n" + GOOD, "unknown section forms"),
+    (GOOD.replace("[timing]", "[timing]\nseeds = [1]"), "[timing] has unknown key seeds"),
+    (GOOD.replace('cells = ["inv_1", "buf_1"]\n', ""), "[timing] has no cells"),
+    (GOOD.replace('[nrc]\nforms = ["hd", "hd_cdl", "hdll"]\n', '[nrc]\n'), "[nrc] has no forms"),
+    (GOOD.split("[timing]")[0], "no [timing] section"),
+    ("nrc = 1\n" + GOOD.split("\n\n")[1], "nrc must be a section"),
+    (GOOD.replace('forms = ["hd", "hdll"]', 'forms = "hd"'), "[timing] forms must be a list of names"),
+    (GOOD.replace('"inv_1", "buf_1"', '"inv_1", 1'), "holds 1, which is not a name"),
+    (GOOD.replace('"inv_1", "buf_1"', ''), "[timing] cells is empty"),
+    (GOOD.replace('forms = ["hd", "hd_cdl", "hdll"]', 'forms = []'), "[nrc] forms is empty"),
+    (GOOD.replace('"inv_1", "buf_1"', '"inv_1", "buf_1", "inv_1"'), "cells names inv_1 more than once"),
+    (GOOD.replace('"hd", "hd_cdl", "hdll"', '"hd", "hdll", "hd"'), "forms names hd more than once"),
+    (GOOD.replace('"hd", "hd_cdl", "hdll"', '"hd", "nokit"'), "unknown nokit"),
+    (GOOD.replace('"inv_8", "nand3_1"', '"inv_8", "nand9_1"'), "unknown nand9_1"),
+    # a timing cell is no study cell, and hd_cdl writes no Liberty
+    (GOOD.replace('"inv_8", "nand3_1"', '"inv_8", "inv_1"'), "[nrc] cells: unknown inv_1"),
+    (GOOD.replace('forms = ["hd", "hdll"]', 'forms = ["hd", "hd_cdl"]'), "[timing] forms: unknown hd_cdl"),
+])
+def test_a_bad_sample_fails(tmp_path, text, says):
+    assert says in refusal(tmp_path, text)
+
+
+def test_a_sample_that_is_not_utf8_fails(tmp_path):
+    path = tmp_path / "sample.toml"
+    path.write_bytes(GOOD.encode() + b"# \xff\n")
+    with pytest.raises(kit.KitError, match="not UTF-8"):
+        sample.load(path)
+
+
+# command line
+
+@pytest.mark.parametrize("arguments", [
+    ["run", "--forms", "hd"],
+    ["run", "--cells", "inv_8"],
+    ["run", "--forms", "hd", "--cells", "inv_8"],
+    ["lib", "--forms", "hd"],
+    ["lib", "--cells", "inv_1"],
+])
+def test_sample_with_forms_or_cells_exits_2(arguments, capsys, monkeypatch):
+    monkeypatch.setattr(run, "run", lambda *args: pytest.fail("the run started"))
+    monkeypatch.setattr(timing, "lib", lambda *args: pytest.fail("the run started"))
+    assert cli.main(arguments + ["--sample", str(SAMPLE)]) == 2
+    assert "error: --sample names the forms and cells, so it takes no --forms or --cells" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["run", "lib"])
+@pytest.mark.parametrize("text, says", [(None, "no sample file"), ("[nrc\n", "not TOML"),
+                                        (GOOD + "[montecarlo]\n", "unknown section montecarlo")])
+def test_a_bad_sample_file_exits_2(tmp_path, capsys, monkeypatch, command, text, says):
+    monkeypatch.setattr(run, "run", lambda *args: pytest.fail("the run started"))
+    monkeypatch.setattr(timing, "lib", lambda *args: pytest.fail("the run started"))
+    path = tmp_path / "sample.toml"
+    if text is not None:
+        path.write_text(text)
+    assert cli.main([command, "--sample", str(path)]) == 2
+    assert says in capsys.readouterr().err
+
+
+def test_run_and_lib_take_their_own_section(tmp_path, monkeypatch):
+    calls = {}
+    monkeypatch.setattr(run, "run", lambda forms, cells, *rest: calls.setdefault("run", (forms, cells)) and 0)
+    monkeypatch.setattr(timing, "lib", lambda forms, cells, *rest: calls.setdefault("lib", (forms, cells)) and 0)
+    path = write_sample(tmp_path, GOOD)
+    assert cli.main(["run", "--sample", str(path)]) == 0
+    assert cli.main(["lib", "--sample", str(path)]) == 0
+    assert calls == {"run": (["hd", "hd_cdl", "hdll"], ["inv_8", "nand3_1", "xor2_1"]),
+                     "lib": (["hd", "hdll"], ["inv_1", "buf_1"])}
+
+
+def test_without_a_sample_the_defaults_stay(monkeypatch):
+    calls = {}
+    monkeypatch.setattr(run, "run", lambda forms, cells, *rest: calls.setdefault("run", (forms, cells)) and 0)
+    monkeypatch.setattr(timing, "lib", lambda forms, cells, *rest: calls.setdefault("lib", (forms, cells)) and 0)
+    assert cli.main(["run"]) == 0 and cli.main(["lib"]) == 0
+    assert calls == {"run": (list(kit.FORMS), list(kit.STUDY_CELLS)), "lib": (["hd", "hdll"], list(kit.TIMING_CELLS))}
+
+
+def test_a_sample_run_measures_every_capacitance_and_only_the_sample_curves(tmp_path, monkeypatch):
+    lab = Lab(monkeypatch)
+    measured = []
+
+    def capacitance(study, folder, form, cell):
+        measured.append((form, cell))
+        return lab.capacitance(study, folder, form, cell)
+
+    monkeypatch.setattr(run, "capacitance_job", capacitance)
+    status = cli.main(["run", "--sample", str(SAMPLE), "--build", str(tmp_path / "build"),
+                       "--models", str(tmp_path / "models"), "--jobs", "2"])
+    assert status == 0
+    assert sorted(measured) == sorted((form, cell) for form in kit.FORMS for cell in kit.STUDY_CELLS)
+
+    # the largest pin lies outside the sample, so Δmax would move if it were left out
+    largest = max(Lab.value(form, cell) for form in kit.FORMS for cell in kit.STUDY_CELLS)
+    assert largest > max(Lab.value(form, cell) for form in kit.FORMS for cell in sample.load(SAMPLE).nrc.cells)
+    assert lab.loads == [4 * largest] * 2
+
+    written = sorted(path.relative_to(tmp_path / "models").as_posix() for path in (tmp_path / "models").rglob("*.json"))
+    assert written == sorted(f"tt/{form}/{cell}.nrc.json" for form in kit.FORMS
+                             for cell in ("inv_8", "nand3_1", "xor2_1"))
+    assert {model_file.load(tmp_path / "models" / name)["header"]["delta_max"] for name in written} == {300e-12}
+    assert {(form, cell) for form, cell, _ in lab.measured} == {
+        (form, cell) for form in kit.FORMS for cell in ("inv_8", "nand3_1", "xor2_1")}
+
+
+# TOML writer
+
+@pytest.mark.parametrize("value", [
+    "plain", 'a "quoted" word', "back\\slash", "tab\tand\nnewline", "bell\x07 and delete\x7f", "ψ and Δmax",
+    "$eta", 0, -3, 2.5, 1e-15, True, False, [], ["a", "b"], [1, [2, 3]], {"hold": "x", "factor": 2},
+    {"slew": {"factor": 2, "reason": "r"}},
+])
+def test_a_value_reads_back_as_itself(value):
+    assert tomllib.loads(f"key = {sample.toml_value(value)}\n")["key"] == value
+
+
+@pytest.mark.parametrize("key", ["plain_key", "with space", "dotted.key", "ψ", "quote\"d"])
+def test_a_key_reads_back_as_itself(key):
+    assert tomllib.loads(f"{sample.toml_key(key)} = 1\n") == {key: 1}
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, (1, 2), object()])
+def test_a_value_without_a_toml_form_fails(value):
+    with pytest.raises(ValueError):
+        sample.toml_value(value)
+
+
+def test_a_configuration_reads_back_and_keeps_its_order():
+    config = {"include": ["a.toml", "b.toml"], "corner": [{"name": "tt", "lib": ["x.lib"]}],
+              "library": {"cells": ["c"]}, "bench": [{"name": "b1"}, {"name": "b2", "minutes": 3}]}
+    text = sample.toml_text("Generated", config)
+    assert text.splitlines()[0] == "# Generated"
+    assert tomllib.loads(text) == config
+    assert [line for line in text.splitlines() if line.startswith("[")] == [
+        "[[corner]]", "[library]", "[[bench]]", "[[bench]]"]
+
+
+@pytest.mark.parametrize("config", [{"name": "hd"}, {"include": ["a"], "seed": 3}, {"fault": []}])
+def test_a_configuration_with_a_plain_top_level_key_is_refused(config):
+    with pytest.raises(ValueError):
+        sample.toml_text("Generated", config)
+
+
+# generator on the case
+
+@pytest.fixture
+def project(tmp_path):
+    shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
+    return tmp_path
+
+
+def generated(project, form):
+    texts = sample.expected(project)
+    return texts[f"signoff/ci/{form}.toml"]
+
+
+def read(project, name):
+    return tomllib.loads((project / name).read_text())
+
+
+def test_the_case_writes_one_configuration_per_sampled_form(project):
+    assert sorted(sample.expected(project)) == ["signoff/ci/hd.toml", "signoff/ci/hd_cdl.toml"]
+
+
+def test_the_first_line_says_generated(project):
+    first = generated(project, "hd").splitlines()[0]
+    assert first == ("# Generated by python -m surge.sample from signoff/sample.toml and signoff/hd.toml; "
+                     "do not edit, change those files and run the command again")
+
+
+def test_the_case_keeps_the_sample_cells_and_nothing_else(project):
+    full = read(project, "signoff/hd.toml")
+    ci = tomllib.loads(generated(project, "hd"))
+    assert ci["include"] == [
+        "signoff/hd.limits.toml", "signoff/spec/hd_inv_8.toml", "signoff/spec/hd_xor2_1.toml",
+        "signoff/spec/timing/hd_inv_8.toml", "signoff/spec/timing/hd_nand3_1.toml",
+        "signoff/spec/timing/hd_xor2_1.toml", "signoff/spec/timing/hd_inv_1.toml"]
+    names = ["nrc_inv_8", "nrc_xor2_1", "timing_inv_8", "timing_nand3_1", "timing_xor2_1", "timing_inv_1"]
+    assert [bench["name"] for bench in ci["bench"]] == names
+    assert ci["bench"] == [bench for bench in full["bench"] if bench["name"] in names]
+    assert ci["corner"] == full["corner"]
+    assert ci["library"] == full["library"]
+    assert ci["fault"] == full["fault"]
+    assert ci["rebuilt"] == [
+        {"committed": "models/tt/hd/inv_8.nrc.json", "built": "build/models/tt/hd/inv_8.nrc.json"},
+        {"committed": "models/tt/hd/xor2_1.nrc.json", "built": "build/models/tt/hd/xor2_1.nrc.json"},
+        full["rebuilt"][1]]
+    assert set(ci) == {"include", "corner", "library", "bench", "rebuilt", "fault"}
+
+
+def test_a_configuration_without_a_liberty_lists_the_nrc_cells(project):
+    full = read(project, "signoff/hd_cdl.toml")
+    ci = tomllib.loads(generated(project, "hd_cdl"))
+    assert ci["library"] == {"cells": ["sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__inv_8"]}
+    assert ci["models"] == full["models"]
+    assert [bench["name"] for bench in ci["bench"]] == ["nrc_xor2_1", "nrc_inv_8"]
+    assert ci["bench"] == full["bench"][1:]
+    assert ci["include"] == ["signoff/hd_cdl.limits.toml", "signoff/spec/hd_cdl_xor2_1.toml",
+                             "signoff/spec/hd_cdl_inv_8.toml"]
+    assert [entry["committed"] for entry in ci["rebuilt"]] == [
+        "models/tt/hd_cdl/xor2_1.nrc.json", "models/tt/hd_cdl/inv_8.nrc.json"]
+    assert ci["fault"] == full["fault"]
+    assert "corner" not in ci
+
+
+def edit(project, name, old, new):
+    path = project / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("name, old, new, says", [
+    ("signoff/hd.toml", 'fails = "spec:xor2_1_psi_error"', 'fails = "spec:nand3_1_psi_error"',
+     "fails spec:nand3_1_psi_error, a row of a cell outside the sample"),
+    ("signoff/hd.toml", 'fails = "spec:inv_8_wrong_side"', 'fails = "spec:inv_8_wrong_sides"',
+     "fails spec:inv_8_wrong_sides"),
+    ("signoff/hd.toml", '"signoff/spec/hd_xor2_1.toml",\n', "", "names no signoff/spec/hd_xor2_1.toml"),
+    ("signoff/hd.toml", '"signoff/spec/timing/hd_inv_1.toml",\n', "", "names no signoff/spec/timing/hd_inv_1.toml"),
+    ("signoff/hd.toml", '"signoff/hd.limits.toml",\n', "", "names no signoff/hd.limits.toml"),
+    ("signoff/hd.toml", '"signoff/hd.limits.toml",\n', '"signoff/hd.limits.toml",\n"signoff/spec/predict/x.toml",\n',
+     "include signoff/spec/predict/x.toml is neither"),
+    ("signoff/hd.toml", 'name = "nrc_xor2_1"', 'name = "nrc_xor2"', "bench 'nrc_xor2' is neither"),
+    ("signoff/hd.toml", 'name = "nrc_nand3_1"', 'name = "nrc_inv_8"', "bench nrc_inv_8 is given twice"),
+    ("signoff/hd.toml", 'name = "timing_inv_1"', 'name = "timing_inv_2"', "needs bench timing_inv_1"),
+    ("signoff/hd.toml", ', "sky130_fd_sc_hd__inv_1"]', "]", "[timing] cells are not the cells of its library"),
+    ("signoff/hd.toml", '"sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_1"',
+     '"sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand3_1"',
+     "[timing] cells are not the cells of its library"),
+    ("signoff/hd.toml", '[[corner]]\nname = "tt"\nlib = ["build/lib/tt/surge_sky130_fd_sc_hd__tt_025C_1v80.lib"]\n',
+     "", "the sample's [timing] forms name hd, but signoff/hd.toml judges no Liberty"),
+    ("signoff/sample.toml", '[timing]\nforms = ["hd"]', '[timing]\nforms = ["hdll"]',
+     "signoff/hd.toml judges a Liberty, but the sample's [timing] forms leave out hd"),
+    ("signoff/hd.toml", 'committed = "models/tt/hd/*.nrc.json"\nbuilt = "build/models/tt/hd/*.nrc.json"',
+     'committed = "models/tt/hdll/*.nrc.json"\nbuilt = "build/models/tt/hdll/*.nrc.json"',
+     "[[rebuilt]] models/tt/hdll/*.nrc.json is neither the hd models nor a library"),
+    ("signoff/hd.toml", 'built = "build/models/tt/hd/*.nrc.json"', 'built = "build/models/tt/hd/*.nrc.json"\nmore = 1',
+     "[[rebuilt]] models/tt/hd/*.nrc.json is neither the hd models nor a library"),
+    ("signoff/hd.toml", 'built = "build/models/tt/hd/*.nrc.json"', 'built = "build/models/tt/hd/*.json"',
+     "is not compared with its copy under build/"),
+    ("signoff/hd_cdl.toml", '[[rebuilt]]\ncommitted = "models/tt/hd_cdl/*.nrc.json"\n'
+     'built = "build/models/tt/hd_cdl/*.nrc.json"\n', "", "no [[rebuilt]] compares the models of hd_cdl"),
+    ("signoff/hd_cdl.toml", '"sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__xor2_1"', '"sky130_fd_sc_hd__nand3_1"',
+     "[library] cells lack the NRC cell xor2_1"),
+    ("signoff/hd_cdl.toml", "[models]", "[spice]\noptions = \"reltol=1e-4\"\n\n[models]",
+     "does not know how to sample spice"),
+    ("signoff/hd_cdl.toml", "include = [", 'name = "hd_cdl-ci"\ninclude = [', "does not know how to sample name"),
+    ("signoff/hd_cdl.toml", "include = [", "include = [[", "not TOML"),
+])
+def test_the_generator_refuses_what_it_cannot_sample(project, name, old, new, says):
+    edit(project, name, old, new)
+    with pytest.raises(kit.KitError) as error:
+        sample.expected(project)
+    assert says in str(error.value)
+
+
+def test_a_missing_full_configuration_fails(project):
+    (project / "signoff" / "hd_cdl.toml").unlink()
+    with pytest.raises(kit.KitError, match="no full configuration at"):
+        sample.expected(project)
+
+
+def test_a_missing_spec_file_fails(project):
+    (project / "signoff" / "spec" / "hd_inv_8.toml").unlink()
+    with pytest.raises(kit.KitError, match="no included file at"):
+        sample.expected(project)
+
+
+def test_a_fault_on_a_row_of_the_sample_passes_just_inside(project):
+    edit(project, "signoff/hd.toml", 'fails = "spec:xor2_1_psi_error"', 'fails = "spec:xor2_1_wrong_side"')
+    assert "spec:xor2_1_wrong_side" in generated(project, "hd")
+
+
+# check mode
+
+def test_check_passes_after_writing_and_names_every_stale_file(project, capsys):
+    assert sample.main(["--root", str(project), "--check"]) == 1
+    assert sample.main(["--root", str(project)]) == 0
+    assert sample.main(["--root", str(project), "--check"]) == 0
+    capsys.readouterr()
+
+    edit(project, "signoff/hd.toml", "--disable-ohms 100000", "")
+    (project / "signoff" / "ci" / "hd_cdl.toml").unlink()
+    (project / "signoff" / "ci" / "hdll.toml").write_text("")
+    assert sample.main(["--root", str(project), "--check"]) == 1
+    err = capsys.readouterr().err
+    assert "stale: signoff/ci/hd.toml differs from what python -m surge.sample writes" in err
+    assert "stale: signoff/ci/hd_cdl.toml is missing" in err
+    assert "stale: signoff/ci/hdll.toml is not written by python -m surge.sample" in err
+
+    assert sample.main(["--root", str(project)]) == 0
+    assert "removed signoff/ci/hdll.toml" in capsys.readouterr().out
+    assert sample.main(["--root", str(project), "--check"]) == 0
+
+
+def test_check_of_a_hand_edit_fails(project):
+    assert sample.main(["--root", str(project)]) == 0
+    path = project / "signoff" / "ci" / "hd.toml"
+    path.write_text(path.read_text() + "\n")
+    assert sample.main(["--root", str(project), "--check"]) == 1
+
+
+def test_a_bad_sample_exits_2_and_writes_nothing(project, capsys):
+    edit(project, "signoff/sample.toml", "[timing]", "[timing]\nseeds = [1]")
+    assert sample.main(["--root", str(project)]) == 2
+    assert "error: " in capsys.readouterr().err
+    assert not (project / "signoff" / "ci").exists()
