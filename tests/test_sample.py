@@ -378,3 +378,53 @@ def test_a_bad_sample_exits_2_and_writes_nothing(project, capsys):
     assert sample.main(["--root", str(project)]) == 2
     assert "error: " in capsys.readouterr().err
     assert not (project / "signoff" / "ci").exists()
+
+
+# committed CI configurations
+
+CI_FORMS = ("hd", "hd_cdl", "hdll")
+
+
+def test_the_committed_ci_configurations_are_current():
+    assert sample.stale(ROOT, sample.expected(ROOT)) == []
+
+
+def included(root, config):
+    data = {}
+    for name in config["include"]:
+        for key, value in tomllib.loads((root / name).read_text()).items():
+            data.setdefault(key, []).append(value)
+    return data
+
+
+@pytest.mark.parametrize("form", CI_FORMS)
+def test_every_fault_of_the_full_configuration_aims_at_an_included_row(form):
+    full = tomllib.loads((ROOT / "signoff" / f"{form}.toml").read_text())
+    ci = tomllib.loads((ROOT / "signoff" / "ci" / f"{form}.toml").read_text())
+    assert ci.get("fault", []) == full.get("fault", [])
+    rows = {row["name"] for rows in included(ROOT, ci).get("spec", []) for row in rows}
+    for fault in ci.get("fault", []):
+        if "fails" in fault:
+            assert fault["fails"].startswith("spec:"), fault
+            assert fault["fails"][len("spec:"):] in rows, fault
+
+
+@pytest.mark.parametrize("form", CI_FORMS)
+def test_each_ci_configuration_includes_the_locked_limits_of_its_form(form):
+    ci = tomllib.loads((ROOT / "signoff" / "ci" / f"{form}.toml").read_text())
+    assert ci["include"][0] == f"signoff/{form}.limits.toml"
+    assert "name" not in ci
+
+
+@pytest.mark.parametrize("form", CI_FORMS)
+def test_a_ci_configuration_that_names_a_schematic_lists_the_cells_of_its_benches(form):
+    ci = tomllib.loads((ROOT / "signoff" / "ci" / f"{form}.toml").read_text())
+    schematic = any("schematic" in library for library in included(ROOT, ci).get("library", []))
+    if schematic:
+        assert sorted(ci["library"]["cells"]) == sorted({bench["cell"] for bench in ci["bench"]})
+        assert "corner" not in ci or not any("lib" in corner for corner in ci["corner"])
+
+
+def test_the_hd_cdl_ci_configuration_names_a_schematic():
+    ci = tomllib.loads((ROOT / "signoff" / "ci" / "hd_cdl.toml").read_text())
+    assert any("schematic" in library for library in included(ROOT, ci)["library"])
