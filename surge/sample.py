@@ -177,10 +177,6 @@ def full_configuration(root, form):
     return Path(root) / "signoff" / f"{form}.toml"
 
 
-def ci_configuration(root, form):
-    return Path(root) / CI_FOLDER / f"{form}.toml"
-
-
 def spec_rows(root, paths):
     """Names of the [[spec]] rows in the included files."""
     rows = set()
@@ -294,7 +290,9 @@ def generate(root, sample, form):
                 f"{where}: the sample's [timing] cells are not the cells of its library, and [[rebuilt]] "
                 f"compares whole libraries with their committed copies")
 
-    config = {"include": sampled_includes(where, form, full.get("include", []), nrc_cells, timing_cells)}
+    includes = full.get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
+    config = {"include": sampled_includes(where, form, includes, nrc_cells, timing_cells)}
     if corners:
         config["corner"] = corners
     if liberty:

@@ -327,6 +327,17 @@ def test_the_generator_refuses_what_it_cannot_sample(project, name, old, new, sa
     assert says in str(error.value)
 
 
+def test_a_single_include_string_is_read(project):
+    path = project / "signoff" / "hd_cdl.toml"
+    text = path.read_text()
+    start, end = text.index("include = ["), text.index("]\n", text.index("include = [")) + 2
+    path.write_text(text[:start] + 'include = "signoff/hd_cdl.limits.toml"\n' + text[end:])
+    with pytest.raises(kit.KitError) as error:
+        sample.expected(project)
+    assert str(error.value) == ("signoff/hd_cdl.toml: the sample names nrc inv_8, but its include names no "
+                                "signoff/spec/hd_cdl_inv_8.toml")
+
+
 def test_a_missing_full_configuration_fails(project):
     (project / "signoff" / "hd_cdl.toml").unlink()
     with pytest.raises(kit.KitError, match="no full configuration at"):
