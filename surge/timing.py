@@ -43,9 +43,6 @@ STEP_SLACK = 1.5
 STEP_TRIES = 3
 FIRST_EDGE = 25e-12
 
-# A disable delay ends where Z has moved 10 % of the swing, which takes about
-# a tenth of its 20-80 % time, so that tenth sets the step.
-DISABLE_EDGE_SHARE = 0.1
 RAMP_PIECES = 25
 
 # The window ends WINDOW_PAD after 1.2 times the guessed delay and edge past
@@ -58,7 +55,6 @@ EDGE_DELAY = 4e-12
 THREE_STATE_DELAY = 20e-12
 SETTLE = 300e-12
 SETTLE_OHM = 20e3
-FIRST_DISABLE_SPAN = 2.0
 START_TOLERANCE = 0.10
 
 # Z of ebufn_2 is held at a rail through the drive switch until this long
@@ -66,14 +62,9 @@ START_TOLERANCE = 0.10
 RELEASE = 10e-12
 SWITCH_EDGE = 1e-12
 
-# Disable resistor. The enabled ebufn_2 holds Z only weakly against a
-# resistor to the other rail. With Z high, 5, 20, 50 and
-# 100 kohm to ground pulled it 68, 21, 8.5 and 4.3 % of VDD below the rail in
-# both hd and hdll (1.4 % with Z low at 100 kohm), so we take 100 kohm.
-DISABLE_OHM = 100e3
-DISABLE_MOVE = 0.10
-
-OPEN_OHM = 1e15
+# A disable delay ends where the driver's current into Z has fallen to this
+# share of its value before the edge
+TURN_OFF_SHARE = 0.5
 
 # Cells left out of the main library for a reason of a tool, not of the
 # measurement. The three-state library holds them with every other cell.
@@ -666,11 +657,9 @@ class TimingBench:
             commands += self._source(other, level, level, 0.0, 0.0)
         return commands
 
-    def _output_setup(self, load, hold=None, disable=None):
+    def _output_setup(self, load, hold=None):
         commands = [f"alter cload c = {num(load)}"]
         if self.context["three_state"]:
-            resistor, rail = disable if disable else (OPEN_OHM, 0.0)
-            commands += [f"alter rdisable = {num(resistor)}", f"alter vdisable_rail dc = {num(rail)}"]
             if hold is None:
                 commands += ["alter vdrive_gate dc = 0",
                              "alter @vdrive_gate[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 1 ]",
@@ -683,8 +672,8 @@ class TimingBench:
                              f"{num(SWITCH_EDGE)} 1 2 ]",
                              f"alter vdrive_rail dc = {num(level)}",
                              f"alter @vdrive_rail[pulse] = [ {num(level)} {num(level)} 0 1e-12 1e-12 1e-12 1 ]"]
-        elif hold is not None or disable is not None:
-            raise ValueError("only a three-state output has a hold switch and a disable resistor")
+        elif hold is not None:
+            raise ValueError("only a three-state output has a hold switch")
         return commands
 
     def point(self, pin, side, edge, slew, load, step_factor=1.0, readback=False):
@@ -696,29 +685,27 @@ class TimingBench:
         most, and a window in which the output does not cross its last slew
         threshold is lengthened, WINDOW_TRIES times at most. With readback, the
         input's own threshold crossings and the output's slew crossings are
-        kept in self.readback.
+        kept in self.readback. A disable edge is the driver's turn-off, which
+        no load sets (see turn_off).
         """
+        if edge.timing_type == "three_state_disable":
+            return self.turn_off(pin, side, edge, slew, step_factor)
         h = self.header
         vdd = self.vdd
         ramp = full_ramp(slew, h, edge.input_edge)
         start, end = (0.0, vdd) if edge.input_edge == "rise" else (vdd, 0.0)
-        disabling = edge.timing_type == "three_state_disable"
         out_start = 0.0 if edge.output_edge == "rise" else vdd
-        hold = disable = None
+        hold = None
         lead = EDGE_DELAY if edge.timing_type == "combinational" else THREE_STATE_DELAY
         if edge.timing_type == "three_state_enable":
             hold = (out_start, lead - RELEASE)
-        elif disabling:
-            disable = (DISABLE_OHM, vdd - out_start)
 
         commands = self._sides(pin, side) + self._source(pin, start, end, lead, ramp)
-        commands += self._output_setup(load, hold, disable)
+        commands += self._output_setup(load, hold)
         crossing = lead + ramp * h[f"input_threshold_pct_{edge.input_edge}"] / 100
         trigger = f"trig v({pin.lower()}) val={num(vdd * h[f'input_threshold_pct_{edge.input_edge}'] / 100)} " \
                   f"{edge.input_edge}=1"
         measures = [f"meas tran surge_start find v(out) at={num(lead / 2)}"]
-        if disabling:
-            measures.append(f"meas tran surge_driven find v(out) at={num(lead)}")
         if readback:
             for name, key in (("surge_in_mid", "input_threshold_pct"), ("surge_in_lower", "slew_lower_threshold_pct"),
                               ("surge_in_upper", "slew_upper_threshold_pct")):
@@ -730,30 +717,19 @@ class TimingBench:
         guess = expected(memory, slew, load)
         if guess is None:
             window = lead + ramp + SETTLE + SETTLE_OHM * load
-            if disabling:
-                window += FIRST_DISABLE_SPAN * DISABLE_OHM * load
             fastest = FIRST_EDGE
         else:
             near_ramp, near_delay, near_edge, longest = guess
             window = crossing + WINDOW_MARGIN * longest + max(0.0, ramp - near_ramp) + WINDOW_PAD
-            fastest = DISABLE_EDGE_SHARE * near_edge if disabling else near_edge
+            fastest = near_edge
         step = self.step(fastest, step_factor)
 
         for _ in range(STEP_TRIES):
             delay, edge_time, window = self._run(commands, edge, trigger, vdd, out_start, measures, readback,
                                                  step, window, slew, load, pin)
-            if disabling:
-                # A slow ramp can turn the driver off before TE_B reaches its threshold, so a
-                # disable delay may be negative. Its step follows the time from the ramp's start.
-                edge_time = delay + crossing - lead
-                if not edge_time > 0:
-                    raise ArcFailed(f"{pin} {edge.input_edge} (three_state_disable): Z moved before the ramp, "
-                                    f"slew {slew * 1e12:.1f} ps, load {load * 1e15:.2f} fF")
-            needed = self.step(DISABLE_EDGE_SHARE * edge_time if disabling else edge_time, step_factor)
+            needed = self.step(edge_time, step_factor)
             if step <= STEP_SLACK * needed:
                 memory[(slew, load)] = (ramp, delay, edge_time)
-                if disabling:
-                    return delay, self.turn_off(pin, side, edge, slew, step_factor)
                 return delay, edge_time / h["slew_derate_from_library"]
             step = needed
         raise ArcFailed(f"{pin} {edge.input_edge} ({edge.timing_type}): no step fits the output edge after "
@@ -795,18 +771,11 @@ class TimingBench:
             raise ArcFailed(f"{edge.timing_type} {edge.input_edge}: output starts at "
                             f"{levels['surge_start']:.3f} V, not at {out_start:.2f} V")
 
-        if edge.timing_type == "three_state_disable":
-            sign = 1 if direction == "rise" else -1
-            target = levels["surge_driven"] + sign * DISABLE_MOVE * vdd
-        else:
-            target = vdd * h[f"output_threshold_pct_{direction}"] / 100
+        target = vdd * h[f"output_threshold_pct_{direction}"] / 100
         delay = self.session.measure(
             f"meas tran surge_delay {trigger} targ v(out) val={num(target)} {direction}=1", "surge_delay")
         if delay is None:
             return None
-        if edge.timing_type == "three_state_disable":
-            # Z's own slew under the resistor is not the table's transition (see turn_off)
-            return delay, None
 
         # trig and targ in crossing order, so a target beyond the window reads as a miss
         lower = vdd * h[f"slew_lower_threshold_pct_{direction}"] / 100
@@ -826,13 +795,15 @@ class TimingBench:
         return delay, slew
 
     def turn_off(self, pin, side, edge, slew, step_factor=1.0):
-        """A disable edge's transition: the driver's turn-off, which no load sets.
+        """Delay and transition of a disable edge: the driver's turn-off, which no load sets.
 
-        Z is held at half VDD through the drive switch, and the transition is
-        the time for the driver's current into Z to fall from the upper to the
-        lower slew threshold of its value before the edge, over the derate.
-        Z's own slew under the disable resistor would be set by the resistor
-        and the load, and OpenSTA carries the largest transition of any arc
+        Z is held at half VDD through the drive switch, and the driver's
+        current into it is recorded. The delay runs from the input threshold to
+        the instant at which that current has fallen to TURN_OFF_SHARE of its
+        value before the edge. The transition is the time for it to fall from
+        the upper to the lower slew threshold of that value, over the derate.
+        Z's own slew after the driver lets go would be set by whatever else
+        drives the net, and OpenSTA carries the largest transition of any arc
         into Z onto every path through it. One run serves every load.
         """
         key = (pin, tuple(sorted(side.items())), edge, slew, step_factor)
@@ -846,6 +817,7 @@ class TimingBench:
         commands = self._sides(pin, side) + self._source(pin, start, end, lead, ramp)
         commands += self._output_setup(0.0, hold=(vdd / 2, 2.0))
         driven_high = edge.output_edge == "fall"
+        where = f"{pin} {edge.input_edge} (three_state_disable), slew {slew * 1e12:.1f} ps"
         step = self.step(FIRST_EDGE, step_factor)
         window = lead + ramp + SETTLE
         for _ in range(WINDOW_TRIES):
@@ -859,30 +831,31 @@ class TimingBench:
             # the driver pushes current into vdrive_rail when it holds Z high
             if on == 0 or (on > 0) != driven_high:
                 self.session.checked("destroy all")
-                raise ArcFailed(f"{pin} {edge.input_edge} (three_state_disable): the driver's current into Z at "
-                                f"half VDD is {on:g} A before the edge")
+                raise ArcFailed(f"{where}: the driver's current into Z at half VDD is {on:g} A before the edge")
             lower = h[f"slew_lower_threshold_pct_{edge.output_edge}"] / 100
             if abs(last) < lower * abs(on) / 2:
                 break
             self.session.checked("destroy all")
             window *= 2
         else:
-            raise ArcFailed(f"{pin} {edge.input_edge} (three_state_disable): the driver has not turned off "
-                            f"within {window / 2 * 1e9:.2f} ns, slew {slew * 1e12:.1f} ps")
+            raise ArcFailed(f"{where}: the driver has not turned off within {window / 2 * 1e9:.2f} ns")
+
         sense = "fall" if on > 0 else "rise"
-        crossings = {}
+        shares = {"upper": h[f"slew_upper_threshold_pct_{edge.output_edge}"] / 100, "half": TURN_OFF_SHARE,
+                  "lower": h[f"slew_lower_threshold_pct_{edge.output_edge}"] / 100}
+        threshold = vdd * h[f"input_threshold_pct_{edge.input_edge}"] / 100
+        instants = {}
         try:
-            for name in ("upper", "lower"):
-                level = on * h[f"slew_{name}_threshold_pct_{edge.output_edge}"] / 100
-                crossings[name] = self.session.measure(
-                    f"meas tran surge_{name} when i(vdrive_rail)={level!r} {sense}=1", f"surge_{name}")
+            instants["input"] = self.session.measure(
+                f"meas tran surge_input when v({pin.lower()})={num(threshold)} {edge.input_edge}=1", "surge_input")
+            for name, share in shares.items():
+                instants[name] = self.session.measure(
+                    f"meas tran surge_{name} when i(vdrive_rail)={on * share!r} {sense}=1", f"surge_{name}")
         finally:
             self.session.checked("destroy all")
-        if None in crossings.values() or not crossings["lower"] > crossings["upper"]:
-            raise ArcFailed(f"{pin} {edge.input_edge} (three_state_disable): turn-off crossings {crossings}")
-        transition = (crossings["lower"] - crossings["upper"]) / h["slew_derate_from_library"]
-        self.turn_offs[key] = transition
-        return transition
+        result = turn_off_times(instants, lead, h["slew_derate_from_library"], where)
+        self.turn_offs[key] = result
+        return result
 
     def drive_charge(self, side):
         """C_Z: charge over swing of a source driving the output through the drive switch."""
@@ -904,6 +877,30 @@ class TimingBench:
                      f"meas tran surge_qfall integ i(vdrive_rail) from={num(fall)} to={num(stop)}"]
         values = self.session.transient("\n".join(commands), stop, ["surge_qrise", "surge_qfall"])
         return capacitance.from_charges(values["surge_qrise"], values["surge_qfall"], vdd)
+
+
+def turn_off_times(instants, ramp_start, derate, where):
+    """Delay and transition of a turn-off from its instants (s).
+
+    instants holds the input threshold crossing ("input") and the instants at
+    which the driver's current falls through the upper slew threshold, half
+    and the lower slew threshold of its value before the edge. A slow ramp
+    can turn the driver off before the input reaches its threshold, so the
+    delay may be negative, but the current must not move before the ramp
+    starts.
+    """
+    missing = [name for name in ("input", "upper", "half", "lower")
+               if isinstance(instants.get(name), bool) or not isinstance(instants.get(name), (int, float))
+               or not math.isfinite(instants[name])]
+    if missing:
+        raise ArcFailed(f"{where}: no {', '.join(missing)} crossing in the turn-off")
+    if not instants["upper"] > ramp_start:
+        raise ArcFailed(f"{where}: the driver's current fell through its upper threshold at "
+                        f"{instants['upper'] * 1e12:.2f} ps, before the ramp started at {ramp_start * 1e12:.2f} ps")
+    if not instants["upper"] <= instants["half"] <= instants["lower"] or not instants["lower"] > instants["upper"]:
+        raise ArcFailed(f"{where}: turn-off crossings out of order, " + ", ".join(
+            f"{name} {instants[name] * 1e12:.2f} ps" for name in ("upper", "half", "lower")))
+    return instants["half"] - instants["input"], (instants["lower"] - instants["upper"]) / derate
 
 
 def nearest(memory, slew, load):
@@ -1060,7 +1057,7 @@ def arc_job(study, folder, form, cell, job, starts, output_capacitance, header):
               "header": {key: header[key] for key in THRESHOLDS},
               "limits": [REFINE_ROUNDS, ADDED_PER_AXIS, REFINE_SHARE, PROBE_SLEW, PROBE_LOAD, NEAR_SHARE, STEP_SHARE,
                          SHORTEST_STEP, LONGEST_STEP, STEP_SLACK, STEP_TRIES, RAMP_PIECES, WINDOW_MARGIN,
-                         WINDOW_PAD, WINDOW_TRIES, DISABLE_OHM]}
+                         WINDOW_PAD, WINDOW_TRIES, TURN_OFF_SHARE]}
     return study.cached(folder, "arc", context, record, work)
 
 
@@ -1226,7 +1223,7 @@ def library_record(form, header, sources, cells, left_out, name=None):
         "generator": GENERATOR,
         "sources": sources,
         "header": header,
-        "disable_resistor_ohm": DISABLE_OHM,
+        "turn_off_share": TURN_OFF_SHARE,
         "cells": cells,
         "left_out": left_out,
     }

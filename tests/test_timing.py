@@ -126,6 +126,55 @@ def test_ebufn_jobs_split_enable_and_disable_by_sense():
                                                 "three_state_enable/negative_unate/rise"]
 
 
+# Turn-off of a disable edge
+
+START = 20e-12
+INSTANTS = {"input": 50e-12, "upper": 30e-12, "half": 40e-12, "lower": 60e-12}
+
+
+def turn_off(**changed):
+    return timing.turn_off_times(dict(INSTANTS, **changed), START, 0.75, "t")
+
+
+def test_turn_off_delay_is_negative_when_the_driver_lets_go_before_the_threshold():
+    delay, transition = turn_off()
+    assert delay == pytest.approx(-10e-12)
+    assert transition == pytest.approx(30e-12 / 0.75)
+    assert turn_off(input=25e-12)[0] == pytest.approx(15e-12)
+
+
+@pytest.mark.parametrize("upper, passes", [(START, False), (START * (1 + 1e-9), True)])
+def test_current_falling_before_the_ramp_starts_fails(upper, passes):
+    if passes:
+        assert turn_off(upper=upper)[1] > 0
+    else:
+        with pytest.raises(timing.ArcFailed, match="before the ramp started"):
+            turn_off(upper=upper)
+
+
+@pytest.mark.parametrize("changed, passes", [
+    ({"half": 30e-12}, True), ({"half": 30e-12 * (1 - 1e-9)}, False),
+    ({"half": 60e-12}, True), ({"half": 60e-12 * (1 + 1e-9)}, False),
+    ({"upper": 60e-12, "half": 60e-12}, False),
+    ({"lower": 25e-12}, False),
+])
+def test_crossings_out_of_order_fail(changed, passes):
+    if passes:
+        assert turn_off(**changed)[1] > 0
+    else:
+        with pytest.raises(timing.ArcFailed, match="out of order"):
+            turn_off(**changed)
+
+
+@pytest.mark.parametrize("name", ["input", "upper", "half", "lower"])
+@pytest.mark.parametrize("value", [None, "40p", math.nan, True])
+def test_missing_or_garbled_instant_fails(name, value):
+    with pytest.raises(timing.ArcFailed, match=f"no {name} crossing"):
+        turn_off(**{name: value})
+    with pytest.raises(timing.ArcFailed, match=f"no {name} crossing"):
+        timing.turn_off_times({key: item for key, item in INSTANTS.items() if key != name}, START, 1.0, "t")
+
+
 def fake_edge(key, value):
     slews, loads = [1e-11, 1e-10], [1e-15, 1e-14]
     points = [[s, l, value, value / 2] for s in slews for l in loads]

@@ -1,10 +1,14 @@
 """Timing bench points against ngspice: a few seconds each."""
 
 import math
+import os
+import subprocess
+from pathlib import Path
+from string import Template
 
 import pytest
 
-from surge import kit, timing
+from surge import kit, spice, timing
 from surge.spice import Session, num
 
 INPUT_RISE = timing.Edge("combinational", "negative_unate", "rise", "fall")
@@ -123,14 +127,57 @@ def test_disable_transition_is_the_drivers_turn_off(tmp_path):
     with timing.TimingBench(tmp_path / "disable", timing.bench_context("hd", "ebufn_2"), header) as cell:
         for side, edge in job.entries:
             light = cell.point("TE_B", dict(side), edge, 100e-12, 10e-15)
+            runs = cell.runs
             heavy = cell.point("TE_B", dict(side), edge, 100e-12, 100e-15)
-            assert light[1] == heavy[1]
-            assert heavy[0] > light[0] > 0
+            assert light == heavy and cell.runs == runs
             # Z was low for cell_rise and high for cell_fall, so A is 0 and 1
             level = 0 if edge.output_edge == "rise" else 1
             assert dict(side)["A"] == level
             assert light[1] == pytest.approx(turn_off_by_hand(tmp_path / f"hand_{level}", 100e-12, level), rel=0.03)
             assert 2e-12 < light[1] < 100e-12
+
+
+DISABLE_DECK = Path(__file__).parent / "cases" / "disable_delay" / "turn_off.sp"
+
+
+def disable_delay_by_hand(folder, slew, a_level):
+    """A second simulation of the disable delay: our own plain deck, run in batch."""
+    header = timing.library_header("sky130_fd_sc_hd")
+    assert header["input_threshold_pct_rise"] == 50.0
+    ramp = slew * header["slew_derate_from_library"] * 100 / 60
+    text = Template(DISABLE_DECK.read_text()).substitute(
+        models="\n".join(kit.model_section("tt")), netlist=kit.cell_netlist("hd", "ebufn_2"),
+        cell="sky130_fd_sc_hd__ebufn_2", a_level=num(1.8 * a_level), ramp_start=num(20e-12),
+        ramp_end=num(20e-12 + ramp), step="0.02p", stop=num(20e-12 + ramp + 300e-12),
+        sign="1" if a_level else "-1")
+    folder = spice.prepare_folder(folder)
+    (folder / "turn_off.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "turn_off.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), check=False)
+    lines = (result.stdout + result.stderr).splitlines()
+    assert result.returncode == 0 and not spice.error_lines(lines), lines[-20:]
+    values = spice.parse_values(lines, ["on", "t_input", "t_half"])
+    assert values["on"] > 0
+    return values["t_half"] - values["t_input"]
+
+
+def test_disable_delay_against_a_second_simulation(tmp_path):
+    # At the 53.1 ps grid slew the delays are 32.4 ps (Z was low) and -5.6 ps (Z was high). Both
+    # runs differ only in the product's 1 ps step against 0.02 ps here and its 10 ohm switch, which
+    # moved no delay by 0.05 ps, so 1 ps holds them and a factor of 2 misses by 2.8 ps or more.
+    slew = 0.0531329e-9
+    facts = timing.cell_facts("sky130_fd_sc_hd", "ebufn_2")
+    job = next(job for job in facts.jobs if job.label == "TE_B_positive_unate")
+    header = timing.library_header("sky130_fd_sc_hd")
+    with timing.TimingBench(tmp_path / "disable", timing.bench_context("hd", "ebufn_2"), header) as cell:
+        delays = {edge.output_edge: cell.point("TE_B", dict(side), edge, slew, 5e-15)[0]
+                  for side, edge in job.entries}
+    # Z was low for cell_rise (A = 0) and high for cell_fall (A = 1)
+    by_hand = {"rise": disable_delay_by_hand(tmp_path / "hand_0", slew, 0),
+               "fall": disable_delay_by_hand(tmp_path / "hand_1", slew, 1)}
+    for edge in ("rise", "fall"):
+        assert delays[edge] == pytest.approx(by_hand[edge], abs=1e-12), (edge, delays, by_hand)
+    assert by_hand["rise"] > 20e-12 and by_hand["fall"] < 0
 
 
 def test_guess_reads_the_next_rows_along_the_load():

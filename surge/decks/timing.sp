@@ -11,9 +11,6 @@ vpin_{{ pin|lower }} {{ pin|lower }} 0 dc 0 pulse(0 0 0 1p 1p 1p 1)
 xdut {{ ports|join(' ') }} {{ cell }}
 cload out 0 {{ load }}
 {% if three_state %}
-* disable load, 1e15 ohm (open) outside the disable measurement
-rdisable out disable_rail 1e15
-vdisable_rail disable_rail 0 dc 0
 * output hold: a switch to a source, closed only to start Z at a rail or to drive it
 sdrive out drive_rail drive_gate 0 drive_switch
 .model drive_switch sw vt=0.5 vh=0 ron=10 roff=1e15
