@@ -39,8 +39,10 @@ THRESHOLDS = tuple(
 SHARE = 0.05
 FLOOR = 2e-12
 
-# three_state_disable: Z moves this share of the swing from its driven level
-DISABLE_MOVE = 0.10
+# three_state_disable: the driver's turn-off, with Z held at half VDD. The
+# delay ends where the driver's current into Z has fallen to this many per
+# cent of its value before the edge.
+TURN_OFF_PCT = 50.0
 
 # transient
 LEAD = 50e-12
@@ -62,7 +64,6 @@ AXIS_RELATIVE = 1e-5
 
 TIME_UNITS = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
-RESISTANCE_PREFIXES = {"": 1.0, "k": 1e3, "M": 1e6}
 
 
 class BadInput(Exception):
@@ -320,7 +321,7 @@ class Library:
     nom_voltage: float
     nom_temperature: float
     voltages: dict
-    disable_ohms: list
+    turn_off: list
     cell: str
     inputs: list
     output: str
@@ -334,7 +335,10 @@ CELL_START = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^")\s]+)"?[ \t]*\)[ \t]*\
 LIBRARY_START = re.compile(r'^[ \t]*library[ \t]*\(', re.MULTILINE)
 BRACE_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
 COMMENT = re.compile(r"/\*(.*?)\*/", re.DOTALL)
-RESISTANCE = re.compile(r"(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*(k|M)?\s*(?:(?i:ohms?)|Ω)")
+HELD = re.compile(r"held at half VDD")
+FALLEN_TO = re.compile(r"input threshold to the instant at which that current has fallen to "
+                       r"(\d+(?:\.\d*)?) % of its value before the edge")
+RESISTOR = re.compile(r"\bohms?\b|Ω|\bresistor\b", re.IGNORECASE)
 
 
 def plain(value):
@@ -365,8 +369,13 @@ def unit(text, units, what):
     return float(match.group(1)) * units[match.group(2).lower()]
 
 
-def header_resistances(text):
-    """Resistances stated in the comments ahead of the library group that name three_state_disable."""
+def header_turn_off(text):
+    """What the comments ahead of the library group say of three_state_disable.
+
+    Each comment that names three_state_disable gives the share (per cent)
+    that it states for the end of the delay, or None where it does not state
+    the turn-off with Z held at half VDD or where it names a resistor.
+    """
     start = LIBRARY_START.search(text)
     if not start:
         raise BadInput("no library group")
@@ -374,8 +383,12 @@ def header_resistances(text):
     for comment in COMMENT.findall(text[:start.start()]):
         if "three_state_disable" not in comment:
             continue
-        for value, prefix in RESISTANCE.findall(comment):
-            found.append(float(value) * RESISTANCE_PREFIXES[prefix])
+        flat = " ".join(word for word in comment.split() if word != "*")
+        share = FALLEN_TO.findall(flat)
+        if len(share) != 1 or not HELD.search(flat) or RESISTOR.search(flat):
+            found.append(None)
+        else:
+            found.append(float(share[0]))
     return found
 
 
@@ -535,7 +548,7 @@ def read_library(path, cell):
         thresholds=thresholds, derate=derate,
         nom_voltage=number(attribute(library, "nom_voltage", where), "nom_voltage"),
         nom_temperature=number(attribute(library, "nom_temperature", where), "nom_temperature"),
-        voltages=voltages, disable_ohms=header_resistances(text), cell=cell, inputs=input_names,
+        voltages=voltages, turn_off=header_turn_off(text), cell=cell, inputs=input_names,
         output=output_name, function=function, three_state=three_state,
         output_capacitance=output_capacitance, groups=groups,
     )
@@ -807,7 +820,6 @@ class Setting:
     folder: Path
     vdd: float
     ports: list
-    disable_ohms: float
     step_factor: float = 1.0
 
 
@@ -820,11 +832,10 @@ def ramp_time(library, slew, edge):
 class CellBench:
     """The cell's transistors in one ngspice process, a straight ramp on one input at a time."""
 
-    def __init__(self, setting, folder, name, resistor=False, held=False):
+    def __init__(self, setting, folder, name, held=False):
         self.setting = setting
         self.library = setting.library
         self.vdd = setting.vdd
-        self.resistor = resistor
         self.held = held
         self.levels = {}
         self.runs = 0
@@ -853,9 +864,7 @@ class CellBench:
             lines += [".end", ""]
             return "\n".join(lines)
         lines.append("cload out 0 1f")
-        if self.resistor:
-            lines += [f"rdisable out pull {num(setting.disable_ohms)}", "vpull pull 0 dc 0"]
-        elif library.three_state is not None:
+        if library.three_state is not None:
             # A disabled Z floats, so a switch holds it at its start rail through the op and
             # opens before the enabling edge. Off, it leaves 1e13 ohm on Z.
             lines += ["vpreset preset 0 dc 0", "vhold hold 0 pulse(0 0 0 1p 1p 1 2)",
@@ -890,15 +899,12 @@ class CellBench:
         return edge, ramp
 
     def measure(self, group, case, slew, load, expected, guess=None):
-        """Delay and output transition (None for a disable arc) of one side vector at one point."""
+        """Delay and output transition of one side vector at one point."""
         library, vdd = self.library, self.vdd
         pin = group.related_pin
-        disable = group.timing_type == "three_state_disable"
         edge, ramp = self.drive(pin, case, slew)
         self.session.checked(f"alter cload = {num(load - library.output_capacitance)}")
-        if disable:
-            self.session.checked(f"alter vpull dc = {num(vdd * (1 - case.start))}")
-        elif library.three_state is not None:
+        if library.three_state is not None:
             enable = group.timing_type == "three_state_enable"
             self.session.checked(f"alter vpreset dc = {num(vdd * case.start)}")
             hold = f"1 0 {num(LEAD / 2)} 1p 1p 1 2" if enable else "0 0 0 1p 1p 1 2"
@@ -910,8 +916,6 @@ class CellBench:
         window = LEAD + ramp + 4 * scale
         for _ in range(STEP_TRIES):
             window, delay, transition = self.run(group, case, edge, output_edge, step, window)
-            if transition is None:
-                return delay, None
             # ngspice's own error control lets a fast output after a slow ramp through at
             # a step of a few ps, so the step follows the edge that was just measured.
             finer = self.step(min(ramp, transition))
@@ -922,12 +926,32 @@ class CellBench:
                      f"after {STEP_TRIES} runs")
 
     def turn_off(self, group, case, slew):
-        """A disable arc's transition: the driver's current into Z, held at half VDD, falling between the
-        slew thresholds of its on value, over the derate."""
+        """A disable arc's delay and transition: the driver's turn-off, with Z held at half VDD.
+
+        The delay runs from the related pin's input threshold to the instant at
+        which the driver's current into Z has fallen to TURN_OFF_PCT of its value
+        before the edge, and the transition is the time for that current to fall
+        from its upper to its lower slew threshold, over the derate. No load
+        enters, so one run serves every load of a slew.
+        """
         library = self.library
-        _, ramp = self.drive(group.related_pin, case, slew)
+        edge, ramp = self.drive(group.related_pin, case, slew)
+        where = f"{library.cell} {group.label}, side {case.side}"
         step = self.step(min(ramp, FIRST_WINDOW))
         window = LEAD + ramp + FIRST_WINDOW
+        for _ in range(STEP_TRIES):
+            window, instants = self.turn_off_run(group, case, edge, step, window, where)
+            delay, transition = turn_off_figures(instants, LEAD, where)
+            # the step follows the current's fall just measured, as it follows an output edge
+            finer = self.step(min(ramp, transition))
+            if step <= STEP_SLACK * finer:
+                return delay, transition / library.derate
+            step = finer
+        raise Failed(f"{where}: no step fits the turn-off after {STEP_TRIES} runs")
+
+    def turn_off_run(self, group, case, edge, step, window, where):
+        """One turn-off at one step, lengthening the window until the current has fallen; gives its instants."""
+        library, vdd = self.library, self.vdd
         for _ in range(WINDOW_TRIES):
             self.runs += 1
             values = self.session.transient(
@@ -938,29 +962,29 @@ class CellBench:
             on, last = values["tp_on"], values["tp_end"]
             if on == 0 or (on > 0) != (case.start == 1):
                 self.session.checked("destroy all")
-                raise Failed(f"{library.cell} {group.label}, side {case.side}: the driver's current into Z at "
-                             f"half VDD is {on:g} A before the edge")
+                raise Failed(f"{where}: the driver's current into Z at half VDD is {on:g} A before the edge")
             lower = library.thresholds[f"slew_lower_threshold_pct_{'rise' if case.start == 0 else 'fall'}"] / 100
             if abs(last) < lower * abs(on) / 2:
                 break
             self.session.checked("destroy all")
             window *= WINDOW_GROWTH
         else:
-            raise Failed(f"{library.cell} {group.label}, side {case.side}: the driver has not turned off "
-                         f"by {window / WINDOW_GROWTH:.4g} s")
+            raise Failed(f"{where}: the driver has not turned off by {window / WINDOW_GROWTH:.4g} s")
+
         sense = "fall" if on > 0 else "rise"
         table_edge = "rise" if case.start == 0 else "fall"
-        lines, names = [], []
-        for name in ("upper", "lower"):
-            level = on * library.thresholds[f"slew_{name}_threshold_pct_{table_edge}"] / 100
-            lines += [f"meas tran tp_{name} when i(vmid)={level!r} {sense}=1", f"print tp_{name}"]
+        trigger = vdd * library.thresholds[f"input_threshold_pct_{edge}"] / 100
+        pin = group.related_pin.lower()
+        lines = [f"meas tran tp_input when v(in_{pin})={num(trigger)} {edge}=1", "print tp_input"]
+        names = ["tp_input"]
+        shares = (("upper", library.thresholds[f"slew_upper_threshold_pct_{table_edge}"]), ("half", TURN_OFF_PCT),
+                  ("lower", library.thresholds[f"slew_lower_threshold_pct_{table_edge}"]))
+        for name, pct in shares:
+            lines += [f"meas tran tp_{name} when i(vmid)={on * pct / 100!r} {sense}=1", f"print tp_{name}"]
             names.append(f"tp_{name}")
         lines.append("destroy all")
         values = self.session.values("\n".join(lines), names)
-        transition = values["tp_lower"] - values["tp_upper"]
-        if transition <= 0:
-            raise Failed(f"{library.cell} {group.label}, side {case.side}: turn-off time {transition:g} s")
-        return transition / library.derate
+        return window, {name.removeprefix("tp_"): value for name, value in values.items()}
 
     def step(self, edge_time):
         return min(max(edge_time * STEP_SHARE, SHORTEST_STEP), LONGEST_STEP) / self.setting.step_factor
@@ -969,7 +993,6 @@ class CellBench:
         """One point at one step, lengthening the window until the output settles."""
         library, vdd = self.library, self.vdd
         pin = group.related_pin
-        disable = group.timing_type == "three_state_disable"
         for _ in range(WINDOW_TRIES):
             self.runs += 1
             values = self.session.transient(
@@ -981,12 +1004,7 @@ class CellBench:
             if abs(first - vdd * case.start) > START_SHARE * vdd:
                 self.session.checked("destroy all")
                 raise Failed(f"{library.cell} {group.label}, side {case.side}: the output starts at {first:.3f} V")
-            if disable:
-                target = first + DISABLE_MOVE * vdd * (1 if output_edge == "rise" else -1)
-                settled = last > target if output_edge == "rise" else last < target
-            else:
-                settled = abs(last - vdd * (1 - case.start)) <= SETTLE_SHARE * vdd
-            if settled:
+            if abs(last - vdd * (1 - case.start)) <= SETTLE_SHARE * vdd:
                 break
             self.session.checked("destroy all")
             window *= WINDOW_GROWTH
@@ -995,26 +1013,41 @@ class CellBench:
                          f"by {window / WINDOW_GROWTH:.4g} s")
 
         trigger = vdd * library.thresholds[f"input_threshold_pct_{edge}"] / 100
-        if disable:
-            crossing = 1
-        else:
-            crossing, target = "last", vdd * library.thresholds[f"output_threshold_pct_{output_edge}"] / 100
+        target = vdd * library.thresholds[f"output_threshold_pct_{output_edge}"] / 100
         lines = [f"meas tran tp_delay trig v(in_{pin.lower()}) val={num(trigger)} {edge}=1 "
-                 f"targ v(out) val={num(target)} {output_edge}={crossing}", "print tp_delay"]
+                 f"targ v(out) val={num(target)} {output_edge}=last", "print tp_delay"]
         names = ["tp_delay"]
-        if not disable:
-            for name in ("lower", "upper"):
-                level = vdd * library.thresholds[f"slew_{name}_threshold_pct_{output_edge}"] / 100
-                lines += [f"meas tran tp_{name} when v(out)={num(level)} {output_edge}=last", f"print tp_{name}"]
-                names.append(f"tp_{name}")
+        for name in ("lower", "upper"):
+            level = vdd * library.thresholds[f"slew_{name}_threshold_pct_{output_edge}"] / 100
+            lines += [f"meas tran tp_{name} when v(out)={num(level)} {output_edge}=last", f"print tp_{name}"]
+            names.append(f"tp_{name}")
         lines.append("destroy all")
         values = self.session.values("\n".join(lines), names)
-        if disable:
-            return window, values["tp_delay"], None
         transition = (values["tp_upper"] - values["tp_lower"]) * (1 if output_edge == "rise" else -1)
         if transition <= 0:
             raise Failed(f"{library.cell} {group.label}, side {case.side}: output transition {transition:g} s")
         return window, values["tp_delay"], transition
+
+
+def turn_off_figures(instants, start, where):
+    """Delay and transition (not derated) of a turn-off from its instants in seconds.
+
+    The current must not fall before the ramp starts at `start`, and it must
+    pass its upper threshold, TURN_OFF_PCT and its lower threshold in that
+    order. The delay may be negative, where a slow ramp turns the driver off
+    before the input reaches its threshold.
+    """
+    for name in ("input", "upper", "half", "lower"):
+        value = instants.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise Failed(f"{where}: the turn-off has no {name} instant ({value!r})")
+    if not instants["upper"] > start:
+        raise Failed(f"{where}: the driver's current fell through its upper threshold at {instants['upper']:.4g} s, "
+                     f"before the ramp started at {start:.4g} s")
+    if not instants["upper"] < instants["half"] < instants["lower"]:
+        raise Failed(f"{where}: the current passed its upper threshold, {TURN_OFF_PCT:g} % and its lower threshold "
+                     f"at {instants['upper']:.4g}, {instants['half']:.4g} and {instants['lower']:.4g} s")
+    return instants["half"] - instants["input"], instants["lower"] - instants["upper"]
 
 
 def simulate(setting, points):
@@ -1027,42 +1060,37 @@ def simulate(setting, points):
     groups = {group.number: group for group in library.groups}
     benches, runs, turn_offs = {}, 0, {}
     try:
-        for resistor in (False, True):
-            keys = [key for key in needed if (groups[key[0]].timing_type == "three_state_disable") == resistor]
+        for disable in (False, True):
+            keys = [key for key in needed if (groups[key[0]].timing_type == "three_state_disable") == disable]
             if not keys:
                 continue
-            name = "disable" if resistor else "arcs"
-            benches[name] = CellBench(setting, setting.folder / "ngspice", name, resistor=resistor)
-            if resistor:
-                benches["turnoff"] = CellBench(setting, setting.folder / "ngspice", "turnoff", held=True)
+            name = "turnoff" if disable else "arcs"
+            benches[name] = CellBench(setting, setting.folder / "ngspice", name, held=disable)
             for group_number, edge in keys:
                 group = groups[group_number]
                 cases = side_vectors(library.function, library.three_state, group.related_pin,
                                      group.timing_type, group.sense, library.inputs)[edge]
                 for (slew, load), entries in needed[(group_number, edge)].items():
-                    expected = max(abs(point.library) for point in entries)
-                    transitions = [point.library for point in entries if not point.is_delay and point.library > 0]
-                    guess = min(transitions) if transitions else None
                     slowest = None
                     for case in cases:
-                        delay, transition = benches[name].measure(group, case, slew, load, expected, guess)
+                        if disable:
+                            # the driver's turn-off does not depend on the load, so one run serves each slew
+                            key = (group_number, edge, slew, tuple(sorted(case.side.items())))
+                            if key not in turn_offs:
+                                turn_offs[key] = benches[name].turn_off(group, case, slew)
+                            delay, transition = turn_offs[key]
+                        else:
+                            expected = max(abs(point.library) for point in entries)
+                            transitions = [point.library for point in entries if not point.is_delay and point.library > 0]
+                            guess = min(transitions) if transitions else None
+                            delay, transition = benches[name].measure(group, case, slew, load, expected, guess)
                         if slowest is None or delay > slowest[0]:
                             slowest = (delay, transition, case.side)
-                    if resistor and any(not point.is_delay for point in entries):
-                        # the driver's turn-off does not depend on the load, so one run serves each slew
-                        case = next(case for case in cases if case.side == slowest[2])
-                        key = (group_number, edge, slew, tuple(sorted(case.side.items())))
-                        if key not in turn_offs:
-                            turn_offs[key] = benches["turnoff"].turn_off(group, case, slew)
-                        slowest = (slowest[0], turn_offs[key], slowest[2])
                     for point in entries:
                         point.ngspice = slowest[0] if point.is_delay else slowest[1]
                         point.side = slowest[2]
             runs += benches[name].runs
             benches.pop(name).close()
-            if resistor:
-                runs += benches["turnoff"].runs
-                benches.pop("turnoff").close()
     except SpiceError as error:
         raise Failed(f"ngspice: {error}") from None
     finally:
@@ -1095,8 +1123,6 @@ def read_setting(arguments, environ):
         raise BadInput(f"no run folder {folder}")
     vdd = number_setting(environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
     temperature = number_setting(environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
-    if not arguments.disable_ohms > 0:
-        raise BadInput(f"--disable-ohms {arguments.disable_ohms:g} must be positive")
 
     library = read_library(arguments.lib, arguments.cell)
     if abs(library.nom_voltage - vdd) > 1e-6 * vdd:
@@ -1106,12 +1132,17 @@ def read_setting(arguments, environ):
     for name, value in library.voltages.items():
         if value != 0 and abs(value - vdd) > 1e-6 * vdd:
             raise BadInput(f"voltage_map {name} is {value:g} V; we drive every rail at 0 or {vdd:g} V")
-    if not library.disable_ohms:
-        raise BadInput("the header comment states no three_state_disable resistor")
-    for stated in library.disable_ohms:
-        if abs(stated - arguments.disable_ohms) > 1e-9 * arguments.disable_ohms:
-            raise BadInput(f"the header comment states a {stated:g} ohm three_state_disable resistor, "
-                           f"the bench uses {arguments.disable_ohms:g} ohm")
+    # A disable table is judged only under the definition that we measure
+    if any(group.timing_type == "three_state_disable" for group in library.groups):
+        if not library.turn_off:
+            raise BadInput("the header comment does not define three_state_disable")
+        for stated in library.turn_off:
+            if stated is None:
+                raise BadInput("the header comment defines three_state_disable otherwise than as the driver's "
+                               "turn-off with Z held at half VDD")
+            if stated != TURN_OFF_PCT:
+                raise BadInput(f"the header comment ends a disable delay at {stated:g} % of the driver's current, "
+                               f"the bench at {TURN_OFF_PCT:g} %")
 
     ports = subckt_ports(netlist.read_text(), library.cell)
     pins = set(library.inputs) | {library.output}
@@ -1123,7 +1154,7 @@ def read_setting(arguments, environ):
     if lacking:
         raise BadInput(f"the netlist's {library.cell} lacks pins " + " ".join(lacking))
     return Setting(library, header.resolve(), netlist.resolve(), folder.resolve(), vdd, ports,
-                   arguments.disable_ohms, arguments.step_factor)
+                   arguments.step_factor)
 
 
 def write_csv(path, points):
@@ -1142,8 +1173,6 @@ def arguments_of(argv):
     parser = argparse.ArgumentParser(description="Compare a written library with ngspice at every interval centre.")
     parser.add_argument("--lib", required=True, help="the written Liberty file")
     parser.add_argument("--cell", required=True, help="full cell name, as in the library and the netlist")
-    parser.add_argument("--disable-ohms", required=True, type=float,
-                        help="three_state_disable resistor from Z to the rail opposite its driven level")
     parser.add_argument("--step-factor", type=float, default=1.0,
                         help="divides every transient's largest time step (a check of the step error)")
     return parser.parse_args(argv)

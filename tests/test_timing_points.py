@@ -1,7 +1,10 @@
 import csv
 import importlib.util
+import json
 import math
 import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -75,6 +78,44 @@ def test_worst_ratio_in_any_order(ratios):
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
         bench.worst([])
+
+
+# Turn-off of a disable arc
+
+TURN_OFF_START = 50e-12
+TURN_OFF = {"input": 80e-12, "upper": 60e-12, "half": 70e-12, "lower": 90e-12}
+
+
+def figures(**changed):
+    return bench.turn_off_figures(dict(TURN_OFF, **changed), TURN_OFF_START, "t")
+
+
+def test_turn_off_figures_keep_a_negative_delay():
+    assert figures() == (pytest.approx(-10e-12), pytest.approx(30e-12))
+    assert figures(input=65e-12)[0] == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("changed, passes", [
+    ({"upper": TURN_OFF_START}, False), ({"upper": TURN_OFF_START * (1 + 1e-9)}, True),
+    ({"half": 60e-12}, False), ({"half": 60e-12 * (1 + 1e-9)}, True),
+    ({"half": 90e-12}, False), ({"half": 90e-12 * (1 - 1e-9)}, True),
+    ({"lower": 70e-12}, False), ({"lower": 70e-12 * (1 + 1e-9)}, True),
+])
+def test_turn_off_figures_either_side_of_each_limit(changed, passes):
+    if passes:
+        assert figures(**changed)[1] > 0
+    else:
+        with pytest.raises(bench.Failed):
+            figures(**changed)
+
+
+@pytest.mark.parametrize("name", ["input", "upper", "half", "lower"])
+@pytest.mark.parametrize("value", [None, "70p", math.inf, False])
+def test_turn_off_figures_with_a_missing_or_garbled_instant_fail(name, value):
+    with pytest.raises(bench.Failed, match=f"no {name} instant"):
+        figures(**{name: value})
+    with pytest.raises(bench.Failed, match=f"no {name} instant"):
+        bench.turn_off_figures({key: item for key, item in TURN_OFF.items() if key != name}, TURN_OFF_START, "t")
 
 
 # Bilinear lookup
@@ -161,7 +202,7 @@ def test_hand_library_plan():
     assert (len(points), skipped) == (64, [])
     ebuf = bench.read_library(HAND, "hand_ebuf")
     assert ebuf.output_capacitance == pytest.approx(3.5e-15)
-    assert ebuf.disable_ohms == [5000.0]
+    assert ebuf.turn_off == [50.0]
     points, skipped = bench.plan(ebuf)
     # the disable group's scalar transitions have no interval
     assert (len(points), skipped) == (40, [])
@@ -321,26 +362,35 @@ INV_1_NETLIST = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 
 @pytest.mark.parametrize("arguments, message", [
     (["--lib", "missing.lib"], "cannot read the library"),
-    (["--lib", str(CASES / "inv_1.lib"), "--disable-ohms", "4000"], "states a 5000 ohm"),
     (["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_2"], "no cell"),
 ])
 def test_bad_command_line_exits_2(tmp_path, capsys, arguments, message):
-    command = ["--cell", "sky130_fd_sc_hd__inv_1", "--disable-ohms", "5000"] + arguments
+    command = ["--cell", "sky130_fd_sc_hd__inv_1"] + arguments
     assert bench.main(command, environment(tmp_path, INV_1_NETLIST)) == 2
     assert message in capsys.readouterr().err
+
+
+def test_the_removed_resistor_option_exits_2(tmp_path):
+    command = [sys.executable, str(SCRIPT), "--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1",
+               "--disable-ohms", "100000"]
+    result = subprocess.run(command, env=environment(tmp_path, INV_1_NETLIST), capture_output=True, text=True,
+                            check=False)
+    assert result.returncode == 2
+    assert "unrecognized arguments: --disable-ohms 100000" in result.stderr
+    assert result.stdout == ""
 
 
 def test_missing_environment_exits_2(tmp_path, capsys):
     environ = environment(tmp_path, INV_1_NETLIST)
     del environ["SIGNOFF_NETLIST"]
-    command = ["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1", "--disable-ohms", "5000"]
+    command = ["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1"]
     assert bench.main(command, environ) == 2
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
 
 
 def test_inv_1_against_ngspice(tmp_path, capsys):
     environ = environment(tmp_path, kit.cell_netlist("hd", "inv_1"))
-    command = ["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1", "--disable-ohms", "5000"]
+    command = ["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1"]
     assert bench.main(command, environ) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[:2] == ["points = 4", "skipped = 0"]
@@ -363,23 +413,69 @@ def test_inv_1_against_ngspice(tmp_path, capsys):
     (".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n", "no .subckt sky130_fd_sc_hd__inv_1"),
 ])
 def test_netlist_that_does_not_fit_the_cell_exits_2(tmp_path, capsys, netlist, message):
-    command = ["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1", "--disable-ohms", "5000"]
+    command = ["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1"]
     assert bench.main(command, environment(tmp_path, netlist)) == 2
     assert message in capsys.readouterr().err
 
 
-def test_library_without_the_disable_resistor_exits_2(tmp_path, capsys):
-    path = edited(tmp_path, "through 5000 ohm to", "through a resistor to", source=CASES / "inv_1.lib")
-    command = ["--lib", str(path), "--cell", "sky130_fd_sc_hd__inv_1", "--disable-ohms", "5000"]
-    assert bench.main(command, environment(tmp_path, INV_1_NETLIST)) == 2
-    assert "states no three_state_disable resistor" in capsys.readouterr().err
+# The header's definition of three_state_disable
+
+STATEMENT = ("source, and the driver's current into it is recorded. Each delay runs from the enable pin's input\n"
+             "   threshold to the instant at which that current has fallen to 50 % of its value before the edge.")
+HAND_EBUF_NETLIST = ".subckt hand_ebuf A TE_B VGND VNB VPB VPWR Z\n.ends\n"
+
+
+def test_a_three_state_cell_under_the_turn_off_statement_is_read(tmp_path):
+    arguments = bench.arguments_of(["--lib", str(HAND), "--cell", "hand_ebuf"])
+    setting = bench.read_setting(arguments, environment(tmp_path, HAND_EBUF_NETLIST))
+    assert setting.library.turn_off == [50.0]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # no definition at all
+    ("three_state_disable arcs", "three-state arcs", "does not define three_state_disable"),
+    # the old definition
+    (STATEMENT, "source. Each delay is measured with a 100000 ohm resistor from Z to the opposite rail.",
+     "otherwise than as the driver's turn-off"),
+    ("held at half VDD", "held at a rail", "otherwise than as the driver's turn-off"),
+    ("fallen to 50 %", "fallen to 10 %", "at 10 % of the driver's current, the bench at 50 %"),
+    ("fallen to 50 %", "fallen to 50.1 %", "at 50.1 % of the driver's current"),
+    ("value before the edge.", "value before the edge, through a resistor.", "otherwise than"),
+])
+def test_a_three_state_cell_under_another_definition_exits_2(tmp_path, capsys, old, new, message):
+    path = edited(tmp_path, old, new)
+    command = ["--lib", str(path), "--cell", "hand_ebuf"]
+    assert bench.main(command, environment(tmp_path, HAND_EBUF_NETLIST)) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_a_second_comment_with_the_old_definition_exits_2(tmp_path, capsys):
+    path = tmp_path / "hand.lib"
+    path.write_text("/* three_state_disable: Z is pulled through 5000 ohm to the opposite rail. */\n"
+                    + HAND.read_text())
+    assert bench.read_library(path, "hand_ebuf").turn_off == [None, 50.0]
+    assert bench.main(["--lib", str(path), "--cell", "hand_ebuf"], environment(tmp_path, HAND_EBUF_NETLIST)) == 2
+    assert "otherwise than" in capsys.readouterr().err
+
+
+def test_a_cell_without_disable_tables_needs_no_statement(tmp_path):
+    path = edited(tmp_path, "three_state_disable arcs", "three-state arcs", source=CASES / "inv_1.lib")
+    arguments = bench.arguments_of(["--lib", str(path), "--cell", "sky130_fd_sc_hd__inv_1"])
+    setting = bench.read_setting(arguments, environment(tmp_path, INV_1_NETLIST))
+    assert setting.library.turn_off == []
+
+
+def test_the_written_header_states_what_the_bench_measures():
+    from surge import liberty_write
+
+    record = json.loads((Path(__file__).parent / "cases" / "liberty_write" / "two_cells.json").read_text())
+    assert bench.header_turn_off(liberty_write.text(record)) == [bench.TURN_OFF_PCT]
 
 
 def test_lower_case_ports_fit_the_pins(tmp_path):
     netlist = ".subckt sky130_fd_sc_hd__inv_1 a vgnd vnb vpb vpwr y\n.ends\n"
     environ = environment(tmp_path, netlist)
-    arguments = bench.arguments_of(["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1",
-                                    "--disable-ohms", "5000"])
+    arguments = bench.arguments_of(["--lib", str(CASES / "inv_1.lib"), "--cell", "sky130_fd_sc_hd__inv_1"])
     setting = bench.read_setting(arguments, environ)
     assert setting.ports == ["a", "vgnd", "vnb", "vpb", "vpwr", "y"]
 
@@ -392,3 +488,34 @@ def test_ramp_follows_the_slew_thresholds_and_derate(tmp_path):
     # 100 ps at derate 0.75 is 75 ps between 20 and 80 %, so 125 ps rail to rail
     assert bench.ramp_time(library, 100e-12, "rise") == pytest.approx(125e-12)
     assert bench.ramp_time(library, 100e-12, "fall") == pytest.approx(93.75e-12)
+
+
+def test_disable_points_are_the_turn_off_and_agree_with_the_product(tmp_path):
+    from surge import timing
+
+    path = tmp_path / "ebufn.lib"
+    path.write_text(HAND.read_text().replace("hand_ebuf", "sky130_fd_sc_hd__ebufn_2"))
+    environ = environment(tmp_path, kit.cell_netlist("hd", "ebufn_2"))
+    arguments = bench.arguments_of(["--lib", str(path), "--cell", "sky130_fd_sc_hd__ebufn_2"])
+    setting = bench.read_setting(arguments, environ)
+    points = [point for point in bench.plan(setting.library)[0] if point.group.timing_type == "three_state_disable"]
+    assert len(points) == 8
+    bench.simulate(setting, points)
+
+    # one value a slew, whatever the load, from the side vector that drove Z to the level it leaves
+    found = {}
+    for point in points:
+        found.setdefault((point.edge, point.slew), set()).add(point.ngspice)
+        assert point.side == {"A": 0 if point.edge == "rise" else 1}
+    assert all(len(values) == 1 for values in found.values())
+
+    facts = timing.cell_facts("sky130_fd_sc_hd", "ebufn_2")
+    job = next(job for job in facts.jobs if job.label == "TE_B_positive_unate")
+    header = timing.library_header("sky130_fd_sc_hd")
+    with timing.TimingBench(tmp_path / "product", timing.bench_context("hd", "ebufn_2"), header) as cell:
+        for side, edge in job.entries:
+            for (output_edge, slew), values in found.items():
+                if output_edge == edge.output_edge:
+                    delay, _ = cell.point("TE_B", dict(side), edge, slew, 5e-15)
+                    # the two agreed within 0.07 ps at these slews
+                    assert values.pop() == pytest.approx(delay, abs=1e-12), (output_edge, slew)

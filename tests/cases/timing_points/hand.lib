@@ -1,5 +1,7 @@
 /* Hand-written library for the timing_points tests. Every value is made up.
-   three_state_disable: Z is pulled through 5000 ohm to the rail opposite its driven level. */
+   three_state_disable arcs are the driver's turn-off. The output is held at half VDD by an ideal
+   source, and the driver's current into it is recorded. Each delay runs from the enable pin's input
+   threshold to the instant at which that current has fallen to 50 % of its value before the edge. */
 library ("hand__tt_025C_1v80") {
     delay_model : "table_lookup";
     time_unit : "1ns";
