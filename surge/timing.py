@@ -1310,11 +1310,15 @@ def lib(forms, cells, build="build", workers=None, out=None, progress=None):
                                                   (folder / "three_state", every, "three-state", three_state_name(name))):
             liberty = target / f"{file_name}.lib"
             path = target / f"{file_name}.json"
-            if kind == "three-state" and not three_state:
+            # A library without cells is not written (OpenSTA and the writer refuse it), and the
+            # file of an earlier run goes, so the folder holds this run's libraries only
+            if (kind == "three-state" and not three_state) or not cells_of:
+                if kind == "main":
+                    print(f"{form}: no cell for the main library, so it is not written", file=out)
                 for stale in (liberty, path):
                     if stale.exists():
                         stale.unlink()
-                        print(f"removed the three-state file of an earlier run, {stale}", file=out)
+                        print(f"removed the {kind} file of an earlier run, {stale}", file=out)
                 continue
             target.mkdir(parents=True, exist_ok=True)
             record = library_record(form, headers[form], sources, cells_of, left_out, file_name)

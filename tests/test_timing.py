@@ -527,3 +527,18 @@ def test_left_out_cell_that_fails_is_in_neither_library(tmp_path, monkeypatch, c
     assert "stand-in failure" in record["left_out"][0]["reason"]
     out = capsys.readouterr().out
     assert "failed: hd ebufn_2" in out and "left out: hd ebufn_2" not in out
+
+
+def test_left_out_cell_alone_writes_the_three_state_library_only(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(timing, "capacitance_job", stand_in_capacitance)
+    monkeypatch.setattr(timing, "arc_job", stand_in_arcs(None))
+    folder = tmp_path / "lib" / "tt"
+    name = "surge_sky130_fd_sc_hd__tt_025C_1v80"
+    folder.mkdir(parents=True)
+    (folder / f"{name}.lib").write_text("earlier run")
+    assert timing.lib(["hd"], ["ebufn_2"], build=tmp_path, workers=2) == 0
+    assert not (folder / f"{name}.lib").exists() and not (folder / f"{name}.json").exists()
+    assert library_cells(folder / "three_state" / f"{name}_three_state.json") == ["sky130_fd_sc_hd__ebufn_2"]
+    out = capsys.readouterr().out
+    assert "hd: no cell for the main library, so it is not written" in out
+    assert "removed the main file of an earlier run" in out
