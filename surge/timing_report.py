@@ -4,8 +4,10 @@ import argparse
 import csv
 import json
 import math
+import os
 import statistics
 import sys
+import tempfile
 from pathlib import Path
 
 from surge import kit, liberty_read
@@ -18,6 +20,12 @@ ERROR_EDGES = (-25.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 25.0)
 # bin edges of an error over its bar, max(5 %, 2 ps)
 RATIO_EDGES = (0.1, 0.25, 0.5, 0.75, 1.0)
 BAR_WIDTH = 40
+
+RUN_VARIABLE = "SURGE_RUN"
+SUMMARY = "timing_summary.json"
+SUMMARY_FIGURES = ("kit_median_pct", "unseen_points", "unseen_worst_ratio", "unseen_worst_cell", "paths",
+                   "paths_worst_pct", "three_state_paths", "three_state_paths_worst_pct", "disable_delays",
+                   "disable_delay_median_pct")
 
 
 class ReportError(Exception):
@@ -255,6 +263,24 @@ def path_errors(path):
             for index, item in enumerate(paths)]
 
 
+def largest(values):
+    """The value of largest magnitude, with its sign; the first of equal magnitudes."""
+    if not values:
+        raise ReportError("no value to take the largest of")
+    return max(values, key=abs)
+
+
+def path_figures(path):
+    """Count of compared paths and the signed error of the worst, which must match the record's worst."""
+    errors = path_errors(path)
+    record = read_json(path, "timed-path record")
+    stated = number(record.get("worst_error_pct"), f"{path} worst_error_pct")
+    worst = largest(errors)
+    if abs(abs(worst) - stated) > 1e-9 * max(1.0, stated):
+        raise ReportError(f"{path}: worst_error_pct is {stated:g}, its paths give {worst:g}")
+    return len(errors), worst
+
+
 # stand-in for signoff's arcs check on a left-out three-state cell
 
 TIMING_ROWS = ("timing_points", "timing_skipped", "timing_worst")
@@ -328,9 +354,12 @@ def three_state_sections(path, kit_library, cell):
     return {
         f"{cell} combinational and enable tables, ours against the kit's (%)": (
             driven_errors(ours, theirs, where), ERROR_EDGES, "%"),
-        f"{cell} three_state_disable delays, ours against the kit's (%)": (
-            disable_errors(ours, theirs, where), ERROR_EDGES, "%"),
+        disable_title(cell): (disable_errors(ours, theirs, where), ERROR_EDGES, "%"),
     }
+
+
+def disable_title(cell):
+    return f"{cell} three_state_disable delays, ours against the kit's (%)"
 
 
 def figure(report, name, where):
@@ -350,22 +379,106 @@ def summary_rows(signoff, checks, config, cells, name):
         prefix = f"{kit.cell_name(LIBRARIES[config], cell)}/"
         items = [item for item in arcs if isinstance(item, dict) and str(item.get("name", "")).startswith(prefix)]
         passed = sum(item.get("status") == "pass" for item in items)
-        rows.append((cell, int(figure(report, f"spec.{cell}_timing_points", path)),
-                     figure(report, f"spec.{cell}_timing_worst", path),
+        points = figure(report, f"spec.{cell}_timing_points", path)
+        if points != int(points) or points < 0:
+            raise ReportError(f"{path}: spec.{cell}_timing_points is {points:g}, not a count")
+        rows.append((cell, int(points), figure(report, f"spec.{cell}_timing_worst", path),
                      f"{passed} of {len(items)}" if items else "none, left out (three-state library)"))
     median = figure(report, f"kit_median_error_{CORNER}_plain_pct", path)
-    paths = read_json(Path(checks) / f"paths_{name}.json", "timed-path record")
-    worst = number(paths.get("worst_error_pct") if isinstance(paths, dict) else None, f"paths_{name} worst")
-    return rows, median, len(path_errors(Path(checks) / f"paths_{name}.json")), worst
+    return rows, median, *path_figures(Path(checks) / f"paths_{name}.json")
 
 
-def summary_lines(name, rows, median, paths, worst):
-    lines = [f"{name}: kit median error {median:.1f} % (signoff's reference check), "
-             f"{paths} timed paths, worst {worst:.2f} %", "",
+def unseen_worst(rows):
+    """The largest worst ratio of the unseen-point benches and its cell; the first of equal ratios."""
+    if not rows:
+        raise ReportError("no unseen-point bench to take the worst of")
+    cell, _, ratio, _ = max(rows, key=lambda row: row[2])
+    return ratio, cell
+
+
+def library_summary(rows, median, paths, worst, three_state, disable):
+    """The figures of one library, as the summary file holds them.
+
+    three_state is (count, worst) of the timed paths on the three-state
+    library, and disable the errors (%) of our disable delays against the
+    kit's.
+    """
+    if not disable:
+        raise ReportError("no disable delay was compared with the kit's")
+    ratio, cell = unseen_worst(rows)
+    return {
+        "kit_median_pct": median,
+        "unseen_points": sum(row[1] for row in rows),
+        "unseen_worst_ratio": ratio,
+        "unseen_worst_cell": cell,
+        "paths": paths,
+        "paths_worst_pct": worst,
+        "three_state_paths": three_state[0],
+        "three_state_paths_worst_pct": three_state[1],
+        "disable_delays": len(disable),
+        "disable_delay_median_pct": statistics.median(disable),
+    }
+
+
+def summary_lines(name, rows, summary):
+    lines = [f"{name}: kit median error {summary['kit_median_pct']:.1f} % (signoff's reference check), "
+             f"{summary['paths']} timed paths, worst {summary['paths_worst_pct']:.2f} %, "
+             f"disable delays {summary['disable_delay_median_pct']:.1f} % against the kit's (median of "
+             f"{summary['disable_delays']}, not gated)", "",
              f"  {'cell':<8} {'unseen points':>13} {'worst ratio':>11}   signoff arcs items passed"]
     for cell, points, ratio, arcs in rows:
         lines.append(f"  {cell:<8} {points:>13d} {ratio:>11.3f}   {arcs}")
     return lines + [""]
+
+
+def summary_record(run, libraries):
+    """The machine-readable summary; a missing or unreadable figure fails."""
+    if not isinstance(run, str) or not run:
+        raise ReportError(f"{RUN_VARIABLE} is not set, so the summary would belong to no run")
+    if not libraries:
+        raise ReportError("the summary holds no library")
+    checked = {}
+    for name, figures in libraries.items():
+        missing = [key for key in SUMMARY_FIGURES if figures.get(key) is None]
+        if missing or set(figures) != set(SUMMARY_FIGURES):
+            raise ReportError(f"{name}: the summary lacks {', '.join(missing) or 'nothing'} and has "
+                              f"{', '.join(sorted(set(figures) - set(SUMMARY_FIGURES))) or 'nothing'} besides")
+        entry = {}
+        for key in SUMMARY_FIGURES:
+            value = figures[key]
+            if key == "unseen_worst_cell":
+                if not isinstance(value, str) or not value:
+                    raise ReportError(f"{name} {key} is {value!r}, not a cell")
+            elif key in ("unseen_points", "paths", "three_state_paths", "disable_delays"):
+                if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+                    raise ReportError(f"{name} {key} is {value!r}, not a count above 0")
+            elif isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ReportError(f"{name} {key} is {value!r}, not a number")
+            else:
+                value = number(value, f"{name} {key}")
+            entry[key] = value
+        checked[name] = entry
+    return {"run": run, "libraries": checked}
+
+
+def write_atomic(path, text):
+    """Write through a temporary file in the same folder, then rename, so a reader never sees half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def write_summary(checks, run, libraries):
+    record = summary_record(run, libraries)
+    return write_atomic(Path(checks) / SUMMARY, json.dumps(record, indent=1) + "\n")
 
 
 def render(sections):
@@ -389,31 +502,49 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     libraries = LIBRARIES
+    run = os.environ.get(RUN_VARIABLE)
     try:
+        # a report that fails leaves no summary, so a reader can't take an earlier run's figures
+        (Path(arguments.checks) / SUMMARY).unlink(missing_ok=True)
+        if not run:
+            raise ReportError(f"{RUN_VARIABLE} is not set, so the stand-in records and the summary would belong "
+                              "to no run")
         configs = [item for item in arguments.configs.split(",") if item]
         unknown = [item for item in configs if item not in libraries]
         if unknown or not configs:
             raise ReportError(f"configurations {unknown or configs} are not hd or hdll")
         cells = [item for item in arguments.cells.split(",") if item]
-        lines, failed = [], []
+        if not left_out_cells():
+            raise ReportError("no cell is left out to the three-state library, so no disable delay is compared")
+        lines, failed, summaries = [], [], {}
         for config in configs:
             kit_library = libraries[config]
             name = library_name(kit_library)
             sections = library_errors(arguments.signoff, config, cells, arguments.checks, name)
-            if left_out_cells():
-                sections["timed paths, three-state library, OpenSTA against ngspice (%)"] = (
-                    path_errors(Path(arguments.checks) / f"paths_{name}_three_state.json"), ERROR_EDGES, "%")
+            three_state_paths = Path(arguments.checks) / f"paths_{name}_three_state.json"
+            sections["timed paths, three-state library, OpenSTA against ngspice (%)"] = (
+                path_errors(three_state_paths), ERROR_EDGES, "%")
+            disable = []
             for cell in left_out_cells():
-                sections.update(three_state_sections(
-                    Path(arguments.three_state) / f"{name}_three_state.lib", kit_library, cell))
+                cell_sections = three_state_sections(
+                    Path(arguments.three_state) / f"{name}_three_state.lib", kit_library, cell)
+                disable += cell_sections[disable_title(cell)][0]
+                sections.update(cell_sections)
                 if not record_stand_in(arguments.signoff, arguments.checks, config, cell):
                     failed.append(f"stand-in three_state_{config}: the timing rows of {cell} did not all pass")
-            lines += summary_lines(name, *summary_rows(arguments.signoff, arguments.checks, config, cells, name))
+            rows, median, paths, worst = summary_rows(arguments.signoff, arguments.checks, config, cells, name)
+            summaries[name] = library_summary(rows, median, paths, worst, path_figures(three_state_paths), disable)
+            lines += summary_lines(name, rows, summaries[name])
             lines += render(sections)
+        summary = write_summary(arguments.checks, run, summaries)
     except (ReportError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     print("\n".join(lines))
+    print(f"summary: {summary}")
     if arguments.out:
         write_report(arguments.out, arguments.run, lines)
     for reason in failed:
@@ -444,7 +575,7 @@ def write_report(path, run, lines):
         "::",
         "",
     ]
-    Path(path).write_text("\n".join(head + ["   " + line if line else "" for line in lines]) + "\n")
+    write_atomic(path, "\n".join(head + ["   " + line if line else "" for line in lines]) + "\n")
 
 
 if __name__ == "__main__":

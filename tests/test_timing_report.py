@@ -1,4 +1,5 @@
 import json
+import math
 
 import pytest
 
@@ -238,3 +239,171 @@ def test_summary_rows_read_the_figures_and_arcs_items(tmp_path):
     (tmp_path / "signoff" / "hd" / "report.json").write_text(json.dumps(report))
     with pytest.raises(ReportError, match="no figure spec.inv_1_timing_worst"):
         timing_report.summary_rows(tmp_path / "signoff", tmp_path / "checks", "hd", ["inv_1"], "lib")
+
+
+# the summary of each library
+
+@pytest.mark.parametrize("values, worst", [([3.0, -2.0], 3.0), ([-2.0, 3.0], 3.0), ([-4.0, 3.0], -4.0),
+                                           ([3.0, -4.0], -4.0)])
+def test_largest_keeps_the_sign_in_either_order(values, worst):
+    assert timing_report.largest(values) == worst
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(ReportError):
+        timing_report.largest([])
+
+
+def test_path_figures_give_the_signed_worst_that_the_record_states(tmp_path):
+    path = tmp_path / "paths.json"
+    path.write_text(json.dumps({"worst_error_pct": 2.63, "paths": [{"error_pct": 1.0}, {"error_pct": -2.63}]}))
+    assert timing_report.path_figures(path) == (2, -2.63)
+    path.write_text(json.dumps({"worst_error_pct": 2.5, "paths": [{"error_pct": 1.0}, {"error_pct": -2.63}]}))
+    with pytest.raises(ReportError, match="worst_error_pct is 2.5"):
+        timing_report.path_figures(path)
+    path.write_text(json.dumps({"paths": [{"error_pct": 1.0}]}))
+    with pytest.raises(ReportError, match="worst_error_pct"):
+        timing_report.path_figures(path)
+
+
+ROWS = [("inv_1", 400, 0.63, "1 of 2"), ("ebufn_2", 504, 0.59, "none")]
+
+
+@pytest.mark.parametrize("rows", [ROWS, ROWS[::-1]])
+def test_unseen_worst_is_the_largest_ratio_in_either_order(rows):
+    assert timing_report.unseen_worst(rows) == (0.63, "inv_1")
+
+
+def summary(**changed):
+    figures = {"kit_median_pct": 8.3, "unseen_points": 6584, "unseen_worst_ratio": 0.827,
+               "unseen_worst_cell": "inv_4", "paths": 24, "paths_worst_pct": -2.63, "three_state_paths": 24,
+               "three_state_paths_worst_pct": -2.63, "disable_delays": 98, "disable_delay_median_pct": -7.5}
+    figures.update(changed)
+    return {key: value for key, value in figures.items() if value != "drop"}
+
+
+def test_library_summary_gathers_every_figure():
+    figures = timing_report.library_summary(ROWS, 8.25, 24, -2.63, (20, 1.5), [-10.0, 20.0, -5.0])
+    assert figures == {"kit_median_pct": 8.25, "unseen_points": 904, "unseen_worst_ratio": 0.63,
+                       "unseen_worst_cell": "inv_1", "paths": 24, "paths_worst_pct": -2.63, "three_state_paths": 20,
+                       "three_state_paths_worst_pct": 1.5, "disable_delays": 3, "disable_delay_median_pct": -5.0}
+    with pytest.raises(ReportError, match="no disable delay"):
+        timing_report.library_summary(ROWS, 8.25, 24, -2.63, (20, 1.5), [])
+
+
+def test_summary_record_has_the_run_and_every_figure_as_a_number():
+    record = timing_report.summary_record("run-1", {"lib": summary()})
+    assert record == {"run": "run-1", "libraries": {"lib": summary()}}
+    text = json.dumps(record)
+    assert '"kit_median_pct": 8.3' in text and '"unseen_points": 6584' in text
+
+
+@pytest.mark.parametrize("changed, message", [
+    ({"kit_median_pct": None}, "lacks kit_median_pct"),
+    ({"disable_delay_median_pct": "drop"}, "lacks disable_delay_median_pct"),
+    ({"extra": 1.0}, "has extra besides"),
+    ({"unseen_worst_ratio": math.nan}, "not a finite number"),
+    ({"paths_worst_pct": "-2.63"}, "not a number"),
+    ({"paths": 0}, "not a count above 0"),
+    ({"disable_delays": 2.0}, "not a count above 0"),
+    ({"three_state_paths": True}, "not a count above 0"),
+    ({"unseen_worst_cell": ""}, "not a cell"),
+])
+def test_summary_with_a_missing_or_garbled_figure_fails(changed, message):
+    with pytest.raises(ReportError, match=message):
+        timing_report.summary_record("run-1", {"lib": summary(**changed)})
+
+
+@pytest.mark.parametrize("run", [None, ""])
+def test_summary_without_a_run_fails(run):
+    with pytest.raises(ReportError, match="SURGE_RUN"):
+        timing_report.summary_record(run, {"lib": summary()})
+
+
+def test_summary_of_no_library_fails():
+    with pytest.raises(ReportError):
+        timing_report.summary_record("run-1", {})
+
+
+def test_summary_is_written_whole_and_left_as_it_was_on_a_failure(tmp_path):
+    path = timing_report.write_summary(tmp_path, "run-1", {"lib": summary()})
+    assert path == tmp_path / "timing_summary.json"
+    written = path.read_text()
+    assert json.loads(written) == {"run": "run-1", "libraries": {"lib": summary()}}
+    with pytest.raises(ReportError):
+        timing_report.write_summary(tmp_path, "run-2", {"lib": summary(paths=None)})
+    assert path.read_text() == written
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["timing_summary.json"]
+
+
+# the whole report on stand-in inputs
+
+NAME = "surge_sky130_fd_sc_hd__tt_025C_1v80"
+
+
+def report_inputs(tmp_path):
+    folder = tmp_path / "signoff" / "hd"
+    (folder / "models").mkdir(parents=True)
+    figures = {"kit_median_error_tt_plain_pct": 8.25, "spec.inv_1_timing_points": 400.0,
+               "spec.inv_1_timing_worst": 0.63, "spec.ebufn_2_timing_points": 504.0,
+               "spec.ebufn_2_timing_worst": 0.71}
+    items = [{"name": "sky130_fd_sc_hd__inv_1/tt/delay/A-Y/rise", "table_ps": 110.0, "ngspice_ps": [100.0],
+              "status": "pass"}]
+    spec = [{"name": f"ebufn_2_{row}", "status": "pass"} for row in timing_report.TIMING_ROWS]
+    (folder / "report.json").write_text(json.dumps({"figures": figures, "checks": {"arcs": {"items": items},
+                                                                                   "spec": {"items": spec}}}))
+    (folder / "models" / "reference.tt.csv").write_text("cell,arc,own_ps,kit_ps\nc,a,110,100\n")
+    for cell in ("inv_1", "ebufn_2"):
+        (folder / "spec" / f"timing_{cell}" / "tt").mkdir(parents=True)
+        (folder / "spec" / f"timing_{cell}" / "tt" / "timing_points.csv").write_text("table,ratio\ncell_rise,0.5\n")
+    checks = tmp_path / "checks"
+    checks.mkdir()
+    (checks / f"paths_{NAME}.json").write_text(json.dumps(
+        {"worst_error_pct": 2.63, "paths": [{"error_pct": -2.63}, {"error_pct": 1.0}]}))
+    (checks / f"paths_{NAME}_three_state.json").write_text(json.dumps(
+        {"worst_error_pct": 3.5, "paths": [{"error_pct": 3.5}, {"error_pct": -1.0}, {"error_pct": 0.5}]}))
+    return ["--signoff", str(tmp_path / "signoff"), "--checks", str(checks), "--configs", "hd",
+            "--cells", "inv_1,ebufn_2", "--three-state", str(tmp_path)]
+
+
+@pytest.fixture
+def sections(monkeypatch):
+    # the kit's own tables are read by the tests of disable_errors and driven_errors
+    def stand_in(path, kit_library, cell):
+        return {f"{cell} combinational and enable tables, ours against the kit's (%)": ([1.0, 2.0],
+                                                                                          timing_report.ERROR_EDGES, "%"),
+                timing_report.disable_title(cell): ([-10.0, 20.0, -5.0], timing_report.ERROR_EDGES, "%")}
+
+    monkeypatch.setattr(timing_report, "three_state_sections", stand_in)
+    monkeypatch.setenv("SURGE_RUN", "run-7")
+
+
+def test_report_writes_the_summary_of_the_run(tmp_path, sections, capsys):
+    arguments = report_inputs(tmp_path)
+    assert timing_report.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert (f"{NAME}: kit median error 8.2 % (signoff's reference check), 2 timed paths, worst -2.63 %, "
+            "disable delays -5.0 % against the kit's (median of 3, not gated)") in out
+    record = json.loads((tmp_path / "checks" / "timing_summary.json").read_text())
+    assert record == {"run": "run-7", "libraries": {NAME: {
+        "kit_median_pct": 8.25, "unseen_points": 904, "unseen_worst_ratio": 0.71, "unseen_worst_cell": "ebufn_2",
+        "paths": 2, "paths_worst_pct": -2.63, "three_state_paths": 3, "three_state_paths_worst_pct": 3.5,
+        "disable_delays": 3, "disable_delay_median_pct": -5.0}}}
+
+
+@pytest.mark.parametrize("spoil", ["three-state paths", "figure", "run"])
+def test_report_with_a_figure_missing_leaves_no_summary(tmp_path, sections, monkeypatch, capsys, spoil):
+    arguments = report_inputs(tmp_path)
+    assert timing_report.main(arguments) == 0
+    if spoil == "three-state paths":
+        (tmp_path / "checks" / f"paths_{NAME}_three_state.json").unlink()
+    elif spoil == "figure":
+        path = tmp_path / "signoff" / "hd" / "report.json"
+        report = json.loads(path.read_text())
+        del report["figures"]["kit_median_error_tt_plain_pct"]
+        path.write_text(json.dumps(report))
+    else:
+        monkeypatch.delenv("SURGE_RUN")
+    assert timing_report.main(arguments) == 2
+    assert "error: " in capsys.readouterr().err
+    assert not (tmp_path / "checks" / "timing_summary.json").exists()
