@@ -383,7 +383,9 @@ def header_turn_off(text):
     for comment in COMMENT.findall(text[:start.start()]):
         if "three_state_disable" not in comment:
             continue
+        # from the first mention on, so a model file's name in the same comment can't match
         flat = " ".join(word for word in comment.split() if word != "*")
+        flat = flat[flat.index("three_state_disable"):]
         share = FALLEN_TO.findall(flat)
         if len(share) != 1 or not HELD.search(flat) or RESISTOR.search(flat):
             found.append(None)

@@ -458,6 +458,12 @@ def test_a_second_comment_with_the_old_definition_exits_2(tmp_path, capsys):
     assert "otherwise than" in capsys.readouterr().err
 
 
+def test_a_resistor_named_before_the_statement_is_not_read_as_its_definition(tmp_path):
+    # the product's header lists model files ahead of the statement, and a file name may say resistor
+    path = edited(tmp_path, "Every value is made up.", "Every value is made up. Models: resistor_1ohm.spice.")
+    assert bench.read_library(path, "hand_ebuf").turn_off == [50.0]
+
+
 def test_a_cell_without_disable_tables_needs_no_statement(tmp_path):
     path = edited(tmp_path, "three_state_disable arcs", "three-state arcs", source=CASES / "inv_1.lib")
     arguments = bench.arguments_of(["--lib", str(path), "--cell", "sky130_fd_sc_hd__inv_1"])
