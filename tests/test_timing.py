@@ -126,6 +126,55 @@ def test_ebufn_jobs_split_enable_and_disable_by_sense():
                                                 "three_state_enable/negative_unate/rise"]
 
 
+# Turn-off of a disable edge
+
+START = 20e-12
+INSTANTS = {"input": 50e-12, "upper": 30e-12, "half": 40e-12, "lower": 60e-12}
+
+
+def turn_off(**changed):
+    return timing.turn_off_times(dict(INSTANTS, **changed), START, 0.75, "t")
+
+
+def test_turn_off_delay_is_negative_when_the_driver_lets_go_before_the_threshold():
+    delay, transition = turn_off()
+    assert delay == pytest.approx(-10e-12)
+    assert transition == pytest.approx(30e-12 / 0.75)
+    assert turn_off(input=25e-12)[0] == pytest.approx(15e-12)
+
+
+@pytest.mark.parametrize("upper, passes", [(START, False), (START * (1 + 1e-9), True)])
+def test_current_falling_before_the_ramp_starts_fails(upper, passes):
+    if passes:
+        assert turn_off(upper=upper)[1] > 0
+    else:
+        with pytest.raises(timing.ArcFailed, match="before the ramp started"):
+            turn_off(upper=upper)
+
+
+@pytest.mark.parametrize("changed, passes", [
+    ({"half": 30e-12}, True), ({"half": 30e-12 * (1 - 1e-9)}, False),
+    ({"half": 60e-12}, True), ({"half": 60e-12 * (1 + 1e-9)}, False),
+    ({"upper": 60e-12, "half": 60e-12}, False),
+    ({"lower": 25e-12}, False),
+])
+def test_crossings_out_of_order_fail(changed, passes):
+    if passes:
+        assert turn_off(**changed)[1] > 0
+    else:
+        with pytest.raises(timing.ArcFailed, match="out of order"):
+            turn_off(**changed)
+
+
+@pytest.mark.parametrize("name", ["input", "upper", "half", "lower"])
+@pytest.mark.parametrize("value", [None, "40p", math.nan, True])
+def test_missing_or_garbled_instant_fails(name, value):
+    with pytest.raises(timing.ArcFailed, match=f"no {name} crossing"):
+        turn_off(**{name: value})
+    with pytest.raises(timing.ArcFailed, match=f"no {name} crossing"):
+        timing.turn_off_times({key: item for key, item in INSTANTS.items() if key != name}, START, 1.0, "t")
+
+
 def fake_edge(key, value):
     slews, loads = [1e-11, 1e-10], [1e-15, 1e-14]
     points = [[s, l, value, value / 2] for s in slews for l in loads]
@@ -478,3 +527,18 @@ def test_left_out_cell_that_fails_is_in_neither_library(tmp_path, monkeypatch, c
     assert "stand-in failure" in record["left_out"][0]["reason"]
     out = capsys.readouterr().out
     assert "failed: hd ebufn_2" in out and "left out: hd ebufn_2" not in out
+
+
+def test_left_out_cell_alone_writes_the_three_state_library_only(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(timing, "capacitance_job", stand_in_capacitance)
+    monkeypatch.setattr(timing, "arc_job", stand_in_arcs(None))
+    folder = tmp_path / "lib" / "tt"
+    name = "surge_sky130_fd_sc_hd__tt_025C_1v80"
+    folder.mkdir(parents=True)
+    (folder / f"{name}.lib").write_text("earlier run")
+    assert timing.lib(["hd"], ["ebufn_2"], build=tmp_path, workers=2) == 0
+    assert not (folder / f"{name}.lib").exists() and not (folder / f"{name}.json").exists()
+    assert library_cells(folder / "three_state" / f"{name}_three_state.json") == ["sky130_fd_sc_hd__ebufn_2"]
+    out = capsys.readouterr().out
+    assert "hd: no cell for the main library, so it is not written" in out
+    assert "removed the main file of an earlier run" in out
