@@ -1,4 +1,4 @@
-* ebufn_2 turn-off by hand: TE_B rises, Z sits on an ideal source at half VDD
+* ebufn_2 turn-off in a deck of our own: TE_B rises, Z sits on an ideal source at half VDD
 * Filled in with Python's string.Template and run with ngspice -b. The models,
 * netlist, cell name, A level and ramp come from the test.
 $models
