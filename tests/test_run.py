@@ -399,7 +399,7 @@ def reported_time(out):
 
 
 @pytest.mark.parametrize("program, burns", [
-    ("x = 0\nfor i in range(5_000_000):\n    x += i", True),
+    ("import time\nwhile time.process_time() < 0.8:\n    pass", True),
     ("import time\ntime.sleep(1.5)", False),
 ])
 def test_the_reported_cpu_time_holds_a_child_process(tmp_path, monkeypatch, program, burns):
