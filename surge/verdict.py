@@ -55,16 +55,50 @@ def read_json(path, what):
         raise Refused(f"{what} {path} is unreadable ({error})")
 
 
-def stand_in_passed(folder, check, run):
+class CheckFolder:
+    """Stand-in records as our checks write them, one build/checks/NAME.json each."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.used = {}
+
+    def record(self, check):
+        """(record, where) of one check, or Refused when it has none."""
+        path = record_path(self.folder, check)
+        if not path.is_file():
+            raise Refused(f"stand-in {check} did not run (no {path})")
+        record = read_json(path, "stand-in record")
+        self.used[check] = record
+        return record, str(path)
+
+
+class RecordedStandIns:
+    """Stand-in records kept by another record, such as the study record, by check name."""
+
+    def __init__(self, records, where):
+        self.records = records if isinstance(records, dict) else {}
+        self.where = where
+        self.used = {}
+
+    def record(self, check):
+        if check not in self.records:
+            raise Refused(f"stand-in {check} did not run (no record of it in {self.where})")
+        self.used[check] = self.records[check]
+        return self.records[check], f"{self.where}, stand-in {check}"
+
+
+def stand_in_source(records):
+    """A source of stand-in records: one already made, or the folder that our checks write."""
+    return records if hasattr(records, "record") else CheckFolder(records)
+
+
+def stand_in_passed(records, check, run):
     """Raise Refused unless the record of check says it passed in this run."""
     if not run:
         raise Refused(f"no run identifier ({RUN_VARIABLE}), so no stand-in record counts")
-    path = record_path(folder, check)
-    if not path.is_file():
-        raise Refused(f"stand-in {check} did not run (no {path})")
-    record = read_json(path, "stand-in record")
+    record, where = stand_in_source(records).record(check)
     if not isinstance(record, dict) or record.get("check") != check:
-        raise Refused(f"stand-in record {path} is not a record of {check}")
+        raise Refused(f"stand-in record {where} is not a record of {check}")
     if record.get("run") != run:
         raise Refused(f"stand-in {check} has no record from this run (its record is of run {record.get('run')!r})")
     if record.get("status") != "pass":
@@ -93,8 +127,8 @@ def judge_item(name, check, item, rows, records, run):
     out of the library) may stand under a row that names exactly that item and
     gives the measured error. An item of signoff's own checks, never of our
     benches, may stand under a 'tool:' row whose reason names its stand-in
-    ("stand-in: NAME"), and only where build/checks/NAME.json says that NAME
-    passed in this run.
+    ("stand-in: NAME"), and only where the record of NAME (build/checks/NAME.json,
+    or the one kept in the study record) says that NAME passed in this run.
     """
     reason = item.get("pending")
     if not isinstance(reason, str):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from surge import verdict
+from surge import pending, verdict
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORTS = ROOT / "tests" / "fixtures" / "signoff_reports"
@@ -143,6 +143,56 @@ def test_a_garbled_record_is_refused(tmp_path, text):
     (root / "build" / "checks").mkdir(parents=True)
     (root / "build" / "checks" / "views_equal.json").write_text(text)
     assert judge(root, ["rebuilt"]) == 1
+
+
+# stand-in records kept in another record
+
+def judge_recorded(records, run=RUN):
+    report = json.loads((REPORTS / "rebuilt.json").read_text())
+    rows = pending.read(CASE / "signoff" / "pending")
+    source = verdict.RecordedStandIns(records, "the study record")
+    accepted, lines = verdict.judge_report("rebuilt", report, rows, source, run)
+    return accepted, "\n".join(lines), source
+
+
+def test_a_recorded_stand_in_that_passed_in_this_run_is_accepted():
+    accepted, text, source = judge_recorded({"views_equal": {"check": "views_equal", "status": "pass", "run": RUN}})
+    assert accepted, text
+    assert "stand-in views_equal passed" in text
+    assert source.used == {"views_equal": {"check": "views_equal", "status": "pass", "run": RUN}}
+
+
+@pytest.mark.parametrize("records, why", [
+    ({}, "did not run (no record of it in the study record)"),
+    ({"other": {"check": "other", "status": "pass", "run": RUN}}, "did not run"),
+    ({"views_equal": {"check": "views_equal", "status": "fail", "run": RUN}}, "did not pass"),
+    ({"views_equal": {"check": "views_equal", "status": "pass", "run": "run-0"}}, "no record from this run"),
+    ({"views_equal": {"check": "other", "status": "pass", "run": RUN}}, "is not a record of views_equal"),
+    ({"views_equal": "pass"}, "is not a record of views_equal"),
+    ({"views_equal": {"check": "views_equal", "run": RUN}}, "did not pass"),
+    (None, "did not run"),
+])
+def test_a_recorded_stand_in_that_did_not_pass_here_is_refused(records, why):
+    accepted, text, _ = judge_recorded(records)
+    assert not accepted
+    assert why in text
+
+
+def test_a_recorded_stand_in_needs_a_run():
+    accepted, text, _ = judge_recorded({"views_equal": {"check": "views_equal", "status": "pass", "run": ""}}, run="")
+    assert not accepted
+    assert "no run identifier" in text
+
+
+def test_the_folder_source_keeps_the_records_it_read(tmp_path):
+    root = project(tmp_path, ["rebuilt"])
+    verdict.write_record(root / "build" / "checks", "views_equal", True, RUN)
+    verdict.write_record(root / "build" / "checks", "unused", True, RUN)
+    report = json.loads((root / "build" / "signoff" / "rebuilt" / "report.json").read_text())
+    source = verdict.CheckFolder(root / "build" / "checks")
+    accepted, _ = verdict.judge_report("rebuilt", report, pending.read(root / "signoff" / "pending"), source, RUN)
+    assert accepted
+    assert source.used == {"views_equal": {"check": "views_equal", "status": "pass", "run": RUN}}
 
 
 def test_a_tool_row_naming_two_stand_ins_is_refused(tmp_path):
