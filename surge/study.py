@@ -881,16 +881,18 @@ def lacking(value, fields, where):
     return missing
 
 
-def read_record(path):
+def read_record(path, name=None):
+    """The record, checked for every field; name is how messages give its path."""
     path = Path(path)
+    name = name or path
     if not path.is_file():
-        raise RecordError(f"no study record at {path}")
+        raise RecordError(f"no study record at {name}")
     try:
         record = json.loads(path.read_text())
     except (OSError, ValueError) as error:
-        raise RecordError(f"the study record {path} is unreadable ({error})") from error
+        raise RecordError(f"the study record {name} is unreadable ({error})") from error
     if not isinstance(record, dict) or record.get("format") != FORMAT or record.get("generated") != GENERATED:
-        raise RecordError(f"{path} is not a record written by python -m surge.study run ({FORMAT})")
+        raise RecordError(f"{name} is not a record written by python -m surge.study run ({FORMAT})")
     missing = lacking(record, RECORD_FIELDS, "")
     if not missing:
         for index, step in enumerate(record["run"]["steps"]):
@@ -899,23 +901,23 @@ def read_record(path):
             missing += lacking(record["verdicts"].get(config), VERDICT_FIELDS, f"verdicts.{config}")
         for part in PARTS:
             missing += lacking(record["inputs"]["parts"].get(part), PART_FIELDS, f"inputs.parts.{part}")
-        if not all(isinstance(name, str) for name in record["run"]["changed_from_commit"]):
+        if not all(isinstance(path, str) for path in record["run"]["changed_from_commit"]):
             missing.append("run.changed_from_commit")
     if missing:
-        raise RecordError(f"{path} lacks {', '.join(missing)}, or holds them garbled")
+        raise RecordError(f"{name} lacks {', '.join(missing)}, or holds them garbled")
 
     # the part digests must follow from the files and tools that the record holds
     files, tools = record["inputs"]["files"], record["inputs"]["tools"]
     owned = set()
-    for name in PARTS:
-        own = set(record["inputs"]["parts"][name]["files"])
+    for part in PARTS:
+        own = set(record["inputs"]["parts"][part]["files"])
         if not own <= files.keys():
-            raise RecordError(f"{path}: part {name} lists files that are not among its inputs")
+            raise RecordError(f"{name}: part {part} lists files that are not among its inputs")
         owned |= own
-    for name in PARTS:
-        own = set(record["inputs"]["parts"][name]["files"])
-        if part_digest(own | (files.keys() - owned), files, tools) != record["inputs"]["parts"][name]["digest"]:
-            raise RecordError(f"{path}: the digest of part {name} does not follow from its files, so it was edited")
+    for part in PARTS:
+        own = set(record["inputs"]["parts"][part]["files"])
+        if part_digest(own | (files.keys() - owned), files, tools) != record["inputs"]["parts"][part]["digest"]:
+            raise RecordError(f"{name}: the digest of part {part} does not follow from its files, so it was edited")
     return record
 
 
@@ -987,7 +989,7 @@ def check(root, record_path=RECORD, kit_map=None, tools=None, out=None):
     out = out or sys.stdout
     root = Path(root)
     try:
-        record = read_record(root / record_path)
+        record = read_record(root / record_path, Path(record_path).as_posix())
     except RecordError as error:
         print(f"error: record: {error}; {ADVICE}", file=out)
         return 1
