@@ -218,8 +218,10 @@ def test_a_removed_file_of_a_part_fails(tree):
 
 
 @pytest.mark.parametrize("name", ["surge/extra.py", "signoff/ci/hd.toml", "signoff/sample.toml",
-                                  "signoff/spec/timing/hd_nokit.toml", "benches/other.py"])
+                                  "signoff/spec/timing/hd_extra.toml", "benches/other.py"])
 def test_an_added_input_fails_and_names_itself(tree, name):
+    shutil.rmtree(tree / "signoff" / "ci", ignore_errors=True)
+    (tree / "signoff" / "sample.toml").unlink(missing_ok=True)
     write(tree)
     (tree / name).parent.mkdir(parents=True, exist_ok=True)
     (tree / name).write_text("# added\n")
