@@ -994,7 +994,7 @@ def check(root, record_path=RECORD, kit_map=None, tools=None, out=None):
         print(f"error: record: {error}; {ADVICE}", file=out)
         return 1
     run = record["run"]
-    lines = [f"record: {Path(record_path).as_posix()}, {run['text']}"]
+    lines = [f"record: {run['text']}"]
     failed = []
 
     try:

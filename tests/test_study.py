@@ -658,13 +658,13 @@ def crash(run):
     raise ValueError("this step crashed")
 
 
-def test_machine_paths_are_left_out_of_the_record(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    places = study.machine_places(Path("/home/user/project"))
-    record = {"lines": ["no report at /home/user/project/build/signoff/hd/report.json"],
-              "/home/user/project/x": "can't read /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice",
-              "root": "/home/user/project", "kept": 1.5}
-    assert study.portable(record, places) == {
+def test_machine_paths_are_left_out_of_the_record(tmp_path, monkeypatch):
+    root, kit_root = tmp_path / "project", tmp_path / "pdk"
+    monkeypatch.setenv("PDK_ROOT", str(kit_root))
+    record = {"lines": [f"no report at {root}/build/signoff/hd/report.json"],
+              f"{root}/x": f"can't read {kit_root}/sky130A/libs.tech/combined/sky130.lib.spice",
+              "root": str(root), "kept": 1.5}
+    assert study.portable(record, study.machine_places(root)) == {
         "lines": ["no report at build/signoff/hd/report.json"],
         "x": "can't read $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
         "root": ".", "kept": 1.5}
