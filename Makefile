@@ -4,6 +4,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 CONFIGS := hd hd_cdl hdll
 LIBRARY_FORMS := hd hdll
+SAMPLE := signoff/sample.toml
 export PATH := $(abspath $(BIN)):$(PATH)
 
 # One identifier for each make invocation. Our own checks record it with their
@@ -11,7 +12,7 @@ export PATH := $(abspath $(BIN)):$(PATH)
 override SURGE_RUN := $(shell od -An -N8 -tx8 /dev/urandom | tr -d ' ')
 export SURGE_RUN
 
-.PHONY: tools setup run check test signoff verdict pending
+.PHONY: tools setup run sample study record check test signoff verdict pending
 
 tools:
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
@@ -31,14 +32,28 @@ run: tools setup
 	$(BIN)/surge run
 	$(BIN)/surge lib
 
+# what CI measures, signed off by signoff/ci/
+sample: tools setup
+	$(BIN)/surge run --sample $(SAMPLE)
+	$(BIN)/surge lib --sample $(SAMPLE)
+
+# every cell and study, signed off by the full configurations, and its record
+# doc/study.json; JOBS=N limits surge run and surge lib
+study: tools setup
+	$(BIN)/python -m surge.study run $(if $(JOBS),--jobs $(JOBS))
+
+# the tree against doc/study.json, ahead of the long steps
+record: tools setup
+	$(BIN)/python -m surge.study check
+
 test: tools setup
 	$(BIN)/python -m pytest tests -q
 
-# every configuration runs whole, then our own timing checks, then the
+# every CI configuration runs whole, then our own timing checks, then the
 # verdict reads each report; a failed step does not stop the later ones
 signoff: tools setup
 	@status=0; for config in $(CONFIGS); do \
-		signoff run signoff/$$config.toml || status=1; \
+		signoff run signoff/ci/$$config.toml || status=1; \
 	done; \
 	for form in $(LIBRARY_FORMS); do \
 		name=surge_sky130_fd_sc_$${form}__tt_025C_1v80; \
@@ -56,4 +71,4 @@ verdict: tools setup
 pending: tools setup
 	$(BIN)/python -m surge.pending signoff/pending
 
-check: tools test run signoff pending
+check: tools test record sample signoff pending

@@ -36,9 +36,7 @@ CORNER = "tt"
 FULL_CONFIGS = ("hd", "hd_cdl", "hdll")
 LIBRARY_FORMS = ("hd", "hdll")
 
-# project inputs as (pattern, must match). signoff/ci and signoff/sample.toml
-# come with the CI sample, so the study records them once they are there, and
-# a later change to them shows up as an added or removed input.
+# project inputs as (pattern, must match)
 PROJECT_INPUTS = (
     ("surge/**/*.py", True),
     ("surge/decks/*.sp", True),
@@ -48,8 +46,8 @@ PROJECT_INPUTS = (
     ("synth/*", True),
     ("tests/faults/*.patch", True),
     ("signoff/*.toml", True),
-    ("signoff/ci/*.toml", False),
-    ("signoff/sample.toml", False),
+    ("signoff/ci/*.toml", True),
+    ("signoff/sample.toml", True),
     ("signoff/spec/**/*.toml", True),
     ("signoff/checks/*.toml", True),
     ("signoff/pending", True),

@@ -217,11 +217,9 @@ def test_a_removed_file_of_a_part_fails(tree):
     assert "benches/timing_points.py matches no file" in out
 
 
-@pytest.mark.parametrize("name", ["surge/extra.py", "signoff/ci/hd.toml", "signoff/sample.toml",
+@pytest.mark.parametrize("name", ["surge/extra.py", "signoff/ci/extra.toml",
                                   "signoff/spec/timing/hd_extra.toml", "benches/other.py"])
 def test_an_added_input_fails_and_names_itself(tree, name):
-    shutil.rmtree(tree / "signoff" / "ci", ignore_errors=True)
-    (tree / "signoff" / "sample.toml").unlink(missing_ok=True)
     write(tree)
     (tree / name).parent.mkdir(parents=True, exist_ok=True)
     (tree / name).write_text("# added\n")
@@ -324,6 +322,8 @@ def test_reach_fails_on_an_import_it_cannot_follow(tmp_path, text, why):
     ("pyproject.toml", "pyproject.toml is missing"),
     ("signoff/pending", "signoff/pending is missing"),
     ("signoff/checks", "signoff/checks/\\*.toml matches no file"),
+    ("signoff/ci", "signoff/ci/\\*.toml matches no file"),
+    ("signoff/sample.toml", "signoff/sample.toml is missing"),
     ("sta", "sta/\\* matches no file"),
 ])
 def test_a_missing_input_fails(tree, remove, why):
@@ -331,13 +331,6 @@ def test_a_missing_input_fails(tree, remove, why):
     shutil.rmtree(path) if path.is_dir() else path.unlink()
     with pytest.raises(study.StudyError, match=why):
         study.inputs(tree, KIT, TOOLS)
-
-
-def test_the_inputs_of_the_ci_sample_may_be_absent(tree):
-    shutil.rmtree(tree / "signoff" / "ci", ignore_errors=True)
-    (tree / "signoff" / "sample.toml").unlink(missing_ok=True)
-    files = study.inputs(tree, KIT, TOOLS)["files"]
-    assert not any(name.startswith("signoff/ci/") or name == "signoff/sample.toml" for name in files)
 
 
 def test_an_unreadable_kit_file_fails(tree, tmp_path):

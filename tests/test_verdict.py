@@ -398,7 +398,7 @@ def test_no_configuration_is_refused(tmp_path):
 
 MAKE = shutil.which("make")
 SYSTEM_PATH = "/usr/bin:/bin"
-TARGETS = ["setup", "run", "test", "signoff", "verdict", "pending", "check"]
+TARGETS = ["setup", "run", "sample", "study", "record", "test", "signoff", "verdict", "pending", "check"]
 TOOLS = ["ngspice", "signoff", "sta", "yosys", "yosys-abc"]
 
 
