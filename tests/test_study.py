@@ -602,7 +602,7 @@ def test_a_record_that_lacks_a_field_fails(tree, dotted):
 
 @pytest.mark.parametrize("dotted, value", [
     ("run.cores", "8"), ("run.cores", True), ("run.wall_s", None), ("verdicts.hd.accepted", "yes"),
-    ("generated", "written by hand"), ("format", "surge-study 0"), ("run.changed_from_commit", [1]),
+    ("generated", "edited"), ("format", "surge-study 0"), ("run.changed_from_commit", [1]),
 ])
 def test_a_record_with_a_garbled_field_fails(tree, dotted, value):
     record = write(tree)
@@ -615,7 +615,7 @@ def test_a_record_with_a_garbled_field_fails(tree, dotted, value):
     assert check(tree)[0] == 1
 
 
-def test_a_hand_edited_digest_fails(tree):
+def test_an_edited_digest_fails(tree):
     record = write(tree)
     record["inputs"]["parts"]["timing"]["digest"] = "0" * 64
     study.write_record(tree / study.RECORD, record)

@@ -102,11 +102,11 @@ def test_ebufn_point_places_index_less_c_z(tmp_path):
         timing.ebufn_point(tmp_path / "light", "hd", 100e-12, 1e-15)
 
 
-def turn_off_by_hand(folder, slew, a_level):
+def turn_off_deck(folder, slew, a_level):
     """A second simulation of the turn-off: its own deck, Z on an ideal half-VDD source."""
     header = timing.library_header("sky130_fd_sc_hd")
     ramp = slew * header["slew_derate_from_library"] * 100 / 60
-    lines = ["* turn-off of ebufn_2 by hand", *kit.model_section("tt"), ".temp 25",
+    lines = ["* turn-off of ebufn_2, a deck of our own", *kit.model_section("tt"), ".temp 25",
              kit.cell_netlist("hd", "ebufn_2"), "vdd vdd 0 1.8", f"va a 0 {1.8 * a_level}",
              f"vte te_b 0 pwl(0 0 20p 0 {num(20e-12 + ramp)} 1.8 1 1.8)", "vz z 0 0.9",
              "x1 a te_b 0 0 vdd vdd z sky130_fd_sc_hd__ebufn_2", ".end", ""]
@@ -133,14 +133,14 @@ def test_disable_transition_is_the_drivers_turn_off(tmp_path):
             # Z was low for cell_rise and high for cell_fall, so A is 0 and 1
             level = 0 if edge.output_edge == "rise" else 1
             assert dict(side)["A"] == level
-            assert light[1] == pytest.approx(turn_off_by_hand(tmp_path / f"hand_{level}", 100e-12, level), rel=0.03)
+            assert light[1] == pytest.approx(turn_off_deck(tmp_path / f"deck_{level}", 100e-12, level), rel=0.03)
             assert 2e-12 < light[1] < 100e-12
 
 
 DISABLE_DECK = Path(__file__).parent / "cases" / "disable_delay" / "turn_off.sp"
 
 
-def disable_delay_by_hand(folder, slew, a_level):
+def disable_delay_of_our_deck(folder, slew, a_level):
     """A second simulation of the disable delay: our own plain deck, run in batch."""
     header = timing.library_header("sky130_fd_sc_hd")
     assert header["input_threshold_pct_rise"] == 50.0
@@ -173,11 +173,11 @@ def test_disable_delay_against_a_second_simulation(tmp_path):
         delays = {edge.output_edge: cell.point("TE_B", dict(side), edge, slew, 5e-15)[0]
                   for side, edge in job.entries}
     # Z was low for cell_rise (A = 0) and high for cell_fall (A = 1)
-    by_hand = {"rise": disable_delay_by_hand(tmp_path / "hand_0", slew, 0),
-               "fall": disable_delay_by_hand(tmp_path / "hand_1", slew, 1)}
+    deck = {"rise": disable_delay_of_our_deck(tmp_path / "deck_0", slew, 0),
+               "fall": disable_delay_of_our_deck(tmp_path / "deck_1", slew, 1)}
     for edge in ("rise", "fall"):
-        assert delays[edge] == pytest.approx(by_hand[edge], abs=1e-12), (edge, delays, by_hand)
-    assert by_hand["rise"] > 20e-12 and by_hand["fall"] < 0
+        assert delays[edge] == pytest.approx(deck[edge], abs=1e-12), (edge, delays, deck)
+    assert deck["rise"] > 20e-12 and deck["fall"] < 0
 
 
 def test_guess_reads_the_next_rows_along_the_load():
@@ -210,7 +210,7 @@ def test_guess_without_a_row_takes_the_nearest_point():
 
 def capacitance_by_ac(folder, a_level):
     """A second simulation of C_Z: small-signal at half VDD, from its own deck."""
-    lines = ["* C_Z of ebufn_2 by hand", *kit.model_section("tt"), ".temp 25",
+    lines = ["* C_Z of ebufn_2, a deck of our own", *kit.model_section("tt"), ".temp 25",
              kit.cell_netlist("hd", "ebufn_2"), "vdd vdd 0 1.8", f"va a 0 {1.8 * a_level}", "vte te_b 0 1.8",
              "vz z 0 dc 0.9 ac 1", "x1 a te_b 0 0 vdd vdd z sky130_fd_sc_hd__ebufn_2", ".end", ""]
     with Session(folder, "\n".join(lines)) as session:
