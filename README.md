@@ -15,15 +15,18 @@ On a fresh machine of this kind, from the repository root:
 | Command | What it does |
 |---|---|
 | `make run` | creates `.venv`, installs the package and runs the main job, `surge run` and `surge lib`, on the kits here |
-| `make check` | creates `.venv`, runs the unit tests, runs the main job, signs off the three configurations, runs the timed-path check and the timing histograms, judges the reports and prints the pending list |
+| `make check` | creates `.venv`, runs the unit tests, checks the tree against the study record, builds the CI sample, signs off the three CI configurations, runs the timed-path check and the timing histograms, judges the reports and prints the pending list |
 
-`.ci/run` calls `make check`. `surge run` measures the six study cells
+`.ci/run` calls `make check`. The full study, every cell and library signed
+off by the full configurations, runs outside CI as `make study` (see "The CI
+sample and the full study" below). `surge run` measures the six study cells
 (inv_8, nand3_1, a21oi_2, mux2i_1, xor2_1 and ebufn_2) in the three netlist
 forms, 80 curves per form, and writes
 `build/models/tt/<form>/<cell>.nrc.json`. `surge run --forms hd --cells inv_8`
-restricts it, and `surge twins` looks up the six study cells in both
+restricts it, `surge run --sample signoff/sample.toml` measures what the
+sample file names, and `surge twins` looks up the six study cells in both
 libraries. `surge lib` writes the timing Liberty of hd and hdll (see below),
-and takes `--forms` and `--cells` the same way.
+and takes `--forms`, `--cells` and `--sample` the same way.
 
 ## What the machine must have
 
@@ -158,15 +161,23 @@ moved no delay or transition by more than 0.33 ps, 0.08 %
 
 ebufn_2 has its A to Z arc and the TE_B to Z three_state_enable and
 three_state_disable arcs. An enabling edge starts Z at the rail opposite its
-final level through a switch that opens before the edge. A disable delay is
-measured with a 100 kΩ resistor from Z to the rail opposite its driven level,
-from TE_B's input threshold to Z moving 10 % of the swing from its driven
-level. A disable transition is the driver's turn-off: with Z held at half
-VDD, the time for the driver's current into Z to fall between the slew
-thresholds of its value before the edge, over the derate. Z's own slew under
-the resistor is set by the resistor and the load, and OpenSTA carries the
-largest transition of any arc into Z onto every path through it. The header
-comment states both definitions.
+final level through a switch that opens before the edge. A disable arc is the
+driver's turn-off. Z is held at half VDD by an ideal source, and the current
+that the driver pushes into it is recorded. The delay runs from TE_B's input
+threshold to the instant at which that current has fallen to half of its
+value before the edge, and the transition is the time in which it falls from
+the upper to the lower slew threshold of that value, over the derate. Neither
+depends on the load, as in the kit's own disable tables, so one transient per
+slew gives a whole row, at a 1 ps step (a ten times finer step moved no
+delay by more than 0.03 ps). TE_B drives the pull-up's gate directly, so a
+slow ramp turns the pull-up off before TE_B reaches its threshold, and such a
+delay is negative (hd, Z driven high: −5.6 ps at a 53 ps slew). It is
+written as measured. The header comment of the library states the
+definition. `tests/test_timing_spice.py` checks the delay of hd ebufn_2 at
+the 53 ps grid slew against a deck of our own in `tests/cases/disable_delay/`,
+within 1 ps. A resistor from Z to the opposite rail with a 10 % move of Z was
+used first and was dropped, because the resistor and the load set that
+delay.
 
 signoff's arcs check places each index of a three-state output on Z as the
 external capacitor, so it reads our Z tables 13.5 % to 28.1 % fast in delay
@@ -178,15 +189,14 @@ check maps the adder with it, and the bench `timing_ebufn_2` times ebufn_2
 in it. A cell whose measurement fails is in neither file, is listed under
 `left_out` in the JSON record with its error, and `surge lib` exits 1.
 
-The committed `lib/tt/` holds copies of the four libraries, which signoff's
-[[rebuilt]] check compares with each fresh build. After a change that moves
-them, copy `build/lib/tt/*.lib` and `build/lib/tt/three_state/*.lib` over
-them.
+The committed `lib/tt/` holds the four libraries of the last `make study`,
+which signoff's [[rebuilt]] check compares with each fresh build.
 
 ## Sign-off
 
-`signoff/hd.toml`, `signoff/hd_cdl.toml` and `signoff/hdll.toml` include the
-locked limits and specification rows. signoff runs `benches/nrc_playback.py`
+`signoff/hd.toml`, `signoff/hd_cdl.toml` and `signoff/hdll.toml` are the full
+configurations, and `signoff/ci/<form>.toml` sign off the CI sample. Both
+include the locked limits and specification rows. signoff runs `benches/nrc_playback.py`
 as bench `nrc_<cell>` against its own netlist of the cell and holds the seven
 figures it prints to the locked rows. The bench is a second implementation
 of the searches, which shares only the ngspice driver and the model file
@@ -229,17 +239,16 @@ Like the playback bench, it shares only the ngspice driver with the product.
 
 Every point goes to `timing_points.csv` in the run folder. A three-state
 output is held at the rail opposite its final level by a switch that opens
-25 ps before an enabling ramp starts. A disable delay runs to Z moving 10 %
-of the swing, with the resistor of `--disable-ohms` pulling Z toward the
-other rail, and the library's header comment must state the same resistor.
-A disable transition is the driver's turn-off: with Z held at half VDD by
-an ideal source, the time for the driver's current into Z to fall between
-the slew thresholds of its value before the edge, over the derate. A
-transition of Z under the resistor would be set by the resistor and the
-load, and OpenSTA carries the largest transition of any arc into Z onto
-every path through it.
+25 ps before an enabling ramp starts. A disable arc is measured as the
+driver's turn-off, with Z held at half VDD by an ideal source. Its delay runs
+from the input threshold to the instant at which the driver's current into Z
+has fallen to 50 % of its value before the edge, and its transition is the
+time between the slew thresholds of that value, over the derate. One run per
+slew serves every load. The bench exits 2 on a cell with disable arcs whose
+library header does not state this definition with the same 50 %, or names
+a resistor, so it never judges tables measured another way.
 The largest time step is 1/25 of the faster of the input ramp and the output
-edge just measured. A point whose output turns out faster than the first
+edge (or the driver current's fall) just measured. A point whose output turns out faster than the first
 guess is run again, because ngspice's own error control let a 15 ps output
 edge after a 300 ps ramp through with a 0.8 ps error at a 4 ps step.
 
@@ -255,9 +264,9 @@ is not built yet stands in `signoff/pending`, which CI prints, and a row
 there must name a configuration or `surge`.
 
 The committed `models/tt/<form>/*.nrc.json` are generated files. They are
-written by `surge run` (see `surge/model_file.py`), say so in their header,
-and signoff's [[rebuilt]] check compares them with each fresh build. After a
-change that moves them, copy `build/models/tt` over `models/tt`.
+written by `surge run` (see `surge/model_file.py`) in the last `make study`,
+say so in their header, and signoff's [[rebuilt]] check compares the sample's
+with each fresh build in CI.
 
 ## Timed paths
 
@@ -308,10 +317,94 @@ libraries: signoff's arcs items (a delay against the slowest side state, a
 slew against the nearest one) and its comparison with the kit's tables
 (`models/reference.tt.csv`), the unseen-point benches (error over the bar),
 the timed paths of both libraries of each form, and ebufn_2's tables against
-the kit's, the disable delays apart. It fails on a missing or garbled input.
-It also writes the stand-in record `three_state_<form>`, which passes when
-signoff judged all three timing rows of ebufn_2 and each passed. With
+the kit's, the disable delays apart. Each library's summary line also gives the median
+error of our disable delays against the kit's disable tables, which nothing
+gates. The report needs `SURGE_RUN` and fails on a missing or garbled input.
+It writes the stand-in record `three_state_<form>`, which passes when signoff
+judged all three timing rows of ebufn_2 and each passed, and
+`build/checks/timing_summary.json` with each library's figures, which the
+study record takes. The summary is written to a temporary file and renamed,
+and a report that fails leaves none. With
 `--out doc/timing_errors.rst --run "..."` it writes the committed report.
+
+| Figure | Meaning |
+|---|---|
+| kit_median_pct | signoff's median error against the kit's tables |
+| unseen_points, unseen_worst_ratio, unseen_worst_cell | points of every `timing_<cell>` bench, and the largest worst ratio with its cell |
+| paths, paths_worst_pct | timed paths compared on the main library, and the signed error of the worst |
+| three_state_paths, three_state_paths_worst_pct | the same on the three-state library |
+| disable_delays, disable_delay_median_pct | disable delays compared with the kit's, and their median error |
+
+## The CI sample and the full study
+
+CI measures a fixed sample of the study and signs it off, and the full study
+runs outside CI. The sample is named once, in `signoff/sample.toml`.
+
+| Section | Forms | Cells | Built by |
+|---|---|---|---|
+| [nrc] | hd, hd_cdl, hdll | inv_8, nand3_1, xor2_1 | `surge run --sample signoff/sample.toml` |
+| [timing] | hd, hdll | the twelve timing cells | `surge lib --sample signoff/sample.toml` |
+
+`--sample` takes no `--forms` or `--cells`. `surge run --sample` still
+measures the pin capacitance of all six study cells in the three forms, so
+Δmax, and with it every sample model file, is the same as in the full run.
+
+`signoff/ci/hd.toml`, `signoff/ci/hd_cdl.toml` and `signoff/ci/hdll.toml`
+sign off the sample. They are generated by `python -m surge.sample` from
+`signoff/sample.toml` and the full configuration of the same form. Each keeps
+its form's file name, so it includes the same locked limits, writes its
+report to `build/signoff/<form>/`, and is covered by the same rows of
+`signoff/pending`. It holds the locked rows and benches of the sample cells,
+every [[fault]] of the full configuration, the library comparisons and one
+[[rebuilt]] entry per sample model file. hd_cdl names the kit's CDL as its
+schematic, so its [library] lists the three NRC cells. After a change to the
+sample or to a full configuration, run `python -m surge.sample` and commit
+what it writes. A unit test fails while a CI configuration is stale.
+
+`make study` is the full study. It runs `surge run` and `surge lib` on every
+cell (on every core unless `JOBS=N` is given), copies
+`build/models/tt/<form>/*.nrc.json` and `build/lib/tt/**/*.lib` over
+`models/tt/` and `lib/tt/`, signs off `signoff/hd.toml`, `signoff/hd_cdl.toml`
+and `signoff/hdll.toml` whole, runs the timed paths and the timing
+histograms, and judges the three reports with the CI rule. It then rewrites
+`doc/nrc_tables.rst` and `doc/timing_errors.rst`, whose tables name the run,
+and writes `doc/study.json` last. Every step runs even when an earlier one
+failed, each step's output is kept in `build/study/`, and the run exits 1 if
+any step failed. The copies come before signoff, so its [[rebuilt]] check
+in the study compares the new files with themselves, and CI's [[rebuilt]]
+check on the sample compares a fresh build with them. Commit the record with
+the files it copied and the two documents.
+
+| Record field | Content |
+|---|---|
+| run | start time (UTC), HEAD commit and the inputs that differed from it, cores, wall and CPU seconds, each step's wall time and exit status |
+| verdicts | for each full configuration, signoff's verdict, accepted or refused by the CI rule, the rule's lines, the open items and the stand-in records it used |
+| figures | Δmax and its load, the largest pin capacitance, curves and failed curves per form, the timing summary of each library, the faults with signoff's text, and each check's passed items |
+| committed | SHA-256 of every model and library file copied |
+| inputs | SHA-256 of every input file (kit files by their path under `$PDK_ROOT`), the versions of ngspice, OpenSTA, Yosys and signoff, and one digest per part |
+
+The inputs are the package source and deck templates, `pyproject.toml`, the
+benches, `sta/`, `synth/`, the fault patches, every signoff configuration,
+the sample file, the locked rows, the pending list, the kit files read
+(model files, the three netlists, the tt Liberty and LEF of both libraries)
+and the tool versions. The nominal part is `surge.run` with the package
+modules it imports, `nrc.sp`, `capacitance.sp` and `benches/nrc_playback.py`.
+The timing part is `surge.timing`, `surge.paths` and `surge.timing_report`
+with their imports, `timing.sp`, `paths.sp`, `benches/timing_points.py`,
+`sta/` and `synth/`. Everything else is common to both parts. Every part
+reruns in each study for now, and the result cache keeps the curves of an
+unchanged part cheap.
+
+`make check` runs `python -m surge.study check` (`make record`) after the unit
+tests and before the sample. It recomputes the inputs on the tree it checks
+and fails when an input differs from the record (naming each changed, added
+or removed file and every part that moved), when the CI rule would not
+accept a recorded verdict (judged again against the current pending list and
+the recorded stand-ins), when a committed model or library file differs from
+the copy the study made, when a step of the recorded run failed, or when the
+record is missing, garbled or incomplete. In every case the fix is a fresh
+`make study`. So a change that moves only a cell outside the sample can't
+land on stale committed files.
 
 ## CI time
 
