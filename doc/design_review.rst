@@ -522,7 +522,8 @@ ngspice gives 84.37 and 97.45 ps with 3.2537 fF on Z, and 57.97 and
        swing). It is set by the resistor and the load too, so it lies far
        from the kit's flat disable tables, and its median error against
        them is reported and not gated. The reviewer proposed the turn-off
-       for the delay as well. That question stands in the pending list.
+       for the delay as well, and it became the delay's definition after
+       the next review (finding 25 below).
      - ``timing_ebufn_2`` on the three-state library; the disable median in
        the timing report
    * - 2
@@ -578,3 +579,183 @@ ngspice gives 84.37 and 97.45 ps with 3.2537 fF on Z, and 57.97 and
        derate, so its full length is 167 ps on hd.
      - ``test_every_side_vector_of_a_path_is_found``,
        ``test_edges_no_vector_gives_are_a_false_path``
+
+The timing Liberty on a held-out design, and the plan for prediction
+--------------------------------------------------------------------
+
+The landed timing Liberty was tried on two held-out designs and as a new
+user would, and one reviewer who had no part in the plan read the
+requirements and the changed plan (prediction, the CI sample, the
+three-state conventions and the budgets) and ran scratch ngspice decks for
+the figures below. None of those designs, decks or logs is in the
+repository. The rows carry the plan's own numbers of the findings, and a
+row whose work belongs to a later issue says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 23
+     - On a held-out comparator and parity design the timed-path check
+       compared OpenSTA's ``a[3] fall -> gt fall`` through five cells
+       (0.687 ns on hd, 0.713 ns on hdll) with an ngspice run in which gt
+       fell after 0.224 ns (0.252 ns), +207 % and +183 %. The launching
+       input also reaches gt through a shorter path, and the check's vector
+       let that one switch gt first. The adder has no such reconvergence, so
+       CI passed.
+     - high
+     - A path is compared only under a vector in which no side input of a
+       gate on it depends on the launching input, or the arrival is measured
+       at every pin and the stages are compared. A path with neither is
+       reported as false.
+     - Not built here. It belongs to the issue on timed paths through
+       reconvergent fanout, with a case of its own in ``tests/cases/`` and a
+       second mapped design beside the adder, and stands in the pending
+       list as ``surge:paths:reconvergent``.
+   * - 24
+     - The plan said that the kit's ebufn_2 Z tables hold the index less
+       C_Z. Measured, the kit's grid starts at 0.5 fF plus C_Z, but its
+       values agree with the whole index placed on Z (87.75 and 102.30 ps
+       against ngspice's 84.37 and 97.45 ps at 3.2537 fF, and 57.97 and
+       82.04 ps with 0.44 fF), so the kit counts C_Z twice when OpenSTA
+       reads it.
+     - high
+     - Already so: our Z tables keep the index less C_Z, because OpenSTA
+       adds C_Z to the net, and ebufn_2 stays out of the main library under
+       its ``tool:`` rows, in the three-state library with its stand-ins.
+     - ``timing_ebufn_2`` and the timed-path check on the three-state
+       library, in CI and in the study; ``tests/cases/three_state_trial/``
+   * - 25
+     - A disable delay measured with a 100 kΩ resistor and a 10 % move of
+       Z is set by the resistor and the load, and sat 261 % (hd) and 278 %
+       (hdll) above the kit's flat disable tables.
+     - medium
+     - The disable delay is the driver's turn-off, like its transition:
+       with Z held at half VDD, from TE_B's input threshold to the instant
+       at which the driver's current into Z has fallen to half of its
+       enabled value. The resistor is gone from ``surge lib``, the bench
+       and the configurations. The plan's figures for that turn-off, 34.5
+       and 29.6 ps, did not reproduce: the product, the bench and a plain
+       deck of our own all give 11.6 ps (Z driven high) and 19.6 ps (Z
+       driven low) at a 10 ps slew on hd, against the kit's 37.4 and
+       46.7 ps. The median error against the kit's disable tables is
+       therefore −75.9 % (hd) and −66.9 % (hdll) in the study run, reported
+       and not gated.
+     - ``timing_ebufn_2`` on the three-state library (worst 0.594 of the bar
+       on hd and 0.577 on hdll in the study run);
+       ``test_disable_delay_against_a_second_simulation``, which compares
+       one delay of each edge with our own deck within 1 ps; the disable
+       median in the timing report
+   * - 26
+     - A two-core CI run took 50 min 52 s with only the nominal study and
+       the timing Liberty, 16 min of it re-measuring the 240 curves, so the
+       prediction, Monte Carlo and noise studies could not join it under
+       60 min.
+     - high
+     - CI measures the fixed sample named in ``signoff/sample.toml`` (the
+       NRC curves of inv_8, nand3_1 and xor2_1 in the three forms, and both
+       timing libraries) and signs it off with ``signoff/ci/<form>.toml``.
+       The full study runs as ``make study`` against the full
+       configurations.
+     - The two-core CI run of commit 023a650 in the README, 11 min 48 s on
+       a clean clone, with the four faults caught, and the study run of
+       e27ace2, 5 min 7 s on 8 cores, in ``doc/study.json``
+   * - 27
+     - With CI on a sample, a patch that holds TE_B at 1 changes only the
+       ebufn_2 models, which CI neither rebuilds nor plays back, so the
+       stale committed files would land.
+     - high
+     - ``make study`` writes ``doc/study.json`` with the verdict of each full
+       configuration and a digest of every input that can move a committed
+       file or its check. ``make check`` computes the same digest and fails,
+       naming the differing inputs, when it differs or when a recorded
+       verdict is one that the CI rule would not accept.
+     - ``test_a_changed_input_fails_and_names_itself_and_its_part`` and the
+       other record tests in ``tests/test_study.py``, which change, add and
+       remove inputs in a copy and record refused verdicts; ``make record``
+       in every CI run
+   * - 28
+     - ``.param sw_polycd`` in a deck, before or after the model lines, is
+       ignored without a warning (hd inv_1 Vmin 767.66 mV against 779.60 mV
+       with the kit's parameters file edited), and ``alterparam`` does not
+       find it, so a length check would compare a correct prediction with a
+       nominal curve.
+     - high
+     - The product and the bench write their own copy of the model section
+       with the parameters file replaced, and the bench prints
+       ``length_unapplied`` and ``vddvt_unapplied``, held at 0.
+     - Not built here. It belongs to the second prediction issue (length,
+       VDD and VT), with a unit test of the realised length, and stands in
+       the pending list under ``surge:predict:scaling``.
+   * - 29
+     - One ``sw_polycd`` step moves the hd nfet's effective length by 7.5 %
+       and the hvt pfet's by 5.45 % (lint 11.93 nm and −11.76 nm), so the hd
+       inv_1 Vmin moves by −26.3 and +18.4 mV, and the −15 % curve crosses
+       the nominal one.
+     - high
+     - A DC sweep at each target gives V′min, β1 and the final voltage of
+       equation 5. L is the effective length of the pulling network, γ is
+       fitted per base curve at the extremes, and a study that no power law
+       fits is a listed miss.
+     - Not built here. It belongs to the second prediction issue, and its
+       length rows stand in the pending list under ``surge:predict:scaling``.
+   * - 30
+     - C_d by charge over swing (1.17 fF on hd nand3_1 pin A, output high)
+       makes equation 10 predict the 4x curve 12.8 % wide at 1.0 V, and
+       inv_1's charge C_d puts inv_8 at 10 fF 9.8 % off.
+     - high
+     - C_d is fitted from a direct curve at 3x (load study) and from inv_1
+       at 5 fF (drive study), loads that are never checked, and the charge
+       figure is reported beside it.
+     - Not built here. It belongs to the first prediction issue (load and
+       drive), and stands in the pending list under
+       ``surge:predict:scaling``.
+   * - 31
+     - Recounted at CI's measured 8 s a curve, a prediction sample of three
+       cells a study needs 14 min on two cores, and a Monte Carlo sample of
+       three cells 35 to 48 min.
+     - medium
+     - The sample is named once and grows by one cell a study. The study
+       record keeps one digest per part (nominal and timing now).
+     - The sample file has no prediction or Monte Carlo section yet, and
+       ``make study`` reruns every part. Both come with their studies, and
+       the per-part rerun stands in the pending list as
+       ``surge:study:parts``.
+   * - 32
+     - Two ``surge run`` commands on one build folder overwrote each
+       other's decks, and on a full disk a model file was left at 0 bytes. A
+       missing ngspice ends in a traceback.
+     - medium
+     - One run per build folder, refused with a clear error. Every output
+       is written to a temporary file and renamed. Missing tools and kit
+       files exit 2 with a message.
+     - Not built here. It belongs to the issue on one run per build folder
+       and safe outputs, and stands in the pending list as
+       ``surge:run:one_run_per_folder`` and ``surge:run:safe_outputs``. A
+       missing ngspice still ends in a traceback on this code (tried with
+       ngspice taken off PATH).
+   * - 33
+     - The class bound's reason, the width error at 1.40 V and VT +30 mV, is
+       printed but gates nothing, so the 10 % rows would stand even if that
+       error fell inside 5 %.
+     - low
+     - The locked rows are tightened to 5 % at the next review in which the
+       printed error lies inside 5 %.
+     - Not built here. It belongs to the second prediction issue.
+   * - 34
+     - On a held-out multiplier with a priority encoder, the timed-path
+       check called 30 of OpenSTA's 40 worst paths false and compared ten
+       paths of two and four stages. No path of five of the eight outputs,
+       and no six-stage path, was judged, yet the check passed.
+     - high
+     - For every output the longest path that some vector moves is
+       compared, OpenSTA is asked for more paths until each output has one,
+       and an output with no compared path fails the check.
+     - Not built here. It belongs to the issue on timed paths through
+       reconvergent fanout, and stands in the pending list as
+       ``surge:paths:every_output``.

@@ -408,25 +408,35 @@ land on stale committed files.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 1e14372 with an empty HOME,
-restricted to two cores with `taskset -c 0,1`, took 50 min 52 s (user 86 min
-58 s, system 8 min 58 s). It measured and played back the 240 curves of the
-six study cells in the three forms, wrote the timing Liberty of hd and hdll
-and signed it off.
+A whole `.ci/run` on a clean clone of commit 023a650 with an empty HOME,
+restricted to two cores with `taskset -c 0,1`, took 11 min 48 s (user
+18 min 55 s, system 1 min 19 s). It measured and played back the 96 curves
+of the sample, wrote both timing libraries in full, signed off the three CI
+configurations with the four faults and checked the tree against the study
+record.
 
 | Part | Wall time |
 |---|---|
-| set-up and unit tests (1119) | about 4 min (tests 210 s) |
-| `surge run`, 240 curves on two workers (CPU 1887 s) | 954 s |
-| `surge lib`, both forms on two workers (CPU 842 s) | 429 s |
-| signoff hd: playback and timing benches 445 s, arcs and logic alongside, three faults 151 s | about 10 min |
-| signoff hd_cdl: playback 256 s | about 4 min |
-| signoff hdll: playback and timing benches 343 s, arcs and logic alongside, one fault 86 s | about 7 min |
-| timed paths on the four libraries | about 2 min |
+| set-up | 27 s |
+| unit tests (1508) | 130 s |
+| record check | 1 s |
+| `surge run --sample`, 96 curves on two workers (CPU 220 s) | 114 s |
+| `surge lib --sample`, both forms on two workers | 114 s |
+| signoff hd: sample playback, timing benches, arcs and logic, three faults | 159 s |
+| signoff hd_cdl: sample playback | 35 s |
+| signoff hdll: sample playback, timing benches, arcs and logic, one fault | 100 s |
+| timed paths on the four libraries, timing histograms and verdict | 27 s |
 
-The earlier record, 37 min 7 s on commit 36de872, had no timing Liberty.
-The first measurement of the timing tables took 54 min of CPU for both forms.
-One job per pin and sense, probes off the interval centres and a time step
-guessed from the nearest point brought it to 14 min, so the run stays inside
-the hour, with about nine minutes to spare. doc/results.rst gives the figures
-of the 1e14372 run.
+The last `make study`, on this machine's 8 cores, took 5 min 7 s of wall
+time and 30 min 21 s of CPU (`doc/study.json` gives each step).
+
+The earlier record, 50 min 52 s on commit 1e14372, re-measured all 240
+curves on a slower host: its `surge lib` took 429 s, where that of commit
+6bed208, the same measurement, took 112 s here. For a comparison on this
+host, the CI steps of commit 6bed208 after set-up (`make run signoff
+pending`, which measures and signs off every curve) took 15 min 12 s under
+`taskset -c 2,3`. Its `surge run` took 288 s for 240 curves against 114 s
+for the sample. Its signoff runs failed only the lock check, on the locked
+files that came after it. Its unit tests were left out of that comparison,
+because one of them (a CPU-time test since mended) fails on this host, and
+they took 83 s.
