@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from surge import kit
+from surge.files import write_atomic
 from surge.cli import LIBERTY_FORMS
 
 SAMPLE = "signoff/sample.toml"
@@ -360,11 +361,7 @@ def write(root, texts):
             path.unlink()
             removed.append(name)
     for name, text in texts.items():
-        path = root / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_name(path.name + ".tmp")
-        temporary.write_text(text)
-        temporary.replace(path)
+        write_atomic(root / name, text)
     return removed
 
 

@@ -10,17 +10,16 @@ import math
 import os
 import re
 import shlex
-import shutil
 import subprocess
 import sys
-import tempfile
 import time
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 from typing import Callable
 
-from surge import kit, model_file, pending, spice, verdict
+from surge import kit, model_file, pending, spice, timing_report, verdict
+from surge.files import write_atomic
 from surge.run import run_time
 
 RECORD = Path("doc/study.json")
@@ -69,19 +68,7 @@ COPIES = tuple(
 )
 COMMITTED = (f"models/{CORNER}/*/*.nrc.json", f"lib/{CORNER}/*.lib", f"lib/{CORNER}/three_state/*.lib")
 
-SUMMARY = Path("build/checks/timing_summary.json")
-SUMMARY_FIELDS = {
-    "kit_median_pct": float,
-    "unseen_points": int,
-    "unseen_worst_ratio": float,
-    "unseen_worst_cell": str,
-    "paths": int,
-    "paths_worst_pct": float,
-    "three_state_paths": int,
-    "three_state_paths_worst_pct": float,
-    "disable_delays": int,
-    "disable_delay_median_pct": float,
-}
+SUMMARY = Path("build/checks") / timing_report.SUMMARY
 
 # lines of surge run that carry the limit figures
 DELTA_MAX_LINE = re.compile(r"^delta_max = (\d+(?:\.\d+)?) ps \(\w+ \w+ at (\d+(?:\.\d+)?) fF\)$")
@@ -414,16 +401,8 @@ def study_steps(jobs, text):
 
 
 def copy_file(source, target):
-    """Copy through a temporary file in the target folder, so a failed copy leaves the old file."""
-    target.parent.mkdir(parents=True, exist_ok=True)
-    handle, name = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
-    os.close(handle)
-    try:
-        shutil.copy(source, name)
-        os.replace(name, target)
-    except BaseException:
-        Path(name).unlink(missing_ok=True)
-        raise
+    """Copy whole or not at all, so a failed copy leaves the old file."""
+    write_atomic(target, Path(source).read_bytes())
 
 
 def copy_built(run):
@@ -601,16 +580,11 @@ def timing_summary(path, identifier):
     if not isinstance(libraries, dict) or set(libraries) != names:
         found = sorted(libraries) if isinstance(libraries, dict) else libraries
         raise FigureError(f"{path} gives libraries {found!r}, not {sorted(names)}")
-    for name, figures in libraries.items():
-        if not isinstance(figures, dict) or set(figures) != set(SUMMARY_FIELDS):
-            fields = sorted(figures) if isinstance(figures, dict) else figures
-            raise FigureError(f"{path}: {name} has fields {fields!r}, not {sorted(SUMMARY_FIELDS)}")
-        for key, kind in SUMMARY_FIELDS.items():
-            if kind is str:
-                if not isinstance(figures[key], str) or not figures[key]:
-                    raise FigureError(f"{path}: {name} {key} is {figures[key]!r}, not a name")
-            else:
-                number(figures[key], f"{path}: {name} {key}", kind)
+    # the writer's own rules, so the two can't disagree on what a whole summary is
+    try:
+        timing_report.summary_record(summary["run"], libraries)
+    except timing_report.ReportError as error:
+        raise FigureError(f"{path}: {error}") from error
     return libraries
 
 
@@ -760,20 +734,8 @@ def machine_places(root):
 
 
 def write_record(path, record):
-    """Write through a temporary file and a rename, so a failed write leaves the old record."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(json.dumps(record, indent=1, ensure_ascii=False) + "\n")
-            stream.flush()
-            os.fsync(stream.fileno())
-        os.chmod(name, 0o644)
-        os.replace(name, path)
-    except BaseException:
-        Path(name).unlink(missing_ok=True)
-        raise
+    """Write whole or not at all, so a failed write leaves the old record."""
+    write_atomic(path, json.dumps(record, indent=1, ensure_ascii=False) + "\n")
 
 
 def run_study(root, identifier, jobs=None, steps=None, out=None, kit_map=None, tools=None):

@@ -7,10 +7,10 @@ import math
 import os
 import statistics
 import sys
-import tempfile
 from pathlib import Path
 
 from surge import kit, liberty_read
+from surge.files import write_atomic
 
 CORNER = "tt"
 LIBRARIES = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
@@ -439,6 +439,8 @@ def summary_record(run, libraries):
         raise ReportError("the summary holds no library")
     checked = {}
     for name, figures in libraries.items():
+        if not isinstance(figures, dict):
+            raise ReportError(f"{name}: the summary holds {figures!r}, not its figures")
         missing = [key for key in SUMMARY_FIGURES if figures.get(key) is None]
         if missing or set(figures) != set(SUMMARY_FIGURES):
             raise ReportError(f"{name}: the summary lacks {', '.join(missing) or 'nothing'} and has "
@@ -459,21 +461,6 @@ def summary_record(run, libraries):
             entry[key] = value
         checked[name] = entry
     return {"run": run, "libraries": checked}
-
-
-def write_atomic(path, text):
-    """Write through a temporary file in the same folder, then rename, so a reader never sees half a file."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return path
 
 
 def write_summary(checks, run, libraries):
