@@ -664,7 +664,7 @@ row whose work belongs to a later issue says so.
        configurations.
      - The two-core CI run of commit 023a650 in the README, 11 min 48 s on
        a clean clone, with the four faults caught, and the study run of
-       e27ace2, 5 min 7 s on 8 cores, in ``doc/study.json``
+       d7b7afd, 4 min 26 s on 8 cores, in ``doc/study.json``
    * - 27
      - With CI on a sample, a patch that holds TE_B at 1 changes only the
        ebufn_2 models, which CI neither rebuilds nor plays back, so the

@@ -427,8 +427,8 @@ record.
 | signoff hdll: sample playback, timing benches, arcs and logic, one fault | 100 s |
 | timed paths on the four libraries, timing histograms and verdict | 27 s |
 
-The last `make study`, on this machine's 8 cores, took 5 min 7 s of wall
-time and 30 min 21 s of CPU (`doc/study.json` gives each step).
+The last `make study`, on this machine's 8 cores, took 4 min 26 s of wall
+time and 27 min 29 s of CPU (`doc/study.json` gives each step).
 
 The earlier record, 50 min 52 s on commit 1e14372, re-measured all 240
 curves on a slower host: its `surge lib` took 429 s, where that of commit
