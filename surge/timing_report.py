@@ -8,6 +8,7 @@ import os
 import statistics
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from surge import kit, liberty_read
 from surge.files import write_atomic
@@ -25,7 +26,9 @@ RUN_VARIABLE = "SURGE_RUN"
 SUMMARY = "timing_summary.json"
 SUMMARY_FIGURES = ("kit_median_pct", "unseen_points", "unseen_worst_ratio", "unseen_worst_cell", "paths",
                    "paths_worst_pct", "three_state_paths", "three_state_paths_worst_pct", "disable_delays",
-                   "disable_delay_median_pct")
+                   "disable_delay_median_pct", "negative_entries", "three_state_negative_entries")
+# counts that may be 0
+ZERO_COUNTS = ("negative_entries", "three_state_negative_entries")
 
 
 class ReportError(Exception):
@@ -236,6 +239,126 @@ def driven_errors(own_group, kit_group, where):
     return table_errors(timing_tables(own_group, kinds, names), timing_tables(kit_group, kinds, names), where)
 
 
+# negative entries of our own libraries
+
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class Negative(NamedTuple):
+    cell: str
+    key: tuple  # output pin, related pin, timing type, sense, table
+    slew_ns: float
+    load_ff: float
+    value_ps: float
+    kit_ps: float | None = None
+
+    @property
+    def arc(self):
+        output, related, kind, sense, _ = self.key
+        arc = f"{related} to {output}, {sense}"
+        return arc if kind == "combinational" else f"{arc}, {kind}"
+
+
+def arc_tables(group):
+    """Delay and transition tables of a cell group, by (output pin, related pin, timing type, sense, table)."""
+    tables = {}
+    for pin in group.groups:
+        if pin.group_name != "pin":
+            continue
+        output = liberty_read.plain(pin.args[0]) if pin.args else ""
+        for timing in pin.groups:
+            if timing.group_name != "timing":
+                continue
+            kind = liberty_read.plain(timing.get("timing_type") or "combinational")
+            if kind.startswith("three_state_"):
+                kind = kind.removesuffix("_rise").removesuffix("_fall")
+            related = liberty_read.plain(timing.get("related_pin") or "")
+            sense = liberty_read.plain(timing.get("timing_sense") or "non_unate")
+            for table in timing.groups:
+                if table.group_name in TABLE_NAMES:
+                    tables.setdefault((output, related, kind, sense, table.group_name), []).append(table)
+    return tables
+
+
+def scaled_points(table, scales, where):
+    """(slew in ns, load in fF, value in ps) of every entry of a table."""
+    time_scale, load_scale = scales
+    return [(x * time_scale * 1e9, y * load_scale * 1e15, value * time_scale * 1e12)
+            for x, y, value in table_points(table, where)]
+
+
+def point_key(slew_ns, load_ff):
+    return round(slew_ns, 6), round(load_ff, 6)
+
+
+def negative_entries(group, scales, where):
+    """Every negative delay or transition of one of our cell groups, in file order."""
+    cell = liberty_read.plain(group.args[0]) if group.args else where
+    entries = []
+    for key, tables in arc_tables(group).items():
+        for table in tables:
+            for slew, load, value in scaled_points(table, scales, f"{where} {key}"):
+                if value < 0:
+                    entries.append(Negative(cell, key, slew, load, value))
+    return entries
+
+
+def kit_values(entries, kit_group, scales, where):
+    """The entries with the kit's value at the same point, None where the kit has no entry there.
+
+    Where the kit splits an arc by side state, the largest of its values is
+    given, which for a delay is the slowest state, as our tables hold it.
+    """
+    tables = arc_tables(kit_group)
+    found = []
+    for entry in entries:
+        values = []
+        for table in tables.get(entry.key, []):
+            # the kit's disable transitions are scalars, which have no point to compare
+            if table.get("index_1") is None:
+                continue
+            values += [value for slew, load, value in scaled_points(table, scales, f"{where} kit {entry.key}")
+                       if point_key(slew, load) == point_key(entry.slew_ns, entry.load_ff)]
+        found.append(entry._replace(kit_ps=max(values) if values else None))
+    return found
+
+
+def library_negatives(path, kit_library):
+    """Every negative entry of one of our library files, with the kit's value beside it."""
+    from surge import timing
+
+    # read afresh, as the cached source of a path may be of an earlier file there
+    source = liberty_read.LibertySource(Path(path))
+    if not source.starts:
+        raise ReportError(f"{path} has no cell groups")
+    scales = timing.units(source)
+    kit_scales = timing.units(liberty_read.source(kit.liberty_path(kit_library, CORNER)))
+    entries = []
+    for name in source.starts:
+        found = negative_entries(source.cell(name), scales, f"{Path(path).name} {name}")
+        if found:
+            entries += kit_values(found, liberty_read.cell_group(kit_library, name, CORNER), kit_scales,
+                                  f"{kit_library} {name}")
+    return entries
+
+
+def negative_lines(title, entries, prefix):
+    """The listing of a library's negative entries; cells lose the kit prefix."""
+    lines = [f"{title}: {len(entries)} negative entries (not gated)"]
+    if not entries:
+        return lines
+    rows = [(entry.cell.removeprefix(prefix), entry.arc, entry.key[4], f"{entry.slew_ns:.4g}",
+             f"{entry.load_ff:.4g}", f"{entry.value_ps:.1f}",
+             "none" if entry.kit_ps is None else f"{entry.kit_ps:.1f}") for entry in entries]
+    head = ("cell", "arc", "table", "slew (ns)", "load (fF)", "ours (ps)", "kit (ps)")
+    widths = [max(len(row[column]) for row in rows + [head]) for column in range(len(head))]
+    for row in [head] + rows:
+        left = [f"{text:<{width}}" for text, width in zip(row[:3], widths)]
+        right = [f"{text:>{width}}" for text, width in zip(row[3:], widths[3:])]
+        lines.append("  " + "  ".join(left + right).rstrip())
+    return lines
+
+
 # our own checks
 
 def bench_ratios(path):
@@ -396,12 +519,13 @@ def unseen_worst(rows):
     return ratio, cell
 
 
-def library_summary(rows, median, paths, worst, three_state, disable):
+def library_summary(rows, median, paths, worst, three_state, disable, negatives):
     """The figures of one library, as the summary file holds them.
 
     three_state is (count, worst) of the timed paths on the three-state
-    library, and disable the errors (%) of our disable delays against the
-    kit's.
+    library, disable the errors (%) of our disable delays against the kit's,
+    and negatives the counts of negative entries in the main and three-state
+    libraries.
     """
     if not disable:
         raise ReportError("no disable delay was compared with the kit's")
@@ -417,6 +541,8 @@ def library_summary(rows, median, paths, worst, three_state, disable):
         "three_state_paths_worst_pct": three_state[1],
         "disable_delays": len(disable),
         "disable_delay_median_pct": statistics.median(disable),
+        "negative_entries": negatives[0],
+        "three_state_negative_entries": negatives[1],
     }
 
 
@@ -424,7 +550,8 @@ def summary_lines(name, rows, summary):
     lines = [f"{name}: kit median error {summary['kit_median_pct']:.1f} % (signoff's reference check), "
              f"{summary['paths']} timed paths, worst {summary['paths_worst_pct']:.2f} %, "
              f"disable delays {summary['disable_delay_median_pct']:.1f} % against the kit's (median of "
-             f"{summary['disable_delays']}, not gated)", "",
+             f"{summary['disable_delays']}, not gated), negative entries {summary['negative_entries']} "
+             f"(three-state library {summary['three_state_negative_entries']}, not gated)", "",
              f"  {'cell':<8} {'unseen points':>13} {'worst ratio':>11}   signoff arcs items passed"]
     for cell, points, ratio, arcs in rows:
         lines.append(f"  {cell:<8} {points:>13d} {ratio:>11.3f}   {arcs}")
@@ -454,6 +581,9 @@ def summary_record(run, libraries):
             elif key in ("unseen_points", "paths", "three_state_paths", "disable_delays"):
                 if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
                     raise ReportError(f"{name} {key} is {value!r}, not a count above 0")
+            elif key in ZERO_COUNTS:
+                if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                    raise ReportError(f"{name} {key} is {value!r}, not a count")
             elif isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise ReportError(f"{name} {key} is {value!r}, not a number")
             else:
@@ -483,6 +613,7 @@ def main(argv=None):
     parser.add_argument("--checks", default="build/checks")
     parser.add_argument("--configs", default="hd,hdll")
     parser.add_argument("--cells", default=",".join(kit.TIMING_CELLS))
+    parser.add_argument("--libraries", default="build/lib/tt")
     parser.add_argument("--three-state", default="build/lib/tt/three_state")
     parser.add_argument("--run", default=None, help="the run that made the figures, for the written report")
     parser.add_argument("--out", default=None, help="also write the report here")
@@ -519,10 +650,17 @@ def main(argv=None):
                 sections.update(cell_sections)
                 if not record_stand_in(arguments.signoff, arguments.checks, config, cell):
                     failed.append(f"stand-in three_state_{config}: the timing rows of {cell} did not all pass")
+            negatives = library_negatives(Path(arguments.libraries) / f"{name}.lib", kit_library)
+            three_state_negatives = library_negatives(
+                Path(arguments.three_state) / f"{name}_three_state.lib", kit_library)
             rows, median, paths, worst = summary_rows(arguments.signoff, arguments.checks, config, cells, name)
-            summaries[name] = library_summary(rows, median, paths, worst, path_figures(three_state_paths), disable)
+            summaries[name] = library_summary(rows, median, paths, worst, path_figures(three_state_paths), disable,
+                                              (len(negatives), len(three_state_negatives)))
             lines += summary_lines(name, rows, summaries[name])
             lines += render(sections)
+            prefix = f"{kit_library}__"
+            lines += negative_lines(f"{name}.lib", negatives, prefix) + [""]
+            lines += negative_lines(f"{name}_three_state.lib", three_state_negatives, prefix) + [""]
         summary = write_summary(arguments.checks, run, summaries)
     except (ReportError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,9 +1,10 @@
 import json
 import math
+import shutil
 
 import pytest
 
-from surge import timing_report
+from surge import kit, timing_report
 from surge.timing_report import ReportError
 
 FIXTURES = __import__("pathlib").Path(__file__).parent / "fixtures" / "timing_report"
@@ -241,6 +242,85 @@ def test_summary_rows_read_the_figures_and_arcs_items(tmp_path):
         timing_report.summary_rows(tmp_path / "signoff", tmp_path / "checks", "hd", ["inv_1"], "lib")
 
 
+# negative entries of our libraries
+
+HD = "sky130_fd_sc_hd"
+
+
+def test_negative_entries_are_listed_with_the_kits_value():
+    entries = timing_report.library_negatives(CASES / "negative.lib", HD)
+    found = [(entry.cell, entry.arc, entry.key[4], round(entry.slew_ns, 6), round(entry.load_ff, 4),
+              round(entry.value_ps, 4), entry.kit_ps and round(entry.kit_ps, 1)) for entry in entries]
+    # the kit gives +33.2 ps where our committed hd library gives -27.4 ps; 0.0 is not negative, -1e-7 ns is
+    assert found == [
+        (f"{HD}__nand2_1", "A to Y, negative_unate", "cell_fall", 1.5, 0.5, -27.4151, 33.2),
+        (f"{HD}__nand2_1", "A to Y, negative_unate", "cell_fall", 1.5, 0.8113, -11.1411, None),
+        (f"{HD}__nand2_1", "A to Y, negative_unate", "fall_transition", 1.5, 0.5, -0.0001, 151.1),
+    ]
+
+
+@pytest.mark.parametrize("first, second", [("0.030", "0.040"), ("0.040", "0.030")])
+def test_the_kits_value_is_its_slowest_side_state_in_either_order(tmp_path, first, second):
+    text = (CASES / "kit_split.lib").read_text()
+    head, tail = text.split('"0.040, 0.05"')
+    text = head.replace('"0.030, 0.05"', f'"{first}, 0.05"') + f'"{second}, 0.05"' + tail
+    path = tmp_path / "kit.lib"
+    path.write_text(text)
+    scales = (1e-9, 1e-12)
+    entries = timing_report.negative_entries(cell_of(CASES / "negative.lib"), scales, "t")
+    found = timing_report.kit_values(entries, cell_of(path), scales, "k")
+    # the scalar transition and a point off the kit's grid have no kit value
+    assert [entry.kit_ps for entry in found] == [pytest.approx(40.0), None, None]
+
+
+def spoiled(tmp_path, old, new):
+    text = (CASES / "negative.lib").read_text()
+    assert old in text
+    path = tmp_path / "negative.lib"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, error, message", [
+    ('"0.0, 0.01", "-0.0274151, -0.0111411"', '"-0.0274151, -0.0111411"', ReportError, "values are"),
+    ('"-0.0274151, -0.0111411"', '"-0.0274151"', ReportError, "unreadable table"),
+    ('"-0.0274151, -0.0111411"', '"-0.0274151, slow"', ReportError, "unreadable table"),
+    ('time_unit : "1ns";', 'time_unit : "1fortnight";', kit.KitError, "time_unit"),
+    ('capacitive_load_unit (1, "pf");', "", kit.KitError, "capacitive_load_unit"),
+    ('cell ("sky130_fd_sc_hd__inv_1")', 'cell ("sky130_fd_sc_hd__nocell_1")', None, None),
+    ('cell ("sky130_fd_sc_hd__nand2_1")', 'cell ("sky130_fd_sc_hd__nocell_1")', kit.KitError, "nocell_1 is not in"),
+])
+def test_garbled_libraries_fail_the_negative_listing(tmp_path, old, new, error, message):
+    path = spoiled(tmp_path, old, new)
+    if error is None:
+        # a cell the kit lacks is not looked up when it has no negative entry
+        assert len(timing_report.library_negatives(path, HD)) == 3
+        return
+    with pytest.raises(error, match=message):
+        timing_report.library_negatives(path, HD)
+
+
+def test_a_missing_or_empty_library_fails_the_negative_listing(tmp_path):
+    with pytest.raises(kit.KitError, match="cannot read"):
+        timing_report.library_negatives(tmp_path / "absent.lib", HD)
+    path = tmp_path / "empty.lib"
+    path.write_text('library ("empty") {\n    time_unit : "1ns";\n}\n')
+    with pytest.raises(ReportError, match="no cell groups"):
+        timing_report.library_negatives(path, HD)
+
+
+def test_negative_lines_give_a_row_an_entry():
+    entries = timing_report.library_negatives(CASES / "negative.lib", HD)
+    lines = timing_report.negative_lines("negative.lib", entries, f"{HD}__")
+    assert lines[0] == "negative.lib: 3 negative entries (not gated)"
+    assert lines[1].split() == ["cell", "arc", "table", "slew", "(ns)", "load", "(fF)", "ours", "(ps)", "kit", "(ps)"]
+    assert lines[2].split() == ["nand2_1", "A", "to", "Y,", "negative_unate", "cell_fall", "1.5", "0.5", "-27.4",
+                                "33.2"]
+    assert lines[3].split()[-1] == "none"
+    assert len(lines) == 5
+    assert timing_report.negative_lines("empty.lib", [], f"{HD}__") == ["empty.lib: 0 negative entries (not gated)"]
+
+
 # the summary of each library
 
 @pytest.mark.parametrize("values, worst", [([3.0, -2.0], 3.0), ([-2.0, 3.0], 3.0), ([-4.0, 3.0], -4.0),
@@ -277,18 +357,20 @@ def test_unseen_worst_is_the_largest_ratio_in_either_order(rows):
 def summary(**changed):
     figures = {"kit_median_pct": 8.3, "unseen_points": 6584, "unseen_worst_ratio": 0.827,
                "unseen_worst_cell": "inv_4", "paths": 24, "paths_worst_pct": -2.63, "three_state_paths": 24,
-               "three_state_paths_worst_pct": -2.63, "disable_delays": 98, "disable_delay_median_pct": -7.5}
+               "three_state_paths_worst_pct": -2.63, "disable_delays": 98, "disable_delay_median_pct": -7.5,
+               "negative_entries": 65, "three_state_negative_entries": 100}
     figures.update(changed)
     return {key: value for key, value in figures.items() if value != "drop"}
 
 
 def test_library_summary_gathers_every_figure():
-    figures = timing_report.library_summary(ROWS, 8.25, 24, -2.63, (20, 1.5), [-10.0, 20.0, -5.0])
+    figures = timing_report.library_summary(ROWS, 8.25, 24, -2.63, (20, 1.5), [-10.0, 20.0, -5.0], (4, 0))
     assert figures == {"kit_median_pct": 8.25, "unseen_points": 904, "unseen_worst_ratio": 0.63,
                        "unseen_worst_cell": "inv_1", "paths": 24, "paths_worst_pct": -2.63, "three_state_paths": 20,
-                       "three_state_paths_worst_pct": 1.5, "disable_delays": 3, "disable_delay_median_pct": -5.0}
+                       "three_state_paths_worst_pct": 1.5, "disable_delays": 3, "disable_delay_median_pct": -5.0,
+                       "negative_entries": 4, "three_state_negative_entries": 0}
     with pytest.raises(ReportError, match="no disable delay"):
-        timing_report.library_summary(ROWS, 8.25, 24, -2.63, (20, 1.5), [])
+        timing_report.library_summary(ROWS, 8.25, 24, -2.63, (20, 1.5), [], (4, 0))
 
 
 def test_summary_record_has_the_run_and_every_figure_as_a_number():
@@ -308,10 +390,18 @@ def test_summary_record_has_the_run_and_every_figure_as_a_number():
     ({"disable_delays": 2.0}, "not a count above 0"),
     ({"three_state_paths": True}, "not a count above 0"),
     ({"unseen_worst_cell": ""}, "not a cell"),
+    ({"negative_entries": -1}, "not a count"),
+    ({"three_state_negative_entries": 1.0}, "not a count"),
+    ({"three_state_negative_entries": "drop"}, "lacks three_state_negative_entries"),
 ])
 def test_summary_with_a_missing_or_garbled_figure_fails(changed, message):
     with pytest.raises(ReportError, match=message):
         timing_report.summary_record("run-1", {"lib": summary(**changed)})
+
+
+def test_no_negative_entry_is_a_count_in_the_summary():
+    figures = summary(negative_entries=0, three_state_negative_entries=0)
+    assert timing_report.summary_record("run-1", {"lib": figures})["libraries"]["lib"] == figures
 
 
 @pytest.mark.parametrize("run", [None, ""])
@@ -362,8 +452,11 @@ def report_inputs(tmp_path):
         {"worst_error_pct": 2.63, "paths": [{"error_pct": -2.63}, {"error_pct": 1.0}]}))
     (checks / f"paths_{NAME}_three_state.json").write_text(json.dumps(
         {"worst_error_pct": 3.5, "paths": [{"error_pct": 3.5}, {"error_pct": -1.0}, {"error_pct": 0.5}]}))
+    (tmp_path / "lib").mkdir()
+    shutil.copy(CASES / "negative.lib", tmp_path / "lib" / f"{NAME}.lib")
+    shutil.copy(CASES / "negative.lib", tmp_path / f"{NAME}_three_state.lib")
     return ["--signoff", str(tmp_path / "signoff"), "--checks", str(checks), "--configs", "hd",
-            "--cells", "inv_1,ebufn_2", "--three-state", str(tmp_path)]
+            "--cells", "inv_1,ebufn_2", "--libraries", str(tmp_path / "lib"), "--three-state", str(tmp_path)]
 
 
 @pytest.fixture
@@ -383,15 +476,20 @@ def test_report_writes_the_summary_of_the_run(tmp_path, sections, capsys):
     assert timing_report.main(arguments) == 0
     out = capsys.readouterr().out
     assert (f"{NAME}: kit median error 8.2 % (signoff's reference check), 2 timed paths, worst -2.63 %, "
-            "disable delays -5.0 % against the kit's (median of 3, not gated)") in out
+            "disable delays -5.0 % against the kit's (median of 3, not gated), negative entries 3 "
+            "(three-state library 3, not gated)") in out
+    assert f"{NAME}.lib: 3 negative entries (not gated)" in out
+    assert f"{NAME}_three_state.lib: 3 negative entries (not gated)" in out
+    assert "nand2_1  A to Y, negative_unate  cell_fall" in out
     record = json.loads((tmp_path / "checks" / "timing_summary.json").read_text())
     assert record == {"run": "run-7", "libraries": {NAME: {
         "kit_median_pct": 8.25, "unseen_points": 904, "unseen_worst_ratio": 0.71, "unseen_worst_cell": "ebufn_2",
         "paths": 2, "paths_worst_pct": -2.63, "three_state_paths": 3, "three_state_paths_worst_pct": 3.5,
-        "disable_delays": 3, "disable_delay_median_pct": -5.0}}}
+        "disable_delays": 3, "disable_delay_median_pct": -5.0, "negative_entries": 3,
+        "three_state_negative_entries": 3}}}
 
 
-@pytest.mark.parametrize("spoil", ["three-state paths", "figure", "run"])
+@pytest.mark.parametrize("spoil", ["three-state paths", "figure", "run", "library", "three-state library"])
 def test_report_with_a_figure_missing_leaves_no_summary(tmp_path, sections, monkeypatch, capsys, spoil):
     arguments = report_inputs(tmp_path)
     assert timing_report.main(arguments) == 0
@@ -402,6 +500,10 @@ def test_report_with_a_figure_missing_leaves_no_summary(tmp_path, sections, monk
         report = json.loads(path.read_text())
         del report["figures"]["kit_median_error_tt_plain_pct"]
         path.write_text(json.dumps(report))
+    elif spoil == "library":
+        (tmp_path / "lib" / f"{NAME}.lib").unlink()
+    elif spoil == "three-state library":
+        (tmp_path / f"{NAME}_three_state.lib").write_text("library (")
     else:
         monkeypatch.delenv("SURGE_RUN")
     assert timing_report.main(arguments) == 2
