@@ -56,7 +56,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "twins":
-            findings = kit.twin_check(kit.STUDY_CELLS)
+            from surge import liberty_read
+
+            findings = liberty_read.twin_check(kit.STUDY_CELLS)
             for finding in findings:
                 print(f"finding: {finding.cell} is missing in {finding.library} ({finding.what})")
             print(f"twins: {len(kit.STUDY_CELLS) - len({f.cell for f in findings})} of {len(kit.STUDY_CELLS)} complete")

@@ -1,4 +1,4 @@
-"""Kit files: paths, model section, cell netlists and the twin check."""
+"""Kit files: paths, model section and cell netlists."""
 
 from __future__ import annotations
 
@@ -343,7 +343,7 @@ def convert_cdl(subckt_text: str) -> str:
     return "\n".join(out) + "\n"
 
 
-# Operating point
+# Corner names
 
 _CORNER_NAME = re.compile(r"^[a-z]+_(n?)(\d+)C_(\d+)v(\d+)$")
 
@@ -357,61 +357,3 @@ def corner_values(corner_name: str) -> tuple[float, float]:
     temperature = -float(degrees) if sign else float(degrees)
     vdd = float(f"{volts}.{fraction}")
     return vdd, temperature
-
-
-def read_operating_point(path: Path) -> tuple[float, float]:
-    from surge import liberty_read
-
-    path = Path(path)
-    stem = path.name.removesuffix(".gz").removesuffix(".lib")
-    if "__" not in stem:
-        raise KitError(f"Liberty file name {path.name} has no corner")
-    corner_name = stem.rsplit("__", 1)[1]
-    expected_vdd, expected_temperature = corner_values(corner_name)
-
-    header = liberty_read.source(path).header()
-    values = {}
-    for key in ("nom_voltage", "nom_temperature"):
-        value = header.get(key)
-        try:
-            values[key] = float(value)
-        except (TypeError, ValueError):
-            raise KitError(f"{path.name}: header has no numeric {key}") from None
-
-    library = header.args[0] if header.args else ""
-    if not str(library).strip('"').endswith(corner_name):
-        raise KitError(f"{path.name}: header names library {library}, not corner {corner_name}")
-    if abs(values["nom_voltage"] - expected_vdd) > 1e-6:
-        raise KitError(f"{path.name}: nom_voltage {values['nom_voltage']} V disagrees with "
-                       f"{corner_name} ({expected_vdd} V)")
-    if abs(values["nom_temperature"] - expected_temperature) > 1e-6:
-        raise KitError(f"{path.name}: nom_temperature {values['nom_temperature']} C disagrees "
-                       f"with {corner_name} ({expected_temperature} C)")
-    return values["nom_voltage"], values["nom_temperature"]
-
-
-def operating_point(library: str, corner: str = "tt") -> tuple[float, float]:
-    return read_operating_point(liberty_path(library, corner))
-
-
-# Twin check
-
-@dataclass(frozen=True)
-class Finding:
-    cell: str
-    library: str
-    what: str
-
-
-def twin_check(cells) -> list[Finding]:
-    from surge import liberty_read
-
-    findings = []
-    for cell in cells:
-        for library in LIBRARIES:
-            for form in library_info(library).forms:
-                if not has_netlist_cell(form, cell):
-                    findings.append(Finding(cell, library, f"missing from the {form} netlist"))
-            if not liberty_read.has_cell(library, cell):
-                findings.append(Finding(cell, library, "missing from the tt Liberty"))
-    return findings

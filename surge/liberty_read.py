@@ -5,11 +5,12 @@ from __future__ import annotations
 import functools
 import gzip
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from surge.kit import KitError, cell_name, liberty_path
+from surge.kit import LIBRARIES, KitError, cell_name, corner_values, has_netlist_cell, library_info, liberty_path
 
 _CELL_START = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^")\s]+)"?[ \t]*\)[ \t]*\{', re.MULTILINE)
 _BRACE_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
@@ -136,3 +137,60 @@ def cell_pins(library: str, cell: str, corner: str = "tt") -> dict[str, dict]:
     if not pins:
         raise KitError(f"{cell}: no pin groups")
     return pins
+
+
+# Operating point
+
+def read_operating_point(path: Path) -> tuple[float, float]:
+    path = Path(path)
+    stem = path.name.removesuffix(".gz").removesuffix(".lib")
+    if "__" not in stem:
+        raise KitError(f"Liberty file name {path.name} has no corner")
+    corner_name = stem.rsplit("__", 1)[1]
+    expected_vdd, expected_temperature = corner_values(corner_name)
+
+    header = source(path).header()
+    values = {}
+    for key in ("nom_voltage", "nom_temperature"):
+        value = header.get(key)
+        try:
+            values[key] = float(value)
+        except (TypeError, ValueError):
+            raise KitError(f"{path.name}: header has no numeric {key}") from None
+
+    library = header.args[0] if header.args else ""
+    if not str(library).strip('"').endswith(corner_name):
+        raise KitError(f"{path.name}: header names library {library}, not corner {corner_name}")
+    if abs(values["nom_voltage"] - expected_vdd) > 1e-6:
+        raise KitError(f"{path.name}: nom_voltage {values['nom_voltage']} V disagrees with "
+                       f"{corner_name} ({expected_vdd} V)")
+    if abs(values["nom_temperature"] - expected_temperature) > 1e-6:
+        raise KitError(f"{path.name}: nom_temperature {values['nom_temperature']} C disagrees "
+                       f"with {corner_name} ({expected_temperature} C)")
+    return values["nom_voltage"], values["nom_temperature"]
+
+
+def operating_point(library: str, corner: str = "tt") -> tuple[float, float]:
+    return read_operating_point(liberty_path(library, corner))
+
+
+# Twin check
+
+@dataclass(frozen=True)
+class Finding:
+    cell: str
+    library: str
+    what: str
+
+
+def twin_check(cells) -> list[Finding]:
+    """Cells missing from a netlist form or the tt Liberty of either library."""
+    findings = []
+    for cell in cells:
+        for library in LIBRARIES:
+            for form in library_info(library).forms:
+                if not has_netlist_cell(form, cell):
+                    findings.append(Finding(cell, library, f"missing from the {form} netlist"))
+            if not has_cell(library, cell):
+                findings.append(Finding(cell, library, "missing from the tt Liberty"))
+    return findings

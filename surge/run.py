@@ -56,7 +56,7 @@ class Study:
                 nodes.append("out")
             else:
                 raise kit.KitError(f"{full}: port {port} is neither a supply nor a Liberty pin")
-        vdd, temp = kit.operating_point(info.library, CORNER)
+        vdd, temp = liberty_read.operating_point(info.library, CORNER)
         return {
             "cell": full,
             "form": form,
@@ -325,7 +325,7 @@ def measure(forms, cells, build, models_root, workers, out, progress, tally):
             drop_stale(paths[(form, cell)], out)
         return 1
 
-    findings = kit.twin_check(kit.STUDY_CELLS)
+    findings = liberty_read.twin_check(kit.STUDY_CELLS)
     for finding in findings:
         print(f"finding: {finding.cell} is missing in {finding.library} ({finding.what})", file=out)
     present = [cell for cell in kit.STUDY_CELLS if not any(f.cell == cell for f in findings)]
@@ -392,7 +392,7 @@ def measure(forms, cells, build, models_root, workers, out, progress, tally):
         path = paths[(form, cell)]
         curves = [records[(form, cell, index)] for index in range(len(specs[(form, cell)]))]
         info = kit.form_info(form)
-        vdd, temp = kit.operating_point(info.library, CORNER)
+        vdd, temp = liberty_read.operating_point(info.library, CORNER)
         head = model_file.header(
             info.library, form, kit.cell_name(info.library, cell), CORNER, vdd, temp, nrc.ETA, delta_max,
             study.netlist_shas[form], study.model_shas,

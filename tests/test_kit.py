@@ -1,3 +1,6 @@
+import ast
+import subprocess
+import sys
 from collections import defaultdict
 from pathlib import Path
 
@@ -154,7 +157,7 @@ def test_unknown_model_section():
 
 @pytest.mark.parametrize("library", kit.LIBRARIES)
 def test_operating_point(library):
-    assert kit.operating_point(library) == (1.8, 25.0)
+    assert liberty_read.operating_point(library) == (1.8, 25.0)
 
 
 def test_corner_values():
@@ -165,19 +168,19 @@ def test_corner_values():
 
 
 def test_own_header_reads():
-    assert kit.read_operating_point(CASES / "liberty" / "good__tt_025C_1v80.lib") == (1.8, 25.0)
+    assert liberty_read.read_operating_point(CASES / "liberty" / "good__tt_025C_1v80.lib") == (1.8, 25.0)
 
 
 @pytest.mark.parametrize("case", ["wrong_voltage", "wrong_temperature", "no_voltage",
                                   "wrong_library"])
 def test_header_disagreeing_with_name_fails(case):
     with pytest.raises(KitError):
-        kit.read_operating_point(CASES / "liberty" / f"{case}__tt_025C_1v80.lib")
+        liberty_read.read_operating_point(CASES / "liberty" / f"{case}__tt_025C_1v80.lib")
 
 
 def test_unreadable_liberty_fails():
     with pytest.raises(KitError):
-        kit.read_operating_point(CASES / "liberty" / "absent__tt_025C_1v80.lib")
+        liberty_read.read_operating_point(CASES / "liberty" / "absent__tt_025C_1v80.lib")
 
 
 def test_unclosed_cell_group_fails():
@@ -191,7 +194,7 @@ def test_unclosed_cell_group_fails():
 
 def test_unknown_library():
     for call in (lambda: kit.library_info("nokit"), lambda: kit.cell_name("nokit", "inv_8"),
-                 lambda: kit.operating_point("nokit"), lambda: liberty_read.cell_pins("nokit", "inv_8")):
+                 lambda: liberty_read.operating_point("nokit"), lambda: liberty_read.cell_pins("nokit", "inv_8")):
         with pytest.raises(KitError):
             call()
 
@@ -235,11 +238,11 @@ def test_forms_and_libraries():
 
 
 def test_study_cells_have_twins():
-    assert kit.twin_check(kit.STUDY_CELLS) == []
+    assert liberty_read.twin_check(kit.STUDY_CELLS) == []
 
 
 def test_missing_twin_is_a_finding():
-    findings = kit.twin_check(["a2111o_1"])
+    findings = liberty_read.twin_check(["a2111o_1"])
     assert {finding.library for finding in findings} == {"sky130_fd_sc_hdll"}
     assert {finding.what for finding in findings} == {"missing from the hdll netlist",
                                                       "missing from the tt Liberty"}
@@ -251,3 +254,32 @@ def test_pins_from_liberty():
     assert pins["Z"]["three_state"] == "(TE_B)"
     assert pins["A"]["direction"] == "input"
     assert pins["A"]["capacitance"] == pytest.approx(0.001848)
+
+
+# The kit does no Liberty lookup
+
+def imported_modules(path):
+    names = set()
+    for node in ast.walk(ast.parse(Path(path).read_text())):
+        if isinstance(node, ast.Import):
+            names.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            names.add(node.module or "")
+            names.update(f"{node.module}.{alias.name}" for alias in node.names)
+    return names
+
+
+def test_kit_imports_no_liberty_reader_anywhere_in_its_text():
+    names = imported_modules(kit.__file__)
+    assert not {name for name in names if "liberty" in name}, names
+
+
+def test_kit_alone_loads_no_liberty_reader():
+    script = ("import sys, surge.kit\n"
+              "print(sorted(name for name in sys.modules if 'liberty' in name))")
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "[]"
+    script = "import sys, surge.liberty_read\nprint('surge.kit' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "True"
+
