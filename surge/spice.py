@@ -139,7 +139,9 @@ class Session:
 
     def command(self, text):
         """Send commands and return what ngspice printed for them."""
-        if self.dead or self.process.poll() is not None:
+        if self.dead:
+            raise SpiceError("ngspice ended in an earlier command of this session")
+        if self.process.poll() is not None:
             self.dead = True
             raise SpiceError(f"ngspice exited with status {self.process.poll()}")
         self._count += 1
