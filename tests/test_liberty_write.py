@@ -220,6 +220,9 @@ def test_cell_missing_from_the_lef_fails():
     ("test__no_height", "garbled SIZE"),
     ("test__word_width", "garbled SIZE"),
     ("test__negative", "garbled SIZE"),
+    ("test__zero_width", "garbled SIZE"),
+    ("test__zero_height", "garbled SIZE"),
+    ("test__negative_height", "garbled SIZE"),
     ("test__two_sizes", "2 SIZE statements"),
     ("test__no_size", "0 SIZE statements"),
 ])
@@ -227,6 +230,10 @@ def test_garbled_size_fails(macro, message):
     with pytest.raises(KitError, match=message):
         liberty_write.cell_area(CASES / "garbled.lef", macro)
     assert liberty_write.cell_area(CASES / "garbled.lef", "test__good") == Decimal("1.251200")
+
+
+def test_smallest_size_just_past_zero_passes():
+    assert liberty_write.cell_area(CASES / "garbled.lef", "test__smallest") == Decimal("0.000001")
 
 
 def test_macro_named_twice_fails():
@@ -289,6 +296,14 @@ def boolean_value(library):
 
 def zero_transition(library):
     library["cells"][0]["arcs"][0]["tables"]["rise_transition"]["values"][0][0] = 0.0
+
+
+def zero_derate(library):
+    library["header"]["slew_derate_from_library"] = 0.0
+
+
+def negative_derate(library):
+    library["header"]["slew_derate_from_library"] = -1e-9
 
 
 def missing_cell_rise(library):
@@ -400,6 +415,8 @@ GARBLED = [
     (text_value, "not a number"),
     (boolean_value, "not a number"),
     (zero_transition, "not positive"),
+    (zero_derate, "slew_derate_from_library is not positive"),
+    (negative_derate, "slew_derate_from_library is not positive"),
     (missing_cell_rise, "has no cell_rise"),
     (unknown_table, "unknown tables: cell_rize"),
     (missing_header_field, "no 'nom_voltage'"),
@@ -433,6 +450,12 @@ def test_garbled_record_fails(garble, message):
     garble(library)
     with pytest.raises(RecordError, match=re.escape(message)):
         liberty_write.text(library)
+
+
+def test_derate_just_past_zero_is_written():
+    library = record()
+    library["header"]["slew_derate_from_library"] = 1e-9
+    assert parsed(library).get("slew_derate_from_library") == pytest.approx(1e-9)
 
 
 def test_index_points_a_written_digit_apart_pass():

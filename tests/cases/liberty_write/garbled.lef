@@ -19,6 +19,22 @@ MACRO test__negative
   CLASS CORE ;
   SIZE -1.380 BY 2.720 ;
 END test__negative
+MACRO test__zero_width
+  CLASS CORE ;
+  SIZE 0.000 BY 2.720 ;
+END test__zero_width
+MACRO test__zero_height
+  CLASS CORE ;
+  SIZE 1.380 BY 0 ;
+END test__zero_height
+MACRO test__negative_height
+  CLASS CORE ;
+  SIZE 1.380 BY -0.001 ;
+END test__negative_height
+MACRO test__smallest
+  CLASS CORE ;
+  SIZE 0.001 BY 0.001 ;
+END test__smallest
 MACRO test__good
   CLASS CORE ;
   SIZE 0.460 BY 2.720 ;
