@@ -91,6 +91,16 @@ def test_psi_against_hand_integral():
     assert playback.psi_trapezoid([50e-12, 80e-12], [1.6, 1.0], 1.8, 40e-12) == 0
 
 
+def test_a_curve_wholly_past_the_limit_agrees_only_at_psi_zero():
+    curve = json.loads(CASE.read_text())["curves"][0]
+    delta_max = curve["widths"][0]
+    curve["psi"] = 0.0
+    playback.check_curve(0, curve, 1.8, delta_max)
+    curve["psi"] = 1e-30
+    with pytest.raises(playback.BadInput, match="psi field"):
+        playback.check_curve(0, curve, 1.8, delta_max)
+
+
 @pytest.mark.parametrize("values", [[3.0, 7.0], [7.0, 3.0]])
 def test_worst_in_either_order(values):
     assert playback.worst(values) == 7.0
