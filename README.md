@@ -189,6 +189,16 @@ check maps the adder with it, and the bench `timing_ebufn_2` times ebufn_2
 in it. A cell whose measurement fails is in neither file, is listed under
 `left_out` in the JSON record with its error, and `surge lib` exits 1.
 
+Some delays in our tables are negative, at the slowest ramps and lightest
+loads. In hd nand2_1 the A to Y fall delay is −27.4 ps at a 1.5 ns ramp and
+0.5 fF, where the kit gives +33.2 ps. The delay runs from the input's 50 %
+crossing to the output's, and the input is a straight ramp. On a slow ramp
+the cell switches as the input passes its switching point, well before the
+input's 50 % crossing, and a light load lets the output follow at once, so
+the output crosses its threshold first. The kit has such entries too (hdll
+inv_8, −42.5 ps at 1.5 ns and 0.5 fF). They are written as measured, and the
+timing report lists each one.
+
 The committed `lib/tt/` holds the four libraries of the last `make study`,
 which signoff's [[rebuilt]] check compares with each fresh build.
 
@@ -323,7 +333,11 @@ gates. The report needs `SURGE_RUN` and fails on a missing or garbled input.
 It writes the stand-in record `three_state_<form>`, which passes when signoff
 judged all three timing rows of ebufn_2 and each passed, and
 `build/checks/timing_summary.json` with each library's figures, which the
-study record takes. The summary is written to a temporary file and renamed,
+study record takes. It also lists every negative delay or transition of the
+main and the three-state library of each form, with the kit's value at the
+same point (`none` where the kit's grid has no such point), and counts them.
+The main library is read from `--libraries` (default `build/lib/tt`). The
+summary is written to a temporary file and renamed,
 and a report that fails leaves none. With
 `--out doc/timing_errors.rst --run "..."` it writes the committed report.
 
@@ -334,6 +348,7 @@ and a report that fails leaves none. With
 | paths, paths_worst_pct | timed paths compared on the main library, and the signed error of the worst |
 | three_state_paths, three_state_paths_worst_pct | the same on the three-state library |
 | disable_delays, disable_delay_median_pct | disable delays compared with the kit's, and their median error |
+| negative_entries, three_state_negative_entries | negative delay and transition entries of the main and the three-state library, not gated |
 
 ## The CI sample and the full study
 
