@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from surge import kit
+from surge import kit, query
 
 
 # netlist form of each timing library
@@ -52,8 +52,11 @@ def main(argv=None):
     lib_parser.add_argument("--jobs", type=int, default=None, help="workers (default: cores)")
 
     commands.add_parser("twins", help="look up every study cell in both libraries")
+    query.add_parser(commands)
 
     arguments = parser.parse_args(argv)
+    if arguments.command == "query":
+        return query.run(arguments)
     try:
         if arguments.command == "twins":
             findings = kit.twin_check(kit.STUDY_CELLS)
