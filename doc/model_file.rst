@@ -13,9 +13,9 @@ F and V·s), so a width of 40 ps is stored as ``4e-11``.
 
 A curve is only its points. Between two widths we interpolate with a monotone
 piecewise cubic (PCHIP) in (ln Δ, H), which is ``surge/interpolate.py``. The
-refinement of ``surge run``, the ψ integral and ``surge query`` read the curve
-through it, the playback bench has its own copy of the same interpolant, and
-the critical width at a height is its inverse. Below the first width (Δc(VDD)) no pulse up
+refinement of ``surge run``, the height at Δmax that closes the ψ integral and
+``surge query`` all use it, and the playback bench has its own copy of the
+same interpolant. The critical width at a height is its inverse. Below the first width (Δc(VDD)) no pulse up
 to VDD flips the output. Beyond the last width the file gives no height, only
 the DC bound Vmin.
 

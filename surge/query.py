@@ -282,7 +282,8 @@ def figures(curve, head):
         try:
             value = psi_module.psi(widths, heights, head["vdd"], head["delta_max"])
         except ValueError as error:
-            raise QueryError(f"the model file holds no psi for this curve, and none can be computed: {error}") from error
+            message = f"the model file holds no psi for this curve, and none can be computed: {error}"
+            raise QueryError(message) from error
         psi_line = f"{value * 1e12:.1f} V*ps, computed from the curve points up to delta_max as surge run does"
     else:
         psi_line = f"{curve['psi'] * 1e12:.1f} V*ps, as stored in the model file"
