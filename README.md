@@ -25,7 +25,8 @@ forms, 80 curves per form, and writes
 `build/models/tt/<form>/<cell>.nrc.json`. `surge run --forms hd --cells inv_8`
 restricts it, `surge run --sample signoff/sample.toml` measures what the
 sample file names, and `surge twins` looks up the six study cells in both
-libraries. `surge lib` writes the timing Liberty of hd and hdll (see below),
+libraries and names each pair. `surge query` reads one curve of a model file
+(see "Reading a curve"). `surge lib` writes the timing Liberty of hd and hdll (see below),
 and takes `--forms`, `--cells` and `--sample` the same way.
 
 ## What the machine must have
@@ -115,6 +116,29 @@ Bad input found before any job starts (an unknown form or cell, a kit file
 that can't be read) exits with status 2. An ngspice failure in the rest point, the DC
 sweep or the step response reads "ngspice failed outside a trial", so it can
 never pass for a curve that does not sensitise.
+
+## Reading a curve
+
+`surge query` answers from the model files without a simulation. It takes
+the form, cell, pin, side vector (`--side B=1,C=1`), output state and load
+multiple (`--load 4x`, default the smallest) of one curve. With `--width` in
+ps it gives the critical height, with `--height` in mV the critical width,
+and with neither the curve's Vmin, noise margin, Δc(VDD), ψ and Δmax. Where a
+file holds several choices and one is left out, the command lists them. It
+reads the committed `models/` unless `--models` names another folder, such as
+`build/models`. At 40 ps, what glitch height flips hdll nand3_1 pin A, output
+high?
+
+```
+$ surge query --form hdll --cell nand3_1 --pin A --state high --width 40
+curve: hdll sky130_fd_sc_hdll__nand3_1 pin A, side B=1,C=1, output high, pin at 0 V with a rising pulse, load 1x (2.256 fF), models/tt/hdll/nand3_1.nrc.json
+critical height at 40.00 ps: 1291.4 mV
+PCHIP in (ln width, height) between 38.49 ps (1306.9 mV) and 49.78 ps (1213.1 mV)
+```
+
+Below Δc(VDD) it says that no pulse up to VDD flips the output, and beyond
+the last width it gives only the DC bound, Vmin. doc/model_file.rst describes
+every field of a model file and the answers at the ends of a curve.
 
 ## How a timing table is measured
 
