@@ -1,8 +1,9 @@
-"""Timed paths of a Yosys-mapped adder: OpenSTA against ngspice of the same netlist."""
+"""Timed paths of small Yosys-mapped designs: OpenSTA against ngspice of the same netlist."""
 
 from __future__ import annotations
 
 import argparse
+import collections
 import itertools
 import json
 import math
@@ -22,7 +23,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "checks" / "paths.toml"
 MAP_SCRIPT = ROOT / "synth" / "map.tcl"
 STA_SCRIPT = ROOT / "sta" / "paths.tcl"
-TOP = "adder4"
+SYNTH = ROOT / "synth"
+
+# top modules, each in synth/<top>.v; the comparator has reconvergent fanout
+DESIGNS = ("adder4", "compare4")
 
 YOSYS = "yosys"
 STA = "sta"
@@ -33,10 +37,16 @@ INPUT_SLEW_NS = 0.1
 OUTPUT_LOAD_PF = 0.01
 
 # OpenSTA reports the worst GROUP_PATHS paths, at most ENDPOINT_PATHS to one
-# output. The adder has five outputs, so this asks for every output's worst
-# paths in both edges and leaves room for the false ones among them.
+# output. An output left without a sensitised path among them is asked for
+# again alone, with MORE_PATHS paths to it, then four times as many each
+# round, up to MOST_PATHS.
 GROUP_PATHS = 40
 ENDPOINT_PATHS = 8
+MORE_PATHS = 32
+MOST_PATHS = 1024
+
+# every level of the other inputs is tried for each path, so the count is bounded
+MOST_INPUTS = 12
 
 SUPPLY_NODES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -108,26 +118,34 @@ def warning_lines(tool, lines):
     return [f"{tool}: {line.strip()}" for line in lines if WARNING.search(line)]
 
 
-def map_design(folder, liberty):
-    mapped = Path(folder) / f"{TOP}.v"
+def map_design(folder, liberty, top):
+    source = SYNTH / f"{top}.v"
+    if not source.is_file():
+        raise PathsError(f"no design {source}")
+    mapped = Path(folder) / f"{top}.v"
     mapped.unlink(missing_ok=True)
-    env = {"SURGE_LIBERTY": str(liberty), "SURGE_MAPPED": str(mapped), "TMPDIR": "/tmp"}
+    env = {"SURGE_LIBERTY": str(liberty), "SURGE_VERILOG": str(source), "SURGE_TOP": top,
+           "SURGE_MAPPED": str(mapped), "TMPDIR": "/tmp"}
     lines = run_tool([YOSYS, "-c", str(MAP_SCRIPT)], folder, "yosys.out", env)
     if not mapped.is_file():
         raise PathsError(f"Yosys wrote no {mapped}")
     return mapped, lines
 
 
-def time_paths(folder, liberty, mapped):
+def time_paths(folder, liberty, mapped, top, outputs=(), count=None, log_name="sta.out"):
+    """OpenSTA's report of the worst paths, or of count paths to each of outputs alone."""
     env = {
         "SURGE_LIBERTY": str(liberty),
         "SURGE_MAPPED": str(mapped),
+        "SURGE_TOP": top,
         "SURGE_SLEW_NS": repr(INPUT_SLEW_NS),
         "SURGE_LOAD_PF": repr(OUTPUT_LOAD_PF),
-        "SURGE_GROUP_PATHS": str(GROUP_PATHS),
-        "SURGE_ENDPOINT_PATHS": str(ENDPOINT_PATHS),
+        "SURGE_GROUP_PATHS": str(count or GROUP_PATHS),
+        "SURGE_ENDPOINT_PATHS": str(count or ENDPOINT_PATHS),
     }
-    return run_tool([STA, "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], folder, "sta.out", env)
+    if outputs:
+        env["SURGE_OUTPUTS"] = " ".join(outputs)
+    return run_tool([STA, "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], folder, log_name, env)
 
 
 # Mapped netlist
@@ -144,6 +162,7 @@ class Design:
     inputs: list
     outputs: list
     instances: list
+    top: str = "design"
 
     def instance(self, name):
         for instance in self.instances:
@@ -160,7 +179,7 @@ _CELL_START = re.compile(rf"^({_IDENT})\s+({_IDENT})\s*\($")
 _CONNECTION = re.compile(rf"^\.({_IDENT})\(({_NET})\),?$")
 
 
-def parse_mapped(text):
+def parse_mapped(text, top):
     """Yosys's write_verilog output of one flat module of library cells."""
     inputs, outputs, wires, instances = [], [], set(), []
     statements = []
@@ -171,8 +190,8 @@ def parse_mapped(text):
         statements.append(line)
 
     module = _MODULE.match(statements[0]) if statements else None
-    if module is None or module.group(1) != TOP or statements[-1] != "endmodule":
-        raise PathsError(f"the mapped netlist is not one module {TOP}")
+    if module is None or module.group(1) != top or statements[-1] != "endmodule":
+        raise PathsError(f"the mapped netlist is not one module {top}")
 
     index = 1
     while index < len(statements) - 1:
@@ -215,13 +234,19 @@ def parse_mapped(text):
             raise PathsError(f"mapped netlist: {instance.name} uses undeclared {', '.join(unknown)}")
     if not inputs or not outputs or not instances:
         raise PathsError("mapped netlist has no inputs, outputs or cells")
-    return Design(inputs, outputs, instances)
+    return Design(inputs, outputs, instances, top)
 
 
 # Library
 
 @dataclass(frozen=True)
 class CellLogic:
+    """Output of a cell at every input level 0, 1 or None (unknown).
+
+    With unknown inputs the output is known only when every level they
+    could take gives the same value.
+    """
+
     inputs: tuple
     output: str
     table: dict
@@ -315,9 +340,20 @@ def truth_table(cell, inputs, output, text):
     unknown = set(function.inputs) - set(inputs)
     if unknown:
         raise PathsError(f"{cell}: function {text!r} uses {', '.join(sorted(unknown))}")
-    table = {}
+    binary = {}
     for levels in itertools.product((0, 1), repeat=len(inputs)):
-        table[levels] = logic.evaluate(function, dict(zip(inputs, levels)))
+        binary[levels] = logic.evaluate(function, dict(zip(inputs, levels)))
+
+    table = {}
+    for levels in itertools.product((0, 1, None), repeat=len(inputs)):
+        unknown = [position for position, level in enumerate(levels) if level is None]
+        values = set()
+        for filled in itertools.product((0, 1), repeat=len(unknown)):
+            known = list(levels)
+            for position, level in zip(unknown, filled):
+                known[position] = level
+            values.add(binary[tuple(known)])
+        table[levels] = values.pop() if len(values) == 1 else None
     return CellLogic(tuple(inputs), output, table)
 
 
@@ -534,7 +570,7 @@ def check_against_design(paths, design):
     """Every stage must be an instance, pin and net of the mapped netlist."""
     for path in paths:
         if path.start not in design.inputs or path.end not in design.outputs:
-            raise PathsError(f"{path.label}: not from an input to an output of {TOP}")
+            raise PathsError(f"{path.label}: not from an input to an output of {design.top}")
         if abs(path.start_slew - INPUT_SLEW_NS) > ROUNDING:
             raise PathsError(f"{path.label}: input slew {path.start_slew} ns, set {INPUT_SLEW_NS} ns")
         net = path.start
@@ -550,23 +586,55 @@ def check_against_design(paths, design):
 
 # Sensitisation
 
-def evaluate_design(design, logic_of, levels):
-    """Every net's level for input levels, gate by gate in any order that resolves."""
-    nets = dict(levels)
+def gate_order(design, logic_of):
+    """The instances in an order in which every gate comes after the drivers of its inputs."""
+    known = set(design.inputs)
     pending = list(design.instances)
+    order = []
     while pending:
         remaining = []
         for instance in pending:
             cell = logic_of[instance.cell]
-            if all(instance.pins[pin] in nets for pin in cell.inputs):
-                pin_levels = {pin: nets[instance.pins[pin]] for pin in cell.inputs}
-                nets[instance.pins[cell.output]] = cell.value(pin_levels)
+            if all(instance.pins[pin] in known for pin in cell.inputs):
+                order.append((instance, cell))
+                known.add(instance.pins[cell.output])
             else:
                 remaining.append(instance)
         if len(remaining) == len(pending):
             raise PathsError("the mapped netlist has a loop or an undriven net")
         pending = remaining
+    return order
+
+
+def evaluate_design(design, logic_of, levels, order=None):
+    """Every net's level for input levels 0, 1 or None (unknown)."""
+    nets = dict(levels)
+    for instance, cell in order or gate_order(design, logic_of):
+        nets[instance.pins[cell.output]] = cell.value({pin: nets[instance.pins[pin]] for pin in cell.inputs})
     return nets
+
+
+class InputCases:
+    """Net levels for every level of the inputs other than a start, with the start low, high and unknown."""
+
+    def __init__(self, design, logic_of):
+        if len(design.inputs) > MOST_INPUTS:
+            raise PathsError(f"{design.top} has {len(design.inputs)} inputs, at most {MOST_INPUTS} are enumerated")
+        self.design = design
+        self.logic_of = logic_of
+        self.order = gate_order(design, logic_of)
+        self.cases = {}
+
+    def of(self, start):
+        if start not in self.cases:
+            others = [name for name in self.design.inputs if name != start]
+            rows = []
+            for values in itertools.product((0, 1), repeat=len(others)):
+                levels = dict(zip(others, values))
+                rows.append((levels, *(evaluate_design(self.design, self.logic_of, {**levels, start: level},
+                                                       self.order) for level in (0, 1, None))))
+            self.cases[start] = rows
+        return self.cases[start]
 
 
 @dataclass(frozen=True)
@@ -577,46 +645,78 @@ class Vector:
     side: tuple
 
 
-def sensitising_vectors(design, logic_of, path):
-    """One vector for each set of side levels along the path under which only the path's nets move.
+@dataclass(frozen=True)
+class Sensitisation:
+    vectors: list
+    reason: str = ""
 
-    The start input alone toggles, every net of the path moves with the
-    report's edge, and every other input of a gate on the path holds still.
+
+EDGE_LEVELS = {"rise": (0, 1), "fall": (1, 0)}
+
+
+def sensitise(design, logic_of, path, cases=None):
+    """The vectors under which the path alone carries the start's edge to its end, or why there is none.
+
+    A vector counts when every net of the path moves with the report's edge
+    and every side input of a gate on the path keeps a level that does not
+    depend on the start, which is found by evaluating the design with the
+    start unknown. A side net that merely ends where it began can still
+    glitch through a shorter branch from the start and switch the output
+    first, so equal levels before and after the edge are not enough.
     Vectors that give the path's gates the same side levels are one case,
     kept by the first of them.
     """
-    others = [name for name in design.inputs if name != path.start]
-    before_start = 0 if path.start_edge == "rise" else 1
+    if cases is None:
+        cases = InputCases(design, logic_of)
     gates = [(design.instance(stage.instance), stage) for stage in path.stages]
 
     found = {}
-    for values in itertools.product((0, 1), repeat=len(others)):
-        levels = dict(zip(others, values))
-        before = evaluate_design(design, logic_of, {**levels, path.start: before_start})
-        after = evaluate_design(design, logic_of, {**levels, path.start: 1 - before_start})
-        side = []
-        moves = True
+    moving = 0
+    dependent = collections.Counter()
+    for levels, low, high, unknown in cases.of(path.start):
+        before, after = (low, high) if path.start_edge == "rise" else (high, low)
+        if any((before[instance.pins[stage.output_pin]], after[instance.pins[stage.output_pin]])
+               != EDGE_LEVELS[stage.output_edge] for instance, stage in gates):
+            continue
+        moving += 1
+
+        side, held = [], True
         for instance, stage in gates:
-            output_net = instance.pins[stage.output_pin]
-            rising = stage.output_edge == "rise"
-            if (before[output_net], after[output_net]) != ((0, 1) if rising else (1, 0)):
-                moves = False
-                break
             for pin in logic_of[instance.cell].inputs:
                 if pin == stage.input_pin:
                     continue
                 side_net = instance.pins[pin]
-                if before[side_net] != after[side_net]:
-                    moves = False
+                if unknown[side_net] is None:
+                    dependent[f"{instance.name}/{pin}"] += 1
+                    held = False
                     break
                 side.append((instance.name, pin, before[side_net]))
-            if not moves:
+            if not held:
                 break
-        if moves:
+        if held:
             key = tuple(side)
             if key not in found:
                 found[key] = Vector(tuple(sorted(levels.items())), key)
-    return list(found.values())
+
+    if found:
+        return Sensitisation(list(found.values()))
+    if not moving:
+        return Sensitisation([], "no input vector moves it with these edges")
+    ranked = sorted(dependent.items(), key=lambda item: (-item[1], item[0]))
+    pins = ", ".join(f"{pin} ({count})" for pin, count in ranked)
+    return Sensitisation([], f"each of the {moving} vectors that move it leaves a side input "
+                             f"depending on {path.start}: {pins}")
+
+
+def sensitising_vectors(design, logic_of, path, cases=None):
+    return sensitise(design, logic_of, path, cases).vectors
+
+
+def longest(arrivals):
+    """Index of the latest arrival; ties go to the first."""
+    if not arrivals:
+        raise ValueError("no arrival to pick from")
+    return max(range(len(arrivals)), key=lambda position: (arrivals[position], -position))
 
 
 def slowest(delays):
@@ -778,28 +878,35 @@ class Compared:
     slowest_vector: dict
     sta_stages_ns: list = field(default_factory=list)
     spice_stages_ns: list = field(default_factory=list)
+    design: str = ""
 
     @property
     def error_pct(self):
         return (self.sta_ns - self.spice_ns) / self.spice_ns * 100
 
+    @property
+    def stages(self):
+        return len(self.sta_stages_ns)
 
-def settle(path, outcomes):
+
+def settle(path, outcomes, design=""):
     """The path against the slowest of its simulated vectors; outcomes hold (vector, (delay s, stage delays s))."""
     position, delay = slowest([delay for _, (delay, _) in outcomes])
     vector, (_, stage_delays) = outcomes[position]
     return Compared(path.label, path.start, path.end, path.start_edge, path.end_edge, path.arrival, delay * 1e9,
                     len(outcomes), dict(vector.levels), [stage.delay for stage in path.stages],
-                    [value * 1e9 for value in stage_delays])
+                    [value * 1e9 for value in stage_delays], design)
 
 
-def judge(compared, warnings, limits):
-    """Failures against the locked limits; an empty list passes."""
+def judge(compared, warnings, limits, unjudged=()):
+    """Failures against the locked limits; an empty list passes. unjudged names outputs without a compared path."""
     failures = []
     if len(warnings) > limits.warnings:
         failures.append(f"{len(warnings)} warning lines from Yosys or OpenSTA, at most {limits.warnings}")
     if len(compared) < limits.least_paths:
         failures.append(f"{len(compared)} paths compared, at least {limits.least_paths}")
+    for name in unjudged:
+        failures.append(f"output {name}: no sensitised path compared")
     for item in compared:
         if not math.isfinite(item.error_pct) or abs(item.error_pct) > limits.worst_error_pct:
             failures.append(f"{item.label}: {item.error_pct:+.2f} %, limit {limits.worst_error_pct:g} %")
@@ -818,83 +925,221 @@ def library_stem(path):
     return Path(path).name.removesuffix(".gz").removesuffix(".lib")
 
 
-def run_check(liberty, form, build, jobs, limits_path=LIMITS, out=sys.stdout):
-    """The whole check; returns (passed, record)."""
+def read_report(lines, design):
+    report = parse_report([line for line in lines if not WARNING.search(line)])
+    check_against_design(report, design)
+    return report
+
+
+@dataclass
+class Setup:
+    """What every design of one run shares."""
+
+    library: Library
+    liberty: Path
+    timing: Timing
+    limits: Limits
+    jobs: int
+    out: object = sys.stdout
+
+
+def prepare(liberty, form, jobs, limits_path=LIMITS, out=sys.stdout):
     limits = read_limits(limits_path)
     library = read_library(liberty)
     if form not in ("hd", "hdll"):
         raise PathsError(f"form {form!r} is neither hd nor hdll")
-    # the tools run inside this folder, so every path handed to them is absolute
-    folder = (Path(build) / "paths" / library_stem(liberty)).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-
-    mapped, yosys_lines = map_design(folder, Path(liberty).resolve())
-    sta_lines = time_paths(folder, Path(liberty).resolve(), mapped)
-    warnings = warning_lines("yosys", yosys_lines) + warning_lines("sta", sta_lines)
-    for line in warnings:
-        print(f"warning: {line}", file=out)
-
-    design = parse_mapped(mapped.read_text())
-    logic_of = {cell: cell_logic(library, cell) for cell in sorted({i.cell for i in design.instances})}
-    report = parse_report([line for line in sta_lines if not WARNING.search(line)])
-    check_against_design(report, design)
-
-    outside = outside_tables(library, report)
-    for line in outside:
-        print(f"error: {line}", file=out)
-
-    jobs_list, false_paths = [], []
-    for number, path in enumerate(report):
-        vectors = sensitising_vectors(design, logic_of, path)
-        if not vectors:
-            false_paths.append(path)
-        for count, vector in enumerate(vectors):
-            jobs_list.append((number, count, vector))
-
     timing = Timing(library.vdd, library.temperature, library.derate, library.thresholds,
                     kit.model_section("tt"), form)
+    # the tools run inside the check's folders, so every path handed to them is absolute
+    return Setup(library, Path(liberty).resolve(), timing, limits, jobs, out)
 
-    def job(worker, item):
-        number, count, vector = item
-        return simulate(worker, timing, design, logic_of, report[number], vector, f"path{number + 1}_{count + 1}")
 
-    results = Pool(folder / "run", jobs).map(job, jobs_list)
-    failed = [(item, result) for item, result in zip(jobs_list, results) if isinstance(result, Exception)]
+@dataclass
+class Candidate:
+    path: TimedPath
+    sensitisation: Sensitisation
+
+
+def more_paths(run, folder, mapped, design, logic_of, cases, missing, known):
+    """For each output in missing, its longest sensitised path among ever more of its paths from OpenSTA.
+
+    Returns the warning lines and {output: (its candidates, the chosen one or
+    None)}. The rounds stop at MOST_PATHS paths, or for one output as soon as
+    OpenSTA has no more paths to it.
+    """
+    warnings, found = [], {}
+    count = MORE_PATHS
+    while missing:
+        lines = time_paths(folder, run.liberty, mapped, design.top, missing, count, f"sta_{count}.out")
+        warnings.extend(warning_lines("sta", lines))
+        report = read_report(lines, design)
+        stray = sorted({path.end for path in report} - set(missing))
+        if stray:
+            raise PathsError(f"OpenSTA reported paths to {', '.join(stray)}, asked for {', '.join(missing)}")
+
+        left = []
+        for name in missing:
+            own = []
+            for path in report:
+                if path.end == name:
+                    if path.label not in known:
+                        known[path.label] = Candidate(path, sensitise(design, logic_of, path, cases))
+                    own.append(known[path.label])
+            if not own:
+                raise PathsError(f"OpenSTA reported no path to output {name}")
+            sensitised = [item for item in own if item.sensitisation.vectors]
+            chosen = sensitised[longest([item.path.arrival for item in sensitised])] if sensitised else None
+            found[name] = (own, chosen)
+            if chosen is None and len(own) >= count and count < MOST_PATHS:
+                left.append(name)
+        missing = left
+        count = min(4 * count, MOST_PATHS)
+    return warnings, found
+
+
+def output_rows(outputs, looked_at, compared):
+    """Per output, its longest compared path beside the longest path reported to it."""
+    rows = []
+    for name in outputs:
+        own = looked_at[name]
+        reported = own[longest([item.path.arrival for item in own])]
+        mine = [item for item in compared if item.end == name]
+        chosen = mine[longest([item.sta_ns for item in mine])] if mine else None
+        rows.append({
+            "output": name,
+            "reported_paths": len(own),
+            "false_paths": sum(1 for item in own if not item.sensitisation.vectors),
+            "longest_reported": {"label": reported.path.label, "stages": len(reported.path.stages),
+                                 "sta_ns": reported.path.arrival,
+                                 "false": reported.sensitisation.reason or None},
+            "compared": None if chosen is None else {
+                "label": chosen.label, "stages": chosen.stages, "sta_ns": chosen.sta_ns,
+                "spice_ns": chosen.spice_ns, "error_pct": chosen.error_pct},
+        })
+    return rows
+
+
+def check_mapped(run, top, mapped, folder, warnings=()):
+    """Time and simulate one mapped design; returns (failures, the design's part of the record)."""
+    out = run.out
+    sta_lines = time_paths(folder, run.liberty, mapped, top)
+    warnings = list(warnings) + warning_lines("sta", sta_lines)
+
+    design = parse_mapped(Path(mapped).read_text(), top)
+    logic_of = {cell: cell_logic(run.library, cell) for cell in sorted({i.cell for i in design.instances})}
+    cases = InputCases(design, logic_of)
+    report = read_report(sta_lines, design)
+    known = {}
+    for path in report:
+        known.setdefault(path.label, Candidate(path, sensitise(design, logic_of, path, cases)))
+    candidates = [known[path.label] for path in report]
+
+    # outputs without a sensitised path among the worst ones are asked for again alone
+    looked_at = {name: [item for item in candidates if item.path.end == name] for name in design.outputs}
+    missing = [name for name in design.outputs if not any(item.sensitisation.vectors for item in looked_at[name])]
+    more_warnings, found = more_paths(run, folder, mapped, design, logic_of, cases, missing, known)
+    warnings += more_warnings
+    extra = []
+    for name, (own, chosen) in found.items():
+        looked_at[name] = own
+        if chosen is not None:
+            extra.append(chosen)
+
+    simulated = [item for item in candidates if item.sensitisation.vectors] + extra
+    outside = outside_tables(run.library, [item.path for item in candidates + extra])
+
+    jobs_list = [(number, count, vector) for number, item in enumerate(simulated)
+                 for count, vector in enumerate(item.sensitisation.vectors)]
+
+    def job(worker, entry):
+        number, count, vector = entry
+        return simulate(worker, run.timing, design, logic_of, simulated[number].path, vector,
+                        f"path{number + 1}_{count + 1}")
+
+    results = Pool(folder / "run", run.jobs).map(job, jobs_list)
+    failed = [(entry, result) for entry, result in zip(jobs_list, results) if isinstance(result, Exception)]
     if failed:
         (number, count, _), error = failed[0]
-        raise PathsError(f"path {number + 1} vector {count + 1}: {error}")
+        raise PathsError(f"{top} path {number + 1} vector {count + 1}: {error}")
 
     compared = []
-    for number, path in enumerate(report):
+    for number, item in enumerate(simulated):
         outcomes = [(vector, result) for (index, _, vector), result in zip(jobs_list, results) if index == number]
-        if outcomes:
-            compared.append(settle(path, outcomes))
+        compared.append(settle(item.path, outcomes, top))
+    rows = output_rows(design.outputs, looked_at, compared)
+    unjudged = [row["output"] for row in rows if row["compared"] is None]
 
-    print(f"library {library.name} ({liberty}), form {form}", file=out)
-    print(f"cells {len(design.instances)}, reported paths {len(report)}, false paths {len(false_paths)}", file=out)
-    for path in false_paths:
-        print(f"false path (no input vector moves it alone): {path.label}", file=out)
+    false_paths = [item for item in candidates if not item.sensitisation.vectors]
+    worst = worst_error(compared)
+    print(f"design {top}: cells {len(design.instances)}, reported paths {len(report)}, "
+          f"false paths {len(false_paths)}", file=out)
+    for line in warnings:
+        print(f"warning: {line}", file=out)
+    for item in false_paths:
+        print(f"false path: {item.path.label} ({item.sensitisation.reason})", file=out)
     for item in compared:
         print(f"{item.label}: sta {item.sta_ns:.4f} ns, ngspice {item.spice_ns:.4f} ns, "
               f"error {item.error_pct:+.2f} % ({item.vectors} vectors)", file=out)
-    worst = worst_error(compared)
-    print(f"paths = {len(compared)}", file=out)
-    print(f"worst_error_pct = {'none' if worst is None else f'{abs(worst):.3f}'}", file=out)
+    for row in rows:
+        reported = row["longest_reported"]
+        longest_text = (f"{row['reported_paths']} reported paths, {row['false_paths']} false, the longest "
+                        f"{reported['stages']} stages {reported['sta_ns']:.4f} ns")
+        if reported["false"]:
+            longest_text += " (false)"
+        if row["compared"] is None:
+            print(f"output {row['output']}: no path compared; {longest_text}", file=out)
+        else:
+            print(f"output {row['output']}: compared {row['compared']['stages']} stages "
+                  f"{row['compared']['sta_ns']:.4f} ns, error {row['compared']['error_pct']:+.2f} %; "
+                  f"{longest_text}", file=out)
+    print(f"{top}: paths = {len(compared)}, worst_error_pct = "
+          f"{'none' if worst is None else f'{abs(worst):.3f}'}", file=out)
 
-    failures = judge(compared, warnings, limits) + outside
+    failures = judge(compared, warnings, run.limits, unjudged) + outside
+    part = {
+        "design": top,
+        "cells": len(design.instances),
+        "reported_paths": len(report),
+        "warnings": warnings,
+        "false_paths": [{"label": item.path.label, "reason": item.sensitisation.reason} for item in false_paths],
+        "outputs": rows,
+        "paths": [dict(asdict(item), error_pct=item.error_pct) for item in compared],
+        "worst_error_pct": None if worst is None else abs(worst),
+        "failures": failures,
+    }
+    return failures, part
+
+
+def run_check(liberty, form, build, jobs, limits_path=LIMITS, out=sys.stdout, designs=None):
+    """The whole check on every design; returns (passed, record)."""
+    run = prepare(liberty, form, jobs, limits_path, out)
+    print(f"library {run.library.name} ({liberty}), form {form}", file=out)
+
+    failures, parts = [], []
+    for top in designs or DESIGNS:
+        folder = (Path(build) / "paths" / library_stem(liberty) / top).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        mapped, yosys_lines = map_design(folder, run.liberty, top)
+        own, part = check_mapped(run, top, mapped, folder, warning_lines("yosys", yosys_lines))
+        failures.extend(f"{top}: {failure}" for failure in own)
+        parts.append(part)
+
+    flat = [dict(item, design=part["design"]) for part in parts for item in part["paths"]]
+    worst = max((item["error_pct"] for item in flat), key=abs, default=None)
+    print(f"paths = {len(flat)}", file=out)
+    print(f"worst_error_pct = {'none' if worst is None else f'{abs(worst):.3f}'}", file=out)
     for failure in failures:
         print(f"fail: {failure}", file=out)
     record = {
-        "library": library.name,
+        "library": run.library.name,
         "liberty": str(liberty),
         "form": form,
-        "cells": len(design.instances),
         "input_slew_ns": INPUT_SLEW_NS,
         "output_load_pf": OUTPUT_LOAD_PF,
-        "limits": asdict(limits),
-        "warnings": warnings,
-        "false_paths": [path.label for path in false_paths],
-        "paths": [dict(asdict(item), error_pct=item.error_pct) for item in compared],
+        "limits": asdict(run.limits),
+        "designs": parts,
+        "warnings": [warning for part in parts for warning in part["warnings"]],
+        "paths": flat,
         "worst_error_pct": None if worst is None else abs(worst),
         "failures": failures,
     }
@@ -912,7 +1157,7 @@ def write_record(build, liberty, passed, record):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m surge.paths",
-                                     description="Timed paths of the mapped adder, OpenSTA against ngspice.")
+                                     description="Timed paths of the mapped designs, OpenSTA against ngspice.")
     parser.add_argument("--lib", required=True, help="Liberty file to map and time with")
     parser.add_argument("--form", required=True, choices=("hd", "hdll"), help="netlist form of the cells")
     parser.add_argument("--build", default="build")

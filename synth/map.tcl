@@ -1,17 +1,19 @@
-# Yosys driver: yosys -c synth/map.tcl, with SURGE_LIBERTY and SURGE_MAPPED set
+# Yosys driver: yosys -c synth/map.tcl, with SURGE_LIBERTY, SURGE_VERILOG,
+# SURGE_TOP and SURGE_MAPPED set
 
 set liberty $::env(SURGE_LIBERTY)
+set top $::env(SURGE_TOP)
 set mapped $::env(SURGE_MAPPED)
 set here [file dirname [file normalize [info script]]]
 
 # read and flatten
 yosys read_liberty -lib $liberty
-yosys read_verilog $here/adder4.v
-yosys hierarchy -check -top adder4
+yosys read_verilog $::env(SURGE_VERILOG)
+yosys hierarchy -check -top $top
 
 # Yosys's own abc pass would run the default script with scorr, so it is
 # left out here and the one mapping pass below uses our script
-yosys synth -top adder4 -flatten -noabc
+yosys synth -top $top -flatten -noabc
 
 # map onto the library
 yosys abc -liberty $liberty -script $here/abc.script

@@ -1,4 +1,5 @@
 import bisect
+import io
 import json
 import os
 import shutil
@@ -10,8 +11,11 @@ from liberty.parser import parse_liberty
 
 from surge import paths
 
+ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "paths"
 HAND = CASES / "hand.lib"
+HAZARD = CASES / "hazard.v"
+HD = ROOT / "lib" / "tt" / "surge_sky130_fd_sc_hd__tt_025C_1v80.lib"
 LIMITS = paths.read_limits()
 
 
@@ -80,8 +84,8 @@ def arc_value(tables, stage, kind, swap=False):
 @pytest.fixture(scope="module")
 def hand_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hand")
-    mapped, yosys_lines = paths.map_design(folder, HAND)
-    sta_lines = paths.time_paths(folder, HAND, mapped)
+    mapped, yosys_lines = paths.map_design(folder, HAND, "adder4")
+    sta_lines = paths.time_paths(folder, HAND, mapped, "adder4")
     return folder, mapped, yosys_lines, sta_lines
 
 
@@ -89,7 +93,7 @@ def test_hand_library_maps_without_warning(hand_run):
     _, mapped, yosys_lines, sta_lines = hand_run
     assert paths.warning_lines("yosys", yosys_lines) == []
     assert paths.warning_lines("sta", sta_lines) == []
-    design = paths.parse_mapped(mapped.read_text())
+    design = paths.parse_mapped(mapped.read_text(), "adder4")
     assert {instance.cell.split("__")[1] for instance in design.instances} <= {
         "buf_1", "inv_1", "nand2_1", "nor2_1", "xor2_1"}
     assert design.inputs == ["a[0]", "a[1]", "a[2]", "a[3]", "b[0]", "b[1]", "b[2]", "b[3]", "ci"]
@@ -99,7 +103,7 @@ def test_hand_library_maps_without_warning(hand_run):
 def test_longest_path_is_the_hand_sum_of_its_arcs(hand_run):
     _, mapped, _, sta_lines = hand_run
     report = paths.parse_report(sta_lines)
-    paths.check_against_design(report, paths.parse_mapped(mapped.read_text()))
+    paths.check_against_design(report, paths.parse_mapped(mapped.read_text(), "adder4"))
     path = report[0]
     assert len(path.stages) >= 4
     tables = hand_tables()
@@ -227,7 +231,7 @@ def test_garbled_report_lines_fail(hand_run):
 def test_garbled_netlist_lines_fail(hand_run):
     _, mapped, _, _ = hand_run
     text = mapped.read_text()
-    paths.parse_mapped(text)
+    paths.parse_mapped(text, "adder4")
     for edit in (
         lambda text: text.replace("endmodule", "  assign s[0] = ci;\nendmodule"),
         lambda text: text.replace(".A(", ".A (", 1),
@@ -235,7 +239,7 @@ def test_garbled_netlist_lines_fail(hand_run):
         lambda text: text.replace("  input ci;\n", ""),
     ):
         with pytest.raises(paths.PathsError):
-            paths.parse_mapped(edit(text))
+            paths.parse_mapped(edit(text), "adder4")
 
 
 # Sensitisation on a two-gate netlist
@@ -282,6 +286,91 @@ def test_a_side_pin_that_moves_with_the_start_is_refused():
     assert paths.sensitising_vectors(design, logic_of, two_gate_path("rise", "fall", "rise")) == []
 
 
+def test_unknown_inputs_give_a_known_output_only_when_the_others_fix_it():
+    nand2 = paths.truth_table("nand2", ["A", "B"], "Y", "!(A&B)")
+    assert nand2.value({"A": 0, "B": None}) == 1
+    assert nand2.value({"A": None, "B": 0}) == 1
+    assert nand2.value({"A": 1, "B": None}) is None
+    assert nand2.value({"A": None, "B": None}) is None
+    xor2 = paths.truth_table("xor2", ["A", "B"], "X", "(A&!B) | (!A&B)")
+    assert xor2.value({"A": 0, "B": None}) is None
+    a21oi = paths.truth_table("a21oi", ["A1", "A2", "B1"], "Y", "!((A1&A2) | B1)")
+    assert a21oi.value({"A1": 0, "A2": None, "B1": 0}) == 1
+    assert a21oi.value({"A1": None, "A2": None, "B1": 1}) == 0
+    assert a21oi.value({"A1": 1, "A2": None, "B1": 0}) is None
+
+
+# The reconvergent case: s = nand(a, !a) through five inverters glitches low
+# when a rises, and y = nand3(!a, s, c) then rises through s long before the
+# three-inverter path gets there
+
+def hazard_design():
+    design = paths.parse_mapped(HAZARD.read_text(), "hazard")
+    library = paths.read_library(HD)
+    logic_of = {cell: paths.cell_logic(library, cell) for cell in {i.cell for i in design.instances}}
+    return design, logic_of
+
+
+def hazard_path(end, start_edge, route):
+    """A path from a through instances named in route, each entered on pin A."""
+    design, logic_of = hazard_design()
+    stages, edge = [], start_edge
+    for name in route:
+        instance = design.instance(name)
+        output = logic_of[instance.cell].output
+        out_edge = "fall" if edge == "rise" else "rise"
+        stages.append(paths.Stage(name, instance.cell, "A", output, edge, out_edge, 0.1, 0.01, 0.1, 0.05))
+        edge = out_edge
+    return paths.TimedPath("a", end, start_edge, edge, 0.1, 0.05 * len(stages), stages)
+
+
+def test_a_side_input_that_only_returns_to_its_level_is_refused():
+    design, logic_of = hazard_design()
+    path = hazard_path("y", "rise", ["_10_", "_11_", "_12_", "_16_"])
+    result = paths.sensitise(design, logic_of, path)
+    assert result.vectors == []
+    assert result.reason == "each of the 2 vectors that move it leaves a side input depending on a: _16_/B (2)"
+
+    # s is high before and after the edge, which the old rule took as holding still
+    for b in (0, 1):
+        before = paths.evaluate_design(design, logic_of, {"a": 0, "b": b, "c": 1})
+        after = paths.evaluate_design(design, logic_of, {"a": 1, "b": b, "c": 1})
+        unknown = paths.evaluate_design(design, logic_of, {"a": None, "b": b, "c": 1})
+        assert before["s"] == after["s"] == 1
+        assert unknown["s"] is None and unknown["_02_"] is None
+
+
+def test_the_same_chain_with_an_independent_side_input_is_taken():
+    design, logic_of = hazard_design()
+    path = hazard_path("z", "rise", ["_10_", "_11_", "_12_", "_17_"])
+    result = paths.sensitise(design, logic_of, path)
+    assert result.reason == ""
+    assert [vector.side for vector in result.vectors] == [(("_17_", "B", 1),)]
+    assert [dict(vector.levels) for vector in result.vectors] == [{"b": 1, "c": 0}]
+
+
+def test_edges_that_no_vector_gives_have_their_reason():
+    design, logic_of = hazard_design()
+    path = hazard_path("y", "rise", ["_10_", "_11_", "_12_", "_16_"])
+    path.stages[-1].output_edge = path.end_edge = "fall"
+    assert paths.sensitise(design, logic_of, path) == paths.Sensitisation(
+        [], "no input vector moves it with these edges")
+
+
+def test_too_many_inputs_to_enumerate_fail(monkeypatch):
+    design, logic_of = hazard_design()
+    monkeypatch.setattr(paths, "MOST_INPUTS", 2)
+    with pytest.raises(paths.PathsError, match="3 inputs, at most 2"):
+        paths.InputCases(design, logic_of)
+
+
+def test_a_loop_fails():
+    design, logic_of = hazard_design()
+    design.instances[0].pins["A"] = "_04_"
+    with pytest.raises(paths.PathsError, match="loop"):
+        paths.InputCases(design, logic_of)
+
+
 @pytest.mark.parametrize("delays", [(0.20e-9, 0.35e-9, 0.25e-9), (0.35e-9, 0.20e-9, 0.25e-9),
                                     (0.25e-9, 0.20e-9, 0.35e-9)])
 def test_the_slowest_vector_is_taken(delays):
@@ -295,6 +384,54 @@ def test_the_slowest_vector_is_taken(delays):
     assert result.slowest_vector == dict(vectors[slow].levels)
     assert result.vectors == 3
     assert result.error_pct == pytest.approx((0.12 - 0.35) / 0.35 * 100)
+
+
+# Per output
+
+@pytest.mark.parametrize("arrivals, index", [
+    ((0.3, 0.5, 0.4), 1), ((0.5, 0.3, 0.4), 0), ((0.3, 0.4, 0.5), 2), ((0.4, 0.4, 0.3), 0)])
+def test_longest_in_every_order(arrivals, index):
+    assert paths.longest(list(arrivals)) == index
+
+
+def test_longest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        paths.longest([])
+
+
+def candidate(end, arrival, stages, reason=""):
+    route = [paths.Stage(f"_{n}_", "inv", "A", "Y", "rise", "fall", 0.1, 0.01, 0.1, arrival / stages)
+             for n in range(stages)]
+    vectors = [] if reason else [paths.Vector((), ())]
+    return paths.Candidate(paths.TimedPath("a", end, "rise", "fall", 0.1, arrival, route),
+                           paths.Sensitisation(vectors, reason))
+
+
+def compared_path(end, sta_ns, stages):
+    return paths.Compared(f"a rise -> {end} fall {sta_ns}", "a", end, "rise", "fall", sta_ns, sta_ns, 1, {},
+                          [sta_ns / stages] * stages, [sta_ns / stages] * stages, "case")
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_each_output_shows_its_longest_compared_and_reported_paths(flip):
+    reported = [candidate("y", 0.5, 6, "no input vector moves it with these edges"), candidate("y", 0.4, 4),
+                candidate("y", 0.3, 3)]
+    done = [compared_path("y", 0.3, 3), compared_path("y", 0.4, 4), compared_path("z", 0.2, 2)]
+    if flip:
+        reported.reverse()
+        done.reverse()
+    rows = paths.output_rows(["y", "z"], {"y": reported, "z": [candidate("z", 0.2, 2)]}, done)
+    assert rows[0]["reported_paths"] == 3 and rows[0]["false_paths"] == 1
+    assert rows[0]["longest_reported"]["stages"] == 6
+    assert rows[0]["longest_reported"]["false"] == "no input vector moves it with these edges"
+    assert rows[0]["compared"]["stages"] == 4 and rows[0]["compared"]["sta_ns"] == 0.4
+    assert rows[1]["compared"]["stages"] == 2 and rows[1]["longest_reported"]["false"] is None
+
+
+def test_an_output_without_a_compared_path_is_shown_and_fails():
+    rows = paths.output_rows(["y"], {"y": [candidate("y", 0.5, 6, "no input vector moves it")]}, [])
+    assert rows[0]["compared"] is None
+    assert paths.judge(compared(1.0, 2.0, 3.0), [], LIMITS, ["y"]) == ["output y: no sensitised path compared"]
 
 
 # The command, with the transistor runs replaced
@@ -317,7 +454,14 @@ def test_check_passes_inside_the_limits(tmp_path, monkeypatch):
     status, record = run_main(tmp_path)
     assert status == 0 and record["status"] == "pass"
     assert record["check"] == "paths_hand"
-    assert len(record["paths"]) >= 3
+    assert [part["design"] for part in record["designs"]] == ["adder4", "compare4"]
+    for part in record["designs"]:
+        assert len(part["paths"]) >= 3 and part["failures"] == [] and part["warnings"] == []
+        assert all(row["compared"] is not None for row in part["outputs"])
+        assert all(item["reason"] for item in part["false_paths"])
+    assert [row["output"] for row in record["designs"][1]["outputs"]] == ["gt", "eq", "lt", "parity"]
+    assert len(record["paths"]) == sum(len(part["paths"]) for part in record["designs"])
+    assert {item["design"] for item in record["paths"]} == {"adder4", "compare4"}
     assert record["worst_error_pct"] == pytest.approx(9.9)
 
 
@@ -325,6 +469,7 @@ def test_check_fails_past_the_limits(tmp_path, monkeypatch):
     monkeypatch.setattr(paths, "simulate", fake_simulate(10.1))
     status, record = run_main(tmp_path)
     assert status == 1 and record["status"] == "fail"
+    assert all(part["failures"] for part in record["designs"])
 
 
 @pytest.mark.parametrize("tool", ["yosys", "sta"])
@@ -336,7 +481,9 @@ def test_check_fails_on_a_warning_line(tmp_path, monkeypatch, tool):
     monkeypatch.setattr(paths, "simulate", fake_simulate(1.0))
     status, record = run_main(tmp_path)
     assert status == 1 and record["status"] == "fail"
-    assert record["warnings"] == [f"{tool}: Warning: made up for the test"]
+    for part in record["designs"]:
+        assert part["warnings"] and set(part["warnings"]) == {f"{tool}: Warning: made up for the test"}
+        assert any("warning lines" in failure for failure in part["failures"])
 
 
 def test_check_fails_on_a_garbled_report_line(tmp_path, monkeypatch):
@@ -383,6 +530,63 @@ def test_a_failed_transient_fails_the_check(tmp_path, monkeypatch):
     assert status == 2 and "timestep too small" in record["error"]
 
 
+def test_a_missing_design_fails(tmp_path):
+    with pytest.raises(paths.PathsError, match="no design"):
+        paths.map_design(tmp_path, HAND, "nokit")
+
+
+# Every output, on the reconvergent case with the transistor runs replaced
+
+def check_case(tmp_path, text):
+    mapped = tmp_path / "hazard.v"
+    mapped.write_text(text)
+    run = paths.prepare(HD, "hd", 2, out=io.StringIO())
+    return paths.check_mapped(run, "hazard", mapped, tmp_path)
+
+
+def test_an_output_no_path_of_which_is_sensitised_fails_the_check(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "simulate", fake_simulate(1.0))
+    failures, part = check_case(tmp_path, HAZARD.read_text().replace(".C(c)", ".C(s)"))
+    assert failures == ["output y: no sensitised path compared"]
+    assert part["outputs"][0]["compared"] is None
+    # OpenSTA has fewer than MORE_PATHS paths to y, so one more round sees them all
+    assert sorted(path.name for path in tmp_path.glob("sta*.out")) == ["sta.out", "sta_32.out"]
+
+
+def test_the_rounds_stop_at_the_most_paths(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "simulate", fake_simulate(1.0))
+    monkeypatch.setattr(paths, "MORE_PATHS", 1)
+    monkeypatch.setattr(paths, "MOST_PATHS", 4)
+    failures, part = check_case(tmp_path, HAZARD.read_text().replace(".C(c)", ".C(s)"))
+    assert failures == ["output y: no sensitised path compared"]
+    assert part["outputs"][0]["reported_paths"] == 4
+    assert sorted(path.name for path in tmp_path.glob("sta*.out")) == ["sta.out", "sta_1.out", "sta_4.out"]
+
+
+def test_an_output_is_asked_for_again_until_a_sensitised_path_turns_up(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "simulate", fake_simulate(1.0))
+    monkeypatch.setattr(paths, "ENDPOINT_PATHS", 1)
+    failures, part = check_case(tmp_path, HAZARD.read_text())
+    assert failures == ["2 paths compared, at least 3"]
+    y, z = part["outputs"]
+    assert y["longest_reported"]["stages"] == 7 and y["longest_reported"]["false"]
+    assert y["compared"]["label"] == "c fall -> y rise through _16_/C:f"
+    assert y["reported_paths"] > 1
+    assert z["reported_paths"] == 1 and z["compared"]["stages"] == 4
+
+
+def test_a_stray_output_in_a_later_round_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "simulate", fake_simulate(1.0))
+    monkeypatch.setattr(paths, "ENDPOINT_PATHS", 1)
+    original = paths.time_paths
+
+    def every_output(folder, liberty, mapped, top, outputs=(), count=None, log_name="sta.out"):
+        return original(folder, liberty, mapped, top, (), count, log_name)
+    monkeypatch.setattr(paths, "time_paths", every_output)
+    with pytest.raises(paths.PathsError, match="reported paths to z, asked for y"):
+        check_case(tmp_path, HAZARD.read_text())
+
+
 # The transistor runs
 
 def test_ramp_follows_the_slew_convention():
@@ -397,11 +601,24 @@ def test_whole_check_with_ngspice(tmp_path, monkeypatch):
     status, record = run_main(tmp_path)
     assert status in (0, 1)
     assert record["warnings"] == []
-    assert len(record["false_paths"]) + len(record["paths"]) == 12
-    assert len(record["paths"]) >= 3
+    for part in record["designs"]:
+        assert part["reported_paths"] == 12
+        assert len(part["paths"]) >= 3
+        assert all(row["compared"] is not None for row in part["outputs"])
     for item in record["paths"]:
         assert 0.1 < item["spice_ns"] < 2.0
         assert sum(item["spice_stages_ns"]) == pytest.approx(item["spice_ns"], rel=1e-6)
+
+
+def test_the_reconvergent_case_with_ngspice(tmp_path):
+    # The earlier rule took a side input that ends where it began as held, and
+    # compared a rise -> y rise at +49.8 % (OpenSTA 0.2112 ns, ngspice 0.1410 ns).
+    failures, part = check_case(tmp_path, HAZARD.read_text())
+    assert failures == []
+    assert {"label": "a rise -> y rise through _10_/A:r _11_/A:f _12_/A:r _16_/A:f",
+            "reason": "each of the 2 vectors that move it leaves a side input depending on a: _16_/B (2)"} \
+        in part["false_paths"]
+    assert {item["label"].split(" through")[0] for item in part["paths"]} >= {"a rise -> z rise", "c fall -> y rise"}
 
 
 def test_a_relative_build_folder_works(tmp_path, monkeypatch):
