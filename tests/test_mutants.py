@@ -9,6 +9,7 @@ ROOT = Path(__file__).parents[1]
 MUTANTS = ROOT / "tests" / "mutants"
 CHECKS = "tests/test_playback_checks.py"
 SEARCH = "tests/test_playback_search.py"
+RECONVERGENT = "tests/test_paths.py::test_the_reconvergent_case_with_ngspice"
 
 # each deliberate bug of the bench, and the test modules that must catch it
 KILLED_BY = {
@@ -34,12 +35,13 @@ KILLED_BY = {
     "guess_not_clamped": [SEARCH],
     "guess_unused": [SEARCH],
     "grid_guess_unused": [SEARCH],
+    "side_levels_equal": [RECONVERGENT],
 }
 
 
 def project_copy(folder):
     project = folder / "project"
-    for name in ("benches", "surge", "tests", "models"):
+    for name in ("benches", "surge", "tests", "models", "lib", "sta", "synth", "signoff/checks"):
         shutil.copytree(ROOT / name, project / name, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "pyproject.toml", project)
     return project
@@ -69,7 +71,9 @@ def test_mutant_is_killed(tmp_path, name):
     project = project_copy(tmp_path)
     applied = subprocess.run(["git", "apply", str(patch)], cwd=project, capture_output=True, text=True, check=False)
     assert applied.returncode == 0, applied.stderr
-    assert (project / "benches" / "nrc_playback.py").read_text() != (ROOT / "benches" / "nrc_playback.py").read_text()
+    touched = subprocess.run(["git", "apply", "--numstat", str(patch)], cwd=project, capture_output=True, text=True,
+                             check=True).stdout.split()[2::3]
+    assert touched and all((project / file).read_text() != (ROOT / file).read_text() for file in touched)
 
     # pytest exits 1 on failed tests, and 2 or more on a run that could not start
     result = run_tests(project, KILLED_BY[name])
