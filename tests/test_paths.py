@@ -359,6 +359,8 @@ def test_edges_that_no_vector_gives_have_their_reason():
 
 def test_too_many_inputs_to_enumerate_fail(monkeypatch):
     design, logic_of = hazard_design()
+    monkeypatch.setattr(paths, "MOST_INPUTS", 3)
+    assert len(paths.InputCases(design, logic_of).of("a")) == 4
     monkeypatch.setattr(paths, "MOST_INPUTS", 2)
     with pytest.raises(paths.PathsError, match="3 inputs, at most 2"):
         paths.InputCases(design, logic_of)
