@@ -209,7 +209,7 @@ external capacitor, so it reads our Z tables 13.5 % to 28.1 % fast in delay
 library that signoff reads, and `surge lib` also writes the three-state
 library, `build/lib/tt/three_state/surge_<kit library>__tt_025C_1v80_three_state.lib`,
 which holds all twelve cells. OpenSTA and Yosys read it and the timed-path
-check maps the adder with it, and the bench `timing_ebufn_2` times ebufn_2
+check maps both of its designs with it, and the bench `timing_ebufn_2` times ebufn_2
 in it. A cell whose measurement fails is in neither file, is listed under
 `left_out` in the JSON record with its error, and `surge lib` exits 1.
 
@@ -305,14 +305,23 @@ with each fresh build in CI.
 ## Timed paths
 
 `python -m surge.paths --lib build/lib/tt/<library>.lib --form hd` (or
-`--form hdll`) checks a written library on a small design. Yosys maps the
-four-bit ripple-carry adder in `synth/adder4.v` onto the library with
-`synth/map.tcl`, whose single `abc` pass runs `synth/abc.script`. That script
-is Yosys's default one without `scorr`, which only notes that the network is
-combinational. No `hilomap` or `insbuf` is needed, because the adder has no
-constant and no output wired straight to an input. OpenSTA then runs
-`sta/paths.tcl` on the mapped netlist and reports the 40 longest paths, at
-most 8 to one output, with the slew, load and edge at every pin.
+`--form hdll`) checks a written library on two small designs of our own.
+Both are mapped, timed and simulated the same way and judged under the same
+locked limits.
+
+| Design | Source | Outputs | Why it is there |
+|---|---|---|---|
+| adder4 | `synth/adder4.v` | s[3:0], co | a four-bit ripple-carry adder, nine stages to co |
+| compare4 | `synth/compare4.v` | gt, eq, lt, parity | a four-bit magnitude comparator with the parity of both operands, which has reconvergent fanout |
+
+Yosys maps each design onto the library with `synth/map.tcl`, which takes the
+top module and its source from `SURGE_TOP` and `SURGE_VERILOG`. Its single
+`abc` pass runs `synth/abc.script`, Yosys's default script without `scorr`,
+which only notes that the network is combinational. No `hilomap` or `insbuf`
+is needed, because neither design has a constant or an output wired straight
+to an input. OpenSTA then runs `sta/paths.tcl` on the mapped netlist and
+reports the 40 longest paths, at most 8 to one output, with the slew, load
+and edge at every pin.
 
 | Setting | Value |
 |---|---|
@@ -323,25 +332,77 @@ most 8 to one output, with the slew, load and edge at every pin.
 Every path is then simulated at transistor level on the whole mapped
 netlist, built from the kit's cell netlists of the form given (hd SPICE, or
 the hdll CDL converted). Only the path's start input moves, as a straight
-ramp whose 20 to 80 % time is the slew times `slew_derate_from_library`.
-The other inputs are held at levels under which, by the cells' Liberty
-functions, every net of the path moves with the edge OpenSTA gives and every
-side input of a gate on the path holds still. Where several sets of side
-levels do this, each is simulated and the slowest counts, as it does in the
-tables. A path that no input levels can move alone is a false path, which is
-printed and not compared. Before the edge and at the end of the transient
-every net must sit within 10 % of the rail that the functions predict.
+ramp whose 20 to 80 % time is the slew times `slew_derate_from_library`. The
+other inputs are held at a set of levels (a vector) chosen from the cells'
+Liberty functions. A vector counts when every net of the path moves with the
+edge that OpenSTA gives, and when every side input of a gate on the path has
+a known level while the start input is taken as unknown (a gate's output is
+then known only where its known inputs already fix it). Under such a vector
+each gate on the path sees one clean edge, and nothing but the path can reach
+the output.
 
-The check prints each path with both delays and its error, then `paths = N`
-and `worst_error_pct = X`, and writes `build/checks/paths_<library>.json`.
-It exits 1 when either tool prints a line containing "warn" (in any case),
-when a stage's slew or load lies outside its tables, when fewer paths than
-`least_paths` are compared, or when one is off by more than
+A side input that merely ends at the level it started from is not enough,
+because it can glitch through a shorter branch from the start and switch the
+output first. In `tests/cases/paths/hazard.v`, `s = nand(a, !a)` drops on a
+rising `a` until the slow `!a` catches up, and the earlier rule compared
+`a rise -> y rise` at +49.8 % (OpenSTA 0.2112 ns, ngspice 0.1410 ns). The
+deliberate-bug patch `tests/mutants/side_levels_equal.patch` puts that rule
+back on a copy, and `tests/test_paths.py` must then fail.
+
+Where several vectors qualify, each is simulated and the slowest counts, as
+it does in the tables. Before the edge and at the end of the transient every
+net must sit within 10 % of the rail that the functions predict. The crossing
+at every pin of the path is measured, so the record holds the stage delays
+of both tools.
+
+A path without such a vector is false and is printed with its reason. Either
+no vector moves it with those edges, or every vector that moves it leaves a
+side input (instance/pin) depending on the start. The evaluation with an
+unknown start assumes any delay on every branch, so where branches reconverge
+a few paths that would switch cleanly are called false too (the falling edge
+of the hazard case is one).
+
+Every output must have a compared path. OpenSTA's worst paths carry the worst
+edge at every pin, and many of these edge sequences cannot occur together, so
+an output may have no sensitised path among its eight. Such an output is
+asked for again alone with 32 paths, then 128, 512 and 1024, and the longest
+sensitised path among them is compared. An output that still has none fails
+the check. Each output gets a line with the compared path's stage count and
+error beside the longest path reported to it:
+
+```
+output gt: compared 4 stages 0.6317 ns, error +1.66 %; 32 reported paths, 28 false, the longest 5 stages 0.7492 ns (false)
+```
+
+The check then prints `paths = N` and `worst_error_pct = X` over both designs
+and writes `build/checks/paths_<library>.json`, with one part per design
+(paths, false paths with their reasons, outputs and failures) and a flat
+list `paths` that the timing report reads. It exits 1 when either tool prints
+a line containing "warn" (in any case), when a stage's slew or load lies
+outside its tables, or when, in either design, fewer paths than `least_paths`
+are compared, an output has no compared path, or a path is off by more than
 `worst_error_pct`. The limits are read from the locked
-`signoff/checks/paths.toml`. A missing tool, limits file or library, a
-failed tool or transient and any line of the report or netlist that it does
-not read exit 2. `tests/cases/paths/hand.lib` is a five-cell library with
-made-up tables, used by `tests/test_paths.py`.
+`signoff/checks/paths.toml`. A missing tool, limits file, library or design,
+a failed tool or transient, and any line of the report or netlist that the
+check does not read exit 2. `tests/cases/paths/hand.lib` is a five-cell
+library with made-up tables, used by `tests/test_paths.py`.
+
+On the committed libraries (run of the paths branch, two workers, 17 to 19 s
+a library) the check gave:
+
+| Library | Design | Paths compared | Worst error | False paths |
+|---|---|---|---|---|
+| hd | adder4 | 24 | 2.63 % | 16 |
+| hd | compare4 | 18 | 6.61 % | 16 |
+| hdll | adder4 | 28 | 3.23 % | 12 |
+| hdll | compare4 | 18 | 6.18 % | 16 |
+
+The held-out comparator of finding 23 in the design review ("The timing
+Liberty on a held-out design, and the plan for prediction") read +207 % on
+`a[3] fall -> gt fall`. Our compare4 maps to a path of the same shape, whose
+side input `lt` depends on `a[3]`, but its glitch is short, and the earlier
+rule read +3.26 % on it. The new rule calls that path false and compares a
+four-stage path to gt.
 
 ## Timing histograms
 
