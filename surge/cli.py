@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from surge import kit, query
+from surge import files, kit, query
 
 
 # netlist form of each timing library
@@ -82,3 +82,7 @@ def main(argv=None):
     except kit.KitError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    except files.WriteError as error:
+        print(f"error: {error}; the previous file, if any, is kept, so make room there and run again",
+              file=sys.stderr)
+        return 1

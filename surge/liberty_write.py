@@ -9,6 +9,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from surge import __version__
+from surge.files import write_atomic
 from surge.kit import KitError, lef_path
 
 
@@ -476,8 +477,4 @@ def text(library, lef: Path | None = None) -> str:
 
 
 def write(path, library, lef: Path | None = None) -> Path:
-    content = text(library, lef)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(content)
-    return path
+    return write_atomic(path, text(library, lef))

@@ -5,6 +5,7 @@ import json
 from pathlib import Path
 
 from surge import __version__, interpolate, nrc
+from surge.files import write_atomic
 
 FORMAT = "surge-nrc 1"
 
@@ -87,9 +88,7 @@ def curve_record(curve):
 
 
 def write(path, model):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(model, indent=1) + "\n")
+    return write_atomic(path, json.dumps(model, indent=1) + "\n")
 
 
 def load(path):

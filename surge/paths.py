@@ -1149,10 +1149,9 @@ def run_check(liberty, form, build, jobs, limits_path=LIMITS, out=sys.stdout, de
 def write_record(build, liberty, passed, record):
     check = f"paths_{library_stem(liberty)}"
     path = Path(build) / "checks" / f"{check}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
     record = {"check": check, "status": "pass" if passed else "fail", "run": os.environ.get("SURGE_RUN"), **record}
-    path.write_text(json.dumps(record, indent=1) + "\n")
-    return path
+    from surge.files import write_atomic
+    return write_atomic(path, json.dumps(record, indent=1) + "\n")
 
 
 def main(argv=None):

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from surge import kit, model_file, verdict
+from surge.files import WriteError, write_atomic
 
 CORNER = "tt"
 LOAD_MULTIPLE = 1
@@ -245,10 +246,14 @@ def main(argv=None):
     command = shlex.join(["python", "-m", "surge.results"] + argv)
     try:
         text = tables(arguments.models, arguments.signoff, study_cells(arguments.cells), arguments.run, command)
-        Path(arguments.out).write_text(text)
     except (ResultsError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    try:
+        write_atomic(arguments.out, text)
+    except WriteError as error:
+        print(f"error: {error}; the previous file, if any, is kept", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1237,7 +1237,7 @@ def lib(forms, cells, build="build", workers=None, out=None, progress=None):
     import time
 
     from surge import run
-    from surge.model_file import sha256_of
+    from surge.files import write_atomic
 
     out = out or sys.stdout
     progress = progress or sys.stderr
@@ -1322,7 +1322,7 @@ def lib(forms, cells, build="build", workers=None, out=None, progress=None):
                 continue
             target.mkdir(parents=True, exist_ok=True)
             record = library_record(form, headers[form], sources, cells_of, left_out, file_name)
-            path.write_text(json.dumps(record, indent=1) + "\n")
+            write_atomic(path, json.dumps(record, indent=1) + "\n")
             print(f"{form}: {len(cells_of)} of {len(cells)} cells in the {kind} record, {path}", file=out)
             liberty_write.write(liberty, record)
             print(f"{form}: {liberty}", file=out)

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from surge import pending
+from surge.files import write_atomic
 
 RUN_VARIABLE = "SURGE_RUN"
 
@@ -40,10 +41,8 @@ def write_record(folder, check, passed, run=None):
     run = os.environ.get(RUN_VARIABLE) if run is None else run
     if not run:
         raise ValueError(f"{RUN_VARIABLE} is not set, so the record would belong to no run")
-    path = record_path(folder, check)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"check": check, "status": "pass" if passed else "fail", "run": run}) + "\n")
-    return path
+    record = {"check": check, "status": "pass" if passed else "fail", "run": run}
+    return write_atomic(record_path(folder, check), json.dumps(record) + "\n")
 
 
 def read_json(path, what):
