@@ -1,6 +1,7 @@
 """Command line: surge run, surge lib, surge twins."""
 
 import argparse
+import shlex
 import sys
 
 from surge import files, kit, query
@@ -54,9 +55,11 @@ def main(argv=None):
     commands.add_parser("twins", help="look up every study cell in both libraries")
     query.add_parser(commands)
 
+    argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser.parse_args(argv)
     if arguments.command == "query":
         return query.run(arguments)
+    command = shlex.join(["surge", *argv])
     try:
         if arguments.command == "twins":
             from surge import liberty_read
@@ -69,17 +72,19 @@ def main(argv=None):
         if arguments.command == "lib":
             from surge import timing
             forms, cells = selection(arguments, "timing", LIBERTY_FORMS, kit.TIMING_CELLS)
-            status = timing.lib(forms, cells, arguments.build, arguments.jobs)
+            with files.build_lock(arguments.build, command):
+                status = timing.lib(forms, cells, arguments.build, arguments.jobs)
             if status not in (0, 1):
                 raise RuntimeError(f"the run gave no exit status ({status!r})")
             return status
         from surge import run
         forms, cells = selection(arguments, "nrc", kit.FORMS, kit.STUDY_CELLS)
-        status = run.run(forms, cells, arguments.build, arguments.models, arguments.jobs)
+        with files.build_lock(arguments.build, command):
+            status = run.run(forms, cells, arguments.build, arguments.models, arguments.jobs)
         if status not in (0, 1):
             raise RuntimeError(f"the run gave no exit status ({status!r})")
         return status
-    except kit.KitError as error:
+    except (kit.KitError, files.FolderBusy, files.LockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     except files.WriteError as error:

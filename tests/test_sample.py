@@ -135,17 +135,19 @@ def test_run_and_lib_take_their_own_section(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "run", lambda forms, cells, *rest: calls.setdefault("run", (forms, cells)) and 0)
     monkeypatch.setattr(timing, "lib", lambda forms, cells, *rest: calls.setdefault("lib", (forms, cells)) and 0)
     path = write_sample(tmp_path, GOOD)
-    assert cli.main(["run", "--sample", str(path)]) == 0
-    assert cli.main(["lib", "--sample", str(path)]) == 0
+    build = ["--build", str(tmp_path / "build")]
+    assert cli.main(["run", "--sample", str(path), *build]) == 0
+    assert cli.main(["lib", "--sample", str(path), *build]) == 0
     assert calls == {"run": (["hd", "hd_cdl", "hdll"], ["inv_8", "nand3_1", "xor2_1"]),
                      "lib": (["hd", "hdll"], ["inv_1", "buf_1"])}
 
 
-def test_without_a_sample_the_defaults_stay(monkeypatch):
+def test_without_a_sample_the_defaults_stay(tmp_path, monkeypatch):
     calls = {}
     monkeypatch.setattr(run, "run", lambda forms, cells, *rest: calls.setdefault("run", (forms, cells)) and 0)
     monkeypatch.setattr(timing, "lib", lambda forms, cells, *rest: calls.setdefault("lib", (forms, cells)) and 0)
-    assert cli.main(["run"]) == 0 and cli.main(["lib"]) == 0
+    build = ["--build", str(tmp_path / "build")]
+    assert cli.main(["run", *build]) == 0 and cli.main(["lib", *build]) == 0
     assert calls == {"run": (list(kit.FORMS), list(kit.STUDY_CELLS)), "lib": (["hd", "hdll"], list(kit.TIMING_CELLS))}
 
 
