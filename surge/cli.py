@@ -1,14 +1,22 @@
-"""Command line: surge run, surge lib, surge twins."""
+"""Command line: surge run, surge lib, surge twins, surge query."""
 
 import argparse
+import functools
+import os
 import shlex
+import shutil
+import signal
 import sys
+import threading
 
-from surge import files, kit, query
+from surge import __version__, files, kit, query, spice
 
 
 # netlist form of each timing library
 LIBERTY_FORMS = ("hd", "hdll")
+
+# exit status of a run stopped by SIGINT, as a shell reports it
+INTERRUPTED = 130
 
 
 def split(text, allowed, what):
@@ -33,61 +41,128 @@ def selection(arguments, section, forms, cells):
     return list(chosen.forms), list(chosen.cells)
 
 
-def main(argv=None):
+def job_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"give a whole number of 1 or more, not {text!r}") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"give a whole number of 1 or more, not {count}")
+    return count
+
+
+def check_tools():
+    if shutil.which("ngspice") is None:
+        raise kit.KitError("ngspice is not on PATH; install ngspice 45, or add the folder that holds it to PATH")
+
+
+def add_selection(parser, section, forms, cells, cells_name):
+    cores = len(os.sched_getaffinity(0))
+    parser.add_argument("--forms", default=None, metavar="FORM[,FORM]",
+                        help=f"netlist forms, from {', '.join(forms)} (default: all of them)")
+    parser.add_argument("--cells", default=None, metavar="CELL[,CELL]",
+                        help=f"cells, from {', '.join(cells)} (default: all {len(cells)} {cells_name})")
+    parser.add_argument("--sample", default=None, metavar="FILE",
+                        help=f"the sample file, whose [{section}] names the forms and cells; "
+                             f"it takes no --forms or --cells")
+    parser.add_argument("--build", default="build", metavar="FOLDER",
+                        help="build folder, which one command holds at a time (default: build)")
+    parser.add_argument("--jobs", type=job_count, default=None, metavar="N",
+                        help=f"ngspice processes at a time, 1 or more (default: the cores available, {cores} here)")
+
+
+def parser_of():
     parser = argparse.ArgumentParser(prog="surge", description="Noise rejection curves of sky130 cells.")
+    parser.add_argument("--version", action="version", version=f"surge {__version__}")
     commands = parser.add_subparsers(dest="command", required=True)
 
     run_parser = commands.add_parser("run", help="measure curves and write NRC model files")
-    run_parser.add_argument("--forms", default=None, help="default: every form")
-    run_parser.add_argument("--cells", default=None, help="default: every study cell")
-    run_parser.add_argument("--sample", default=None, help="the sample file, whose [nrc] names forms and cells")
-    run_parser.add_argument("--build", default="build")
-    run_parser.add_argument("--models", default=None, help="model folder (default BUILD/models)")
-    run_parser.add_argument("--jobs", type=int, default=None, help="workers (default: cores)")
+    add_selection(run_parser, "nrc", kit.FORMS, kit.STUDY_CELLS, "study cells")
+    run_parser.add_argument("--models", default=None, metavar="FOLDER",
+                            help="model folder (default: BUILD/models)")
 
     lib_parser = commands.add_parser("lib", help="measure timing tables and write the timing Liberty")
-    lib_parser.add_argument("--forms", default=None, help="default: hd,hdll")
-    lib_parser.add_argument("--cells", default=None, help="default: every timing cell")
-    lib_parser.add_argument("--sample", default=None, help="the sample file, whose [timing] names forms and cells")
-    lib_parser.add_argument("--build", default="build")
-    lib_parser.add_argument("--jobs", type=int, default=None, help="workers (default: cores)")
+    add_selection(lib_parser, "timing", LIBERTY_FORMS, kit.TIMING_CELLS, "timing cells")
 
     commands.add_parser("twins", help="look up every study cell in both libraries")
     query.add_parser(commands)
+    return parser
 
-    argv = sys.argv[1:] if argv is None else list(argv)
-    arguments = parser.parse_args(argv)
-    if arguments.command == "query":
-        return query.run(arguments)
-    command = shlex.join(["surge", *argv])
-    try:
-        if arguments.command == "twins":
-            from surge import liberty_read
 
-            findings = liberty_read.twin_check(kit.STUDY_CELLS)
-            for finding in findings:
-                print(f"finding: {finding.cell} is missing in {finding.library} ({finding.what})")
-            print(f"twins: {len(kit.STUDY_CELLS) - len({f.cell for f in findings})} of {len(kit.STUDY_CELLS)} complete")
-            return 0
-        if arguments.command == "lib":
-            from surge import timing
-            forms, cells = selection(arguments, "timing", LIBERTY_FORMS, kit.TIMING_CELLS)
-            with files.build_lock(arguments.build, command):
-                status = timing.lib(forms, cells, arguments.build, arguments.jobs)
-            if status not in (0, 1):
-                raise RuntimeError(f"the run gave no exit status ({status!r})")
-            return status
+def twins():
+    from surge import liberty_read
+
+    kit.check_kit()
+    findings = liberty_read.twin_check(kit.STUDY_CELLS)
+    hd, hdll = kit.LIBRARIES
+    for cell in kit.STUDY_CELLS:
+        if not any(finding.cell == cell for finding in findings):
+            print(f"twin: {kit.cell_name(hd, cell)} and {kit.cell_name(hdll, cell)}")
+    for finding in findings:
+        print(f"finding: {finding.cell} is missing in {finding.library} ({finding.what})")
+    print(f"twins: {len(kit.STUDY_CELLS) - len({f.cell for f in findings})} of {len(kit.STUDY_CELLS)} complete")
+    return 0
+
+
+def measure(arguments):
+    if arguments.command == "lib":
+        from surge import timing
+        forms, cells = selection(arguments, "timing", LIBERTY_FORMS, kit.TIMING_CELLS)
+        start = functools.partial(timing.lib, forms, cells, arguments.build, arguments.jobs)
+    else:
         from surge import run
         forms, cells = selection(arguments, "nrc", kit.FORMS, kit.STUDY_CELLS)
-        with files.build_lock(arguments.build, command):
-            status = run.run(forms, cells, arguments.build, arguments.models, arguments.jobs)
-        if status not in (0, 1):
-            raise RuntimeError(f"the run gave no exit status ({status!r})")
-        return status
+        start = functools.partial(run.run, forms, cells, arguments.build, arguments.models, arguments.jobs)
+    check_tools()
+    kit.check_kit(lef=arguments.command == "lib")
+    with files.build_lock(arguments.build, arguments.command_line):
+        status = start()
+    if status not in (0, 1):
+        raise RuntimeError(f"the run gave no exit status ({status!r})")
+    return status
+
+
+def stop(signum, frame):
+    # Kill the ngspice processes before the pool waits for its running jobs, so
+    # an interrupt ends the run at once instead of after every running curve.
+    spice.stop_sessions()
+    raise KeyboardInterrupt
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    arguments = parser_of().parse_args(argv)
+    arguments.command_line = shlex.join(["surge", *argv])
+    if arguments.command == "query":
+        return query.run(arguments)
+    if arguments.command == "twins":
+        try:
+            return twins()
+        except kit.KitError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+
+    # A shell that starts us in the background sets SIGINT to ignored, and we keep that.
+    handler = None
+    main_thread = threading.current_thread() is threading.main_thread()
+    if main_thread and signal.getsignal(signal.SIGINT) is signal.default_int_handler:
+        handler = signal.signal(signal.SIGINT, stop)
+    try:
+        return measure(arguments)
     except (kit.KitError, files.FolderBusy, files.LockError) as error:
         print(f"error: {error}", file=sys.stderr)
+        return 2
+    except spice.SpiceError as error:
+        print(f"error: {error}; check that the ngspice on PATH runs (ngspice -v)", file=sys.stderr)
         return 2
     except files.WriteError as error:
         print(f"error: {error}; the previous file, if any, is kept, so make room there and run again",
               file=sys.stderr)
         return 1
+    except KeyboardInterrupt as error:
+        print(str(error) or f"surge {arguments.command} interrupted before it started", file=sys.stderr)
+        return INTERRUPTED
+    finally:
+        if handler is not None:
+            signal.signal(signal.SIGINT, handler)
+        spice.resume_sessions()

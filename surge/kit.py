@@ -28,7 +28,7 @@ LIBERTY_CORNERS = {"tt": "tt_025C_1v80"}
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set")
+        raise KitError("PDK_ROOT is not set; set it to the folder that holds sky130A and sky130_fd_sc_hdll")
     return Path(root)
 
 
@@ -59,6 +59,28 @@ def lef_path(library: str) -> Path:
     if library == "sky130_fd_sc_hd":
         return _hd_dir() / "lef" / "sky130_fd_sc_hd.lef"
     return _hdll_dir() / "lef" / "sky130_fd_sc_hdll_merged.lef"
+
+
+def check_kit(lef: bool = False) -> None:
+    """Fail at once, naming the place to fix, when PDK_ROOT lacks a kit file that a command reads.
+
+    The twin check reads both libraries, so the hdll kit is needed even by a
+    run of the hd forms alone. lef adds the LEF files, which surge lib reads
+    only after its simulations.
+    """
+    root = pdk_root()
+    for folder in (root, root / "sky130A", _hd_dir(), _hdll_dir()):
+        if not folder.is_dir():
+            raise KitError(f"no folder {folder}; PDK_ROOT ({root}) must hold sky130A and sky130_fd_sc_hdll "
+                           f"side by side, because every command reads both kits (--forms hd too)")
+    files = [model_library_file()]
+    files += [form_info(form).netlist for form in FORMS]
+    files += [liberty_path(library) for library in LIBRARIES]
+    if lef:
+        files += [lef_path(library) for library in LIBRARIES]
+    for path in files:
+        if not path.is_file():
+            raise KitError(f"no kit file {path}; check the kit under PDK_ROOT ({root})")
 
 
 # Libraries and forms

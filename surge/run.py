@@ -3,7 +3,9 @@
 import json
 import os
 import sys
+import threading
 import time
+from collections import Counter
 from dataclasses import asdict
 from pathlib import Path
 
@@ -20,22 +22,43 @@ LIMIT_STATES = ("high", "low")
 RESULT_FIELDS = {"capacitance": ("pins",), "limit": ("width",), "curve": ("curve", "trials")}
 
 
+class Interrupted(KeyboardInterrupt):
+    """A run stopped by SIGINT; its text says what the cache kept."""
+
+
+def kit_sha(path):
+    try:
+        return sha256_of(path)
+    except OSError as error:
+        raise kit.KitError(f"cannot read {path}: {error.strerror}; check the kit under PDK_ROOT") from None
+
+
 class Study:
     """Kit facts shared by every job of one run."""
+
+    # results of this run that stand in the cache, by kind, for the interrupt's summary
+    kept = None
+    _kept_lock = threading.Lock()
 
     def __init__(self, build, workers):
         self.build = Path(build)
         self.models = kit.model_section(CORNER)
         root = kit.pdk_root()
         self.model_shas = {
-            "$PDK_ROOT/" + str(Path(path).relative_to(root)): sha256_of(path) for path in kit.model_files(CORNER)
+            "$PDK_ROOT/" + str(Path(path).relative_to(root)): kit_sha(path) for path in kit.model_files(CORNER)
         }
         self.netlist_shas = {}
         for form in kit.FORMS:
             path = kit.form_info(form).netlist
-            self.netlist_shas[form] = sha256_of(path)
+            self.netlist_shas[form] = kit_sha(path)
         self.cache = Cache(self.build / "cache", {"models": self.model_shas, "ngspice": spice.version()})
         self.pool = Pool(self.build / "run", workers)
+        self.kept = Counter()
+
+    def keep(self, kind):
+        if self.kept is not None:
+            with self._kept_lock:
+                self.kept[kind] += 1
 
     def deck_context(self, form, cell):
         info = kit.form_info(form)
@@ -79,11 +102,13 @@ class Study:
         key = self.key(kind, context, job)
         hit = self.cache.get(key, RESULT_FIELDS.get(kind, ()))
         if hit is not None:
+            self.keep(kind)
             return dict(hit, cached=True)
         result = work(folder)
         if result.get("failed"):
             return result
         self.cache.put(key, result)
+        self.keep(kind)
         return result
 
 
@@ -298,23 +323,41 @@ def time_line(start, end, wall, workers, curves, cached):
             f"{curves} curves ({cached} cached)")
 
 
+# interrupt
+
+def interrupted_line(command, kept, total, unit, cache):
+    """What an interrupted run kept, in one line; total is None before the jobs are listed."""
+    if total is None:
+        return f"{command} interrupted before its {unit} started, so no {unit} are kept; run the same command again"
+    return (f"{command} interrupted: {kept} of {total} {unit} are kept in {cache}, "
+            f"so the same command measures only the rest")
+
+
 # main job
 
 def run(forms, cells, build="build", models_root=None, workers=None, out=None, progress=None):
-    """Measure and write the model files, then print the run time; returns the exit status."""
+    """Measure and write the model files, then print the run time; returns the exit status.
+
+    SIGINT ends it with Interrupted, whose text counts the curves kept.
+    """
     out = out or sys.stdout
     progress = progress or sys.stderr
     workers = workers or len(os.sched_getaffinity(0)) or 1
     start, clock = os.times(), time.monotonic()
-    tally = {"curves": 0, "cached": 0}
-    status = measure(forms, cells, build, models_root, workers, out, progress, tally)
+    tally = {"curves": None, "cached": 0, "kept": Counter()}
+    try:
+        status = measure(forms, cells, build, models_root, workers, out, progress, tally)
+    except KeyboardInterrupt:
+        line = interrupted_line("surge run", tally["kept"]["curve"], tally["curves"], "curves", Path(build) / "cache")
+        raise Interrupted(line) from None
     wall = time.monotonic() - clock
-    print(time_line(start, os.times(), wall, workers, tally["curves"], tally["cached"]), file=out)
+    print(time_line(start, os.times(), wall, workers, tally["curves"] or 0, tally["cached"]), file=out)
     return status
 
 
 def measure(forms, cells, build, models_root, workers, out, progress, tally):
     study = Study(build, workers)
+    tally["kept"] = study.kept
     models_root = Path(models_root or Path(build) / "models")
     jobs = [(form, cell) for form in forms for cell in cells]
     paths = {job: model_file.model_path(models_root, CORNER, *job) for job in jobs}
@@ -375,11 +418,11 @@ def measure(forms, cells, build, models_root, workers, out, progress, tally):
             status = 1
     order = job_order(specs)
     curve_jobs = [(form, cell, specs[(form, cell)][index]) for form, cell, index in order]
+    tally["curves"] = len(curve_jobs)
     results = study.pool.map(
         lambda folder, job: curve_job(study, folder, *job, delta_max), curve_jobs,
         done=counter(progress, len(curve_jobs), describe_curve),
     )
-    tally["curves"] = len(curve_jobs)
     tally["cached"] = sum(bool(cached_mark(result)) for result in results)
     records = {}
     for slot, (form, cell, spec), result in zip(order, curve_jobs, results):

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import jinja2
@@ -44,6 +45,34 @@ _environment = jinja2.Environment(
     trim_blocks=True,
     lstrip_blocks=True,
 )
+
+
+# live sessions, so that an interrupt can end their processes
+_sessions = set()
+# reentrant, because the SIGINT handler calls stop_sessions in whatever the main thread was doing
+_sessions_lock = threading.RLock()
+_stopped = False
+
+
+def stop_sessions():
+    """Kill every live ngspice process and start no new one until resume_sessions(); returns the count.
+
+    A worker whose process is killed sees ngspice end and fails its job, and a
+    failed job is never cached, so nothing half measured is kept.
+    """
+    global _stopped
+    with _sessions_lock:
+        _stopped = True
+        live = list(_sessions)
+    for session in live:
+        session.kill()
+    return len(live)
+
+
+def resume_sessions():
+    global _stopped
+    with _sessions_lock:
+        _stopped = False
 
 
 def render(template, **context):
@@ -121,16 +150,21 @@ class Session:
         self._log = open(self.log_path, "w")
         self._count = 0
         self.dead = False
-        self.process = subprocess.Popen(
-            ["ngspice", "-p"],
-            cwd=self.folder,
-            stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            bufsize=1,
-            env=dict(os.environ, OMP_NUM_THREADS="1"),
-        )
+        with _sessions_lock:
+            if _stopped:
+                self._log.close()
+                raise SpiceError("ngspice not started: the run was interrupted")
+            self.process = subprocess.Popen(
+                ["ngspice", "-p"],
+                cwd=self.folder,
+                stdin=subprocess.PIPE,
+                stdout=subprocess.PIPE,
+                stderr=subprocess.STDOUT,
+                text=True,
+                bufsize=1,
+                env=dict(os.environ, OMP_NUM_THREADS="1"),
+            )
+            _sessions.add(self)
         lines = self.command(f"source {deck_name}")
         errors = error_lines(lines)
         if errors:
@@ -210,7 +244,14 @@ class Session:
             return None
         return self.values(f"print {name}", [name])[name]
 
+    def kill(self):
+        self.dead = True
+        if self.process.poll() is None:
+            self.process.kill()
+
     def close(self):
+        with _sessions_lock:
+            _sessions.discard(self)
         if self.process.poll() is None and not self.dead:
             try:
                 self.process.stdin.write("quit\n")

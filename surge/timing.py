@@ -1230,7 +1230,22 @@ def library_record(form, header, sources, cells, left_out, name=None):
 
 
 def lib(forms, cells, build="build", workers=None, out=None, progress=None):
-    """Measure and write one library record and its Liberty per form; returns the exit status."""
+    """Measure and write one library record and its Liberty per form; returns the exit status.
+
+    SIGINT ends it with run.Interrupted, whose text counts the arcs kept.
+    """
+    from surge import run
+
+    tally = {"arcs": None, "kept": {}}
+    try:
+        return measure_lib(forms, cells, build, workers, out, progress, tally)
+    except KeyboardInterrupt:
+        kept = tally["kept"].get("arc", 0)
+        line = run.interrupted_line("surge lib", kept, tally["arcs"], "timing arcs", Path(build) / "cache")
+        raise run.Interrupted(line) from None
+
+
+def measure_lib(forms, cells, build, workers, out, progress, tally):
     import json
     import os
     import sys
@@ -1244,6 +1259,7 @@ def lib(forms, cells, build="build", workers=None, out=None, progress=None):
     workers = workers or len(os.sched_getaffinity(0)) or 1
     start, clock = os.times(), time.monotonic()
     study = run.Study(build, workers)
+    tally["kept"] = study.kept
     status = 0
 
     def line(text):
@@ -1266,6 +1282,7 @@ def lib(forms, cells, build="build", workers=None, out=None, progress=None):
 
     # arcs
     measured = {slot: value for slot, value in facts.items() if slot in capacitances}
+    tally["arcs"] = sum(len(value.jobs) for value in measured.values())
     arc_results = run_arcs(study, measured, lambda form: headers[form], capacitances, line)
     points = cached = 0
     for slot, result in arc_results.items():

@@ -95,18 +95,20 @@ def test_a_lock_whose_holder_cannot_be_read_still_refuses(tmp_path):
         holder.release()
 
 
-@pytest.mark.parametrize("outcome", ["ok", "failed", "crash"])
+@pytest.mark.parametrize("outcome", ["ok", "failed", "crash", "interrupt"])
 def test_the_lock_goes_however_the_run_ends(tmp_path, monkeypatch, capsys, outcome):
     build = tmp_path / "build"
 
     def fake_run(*args):
         if outcome == "crash":
             raise files.WriteError(build / "x", OSError(27, "File too large"))
+        if outcome == "interrupt":
+            raise KeyboardInterrupt
         return 0 if outcome == "ok" else 1
 
     monkeypatch.setattr(run, "run", fake_run)
     status = cli.main(["run", "--forms", "hd", "--build", str(build)])
-    assert status == {"ok": 0, "failed": 1, "crash": 1}[outcome]
+    assert status == {"ok": 0, "failed": 1, "crash": 1, "interrupt": 130}[outcome]
     assert not (build / files.LOCK_NAME).exists()
 
 
