@@ -1164,13 +1164,20 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(LIMITS))
     arguments = parser.parse_args(argv)
 
+    from surge.files import WriteError
+
     try:
-        passed, record = run_check(arguments.lib, arguments.form, arguments.build, arguments.jobs, arguments.limits)
-    except (PathsError, kit.KitError, spice.SpiceError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        write_record(arguments.build, arguments.lib, False, {"error": str(error)})
-        return 2
-    path = write_record(arguments.build, arguments.lib, passed, record)
+        try:
+            passed, record = run_check(arguments.lib, arguments.form, arguments.build, arguments.jobs,
+                                       arguments.limits)
+        except (PathsError, kit.KitError, spice.SpiceError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            write_record(arguments.build, arguments.lib, False, {"error": str(error)})
+            return 2
+        path = write_record(arguments.build, arguments.lib, passed, record)
+    except WriteError as error:
+        print(f"error: {error}; make room there and run the check again", file=sys.stderr)
+        return 1
     print(f"{'PASS' if passed else 'FAIL'} ({path})")
     return 0 if passed else 1
 

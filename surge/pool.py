@@ -8,6 +8,8 @@ import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+from surge.files import write_atomic
+
 SOURCES = Path(__file__).parent
 
 
@@ -55,10 +57,7 @@ class Cache:
         return None
 
     def put(self, key, result):
-        path = self.folder / f"{key}.json"
-        temporary = path.with_suffix(".tmp")
-        temporary.write_text(json.dumps(result))
-        temporary.replace(path)
+        write_atomic(self.folder / f"{key}.json", json.dumps(result))
 
 
 class Pool:

@@ -11,7 +11,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from surge import kit, liberty_read
-from surge.files import write_atomic
+from surge.files import WriteError, write_atomic
 
 CORNER = "tt"
 LIBRARIES = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
@@ -665,13 +665,20 @@ def main(argv=None):
     except (ReportError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    except WriteError as error:
+        print(f"error: {error}; make room there and run the report again", file=sys.stderr)
+        return 1
     except OSError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print("\n".join(lines))
     print(f"summary: {summary}")
     if arguments.out:
-        write_report(arguments.out, arguments.run, lines)
+        try:
+            write_report(arguments.out, arguments.run, lines)
+        except WriteError as error:
+            print(f"error: {error}; make room there and run the report again", file=sys.stderr)
+            return 1
     for reason in failed:
         print(f"fail: {reason}", file=sys.stderr)
     return 1 if failed else 0

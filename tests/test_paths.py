@@ -630,3 +630,13 @@ def test_a_relative_build_folder_works(tmp_path, monkeypatch):
     status = paths.main(["--lib", str(HAND), "--form", "hd", "--build", "build"])
     record = json.loads((tmp_path / "build" / "checks" / "paths_hand.json").read_text())
     assert status == 0 and record["status"] == "pass"
+
+
+def test_a_record_that_cannot_be_written_exits_1_with_a_message(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(paths, "run_check", lambda *arguments: (True, {"paths": []}))
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "checks").write_text("a file where the records' folder should be\n")
+    assert paths.main(["--lib", str(tmp_path / "any.lib"), "--form", "hd", "--build", str(build)]) == 1
+    err = capsys.readouterr().err
+    assert "cannot write" in err and "run the check again" in err

@@ -509,3 +509,13 @@ def test_report_with_a_figure_missing_leaves_no_summary(tmp_path, sections, monk
     assert timing_report.main(arguments) == 2
     assert "error: " in capsys.readouterr().err
     assert not (tmp_path / "checks" / "timing_summary.json").exists()
+
+
+def test_report_that_cannot_be_written_exits_1_with_a_message(tmp_path, sections, capsys):
+    arguments = report_inputs(tmp_path)
+    (tmp_path / "blocked").write_text("a file where the report's folder should be\n")
+    assert timing_report.main(arguments + ["--out", str(tmp_path / "blocked" / "timing_errors.rst"),
+                                           "--run", "run-7 of a test"]) == 1
+    err = capsys.readouterr().err
+    assert f"cannot write {tmp_path / 'blocked' / 'timing_errors.rst'}" in err
+    assert "run the report again" in err and "Traceback" not in err
