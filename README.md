@@ -112,10 +112,56 @@ again. A failed curve is never cached and gets no value. It is written as a
 failed record with its reason in its cell's model file, every other curve and
 model file is still written, and the run exits 1. Without Δmax no curve is
 measured, a model file left by an earlier run is removed, and the run exits 1.
-Bad input found before any job starts (an unknown form or cell, a kit file
-that can't be read) exits with status 2. An ngspice failure in the rest point, the DC
-sweep or the step response reads "ngspice failed outside a trial", so it can
-never pass for a curve that does not sensitise.
+An ngspice failure in the rest point, the DC sweep or the step response reads
+"ngspice failed outside a trial", so it can never pass for a curve that does
+not sensitise.
+
+## Running surge
+
+`surge run --help` and `surge lib --help` list the forms and cells that each
+command takes, and the defaults: every form and cell, `--build build`, and
+`--jobs` equal to the cores available (at least 1). `surge --version` prints
+the version, and `surge twins` prints each hd and hdll pair it found, for
+example `twin: sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hdll__inv_8`, then any
+finding.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every curve or table was measured and every file written |
+| 1 | a curve or cell failed (its failed record and every other file are still written), or an output file could not be written |
+| 2 | bad input found before any simulation: an unknown form or cell, a bad `--sample`, `--jobs` below 1, ngspice not on PATH, a `$PDK_ROOT` without sky130A and sky130_fd_sc_hdll side by side, a kit file that is missing or can't be read, or a build folder that another command holds |
+| 130 | stopped by SIGINT |
+
+Before any work, `surge run` and `surge lib` check that ngspice is on PATH
+and that `$PDK_ROOT` holds every kit file they read, and each message names
+the file or folder and what to do. The hdll kit is needed even with
+`--forms hd`, because the twin check reads it.
+
+One command at a time works in a build folder. `surge run` and `surge lib`
+take an flock on `BUILD/surge.lock` before they write anything there, and
+the file names the holder's pid, host, command line and start time. A second
+command on the same folder stops at once with status 2 and names the holder
+(wait until it ends, or pass another `--build`). The kernel drops an flock
+when its process ends, however it ends, so a lock file left by a killed run
+is taken over with a note that names the run that left it. `make study` runs
+`surge run` and `surge lib` one after the other, and each takes the lock in
+turn.
+
+Every model file, library record, Liberty, check record, cache entry and
+report is written to a temporary file in the same folder and renamed into
+place, so a full disk or a killed run leaves the previous file or none, never
+a truncated one. A failed write ends the command with
+`error: cannot write PATH: REASON` and status 1. Model files and libraries
+are written only after the last simulation, so an interrupted run leaves the
+earlier files as they were. A cell whose curves failed still gets a new
+model file with the failed records, because keeping the earlier file would
+pass its numbers off as this run's.
+
+Ctrl-C (SIGINT) ends every ngspice process of the run and stops with status
+130 and one line, for example `surge run interrupted: 37 of 240 curves are
+kept in build/cache, so the same command measures only the rest`. Running the
+same command again simulates only what is not in the cache (curves for
+`surge run`, timing arcs for `surge lib`).
 
 ## Reading a curve
 
