@@ -613,10 +613,15 @@ row whose work belongs to a later issue says so.
        gate on it depends on the launching input, or the arrival is measured
        at every pin and the stages are compared. A path with neither is
        reported as false.
-     - Not built here. It belongs to the issue on timed paths through
-       reconvergent fanout, with a case of its own in ``tests/cases/`` and a
-       second mapped design beside the adder, and stands in the pending
-       list as ``surge:paths:reconvergent``.
+     - Built. A vector counts only when every side input of every gate on
+       the path has a known level with the launching input taken as unknown,
+       and a false path is printed with its reason. The case
+       ``tests/cases/paths/hazard.v`` read +49.8 % under the earlier rule
+       (``test_the_reconvergent_case_with_ngspice``, and the deliberate-bug
+       patch ``side_levels_equal``). The comparator ``compare4`` joins the
+       adder in the check. Its ``a[3] fall -> gt fall`` path has the held-out
+       design's shape but read only +3.26 % under the earlier rule, so the
+       +207 % did not reproduce on our own design.
    * - 24
      - The plan said that the kit's ebufn_2 Z tables hold the index less
        C_Z. Measured, the kit's grid starts at 0.5 fF plus C_Z, but its
@@ -734,11 +739,12 @@ row whose work belongs to a later issue says so.
      - One run per build folder, refused with a clear error. Every output
        is written to a temporary file and renamed. Missing tools and kit
        files exit 2 with a message.
-     - Not built here. It belongs to the issue on one run per build folder
-       and safe outputs, and stands in the pending list as
-       ``surge:run:one_run_per_folder`` and ``surge:run:safe_outputs``. A
-       missing ngspice still ends in a traceback on this code (tried with
-       ngspice taken off PATH).
+     - Built. ``surge run`` and ``surge lib`` hold an flock on
+       ``BUILD/surge.lock``, and a second command exits 2 naming the holder
+       (``tests/test_lock.py``). Every output goes through a temporary file
+       and a rename, tested in a process whose file-size limit makes the
+       write fail (``tests/test_files.py``). A missing ngspice or hdll kit
+       exits 2 with a message (``tests/test_cli.py``).
    * - 33
      - The class bound's reason, the width error at 1.40 V and VT +30 mV, is
        printed but gates nothing, so the 10 % rows would stand even if that
@@ -756,6 +762,9 @@ row whose work belongs to a later issue says so.
      - For every output the longest path that some vector moves is
        compared, OpenSTA is asked for more paths until each output has one,
        and an output with no compared path fails the check.
-     - Not built here. It belongs to the issue on timed paths through
-       reconvergent fanout, and stands in the pending list as
-       ``surge:paths:every_output``.
+     - Built. An output without a compared path among the first 40 paths
+       is asked for again alone with 32, 128, 512 and at most 1024 paths, its
+       longest sensitised path is compared, and an output left without one
+       fails the check. Each output's line gives the compared path's stage
+       count beside the longest reported one. The held-out multiplier is not
+       in the repository, so it was not run.
