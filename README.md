@@ -433,8 +433,9 @@ a failed tool or transient, and any line of the report or netlist that the
 check does not read exit 2. `tests/cases/paths/hand.lib` is a five-cell
 library with made-up tables, used by `tests/test_paths.py`.
 
-On the committed libraries (run of the paths branch, two workers, 17 to 19 s
-a library) the check gave:
+In the study run started 2026-12-20 19:07 UTC on commit 9bee3a8 the check
+gave these figures on both libraries of each form (the three-state library
+reads the same):
 
 | Library | Design | Paths compared | Worst error | False paths |
 |---|---|---|---|---|
@@ -573,8 +574,9 @@ record.
 | signoff hdll: sample playback, timing benches, arcs and logic, one fault | 100 s |
 | timed paths on the four libraries, timing histograms and verdict | 27 s |
 
-The last `make study`, on this machine's 8 cores, took 4 min 26 s of wall
-time and 27 min 29 s of CPU (`doc/study.json` gives each step).
+The last `make study`, on commit 9bee3a8 and this machine's 8 cores, took
+5 min 43 s of wall time and 31 min 37 s of CPU (`doc/study.json` gives each
+step). Each library's timed-path check took 18 to 21 s of it on two workers.
 
 The earlier record, 50 min 52 s on commit 1e14372, re-measured all 240
 curves on a slower host: its `surge lib` took 429 s, where that of commit
