@@ -555,24 +555,25 @@ land on stale committed files.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 023a650 with an empty HOME,
-restricted to two cores with `taskset -c 0,1`, took 11 min 48 s (user
-18 min 55 s, system 1 min 19 s). It measured and played back the 96 curves
+A whole `.ci/run` on a clean clone of commit 1833b8f with an empty HOME,
+restricted to two cores with `taskset -c 0,1`, took 13 min 12 s (user
+21 min 20 s, system 1 min 29 s). It measured and played back the 96 curves
 of the sample, wrote both timing libraries in full, signed off the three CI
-configurations with the four faults and checked the tree against the study
-record.
+configurations with the four faults, ran the timed paths of both designs on
+the four libraries and checked the tree against the study record.
 
 | Part | Wall time |
 |---|---|
-| set-up | 27 s |
-| unit tests (1508) | 130 s |
+| unit tests (1703) | 165 s |
 | record check | 1 s |
-| `surge run --sample`, 96 curves on two workers (CPU 220 s) | 114 s |
-| `surge lib --sample`, both forms on two workers | 114 s |
-| signoff hd: sample playback, timing benches, arcs and logic, three faults | 159 s |
-| signoff hd_cdl: sample playback | 35 s |
-| signoff hdll: sample playback, timing benches, arcs and logic, one fault | 100 s |
-| timed paths on the four libraries, timing histograms and verdict | 27 s |
+| `surge run --sample`, 96 curves on two workers (CPU 219 s) | 110 s |
+| `surge lib --sample`, both forms on two workers | 112 s |
+| timed paths on the four libraries, timed again alone on the same two cores | 74 s |
+| set-up, signoff of the three CI configurations, timing histograms and verdict | the other 330 s |
+
+The run before, on commit 023a650 with the adder alone, took 11 min 48 s.
+Its timed paths, timing histograms and verdict took 27 s, and its signoff of
+the three configurations 294 s.
 
 The last `make study`, on commit 9bee3a8 and this machine's 8 cores, took
 5 min 43 s of wall time and 31 min 37 s of CPU (`doc/study.json` gives each
