@@ -708,23 +708,11 @@ def sensitise(design, logic_of, path, cases=None):
                              f"depending on {path.start}: {pins}")
 
 
-def sensitising_vectors(design, logic_of, path, cases=None):
-    return sensitise(design, logic_of, path, cases).vectors
-
-
-def longest(arrivals):
-    """Index of the latest arrival; ties go to the first."""
-    if not arrivals:
-        raise ValueError("no arrival to pick from")
-    return max(range(len(arrivals)), key=lambda position: (arrivals[position], -position))
-
-
-def slowest(delays):
-    """Index and value of the largest delay; ties go to the first."""
-    if not delays:
-        raise ValueError("no delay to pick from")
-    index = max(range(len(delays)), key=lambda position: (delays[position], -position))
-    return index, delays[index]
+def longest(times):
+    """Index of the latest arrival or largest delay; ties go to the first."""
+    if not times:
+        raise ValueError("no time to pick from")
+    return max(range(len(times)), key=lambda position: (times[position], -position))
 
 
 # Simulation
@@ -891,8 +879,7 @@ class Compared:
 
 def settle(path, outcomes, design=""):
     """The path against the slowest of its simulated vectors; outcomes hold (vector, (delay s, stage delays s))."""
-    position, delay = slowest([delay for _, (delay, _) in outcomes])
-    vector, (_, stage_delays) = outcomes[position]
+    vector, (delay, stage_delays) = outcomes[longest([delay for _, (delay, _) in outcomes])]
     return Compared(path.label, path.start, path.end, path.start_edge, path.end_edge, path.arrival, delay * 1e9,
                     len(outcomes), dict(vector.levels), [stage.delay for stage in path.stages],
                     [value * 1e9 for value in stage_delays], design)

@@ -230,6 +230,14 @@ def point(widths, heights, i):
     return f"{ps(widths[i])} ({mv(heights[i])})"
 
 
+def origin(widths, heights, given, value, width, method):
+    """Where an answer comes from: the measured point that value is in given, or the interval around width."""
+    if value in given:
+        return f"a measured point of the curve ({given.index(value) + 1} of {len(widths)})"
+    i = interval(widths, width)
+    return f"{method} between {point(widths, heights, i)} and {point(widths, heights, i + 1)}"
+
+
 def height_answer(curve, vdd, width):
     widths, heights = curve["widths"], curve["heights"]
     if width < widths[0]:
@@ -239,14 +247,8 @@ def height_answer(curve, vdd, width):
         return [f"critical height at {ps(width)}: not in the model, which ends at {point(widths, heights, -1)}",
                 f"DC bound: Vmin = {mv(curve['vmin'])}, which the critical height approaches as the width grows"]
     height = interpolate.height_at(widths, heights, width)
-    lines = [f"critical height at {ps(width)}: {mv(height)}"]
-    if width in widths:
-        lines.append(f"a measured point of the curve ({widths.index(width) + 1} of {len(widths)})")
-    else:
-        i = interval(widths, width)
-        lines.append(f"PCHIP in (ln width, height) between {point(widths, heights, i)} "
-                     f"and {point(widths, heights, i + 1)}")
-    return lines
+    return [f"critical height at {ps(width)}: {mv(height)}",
+            origin(widths, heights, widths, width, width, "PCHIP in (ln width, height)")]
 
 
 def width_answer(curve, vdd, height):
@@ -266,14 +268,8 @@ def width_answer(curve, vdd, height):
                 f"({mv(heights[0])})",
                 f"narrower pulses up to VDD ({mv(vdd)}) do not flip the output"]
     width = width_at(widths, heights, height)
-    lines = [f"critical width at {mv(height)}: {ps(width)}"]
-    if height in heights:
-        lines.append(f"a measured point of the curve ({heights.index(height) + 1} of {len(widths)})")
-    else:
-        i = interval(widths, width)
-        lines.append(f"inverse of the PCHIP in (ln width, height) between {point(widths, heights, i)} "
-                     f"and {point(widths, heights, i + 1)}")
-    return lines
+    return [f"critical width at {mv(height)}: {ps(width)}",
+            origin(widths, heights, heights, height, width, "inverse of the PCHIP in (ln width, height)")]
 
 
 def figures(curve, head):

@@ -36,8 +36,6 @@ def kit_sha(path):
 class Study:
     """Kit facts shared by every job of one run."""
 
-    # results of this run that stand in the cache, by kind, for the interrupt's summary
-    kept = None
     _kept_lock = threading.Lock()
 
     def __init__(self, build, workers):
@@ -53,12 +51,12 @@ class Study:
             self.netlist_shas[form] = kit_sha(path)
         self.cache = Cache(self.build / "cache", {"models": self.model_shas, "ngspice": spice.version()})
         self.pool = Pool(self.build / "run", workers)
+        # results of this run that stand in the cache, by kind, for the interrupt's summary
         self.kept = Counter()
 
     def keep(self, kind):
-        if self.kept is not None:
-            with self._kept_lock:
-                self.kept[kind] += 1
+        with self._kept_lock:
+            self.kept[kind] += 1
 
     def deck_context(self, form, cell):
         info = kit.form_info(form)

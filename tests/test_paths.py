@@ -265,7 +265,7 @@ def two_gate_path(start_edge, middle_edge, end_edge):
 
 def test_every_side_vector_of_a_path_is_found():
     design, logic_of = two_gates()
-    vectors = paths.sensitising_vectors(design, logic_of, two_gate_path("rise", "fall", "rise"))
+    vectors = paths.sensitise(design, logic_of, two_gate_path("rise", "fall", "rise")).vectors
     assert [vector.side for vector in vectors] == [
         (("g1", "B", 1), ("g2", "A1", 0), ("g2", "A2", 0)),
         (("g1", "B", 1), ("g2", "A1", 0), ("g2", "A2", 1)),
@@ -277,13 +277,13 @@ def test_every_side_vector_of_a_path_is_found():
 
 def test_edges_no_vector_gives_are_a_false_path():
     design, logic_of = two_gates()
-    assert paths.sensitising_vectors(design, logic_of, two_gate_path("rise", "rise", "fall")) == []
+    assert paths.sensitise(design, logic_of, two_gate_path("rise", "rise", "fall")).vectors == []
 
 
 def test_a_side_pin_that_moves_with_the_start_is_refused():
     design, logic_of = two_gates()
     design.instances[1].pins["A1"] = "a"
-    assert paths.sensitising_vectors(design, logic_of, two_gate_path("rise", "fall", "rise")) == []
+    assert paths.sensitise(design, logic_of, two_gate_path("rise", "fall", "rise")).vectors == []
 
 
 def test_unknown_inputs_give_a_known_output_only_when_the_others_fix_it():
@@ -378,7 +378,7 @@ def test_a_loop_fails():
 def test_the_slowest_vector_is_taken(delays):
     design, logic_of = two_gates()
     path = two_gate_path("rise", "fall", "rise")
-    vectors = paths.sensitising_vectors(design, logic_of, path)
+    vectors = paths.sensitise(design, logic_of, path).vectors
     outcomes = [(vector, (delay, [delay / 2, delay / 2])) for vector, delay in zip(vectors, delays)]
     result = paths.settle(path, outcomes)
     slow = delays.index(max(delays))

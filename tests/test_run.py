@@ -7,6 +7,7 @@ import subprocess
 import sys
 import threading
 import time
+from collections import Counter
 
 import pytest
 
@@ -58,6 +59,7 @@ def test_a_failed_job_is_never_cached(tmp_path):
     study = run.Study.__new__(run.Study)
     study.cache = Cache(tmp_path, {})
     study.netlist_shas = {"hd": "0"}
+    study.kept = Counter()
     context = {"form": "hd", "cell": "inv_8"}
     calls = []
 
@@ -75,6 +77,9 @@ def test_a_failed_job_is_never_cached(tmp_path):
     assert study.cached(tmp_path, "curve", context, {"n": 1}, passing) == {"curve": 1, "trials": 1}
     assert study.cached(tmp_path, "curve", context, {"n": 1}, failing) == {"curve": 1, "trials": 1, "cached": True}
     assert len(calls) == 3
+
+    # the interrupt's count holds the stored and the cached result, never a failed one
+    assert study.kept == Counter({"curve": 2})
 
 
 # loads
