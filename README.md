@@ -433,7 +433,7 @@ a failed tool or transient, and any line of the report or netlist that the
 check does not read exit 2. `tests/cases/paths/hand.lib` is a five-cell
 library with made-up tables, used by `tests/test_paths.py`.
 
-In the study run started 2026-12-20 19:07 UTC on commit 9bee3a8 the check
+In the study run started 2026-12-20 19:43 UTC on commit 1eb1849 the check
 gave these figures on both libraries of each form (the three-state library
 reads the same):
 
@@ -575,8 +575,8 @@ The run before, on commit 023a650 with the adder alone, took 11 min 48 s.
 Its timed paths, timing histograms and verdict took 27 s, and its signoff of
 the three configurations 294 s.
 
-The last `make study`, on commit 9bee3a8 and this machine's 8 cores, took
-5 min 43 s of wall time and 31 min 37 s of CPU (`doc/study.json` gives each
+The last `make study`, on commit 1eb1849 and this machine's 8 cores, took
+5 min 42 s of wall time and 31 min 32 s of CPU (`doc/study.json` gives each
 step). Each library's timed-path check took 18 to 21 s of it on two workers.
 
 The earlier record, 50 min 52 s on commit 1e14372, re-measured all 240
