@@ -555,21 +555,23 @@ land on stale committed files.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 1833b8f with an empty HOME,
-restricted to two cores with `taskset -c 0,1`, took 13 min 12 s (user
-21 min 20 s, system 1 min 29 s). It measured and played back the 96 curves
+A whole `.ci/run` on a clean clone of commit 8dbbf08 with an empty HOME,
+restricted to two cores with `taskset -c 0,1`, took 12 min 18 s (user
+19 min 52 s, system 1 min 21 s). It measured and played back the 96 curves
 of the sample, wrote both timing libraries in full, signed off the three CI
 configurations with the four faults, ran the timed paths of both designs on
 the four libraries and checked the tree against the study record.
 
 | Part | Wall time |
 |---|---|
-| unit tests (1703) | 165 s |
+| unit tests (1703) | 163 s |
 | record check | 1 s |
-| `surge run --sample`, 96 curves on two workers (CPU 219 s) | 110 s |
-| `surge lib --sample`, both forms on two workers | 112 s |
-| timed paths on the four libraries, timed again alone on the same two cores | 74 s |
-| set-up, signoff of the three CI configurations, timing histograms and verdict | the other 330 s |
+| `surge run --sample`, 96 curves on two workers (CPU 197 s) | 100 s |
+| `surge lib --sample`, both forms on two workers | 113 s |
+| set-up, signoff of the three CI configurations, timed paths, timing histograms and verdict | the other 361 s |
+
+The timed paths on the four libraries took 74 s when run alone on the same
+two cores after the CI run of commit 1833b8f (13 min 12 s in all).
 
 The run before, on commit 023a650 with the adder alone, took 11 min 48 s.
 Its timed paths, timing histograms and verdict took 27 s, and its signoff of
