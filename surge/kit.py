@@ -19,6 +19,13 @@ STUDY_CELLS = ("inv_8", "nand3_1", "a21oi_2", "mux2i_1", "xor2_1", "ebufn_2")
 TIMING_CELLS = STUDY_CELLS + ("inv_1", "inv_2", "inv_4", "buf_1", "nand2_1", "nor2_1")
 LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
 
+# prediction studies of part one: the forms, and the target cells of each study
+PREDICT_FORMS = ("hd", "hdll")
+PREDICT_STUDIES = {
+    "load": ("inv_1",) + STUDY_CELLS,
+    "drive": ("inv_2", "inv_4", "inv_8"),
+}
+
 # Liberty file name of each corner, which also fixes its VDD and temperature
 LIBERTY_CORNERS = {"tt": "tt_025C_1v80"}
 
