@@ -41,6 +41,24 @@ def selection(arguments, section, forms, cells):
     return list(chosen.forms), list(chosen.cells)
 
 
+def predict_selection(arguments):
+    """Forms, and the target cells of each study, from the options or from the sample file's [predict]."""
+    studies = tuple(kit.PREDICT_STUDIES)
+    cells = tuple(dict.fromkeys(cell for names in kit.PREDICT_STUDIES.values() for cell in names))
+    if arguments.sample is None:
+        forms, chosen = selection(arguments, "predict", kit.PREDICT_FORMS, cells)
+        picked = split(",".join(studies) if arguments.studies is None else arguments.studies, studies, "study")
+        targets = {study: tuple(cell for cell in kit.PREDICT_STUDIES[study] if cell in chosen) for study in picked}
+        if not any(targets.values()):
+            raise kit.KitError(f"no study of {', '.join(picked)} has a target among {', '.join(chosen)}")
+        return forms, targets
+    if arguments.forms is not None or arguments.cells is not None or arguments.studies is not None:
+        raise kit.KitError("--sample names the forms, studies and cells, so it takes no --forms, --cells or --studies")
+    from surge import sample
+    chosen = sample.load(arguments.sample).predict
+    return list(chosen.forms), {study: tuple(names) for study, names in chosen.studies.items()}
+
+
 def job_count(text):
     try:
         count = int(text)
@@ -84,6 +102,15 @@ def parser_of():
     lib_parser = commands.add_parser("lib", help="measure timing tables and write the timing Liberty")
     add_selection(lib_parser, "timing", LIBERTY_FORMS, kit.TIMING_CELLS, "timing cells")
 
+    predict_parser = commands.add_parser("predict", help="predict shifted curves from base curves and write "
+                                                         "prediction files")
+    predict_cells = tuple(dict.fromkeys(cell for cells in kit.PREDICT_STUDIES.values() for cell in cells))
+    add_selection(predict_parser, "predict", kit.PREDICT_FORMS, predict_cells, "target cells")
+    predict_parser.add_argument("--studies", default=None, metavar="STUDY[,STUDY]",
+                                help=f"studies, from {', '.join(kit.PREDICT_STUDIES)} (default: all of them)")
+    predict_parser.add_argument("--out", default=None, metavar="FOLDER",
+                                help="prediction folder (default: BUILD/predict)")
+
     commands.add_parser("twins", help="look up every study cell in both libraries")
     query.add_parser(commands)
     return parser
@@ -105,7 +132,11 @@ def twins():
 
 
 def measure(arguments):
-    if arguments.command == "lib":
+    if arguments.command == "predict":
+        from surge import predict
+        forms, studies = predict_selection(arguments)
+        start = functools.partial(predict.predict, forms, studies, arguments.build, arguments.out, arguments.jobs)
+    elif arguments.command == "lib":
         from surge import timing
         forms, cells = selection(arguments, "timing", LIBERTY_FORMS, kit.TIMING_CELLS)
         start = functools.partial(timing.lib, forms, cells, arguments.build, arguments.jobs)

@@ -467,7 +467,8 @@ class CellBench:
             self._restart_if_dead()
             raise CurveFailed(f"ngspice failed outside a trial: {error}") from error
 
-    def curve(self, spec, delta_max):
+    def curve(self, spec, delta_max, reach=None):
+        """The whole curve; it runs to max(Δmax, 4 Δc(VDD)), or further to reach when one is given."""
         result = Curve(spec)
         self.trials = 0
         self.retries = 0
@@ -480,7 +481,7 @@ class CellBench:
             delta_c = bisect_width(full, low, high)
             result.delta_c = delta_c
 
-            end = max(delta_max, 4 * delta_c)
+            end = max(delta_max, 4 * delta_c, reach or 0.0)
             widths = log_grid(delta_c, end, GRID_WIDTHS)
             heights = []
             upper = self.vdd

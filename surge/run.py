@@ -201,14 +201,17 @@ def curve_specs(library, cell, capacitances, multiples=LOAD_MULTIPLES):
     return specs
 
 
-def curve_job(study, folder, form, cell, spec, delta_max):
-    """One curve in its own ngspice process; the result holds its model file record."""
+def curve_job(study, folder, form, cell, spec, delta_max, reach=None):
+    """One curve in its own ngspice process; the result holds its model file record.
+
+    A curve measured past its usual end (reach) is another cache entry.
+    """
     context = study.deck_context(form, cell)
 
     def work(folder):
         bench = nrc.CellBench(folder, context, context["vdd"], nrc.ETA, log_name=f"{form}_{cell}_{spec.label}.log")
         try:
-            curve = bench.curve(spec, delta_max)
+            curve = bench.curve(spec, delta_max, reach)
         finally:
             bench.close()
         result = {"curve": model_file.curve_record(curve), "trials": curve.trials}
@@ -217,6 +220,8 @@ def curve_job(study, folder, form, cell, spec, delta_max):
         return result
 
     job = {"spec": asdict(spec), "delta_max": delta_max, "eta": nrc.ETA}
+    if reach is not None:
+        job["reach"] = reach
     return study.cached(folder, "curve", context, job, work)
 
 
@@ -331,6 +336,52 @@ def interrupted_line(command, kept, total, unit, cache):
             f"so the same command measures only the rest")
 
 
+class NoLimit(Exception):
+    """Δmax could not be measured; the lines that say why are printed already."""
+
+
+def capacitance_results(study, jobs, out, progress):
+    """Pin capacitances of (form, cell) jobs, and the jobs that failed."""
+    results = study.pool.map(
+        lambda folder, job: capacitance_job(study, folder, *job), jobs,
+        done=counter(progress, len(jobs), describe_capacitance),
+    )
+    capacitances, missing = {}, []
+    for (form, cell), result in zip(jobs, results):
+        if isinstance(result, Exception):
+            print(f"failed: capacitance {form} {cell}: {failure(result)}", file=out)
+            missing.append(f"{form} {cell}")
+            continue
+        capacitances[(form, cell)] = {pin: data["capacitance"] for pin, data in result["pins"].items()}
+        for pin, data in result["pins"].items():
+            print(f"capacitance {form} {cell} {pin} = {data['capacitance'] * 1e15:.3f} fF", file=out)
+    return capacitances, missing
+
+
+def integration_limit_of(study, findings, out, progress):
+    """(capacitances, Δmax): every pin of every study cell in every form, then the limit at the largest load."""
+    present = [cell for cell in kit.STUDY_CELLS if not any(f.cell == cell for f in findings)]
+    cap_jobs = [(form, cell) for form in kit.FORMS for cell in present]
+    capacitances, missing = capacitance_results(study, cap_jobs, out, progress)
+
+    # the limit needs every pin's capacitance
+    if missing:
+        print(f"error: integration limit: no capacitance of {', '.join(missing)}", file=out)
+        raise NoLimit
+    load = limit_load(capacitances)
+    results = study.pool.map(
+        lambda folder, state: limit_job(study, folder, load, state), LIMIT_STATES,
+        done=counter(progress, len(LIMIT_STATES), limit_describer(load)),
+    )
+    reasons = [f"{state}: {failure(result)}" for state, result in zip(LIMIT_STATES, results) if failure(result)]
+    if reasons:
+        print(f"error: integration limit: {'; '.join(reasons)}", file=out)
+        raise NoLimit
+    delta_max = integration_limit({state: result["width"] for state, result in zip(LIMIT_STATES, results)})
+    print(f"delta_max = {delta_max * 1e12:.2f} ps (hd {LIMIT_CELL} at {load * 1e15:.2f} fF)", file=out)
+    return capacitances, delta_max
+
+
 # main job
 
 def run(forms, cells, build="build", models_root=None, workers=None, out=None, progress=None):
@@ -369,40 +420,10 @@ def measure(forms, cells, build, models_root, workers, out, progress, tally):
     findings = liberty_read.twin_check(kit.STUDY_CELLS)
     for finding in findings:
         print(f"finding: {finding.cell} is missing in {finding.library} ({finding.what})", file=out)
-    present = [cell for cell in kit.STUDY_CELLS if not any(f.cell == cell for f in findings)]
-
-    # capacitance of every pin, every form
-    cap_jobs = [(form, cell) for form in kit.FORMS for cell in present]
-    results = study.pool.map(
-        lambda folder, job: capacitance_job(study, folder, *job), cap_jobs,
-        done=counter(progress, len(cap_jobs), describe_capacitance),
-    )
-    capacitances = {}
-    missing = []
-    for (form, cell), result in zip(cap_jobs, results):
-        if isinstance(result, Exception):
-            print(f"failed: capacitance {form} {cell}: {failure(result)}", file=out)
-            missing.append(f"{form} {cell}")
-            continue
-        capacitances[(form, cell)] = {pin: data["capacitance"] for pin, data in result["pins"].items()}
-        for pin, data in result["pins"].items():
-            print(f"capacitance {form} {cell} {pin} = {data['capacitance'] * 1e15:.3f} fF", file=out)
-
-    # integration limit, which needs every pin's capacitance
-    if missing:
-        print(f"error: integration limit: no capacitance of {', '.join(missing)}", file=out)
+    try:
+        capacitances, delta_max = integration_limit_of(study, findings, out, progress)
+    except NoLimit:
         return fail_every_cell("no integration limit")
-    load = limit_load(capacitances)
-    results = study.pool.map(
-        lambda folder, state: limit_job(study, folder, load, state), LIMIT_STATES,
-        done=counter(progress, len(LIMIT_STATES), limit_describer(load)),
-    )
-    reasons = [f"{state}: {failure(result)}" for state, result in zip(LIMIT_STATES, results) if failure(result)]
-    if reasons:
-        print(f"error: integration limit: {'; '.join(reasons)}", file=out)
-        return fail_every_cell("no integration limit")
-    delta_max = integration_limit({state: result["width"] for state, result in zip(LIMIT_STATES, results)})
-    print(f"delta_max = {delta_max * 1e12:.2f} ps (hd {LIMIT_CELL} at {load * 1e15:.2f} fF)", file=out)
 
     # curves, one job each
     status = 0

@@ -150,7 +150,7 @@ class FakeBench:
             raise RuntimeError("no bracket")
         return self.lab.limit_widths[spec.state], 20e-12
 
-    def curve(self, spec, delta_max):
+    def curve(self, spec, delta_max, reach=None):
         name = (self.form, self.cell, spec.label)
         self.lab.measured.append(name)
         if self.lab.hook:
