@@ -20,7 +20,11 @@ COMMAND = "python -m surge.sample"
 SECTIONS = {
     "nrc": {"forms": kit.FORMS, "cells": kit.STUDY_CELLS},
     "timing": {"forms": LIBERTY_FORMS, "cells": kit.TIMING_CELLS},
+    "predict": {"forms": kit.PREDICT_FORMS, **kit.PREDICT_STUDIES},
 }
+
+# target cells of the prediction studies, in the order of their benches
+PREDICT_CELLS = tuple(dict.fromkeys(cell for cells in kit.PREDICT_STUDIES.values() for cell in cells))
 
 
 @dataclass(frozen=True)
@@ -30,14 +34,27 @@ class Selection:
 
 
 @dataclass(frozen=True)
+class Studies:
+    forms: tuple
+    studies: dict
+
+    @property
+    def cells(self):
+        """Every cell that some study picks, in the order of the kit's studies."""
+        return tuple(cell for cell in PREDICT_CELLS if any(cell in cells for cells in self.studies.values()))
+
+
+@dataclass(frozen=True)
 class Sample:
     nrc: Selection
     timing: Selection
+    predict: Studies
 
     @property
     def forms(self):
         """Every form that the sample names, in the kit's order."""
-        return tuple(form for form in kit.FORMS if form in self.nrc.forms or form in self.timing.forms)
+        return tuple(form for form in kit.FORMS
+                     if form in self.nrc.forms or form in self.timing.forms or form in self.predict.forms)
 
 
 # reading the sample
@@ -93,7 +110,10 @@ def load(path=SAMPLE):
             if key not in table:
                 raise kit.KitError(f"{path}: [{section}] has no {key}")
             values[key] = names(path, section, key, table[key], allowed)
-        selections[section] = Selection(**values)
+        if section == "predict":
+            selections[section] = Studies(values["forms"], {study: values[study] for study in kit.PREDICT_STUDIES})
+        else:
+            selections[section] = Selection(**values)
     return Sample(**selections)
 
 
@@ -188,11 +208,19 @@ def spec_rows(root, paths):
     return rows
 
 
-def sampled_includes(where, form, includes, nrc_cells, timing_cells):
+def locked_files(form):
+    """The locked row files that a sample can pick, by include path: (kind, cell) or ("predict", cell, study)."""
+    files = {f"signoff/spec/{form}_{cell}.toml": ("nrc", cell) for cell in kit.STUDY_CELLS}
+    files.update({f"signoff/spec/timing/{form}_{cell}.toml": ("timing", cell) for cell in kit.TIMING_CELLS})
+    files.update({f"signoff/spec/predict/{form}_{cell}_{study}.toml": ("predict", cell, study)
+                  for study, cells in kit.PREDICT_STUDIES.items() for cell in cells})
+    return files
+
+
+def sampled_includes(where, form, includes, wanted):
+    """(the includes that CI keeps, every part that the full configuration includes)"""
     limits = f"signoff/{form}.limits.toml"
-    known = {f"signoff/spec/{form}_{cell}.toml": ("nrc", cell) for cell in kit.STUDY_CELLS}
-    known.update({f"signoff/spec/timing/{form}_{cell}.toml": ("timing", cell) for cell in kit.TIMING_CELLS})
-    wanted = {("nrc", cell) for cell in nrc_cells} | {("timing", cell) for cell in timing_cells}
+    known = locked_files(form)
     if limits not in includes:
         raise kit.KitError(f"{where}: its include names no {limits}")
     kept, found = [], set()
@@ -204,22 +232,25 @@ def sampled_includes(where, form, includes, nrc_cells, timing_cells):
             if known[path] in wanted:
                 kept.append(path)
         else:
-            raise kit.KitError(f"{where}: include {path} is neither the limits file nor rows of an NRC or timing "
-                               f"cell, and the sample has no section for it")
-    for kind, cell in sorted(wanted - found):
-        name = f"signoff/spec/{form}_{cell}.toml" if kind == "nrc" else f"signoff/spec/timing/{form}_{cell}.toml"
-        raise kit.KitError(f"{where}: the sample names {kind} {cell}, but its include names no {name}")
-    return kept
+            raise kit.KitError(f"{where}: include {path} is neither the limits file nor rows of an NRC, timing "
+                               f"or prediction cell, and the sample has no section for it")
+    paths = {part: path for path, part in known.items()}
+    for part in sorted(wanted - found):
+        raise kit.KitError(f"{where}: the sample names {' '.join(part)}, but its include names no {paths[part]}")
+    return kept, found
 
 
-def sampled_benches(where, benches, nrc_cells, timing_cells):
-    wanted = {f"nrc_{cell}" for cell in nrc_cells} | {f"timing_{cell}" for cell in timing_cells}
-    known = {f"nrc_{cell}" for cell in kit.STUDY_CELLS} | {f"timing_{cell}" for cell in kit.TIMING_CELLS}
+BENCH_KINDS = {"nrc": kit.STUDY_CELLS, "timing": kit.TIMING_CELLS, "predict": PREDICT_CELLS}
+
+
+def sampled_benches(where, benches, wanted):
+    known = {f"{kind}_{cell}" for kind, cells in BENCH_KINDS.items() for cell in cells}
     kept, seen = [], set()
     for bench in benches:
         name = bench.get("name")
         if name not in known:
-            raise kit.KitError(f"{where}: bench {name!r} is neither nrc_<cell> nor timing_<cell> of a known cell")
+            raise kit.KitError(f"{where}: bench {name!r} is not nrc_<cell>, timing_<cell> or predict_<cell> "
+                               f"of a known cell")
         if name in seen:
             raise kit.KitError(f"{where}: bench {name} is given twice")
         seen.add(name)
@@ -241,28 +272,41 @@ def sampled_library(where, library, cells, what):
     return dict(library, cells=[full for full in library["cells"] if short_name(full) in cells])
 
 
-MODEL_GLOB = re.compile(r"models/([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/\*\.nrc\.json")
+# committed files that CI rebuilds, one glob per kind and form
+REBUILT_GLOBS = {
+    "models": re.compile(r"models/([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/\*\.nrc\.json"),
+    "predictions": re.compile(r"predict/([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/\*\.predict\.json"),
+}
+SUFFIXES = {"models": ".nrc.json", "predictions": ".predict.json"}
 
 
-def sampled_rebuilt(where, form, entries, nrc_cells, liberty):
-    kept, models = [], False
+def sampled_rebuilt(where, form, entries, cells, liberty):
+    """[[rebuilt]] of the sample; cells maps models and predictions to the cells that CI builds."""
+    kept, compared = [], set()
     for entry in entries:
         committed, built = entry.get("committed"), entry.get("built")
         if not isinstance(committed, str) or built != f"build/{committed}":
             raise kit.KitError(f"{where}: [[rebuilt]] {committed!r} is not compared with its copy under build/")
-        match = MODEL_GLOB.fullmatch(committed)
-        if match and match.group(2) == form and set(entry) == {"committed", "built"}:
+        kind = None
+        for name, pattern in REBUILT_GLOBS.items():
+            match = pattern.fullmatch(committed)
+            if match and match.group(2) == form:
+                kind = name
+        if kind and set(entry) == {"committed", "built"}:
             # one entry per sample file, since a glob would miss the files that CI does not build
-            models = True
-            for cell in nrc_cells:
-                path = f"models/{match.group(1)}/{form}/{cell}.nrc.json"
+            compared.add(kind)
+            folder = committed.rsplit("/", 1)[0]
+            for cell in cells[kind]:
+                path = f"{folder}/{cell}{SUFFIXES[kind]}"
                 kept.append({"committed": path, "built": f"build/{path}"})
         elif committed.startswith("lib/") and liberty:
             kept.append(dict(entry))
         else:
-            raise kit.KitError(f"{where}: [[rebuilt]] {committed} is neither the {form} models nor a library")
-    if nrc_cells and not models:
-        raise kit.KitError(f"{where}: no [[rebuilt]] compares the models of {form}")
+            raise kit.KitError(f"{where}: [[rebuilt]] {committed} is neither the {form} models, "
+                               f"the {form} predictions nor a library")
+    for kind in REBUILT_GLOBS:
+        if cells[kind] and kind not in compared:
+            raise kit.KitError(f"{where}: no [[rebuilt]] compares the {kind} of {form}")
     return kept
 
 
@@ -276,6 +320,7 @@ def generate(root, sample, form):
         raise kit.KitError(f"{where}: the generator does not know how to sample {', '.join(unknown)}")
     nrc_cells = sample.nrc.cells if form in sample.nrc.forms else ()
     timing_cells = sample.timing.cells if form in sample.timing.forms else ()
+    predicted = sample.predict.studies if form in sample.predict.forms else {}
 
     # a configuration with a library in a corner judges a Liberty, which surge lib --sample must write whole
     corners = full.get("corner", [])
@@ -293,20 +338,38 @@ def generate(root, sample, form):
 
     includes = full.get("include", [])
     includes = [includes] if isinstance(includes, str) else includes
-    config = {"include": sampled_includes(where, form, includes, nrc_cells, timing_cells)}
+    wanted = ({("nrc", cell) for cell in nrc_cells} | {("timing", cell) for cell in timing_cells}
+              | {("predict", cell, study) for study, cells in predicted.items() for cell in cells})
+    kept, found = sampled_includes(where, form, includes, wanted)
+    config = {"include": kept}
+
+    # a cell's prediction file holds every study that the full study built for it, and [[rebuilt]] compares
+    # whole files, so CI must build the same studies of each cell it picks
+    for cell in dict.fromkeys(cell for cells in predicted.values() for cell in cells):
+        picked = [study for study, cells in predicted.items() if cell in cells]
+        left = [study for study in kit.PREDICT_STUDIES if ("predict", cell, study) in found and study not in picked]
+        if left:
+            raise kit.KitError(
+                f"{where}: the sample picks {cell} for {', '.join(picked)} but not for {', '.join(left)}, which "
+                f"this configuration includes too; CI's {cell}.predict.json would then hold fewer studies than "
+                f"the committed one, and [[rebuilt]] would fail, so pick {cell} for every study or for none")
+
     if corners:
         config["corner"] = corners
     if liberty:
         config["library"] = sampled_library(where, full.get("library"), timing_cells, "timing")
     else:
-        config["library"] = sampled_library(where, full.get("library"), nrc_cells, "NRC")
+        cells = tuple(dict.fromkeys(nrc_cells + tuple(cell for cells in predicted.values() for cell in cells)))
+        config["library"] = sampled_library(where, full.get("library"), cells, "bench")
     if "models" in full:
         config["models"] = full["models"]
-    benches = sampled_benches(where, full.get("bench", []), nrc_cells, timing_cells)
+    benches = sampled_benches(where, full.get("bench", []), {f"{kind}_{cell}" for kind, cell, *_ in wanted})
     if benches:
         config["bench"] = benches
-    # model files in the order of their benches
-    played = [bench["name"][len("nrc_"):] for bench in benches if bench["name"].startswith("nrc_")]
+
+    # model and prediction files in the order of their benches
+    played = {kind: [bench["name"][len(prefix):] for bench in benches if bench["name"].startswith(prefix)]
+              for kind, prefix in (("models", "nrc_"), ("predictions", "predict_"))}
     rebuilt = sampled_rebuilt(where, form, full.get("rebuilt", []), played, liberty)
     if rebuilt:
         config["rebuilt"] = rebuilt

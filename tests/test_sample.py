@@ -19,6 +19,11 @@ cells = ["inv_8", "nand3_1", "xor2_1"]
 [timing]
 forms = ["hd", "hdll"]
 cells = ["inv_1", "buf_1"]
+
+[predict]
+forms = ["hd", "hdll"]
+load = ["nand3_1", "inv_8"]
+drive = ["inv_8", "inv_2"]
 """
 
 
@@ -41,6 +46,25 @@ def test_a_good_sample_is_read(tmp_path):
     assert chosen.nrc == sample.Selection(("hd", "hd_cdl", "hdll"), ("inv_8", "nand3_1", "xor2_1"))
     assert chosen.timing == sample.Selection(("hd", "hdll"), ("inv_1", "buf_1"))
     assert chosen.forms == ("hd", "hd_cdl", "hdll")
+    assert chosen.predict.forms == ("hd", "hdll")
+    assert chosen.predict.studies == {"load": ("nand3_1", "inv_8"), "drive": ("inv_8", "inv_2")}
+    assert list(chosen.predict.studies) == list(kit.PREDICT_STUDIES)
+    assert chosen.predict.cells == ("inv_8", "nand3_1", "inv_2")
+
+
+def test_the_studies_come_in_the_kit_order_whatever_the_file_order(tmp_path):
+    text = GOOD.replace('load = ["nand3_1", "inv_8"]\ndrive = ["inv_8", "inv_2"]',
+                        'drive = ["inv_4"]\nload = ["inv_1"]')
+    chosen = sample.load(write_sample(tmp_path, text))
+    assert list(chosen.predict.studies.items()) == [("load", ("inv_1",)), ("drive", ("inv_4",))]
+    assert chosen.predict.cells == ("inv_1", "inv_4")
+
+
+def test_predict_forms_alone_add_to_the_forms(tmp_path):
+    text = GOOD.replace('forms = ["hd", "hd_cdl", "hdll"]', 'forms = ["hd_cdl"]').replace(
+        '[timing]\nforms = ["hd", "hdll"]', '[timing]\nforms = ["hd"]').replace(
+        '[predict]\nforms = ["hd", "hdll"]', '[predict]\nforms = ["hdll"]')
+    assert sample.load(write_sample(tmp_path, text)).forms == ("hd", "hd_cdl", "hdll")
 
 
 def test_one_form_and_one_cell_are_enough(tmp_path):
@@ -52,15 +76,21 @@ def test_one_form_and_one_cell_are_enough(tmp_path):
 
 def test_every_known_name_is_taken(tmp_path):
     text = (f"[nrc]\nforms = {list(kit.FORMS)!r}\ncells = {list(kit.STUDY_CELLS)!r}\n"
-            f"[timing]\nforms = {list(cli.LIBERTY_FORMS)!r}\ncells = {list(kit.TIMING_CELLS)!r}\n").replace("'", '"')
+            f"[timing]\nforms = {list(cli.LIBERTY_FORMS)!r}\ncells = {list(kit.TIMING_CELLS)!r}\n"
+            f"[predict]\nforms = {list(kit.PREDICT_FORMS)!r}\n"
+            + "".join(f"{study} = {list(cells)!r}\n" for study, cells in kit.PREDICT_STUDIES.items())).replace("'", '"')
     chosen = sample.load(write_sample(tmp_path, text))
     assert chosen.nrc.cells == kit.STUDY_CELLS and chosen.timing.cells == kit.TIMING_CELLS
+    assert chosen.predict.studies == kit.PREDICT_STUDIES
+    assert chosen.predict.cells == sample.PREDICT_CELLS
 
 
 def test_the_committed_sample_is_read():
     chosen = sample.load(SAMPLE)
     assert chosen.nrc == sample.Selection(kit.FORMS, ("inv_8", "nand3_1", "xor2_1"))
     assert chosen.timing == sample.Selection(("hd", "hdll"), kit.TIMING_CELLS)
+    assert chosen.predict.forms == kit.PREDICT_FORMS
+    assert set(chosen.predict.studies) == set(kit.PREDICT_STUDIES)
 
 
 def test_a_missing_sample_fails(tmp_path):
@@ -71,7 +101,7 @@ def test_a_missing_sample_fails(tmp_path):
 @pytest.mark.parametrize("text, says", [
     (GOOD.replace("[timing]", "[timing"), "not TOML"),
     (GOOD.replace('"hdll"]\ncells = ["inv_8"', '"hdll"]\ncells = ["inv_8'), "not TOML"),
-    (GOOD + "[predict]\ncells = [\"inv_8\"]\n", "unknown section predict"),
+    (GOOD + "[montecarlo]\ncells = [\"inv_8\"]\n", "unknown section montecarlo"),
     ("forms = [\"hd\"]\n" + GOOD, "unknown section forms"),
     (GOOD.replace("[timing]", "[timing]\nseeds = [1]"), "[timing] has unknown key seeds"),
     (GOOD.replace('cells = ["inv_1", "buf_1"]\n', ""), "[timing] has no cells"),
@@ -89,6 +119,28 @@ def test_a_missing_sample_fails(tmp_path):
     # a timing cell is no study cell, and hd_cdl writes no Liberty
     (GOOD.replace('"inv_8", "nand3_1"', '"inv_8", "inv_1"'), "[nrc] cells: unknown inv_1"),
     (GOOD.replace('forms = ["hd", "hdll"]', 'forms = ["hd", "hd_cdl"]'), "[timing] forms: unknown hd_cdl"),
+    # the prediction studies
+    (GOOD.split("[predict]")[0], "no [predict] section"),
+    ("predict = 1\n" + GOOD.split("[predict]")[0], "predict must be a section"),
+    (GOOD + "length = [\"inv_8\"]\n", "[predict] has unknown key length (known: forms, load, drive)"),
+    (GOOD.replace('drive = ["inv_8", "inv_2"]\n', ""), "[predict] has no drive"),
+    (GOOD.replace('load = ["nand3_1", "inv_8"]\n', ""), "[predict] has no load"),
+    (GOOD.replace('[predict]\nforms = ["hd", "hdll"]\n', "[predict]\n"), "[predict] has no forms"),
+    (GOOD.replace('load = ["nand3_1", "inv_8"]', 'load = ["nand3_1", "inv_2"]'), "[predict] load: unknown inv_2"),
+    (GOOD.replace('drive = ["inv_8", "inv_2"]', 'drive = ["inv_8", "nand3_1"]'), "[predict] drive: unknown nand3_1"),
+    (GOOD.replace('drive = ["inv_8", "inv_2"]', 'drive = ["inv_1"]'), "[predict] drive: unknown inv_1"),
+    (GOOD.replace('load = ["nand3_1", "inv_8"]', 'load = []'), "[predict] load is empty"),
+    (GOOD.replace('drive = ["inv_8", "inv_2"]', 'drive = []'), "[predict] drive is empty"),
+    (GOOD.replace('drive = ["inv_8", "inv_2"]', 'drive = ["inv_8", "inv_2", "inv_8"]'),
+     "[predict] drive names inv_8 more than once"),
+    (GOOD.replace('load = ["nand3_1", "inv_8"]', 'load = "inv_8"'), "[predict] load must be a list of names"),
+    (GOOD.replace('[predict]\nforms = ["hd", "hdll"]', '[predict]\nforms = ["hd", "hd_cdl"]'),
+     "[predict] forms: unknown hd_cdl"),
+    (GOOD.replace('[predict]\nforms = ["hd", "hdll"]', '[predict]\nforms = ["nokit"]'),
+     "[predict] forms: unknown nokit"),
+    (GOOD.replace('[predict]\nforms = ["hd", "hdll"]', '[predict]\nforms = []'), "[predict] forms is empty"),
+    (GOOD.replace('[predict]\nforms = ["hd", "hdll"]', '[predict]\nforms = ["hdll", "hdll"]'),
+     "[predict] forms names hdll more than once"),
 ])
 def test_a_bad_sample_fails(tmp_path, text, says):
     assert says in refusal(tmp_path, text)
@@ -249,8 +301,11 @@ def test_the_case_keeps_the_sample_cells_and_nothing_else(project):
     assert ci["include"] == [
         "signoff/hd.limits.toml", "signoff/spec/hd_inv_8.toml", "signoff/spec/hd_xor2_1.toml",
         "signoff/spec/timing/hd_inv_8.toml", "signoff/spec/timing/hd_nand3_1.toml",
-        "signoff/spec/timing/hd_xor2_1.toml", "signoff/spec/timing/hd_inv_1.toml"]
-    names = ["nrc_inv_8", "nrc_xor2_1", "timing_inv_8", "timing_nand3_1", "timing_xor2_1", "timing_inv_1"]
+        "signoff/spec/timing/hd_xor2_1.toml", "signoff/spec/timing/hd_inv_1.toml",
+        "signoff/spec/predict/hd_inv_1_load.toml", "signoff/spec/predict/hd_inv_8_load.toml",
+        "signoff/spec/predict/hd_inv_8_drive.toml"]
+    names = ["nrc_inv_8", "nrc_xor2_1", "timing_inv_8", "timing_nand3_1", "timing_xor2_1", "timing_inv_1",
+             "predict_inv_1", "predict_inv_8"]
     assert [bench["name"] for bench in ci["bench"]] == names
     assert ci["bench"] == [bench for bench in full["bench"] if bench["name"] in names]
     assert ci["corner"] == full["corner"]
@@ -259,7 +314,9 @@ def test_the_case_keeps_the_sample_cells_and_nothing_else(project):
     assert ci["rebuilt"] == [
         {"committed": "models/tt/hd/inv_8.nrc.json", "built": "build/models/tt/hd/inv_8.nrc.json"},
         {"committed": "models/tt/hd/xor2_1.nrc.json", "built": "build/models/tt/hd/xor2_1.nrc.json"},
-        full["rebuilt"][1]]
+        {"committed": "predict/tt/hd/inv_1.predict.json", "built": "build/predict/tt/hd/inv_1.predict.json"},
+        {"committed": "predict/tt/hd/inv_8.predict.json", "built": "build/predict/tt/hd/inv_8.predict.json"},
+        full["rebuilt"][2]]
     assert set(ci) == {"include", "corner", "library", "bench", "rebuilt", "fault"}
 
 
@@ -295,7 +352,8 @@ def edit(project, name, old, new):
     ("signoff/hd.toml", '"signoff/hd.limits.toml",\n', "", "names no signoff/hd.limits.toml"),
     ("signoff/hd.toml", '"signoff/hd.limits.toml",\n', '"signoff/hd.limits.toml",\n"signoff/spec/predict/x.toml",\n',
      "include signoff/spec/predict/x.toml is neither"),
-    ("signoff/hd.toml", 'name = "nrc_xor2_1"', 'name = "nrc_xor2"', "bench 'nrc_xor2' is neither"),
+    ("signoff/hd.toml", 'name = "nrc_xor2_1"', 'name = "nrc_xor2"',
+     "bench 'nrc_xor2' is not nrc_<cell>, timing_<cell> or predict_<cell>"),
     ("signoff/hd.toml", 'name = "nrc_nand3_1"', 'name = "nrc_inv_8"', "bench nrc_inv_8 is given twice"),
     ("signoff/hd.toml", 'name = "timing_inv_1"', 'name = "timing_inv_2"', "needs bench timing_inv_1"),
     ("signoff/hd.toml", ', "sky130_fd_sc_hd__inv_1"]', "]", "[timing] cells are not the cells of its library"),
@@ -308,15 +366,15 @@ def edit(project, name, old, new):
      "signoff/hd.toml judges a Liberty, but the sample's [timing] forms leave out hd"),
     ("signoff/hd.toml", 'committed = "models/tt/hd/*.nrc.json"\nbuilt = "build/models/tt/hd/*.nrc.json"',
      'committed = "models/tt/hdll/*.nrc.json"\nbuilt = "build/models/tt/hdll/*.nrc.json"',
-     "[[rebuilt]] models/tt/hdll/*.nrc.json is neither the hd models nor a library"),
+     "[[rebuilt]] models/tt/hdll/*.nrc.json is neither the hd models, the hd predictions nor a library"),
     ("signoff/hd.toml", 'built = "build/models/tt/hd/*.nrc.json"', 'built = "build/models/tt/hd/*.nrc.json"\nmore = 1',
-     "[[rebuilt]] models/tt/hd/*.nrc.json is neither the hd models nor a library"),
+     "[[rebuilt]] models/tt/hd/*.nrc.json is neither the hd models, the hd predictions nor a library"),
     ("signoff/hd.toml", 'built = "build/models/tt/hd/*.nrc.json"', 'built = "build/models/tt/hd/*.json"',
      "is not compared with its copy under build/"),
     ("signoff/hd_cdl.toml", '[[rebuilt]]\ncommitted = "models/tt/hd_cdl/*.nrc.json"\n'
      'built = "build/models/tt/hd_cdl/*.nrc.json"\n', "", "no [[rebuilt]] compares the models of hd_cdl"),
     ("signoff/hd_cdl.toml", '"sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__xor2_1"', '"sky130_fd_sc_hd__nand3_1"',
-     "[library] cells lack the NRC cell xor2_1"),
+     "[library] cells lack the bench cell xor2_1"),
     ("signoff/hd_cdl.toml", "[models]", "[spice]\noptions = \"reltol=1e-4\"\n\n[models]",
      "does not know how to sample spice"),
     ("signoff/hd_cdl.toml", "include = [", 'name = "hd_cdl-ci"\ninclude = [', "does not know how to sample name"),
@@ -327,6 +385,124 @@ def test_the_generator_refuses_what_it_cannot_sample(project, name, old, new, sa
     with pytest.raises(kit.KitError) as error:
         sample.expected(project)
     assert says in str(error.value)
+
+
+# prediction studies
+
+def set_studies(project, load, drive, forms=("hd",)):
+    path = project / "signoff" / "sample.toml"
+    text = path.read_text().split("[predict]")[0]
+    quoted = lambda names: "[" + ", ".join(f'"{name}"' for name in names) + "]"
+    path.write_text(text + f"[predict]\nforms = {quoted(forms)}\nload = {quoted(load)}\ndrive = {quoted(drive)}\n")
+
+
+def predict_parts(config):
+    return ([path for path in config["include"] if "/predict/" in path],
+            [bench["name"] for bench in config.get("bench", []) if bench["name"].startswith("predict_")],
+            [entry["committed"] for entry in config.get("rebuilt", []) if entry["committed"].startswith("predict/")])
+
+
+def test_the_case_keeps_every_study_of_a_picked_cell(project):
+    set_studies(project, ["nand3_1", "inv_8"], ["inv_2", "inv_8"])
+    ci = tomllib.loads(generated(project, "hd"))
+    assert predict_parts(ci) == (
+        ["signoff/spec/predict/hd_inv_8_load.toml", "signoff/spec/predict/hd_nand3_1_load.toml",
+         "signoff/spec/predict/hd_inv_2_drive.toml", "signoff/spec/predict/hd_inv_8_drive.toml"],
+        ["predict_inv_8", "predict_nand3_1", "predict_inv_2"],
+        ["predict/tt/hd/inv_8.predict.json", "predict/tt/hd/nand3_1.predict.json",
+         "predict/tt/hd/inv_2.predict.json"])
+    full = read(project, "signoff/hd.toml")
+    assert [bench for bench in ci["bench"] if bench["name"] == "predict_inv_8"] == [
+        bench for bench in full["bench"] if bench["name"] == "predict_inv_8"]
+
+
+def test_a_cell_with_one_study_is_picked_alone(project):
+    set_studies(project, ["nand3_1"], ["inv_2"])
+    assert predict_parts(tomllib.loads(generated(project, "hd")))[1] == ["predict_nand3_1", "predict_inv_2"]
+
+
+@pytest.mark.parametrize("load, drive, picked, left", [
+    (["inv_8"], ["inv_2"], "load", "drive"),
+    (["nand3_1"], ["inv_8"], "drive", "load"),
+])
+def test_a_cell_picked_for_some_of_its_included_studies_is_refused(project, load, drive, picked, left):
+    set_studies(project, load, drive)
+    with pytest.raises(kit.KitError) as error:
+        sample.expected(project)
+    assert str(error.value) == (
+        f"signoff/hd.toml: the sample picks inv_8 for {picked} but not for {left}, which this configuration "
+        f"includes too; CI's inv_8.predict.json would then hold fewer studies than the committed one, and "
+        f"[[rebuilt]] would fail, so pick inv_8 for every study or for none")
+
+
+def test_a_cell_picked_for_every_study_that_the_configuration_includes_passes(project):
+    edit(project, "signoff/hd.toml", '    "signoff/spec/predict/hd_inv_8_drive.toml",\n', "")
+    set_studies(project, ["inv_8"], ["inv_2"])
+    assert predict_parts(tomllib.loads(generated(project, "hd")))[0] == [
+        "signoff/spec/predict/hd_inv_8_load.toml", "signoff/spec/predict/hd_inv_2_drive.toml"]
+
+
+def test_a_form_outside_the_predict_forms_keeps_nothing_of_the_predictions(project):
+    set_studies(project, ["inv_8"], ["inv_8"], forms=("hdll",))
+    chosen = sample.load(project / "signoff" / "sample.toml")
+    ci = tomllib.loads(sample.generate(project, chosen, "hd"))
+    assert predict_parts(ci) == ([], [], [])
+    assert [bench["name"] for bench in ci["bench"]] == [
+        "nrc_inv_8", "nrc_xor2_1", "timing_inv_8", "timing_nand3_1", "timing_xor2_1", "timing_inv_1"]
+
+
+def test_a_configuration_without_a_liberty_lists_the_predicted_cells_too(project):
+    edit(project, "signoff/hd.toml",
+         '[[corner]]\nname = "tt"\nlib = ["build/lib/tt/surge_sky130_fd_sc_hd__tt_025C_1v80.lib"]\n', "")
+    edit(project, "signoff/hd.toml", '[[rebuilt]]\ncommitted = "lib/tt/surge_sky130_fd_sc_hd__tt_025C_1v80.lib"\n'
+         'built = "build/lib/tt/surge_sky130_fd_sc_hd__tt_025C_1v80.lib"\n', "")
+    edit(project, "signoff/sample.toml", '[timing]\nforms = ["hd"]', '[timing]\nforms = ["hdll"]')
+    set_studies(project, ["inv_1"], ["inv_2"])
+    chosen = sample.load(project / "signoff" / "sample.toml")
+    with pytest.raises(kit.KitError, match=r"\[library\] cells lack the bench cell inv_2"):
+        sample.generate(project, chosen, "hd")
+    edit(project, "signoff/hd.toml", '"sky130_fd_sc_hd__inv_1"]', '"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]')
+    ci = tomllib.loads(sample.generate(project, chosen, "hd"))
+    assert ci["library"]["cells"] == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__inv_1",
+                                      "sky130_fd_sc_hd__inv_2"]
+    assert [bench["cell"] for bench in ci["bench"]] == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__xor2_1",
+                                                        "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('    "signoff/spec/predict/hd_inv_8_drive.toml",\n', "",
+     "the sample names predict inv_8 drive, but its include names no signoff/spec/predict/hd_inv_8_drive.toml"),
+    ('    "signoff/spec/predict/hd_inv_1_load.toml",\n', "",
+     "the sample names predict inv_1 load, but its include names no signoff/spec/predict/hd_inv_1_load.toml"),
+    ('    "signoff/spec/predict/hd_inv_1_load.toml",\n', '    "signoff/spec/predict/hd_inv_1_length.toml",\n',
+     "include signoff/spec/predict/hd_inv_1_length.toml is neither the limits file nor rows of an NRC, timing "
+     "or prediction cell"),
+    ('name = "predict_inv_1"', 'name = "predict_inv_16"', "bench 'predict_inv_16' is not"),
+    ('name = "predict_inv_1"', 'name = "predict_nand3_1"', "bench predict_nand3_1 is given twice"),
+    ('name = "predict_inv_1"', 'name = "predict_buf_1"', "bench 'predict_buf_1' is not"),
+    ('name = "predict_inv_8"', 'name = "predict_inv_4"', "the sample needs bench predict_inv_8"),
+    ('[[rebuilt]]\ncommitted = "predict/tt/hd/*.predict.json"\nbuilt = "build/predict/tt/hd/*.predict.json"\n', "",
+     "no [[rebuilt]] compares the predictions of hd"),
+    ('committed = "predict/tt/hd/*.predict.json"\nbuilt = "build/predict/tt/hd/*.predict.json"',
+     'committed = "predict/tt/hdll/*.predict.json"\nbuilt = "build/predict/tt/hdll/*.predict.json"',
+     "[[rebuilt]] predict/tt/hdll/*.predict.json is neither the hd models, the hd predictions nor a library"),
+    ('built = "build/predict/tt/hd/*.predict.json"', 'built = "build/predict/tt/hd/*.json"',
+     "[[rebuilt]] 'predict/tt/hd/*.predict.json' is not compared with its copy under build/"),
+    ('committed = "predict/tt/hd/*.predict.json"\nbuilt = "build/predict/tt/hd/*.predict.json"',
+     'committed = "predict/tt/hd/*.nrc.json"\nbuilt = "build/predict/tt/hd/*.nrc.json"',
+     "[[rebuilt]] predict/tt/hd/*.nrc.json is neither"),
+])
+def test_the_generator_refuses_predictions_it_cannot_sample(project, old, new, says):
+    edit(project, "signoff/hd.toml", old, new)
+    with pytest.raises(kit.KitError) as error:
+        sample.expected(project)
+    assert says in str(error.value)
+
+
+def test_a_predict_form_without_a_full_configuration_fails(project):
+    set_studies(project, ["inv_8"], ["inv_8"], forms=("hd", "hdll"))
+    with pytest.raises(kit.KitError, match="no full configuration at .*hdll.toml"):
+        sample.expected(project)
 
 
 def test_a_single_include_string_is_read(project):
@@ -436,6 +612,58 @@ def test_a_ci_configuration_that_names_a_schematic_lists_the_cells_of_its_benche
     if schematic:
         assert sorted(ci["library"]["cells"]) == sorted({bench["cell"] for bench in ci["bench"]})
         assert "corner" not in ci or not any("lib" in corner for corner in ci["corner"])
+
+
+def sampled_prediction_files(form):
+    chosen = sample.load(SAMPLE).predict
+    if form not in chosen.forms:
+        return [], [], []
+    includes = [f"signoff/spec/predict/{form}_{cell}_{study}.toml"
+                for study, cells in chosen.studies.items() for cell in cells]
+    return (includes, [f"predict_{cell}" for cell in chosen.cells],
+            [f"predict/tt/{form}/{cell}.predict.json" for cell in chosen.cells])
+
+
+@pytest.mark.parametrize("form", CI_FORMS)
+def test_each_ci_configuration_holds_the_sampled_predictions_and_nothing_else_of_them(form):
+    ci = tomllib.loads((ROOT / "signoff" / "ci" / f"{form}.toml").read_text())
+    includes, benches, rebuilt = predict_parts(ci)
+    wanted = sampled_prediction_files(form)
+    assert sorted(includes) == sorted(wanted[0])
+    assert benches == wanted[1] and rebuilt == wanted[2]
+    assert [name for name in ci["include"] if "predict" in name] == includes
+    assert [bench["name"] for bench in ci.get("bench", []) if "predict" in bench["command"]] == benches
+    assert [entry["built"] for entry in ci.get("rebuilt", []) if "predict" in entry["built"]] == [
+        f"build/{path}" for path in rebuilt]
+
+
+def test_the_committed_sample_builds_both_studies_of_inv_8_in_ci():
+    for form in kit.PREDICT_FORMS:
+        ci = tomllib.loads((ROOT / "signoff" / "ci" / f"{form}.toml").read_text())
+        assert predict_parts(ci) == ([f"signoff/spec/predict/{form}_inv_8_load.toml",
+                                      f"signoff/spec/predict/{form}_inv_8_drive.toml"],
+                                     ["predict_inv_8"], [f"predict/tt/{form}/inv_8.predict.json"])
+    assert predict_parts(tomllib.loads((ROOT / "signoff" / "ci" / "hd_cdl.toml").read_text())) == ([], [], [])
+
+
+@pytest.mark.parametrize("form", kit.PREDICT_FORMS)
+def test_each_full_configuration_holds_every_study_of_part_one(form):
+    full = tomllib.loads((ROOT / "signoff" / f"{form}.toml").read_text())
+    includes, benches, rebuilt = predict_parts(full)
+    assert includes == [f"signoff/spec/predict/{form}_{cell}_{study}.toml"
+                        for study, cells in kit.PREDICT_STUDIES.items() for cell in cells]
+    assert benches == [f"predict_{cell}" for cell in sample.PREDICT_CELLS]
+    assert rebuilt == [f"predict/tt/{form}/*.predict.json"]
+    for bench in full["bench"]:
+        if bench["name"] in benches:
+            cell = bench["name"][len("predict_"):]
+            assert bench["cell"] == f"sky130_fd_sc_{form}__{cell}"
+            assert f"--predict build/predict/tt/{form}/{cell}.predict.json " in bench["command"]
+
+
+def test_hd_cdl_holds_no_prediction():
+    full = tomllib.loads((ROOT / "signoff" / "hd_cdl.toml").read_text())
+    assert predict_parts(full) == ([], [], [])
 
 
 def test_the_hd_cdl_ci_configuration_names_a_schematic():

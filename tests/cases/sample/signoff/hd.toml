@@ -1,4 +1,4 @@
-# Full configuration of the hd case: four NRC cells, a library of four cells and three faults
+# Full configuration of the hd case: four NRC cells, a library of four cells, four predicted cells and three faults
 include = [
     "signoff/hd.limits.toml",
     "signoff/spec/hd_inv_8.toml",
@@ -9,6 +9,11 @@ include = [
     "signoff/spec/timing/hd_nand3_1.toml",
     "signoff/spec/timing/hd_xor2_1.toml",
     "signoff/spec/timing/hd_inv_1.toml",
+    "signoff/spec/predict/hd_inv_1_load.toml",
+    "signoff/spec/predict/hd_inv_8_load.toml",
+    "signoff/spec/predict/hd_nand3_1_load.toml",
+    "signoff/spec/predict/hd_inv_2_drive.toml",
+    "signoff/spec/predict/hd_inv_8_drive.toml",
 ]
 
 [[corner]]
@@ -62,9 +67,37 @@ name = "timing_inv_1"
 cell = "sky130_fd_sc_hd__inv_1"
 command = "python3 benches/timing_points.py --lib build/lib/tt/surge_sky130_fd_sc_hd__tt_025C_1v80.lib --cell sky130_fd_sc_hd__inv_1"
 
+[[bench]]
+name = "predict_inv_1"
+cell = "sky130_fd_sc_hd__inv_1"
+command = "python3 benches/predict_playback.py --predict build/predict/tt/hd/inv_1.predict.json --eta $eta"
+as_printed = ["load_height_error_mv"]
+
+[[bench]]
+name = "predict_inv_8"
+cell = "sky130_fd_sc_hd__inv_8"
+command = "python3 benches/predict_playback.py --predict build/predict/tt/hd/inv_8.predict.json --eta $eta"
+as_printed = ["load_height_error_mv", "drive_height_error_mv"]
+
+[[bench]]
+name = "predict_nand3_1"
+cell = "sky130_fd_sc_hd__nand3_1"
+command = "python3 benches/predict_playback.py --predict build/predict/tt/hd/nand3_1.predict.json --eta $eta"
+as_printed = ["load_height_error_mv"]
+
+[[bench]]
+name = "predict_inv_2"
+cell = "sky130_fd_sc_hd__inv_2"
+command = "python3 benches/predict_playback.py --predict build/predict/tt/hd/inv_2.predict.json --eta $eta"
+as_printed = ["drive_height_error_mv"]
+
 [[rebuilt]]
 committed = "models/tt/hd/*.nrc.json"
 built = "build/models/tt/hd/*.nrc.json"
+
+[[rebuilt]]
+committed = "predict/tt/hd/*.predict.json"
+built = "build/predict/tt/hd/*.predict.json"
 
 [[rebuilt]]
 committed = "lib/tt/surge_sky130_fd_sc_hd__tt_025C_1v80.lib"
