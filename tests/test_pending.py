@@ -95,3 +95,9 @@ def test_the_sample_file_is_no_configuration(tmp_path):
     (tmp_path / "sample.toml").write_text("[nrc]\n")
     assert pending.configurations(tmp_path) == CONFIGS
     assert pending.main([str(path)]) == 1
+
+
+def test_the_parts_not_built_stand_under_wildcard_rows():
+    keys = {key for key, _ in pending.read(ROOT / "signoff" / "pending")}
+    assert {"surge:predict:*/*/length", "surge:predict:*/*/vddvt", "surge:montecarlo:*/*"} <= keys
+    assert not keys & {"surge:predict:scaling", "surge:predict:psi", "surge:montecarlo:samples"}
