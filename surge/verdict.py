@@ -1,13 +1,15 @@
-"""CI's verdict on signoff's reports: PASS, or OPEN with nothing open but what may stand."""
+"""CI's verdict on signoff's reports (PASS, or OPEN with nothing open but what may stand) and on the locked files."""
 
 import argparse
+import glob
 import json
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-from surge import pending
+from surge import kit, pending
 from surge.files import write_atomic
 
 RUN_VARIABLE = "SURGE_RUN"
@@ -158,6 +160,116 @@ def judge_item(name, check, item, rows, records, run):
     raise Refused(f"under {key}, but only a left-out cell or corner, or a tool: row with its stand-in, may stand open")
 
 
+# locked row files
+
+SPEC_FOLDER = "signoff/spec"
+
+# A locked file FOLDER/<form>_<cell>[_<study>].toml is named by the pending key surge:CHECK:<form>/<cell>[/<study>].
+# A cell name holds one underscore, so hd_cdl_inv_8 splits one way only.
+NAME_PARTS = ("|".join(map(re.escape, kit.FORMS)), r"[a-z0-9]+_[0-9]+", r"[a-z]+")
+LOCKED = {"nrc": ("", 2), "timing": ("timing/", 2), "predict": ("predict/", 3), "montecarlo": ("montecarlo/", 2)}
+FILE_NAMES = {check: re.compile(re.escape(folder) + "_".join(f"({part})" for part in NAME_PARTS[:count]) + r"\.toml")
+              for check, (folder, count) in LOCKED.items()}
+ITEM_NAMES = {check: re.compile("/".join(f"({part})" for part in NAME_PARTS[:count]))
+              for check, (folder, count) in LOCKED.items()}
+
+
+def locked_key(name):
+    """(check, item) of a file under signoff/spec, by its path there, or None for a name of no locked file."""
+    for check, pattern in FILE_NAMES.items():
+        match = pattern.fullmatch(name)
+        if match:
+            return check, "/".join(match.groups())
+    return None
+
+
+def locked_name(check, item):
+    """The path under signoff/spec that a pending item names, or None for an item that names no file."""
+    match = ITEM_NAMES[check].fullmatch(item)
+    return LOCKED[check][0] + "_".join(match.groups()) + ".toml" if match else None
+
+
+def included_files(root):
+    """(included path -> names of the full configurations that include it, problems)"""
+    included, problems = {}, []
+    for name in pending.configurations(root / "signoff"):
+        where = f"signoff/{name}.toml"
+        try:
+            data = tomllib.loads((root / where).read_bytes().decode("utf-8"))
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+            problems.append(f"{where} is unreadable ({error})")
+            continue
+        paths = data.get("include", [])
+        paths = [paths] if isinstance(paths, str) else paths
+        if not isinstance(paths, list) or not all(isinstance(path, str) for path in paths):
+            problems.append(f"{where}: include is neither a path nor a list of paths")
+            continue
+        for path in paths:
+            if "$" in path:
+                problems.append(f"{where}: include {path} holds a variable, which this check does not expand")
+                continue
+            found = sorted(glob.glob(str(root / path))) if "*" in path else [str(root / path)]
+            found = [Path(item).resolve() for item in found if Path(item).is_file()]
+            if not found:
+                problems.append(f"{where}: include {path} names no file")
+            for item in found:
+                configs = included.setdefault(item, [])
+                if where not in configs:
+                    configs.append(where)
+    return included, problems
+
+
+def spec_coverage(root, rows):
+    """Problems with the locked row files; none when each is included by a full configuration or named by a row.
+
+    A file is named by a row surge:CHECK:ITEM whose ITEM matches the file's item
+    (form/cell, or form/cell/study for predictions). A row without a wildcard
+    must name a file that exists and is not included, and give its measured error.
+    """
+    root = Path(root)
+    folder = root / SPEC_FOLDER
+    if not folder.is_dir():
+        return [f"no folder {SPEC_FOLDER}, so no locked file can be checked"]
+    included, problems = included_files(root)
+
+    # rows of the locked files' checks
+    own = []
+    for key, reason in rows:
+        parts = key.split(":", 2)
+        if len(parts) > 1 and pending.matches(parts[0], pending.OWN) and parts[1] in LOCKED:
+            item = parts[2] if len(parts) > 2 else "*"
+            own.append((key, parts[1], item, reason, "*" in key or len(parts) < 3))
+
+    for path in sorted(item for item in folder.rglob("*") if item.is_file()):
+        name = path.relative_to(folder).as_posix()
+        where = f"{SPEC_FOLDER}/{name}"
+        locked = locked_key(name)
+        if locked is None:
+            problems.append(f"{where} fits no locked file name (<form>_<cell>.toml, timing/<form>_<cell>.toml, "
+                            f"predict/<form>_<cell>_<study>.toml or montecarlo/<form>_<cell>.toml)")
+            continue
+        check, item = locked
+        naming = [(key, wild) for key, row_check, pattern, _, wild in own
+                  if row_check == check and pending.matches(pattern, item)]
+        configs = included.get(path.resolve(), [])
+        if not configs and not naming:
+            problems.append(f"{where} is neither included by a full configuration nor named by a pending row "
+                            f"surge:{check}:{item}")
+        for key, wild in naming:
+            if configs and not wild:
+                problems.append(f"{where} is included by {', '.join(configs)}, so the pending row {key} must go")
+
+    for key, check, item, reason, wild in own:
+        if wild:
+            continue
+        name = locked_name(check, item)
+        if name is not None and not (folder / name).is_file():
+            problems.append(f"the pending row {key} names {SPEC_FOLDER}/{name}, which does not exist")
+        if not MEASURED.search(reason):
+            problems.append(f"the pending row {key} gives no measured error (a number with its unit)")
+    return problems
+
+
 # reports
 
 def read_report(path):
@@ -251,6 +363,10 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    problems = spec_coverage(root, rows)
+    for line in problems:
+        print(f"locked files: {line}")
+
     refused = 0
     for name in configs:
         try:
@@ -263,7 +379,10 @@ def main(argv=None):
         print("\n".join(lines))
         refused += not accepted
     print(f"verdict: {len(configs) - refused} of {len(configs)} configurations accepted")
-    return 1 if refused else 0
+    if problems:
+        print(f"verdict: the locked files under {SPEC_FOLDER} are refused "
+              f"({len(problems)} {'problem' if len(problems) == 1 else 'problems'})")
+    return 1 if refused or problems else 0
 
 
 if __name__ == "__main__":

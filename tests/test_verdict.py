@@ -16,12 +16,21 @@ LEFT_ITEM = "sky130_fd_sc_hd__inv_8/tt/present"
 LEFT_REASON = "left out for this test: cell_rise 7.2 % over its bound at the largest slew"
 
 
+# the scratch project's one locked file, left out under its own row
+LOCKED_FILE = "signoff/spec/hd_inv_8.toml"
+LOCKED_ROW = "surge:nrc:hd/inv_8  left out for this test: 12 mV over its bound"
+
+
 def project(tmp_path, reports, pending=None, edit=None):
     """A project root with the scratch project's configurations and the given fixture reports."""
     root = tmp_path / "project"
     shutil.copytree(CASE / "signoff", root / "signoff")
     if pending is not None:
         (root / "signoff" / "pending").write_text(pending)
+    (root / LOCKED_FILE).parent.mkdir()
+    (root / LOCKED_FILE).write_text("# Rows of inv_8, left out in this test\n")
+    rows = (root / "signoff" / "pending").read_text()
+    (root / "signoff" / "pending").write_text(rows + ("" if rows.endswith("\n") else "\n") + LOCKED_ROW + "\n")
     for name in reports:
         report = json.loads((REPORTS / f"{name}.json").read_text())
         if edit:
@@ -392,6 +401,236 @@ def test_no_configuration_is_refused(tmp_path):
     (root / "signoff").mkdir(parents=True)
     (root / "signoff" / "pending").write_text("")
     assert verdict.main(["--root", str(root), "--run", RUN]) == 1
+
+
+# locked files
+
+SPEC = ["hd_inv_8.toml", "hd_cdl_inv_8.toml", "timing/hd_inv_1.toml", "predict/hd_inv_8_load.toml",
+        "predict/hdll_inv_8_length.toml", "montecarlo/hdll_nand3_1.toml"]
+MEASURED_REASON = "left out: 12.5 mV over its bound"
+
+
+def tree(tmp_path, includes=None, rows="", files=SPEC):
+    """A project root with locked files, full configurations that include them and a pending list."""
+    root = tmp_path / "tree"
+    signoff = root / "signoff"
+    signoff.mkdir(parents=True)
+    for name in files:
+        (signoff / "spec" / name).parent.mkdir(parents=True, exist_ok=True)
+        (signoff / "spec" / name).write_text("# locked rows of this test\n")
+    if includes is None:
+        includes = {"hd": [f"signoff/spec/{name}" for name in files if "hdll" not in name],
+                    "hdll": [f"signoff/spec/{name}" for name in files if "hdll" in name]}
+    for name, paths in includes.items():
+        (signoff / f"{name}.limits.toml").write_text('kind = "models"\n')
+        listed = "".join(f'    "{path}",\n' for path in [f"signoff/{name}.limits.toml"] + paths)
+        (signoff / f"{name}.toml").write_text(f"include = [\n{listed}]\n")
+    (signoff / "pending").write_text(rows)
+    return root
+
+
+def coverage(root):
+    return verdict.spec_coverage(root, pending.read(root / "signoff" / "pending"))
+
+
+def drop(name):
+    """Includes of the default tree without one locked file."""
+    return {"hd": [f"signoff/spec/{item}" for item in SPEC if "hdll" not in item and item != name],
+            "hdll": [f"signoff/spec/{item}" for item in SPEC if "hdll" in item and item != name]}
+
+
+def test_every_locked_file_included_passes(tmp_path):
+    assert coverage(tree(tmp_path)) == []
+
+
+@pytest.mark.parametrize("name, key", [
+    ("hd_inv_8.toml", "surge:nrc:hd/inv_8"),
+    ("hd_cdl_inv_8.toml", "surge:nrc:hd_cdl/inv_8"),
+    ("timing/hd_inv_1.toml", "surge:timing:hd/inv_1"),
+    ("predict/hd_inv_8_load.toml", "surge:predict:hd/inv_8/load"),
+    ("predict/hdll_inv_8_length.toml", "surge:predict:hdll/inv_8/length"),
+    ("montecarlo/hdll_nand3_1.toml", "surge:montecarlo:hdll/nand3_1"),
+])
+def test_a_file_left_out_stands_under_its_row_with_its_error(tmp_path, name, key):
+    root = tree(tmp_path, includes=drop(name))
+    assert coverage(root) == [f"signoff/spec/{name} is neither included by a full configuration nor named by a "
+                              f"pending row {key}"]
+    (root / "signoff" / "pending").write_text(f"{key}  {MEASURED_REASON}\n")
+    assert coverage(root) == []
+
+
+@pytest.mark.parametrize("key", [
+    "surge:predict:*/*/length", "surge:predict:hdll/*/length", "surge:predict:*/inv_8/*", "surge:predict:*",
+    "surge:predict", "*:predict:hdll/inv_8/length",
+])
+def test_a_wildcard_row_names_without_an_error(tmp_path, key):
+    root = tree(tmp_path, includes=drop("predict/hdll_inv_8_length.toml"), rows=f"{key}  not built yet\n")
+    assert coverage(root) == []
+
+
+@pytest.mark.parametrize("key", [
+    "surge:predict:hd/inv_8/length", "surge:predict:*/*/load", "surge:predict:*/inv_1/*", "surge:nrc:*",
+    "surge:montecarlo:*/*", "surge:predict:hdll/inv_8", "surge:timing:hdll/inv_8/length",
+])
+def test_a_row_of_another_file_leaves_it_uncovered(tmp_path, key):
+    root = tree(tmp_path, includes=drop("predict/hdll_inv_8_length.toml"), rows=f"{key}  {MEASURED_REASON}\n")
+    assert any("predict/hdll_inv_8_length.toml is neither included" in line for line in coverage(root))
+
+
+def test_the_ci_configurations_include_nothing_that_counts(tmp_path):
+    root = tree(tmp_path, includes=drop("hd_inv_8.toml"))
+    (root / "signoff" / "ci").mkdir()
+    (root / "signoff" / "ci" / "hd.toml").write_text('include = ["signoff/spec/hd_inv_8.toml"]\n')
+    assert coverage(root) == ["signoff/spec/hd_inv_8.toml is neither included by a full configuration nor named "
+                              "by a pending row surge:nrc:hd/inv_8"]
+
+
+def test_a_file_included_and_named_by_a_plain_row_is_refused(tmp_path):
+    root = tree(tmp_path, rows=f"surge:predict:hd/inv_8/load  {MEASURED_REASON}\n")
+    assert coverage(root) == ["signoff/spec/predict/hd_inv_8_load.toml is included by signoff/hd.toml, so the "
+                              "pending row surge:predict:hd/inv_8/load must go"]
+
+
+def test_a_file_included_by_two_configurations_names_both(tmp_path):
+    includes = drop("")
+    includes["hdll"].append("signoff/spec/hd_inv_8.toml")
+    root = tree(tmp_path, includes=includes, rows=f"surge:nrc:hd/inv_8  {MEASURED_REASON}\n")
+    assert coverage(root) == ["signoff/spec/hd_inv_8.toml is included by signoff/hd.toml, signoff/hdll.toml, so "
+                              "the pending row surge:nrc:hd/inv_8 must go"]
+
+
+def test_a_file_included_and_named_by_a_wildcard_row_passes(tmp_path):
+    assert coverage(tree(tmp_path, rows="surge:predict:*/*/load  not built yet\n")) == []
+
+
+@pytest.mark.parametrize("key, name", [
+    ("surge:nrc:hdll/inv_8", "hdll_inv_8.toml"),
+    ("surge:timing:hd/inv_2", "timing/hd_inv_2.toml"),
+    ("surge:predict:hd/inv_8/drive", "predict/hd_inv_8_drive.toml"),
+    ("surge:montecarlo:hd_cdl/nand3_1", "montecarlo/hd_cdl_nand3_1.toml"),
+])
+def test_a_plain_row_of_a_missing_file_is_refused(tmp_path, key, name):
+    root = tree(tmp_path, rows=f"{key}  {MEASURED_REASON}\n")
+    assert coverage(root) == [f"the pending row {key} names signoff/spec/{name}, which does not exist"]
+
+
+@pytest.mark.parametrize("reason, found", [
+    ("left out: 12.5 mV over its bound", []),
+    ("left out: the width misses by 11.0 % at 1.40 V", []),
+    ("left out: it misses", ["the pending row surge:predict:hd/inv_8/load gives no measured error "
+                             "(a number with its unit)"]),
+    ("left out on inv_8 of sky130", ["the pending row surge:predict:hd/inv_8/load gives no measured error "
+                                     "(a number with its unit)"]),
+])
+def test_a_plain_row_gives_its_measured_error(tmp_path, reason, found):
+    root = tree(tmp_path, includes=drop("predict/hd_inv_8_load.toml"), rows=f"surge:predict:hd/inv_8/load  {reason}\n")
+    assert coverage(root) == found
+
+
+@pytest.mark.parametrize("rows, found", [
+    ("surge:montecarlo:fallback  not built yet: a side study at 5 % of VT\n", []),
+    ("surge:montecarlo:fallback  not built yet: a side study\n",
+     ["the pending row surge:montecarlo:fallback gives no measured error (a number with its unit)"]),
+    ("surge:study:parts  not built yet: no error here\n", []),
+    ("hd:spec:inv_8_*  the playback misses in this test\n", []),
+])
+def test_rows_of_no_locked_file(tmp_path, rows, found):
+    assert coverage(tree(tmp_path, rows=rows)) == found
+
+
+@pytest.mark.parametrize("name", [
+    "hd_inv8.toml", "nokit_inv_8.toml", "hd_inv_8.json", "README.md", "predict/hd_inv_8.toml",
+    "predict/hd_inv_8_load_2.toml", "timing/hd_inv_8_load.toml", "other/hd_inv_8.toml", "montecarlo/hd_Inv_8.toml",
+    "hd_cdl.toml",
+])
+def test_a_file_of_no_locked_name_is_refused(tmp_path, name):
+    root = tree(tmp_path, files=SPEC + [name])
+    assert coverage(root) == [f"signoff/spec/{name} fits no locked file name (<form>_<cell>.toml, "
+                              f"timing/<form>_<cell>.toml, predict/<form>_<cell>_<study>.toml or "
+                              f"montecarlo/<form>_<cell>.toml)"]
+
+
+def test_an_include_of_a_missing_file_is_refused(tmp_path):
+    includes = drop("")
+    includes["hd"].append("signoff/spec/hd_nand3_1.toml")
+    assert coverage(tree(tmp_path, includes=includes)) == [
+        "signoff/hd.toml: include signoff/spec/hd_nand3_1.toml names no file"]
+
+
+def test_a_missing_limits_file_is_refused(tmp_path):
+    root = tree(tmp_path)
+    (root / "signoff" / "hdll.limits.toml").unlink()
+    assert coverage(root) == ["signoff/hdll.toml: include signoff/hdll.limits.toml names no file"]
+
+
+def test_a_glob_include_covers_what_it_matches(tmp_path):
+    includes = drop("timing/hd_inv_1.toml")
+    includes["hd"] += ["signoff/spec/timing/*.toml", "./signoff/spec/hd_inv_8.toml"]
+    assert coverage(tree(tmp_path, includes=includes)) == []
+    includes["hd"].append("signoff/spec/nothing/*.toml")
+    assert coverage(tree(tmp_path / "again", includes=includes)) == [
+        "signoff/hd.toml: include signoff/spec/nothing/*.toml names no file"]
+
+
+def test_an_include_with_a_variable_is_refused(tmp_path):
+    includes = drop("hd_inv_8.toml")
+    includes["hd"].append("signoff/spec/$form_inv_8.toml")
+    assert coverage(tree(tmp_path, includes=includes)) == [
+        "signoff/hd.toml: include signoff/spec/$form_inv_8.toml holds a variable, which this check does not expand",
+        "signoff/spec/hd_inv_8.toml is neither included by a full configuration nor named by a pending row "
+        "surge:nrc:hd/inv_8"]
+
+
+@pytest.mark.parametrize("text, says", [
+    (b"include = [\n", "signoff/hd.toml is unreadable (Invalid value"),
+    (b"include = [\"signoff/hd.limits.toml\"]\n# \xff\n", "signoff/hd.toml is unreadable ("),
+    (b"include = 3\n", "signoff/hd.toml: include is neither a path nor a list of paths"),
+    (b"include = [\"signoff/hd.limits.toml\", 3]\n", "signoff/hd.toml: include is neither a path nor a list of paths"),
+])
+def test_an_unreadable_configuration_is_refused(tmp_path, text, says):
+    root = tree(tmp_path)
+    (root / "signoff" / "hd.toml").write_bytes(text)
+    found = coverage(root)
+    assert found[0].startswith(says)
+    assert "signoff/spec/hd_inv_8.toml is neither included by a full configuration nor named by a pending row " \
+           "surge:nrc:hd/inv_8" in found
+
+
+def test_a_single_include_string_is_read(tmp_path):
+    root = tree(tmp_path, files=["hd_inv_8.toml"])
+    (root / "signoff" / "hd.toml").write_text('include = "signoff/spec/hd_inv_8.toml"\n')
+    assert coverage(root) == []
+
+
+def test_a_missing_spec_folder_is_refused(tmp_path):
+    root = tree(tmp_path, files=[])
+    assert coverage(root) == ["no folder signoff/spec, so no locked file can be checked"]
+
+
+def test_the_verdict_fails_on_a_locked_file_problem_alone(tmp_path, capsys):
+    root = project(tmp_path, ["pass"])
+    assert judge(root, ["pass"]) == 0
+    capsys.readouterr()
+    (root / "signoff" / "spec" / "hd_nand3_1.toml").write_text("# not included, not named\n")
+    assert judge(root, ["pass"]) == 1
+    out = capsys.readouterr().out
+    assert ("locked files: signoff/spec/hd_nand3_1.toml is neither included by a full configuration nor named by "
+            "a pending row surge:nrc:hd/nand3_1") in out
+    assert "pass: SIGNOFF PASS, accepted" in out
+    assert out.splitlines()[-1] == "verdict: the locked files under signoff/spec are refused (1 problem)"
+
+
+def test_the_verdict_counts_every_locked_file_problem(tmp_path, capsys):
+    root = project(tmp_path, ["pass"])
+    (root / "signoff" / "spec" / "hd_nand3_1.toml").write_text("")
+    (root / "signoff" / "spec" / "notes.txt").write_text("")
+    assert judge(root, ["pass"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == (
+        "verdict: the locked files under signoff/spec are refused (2 problems)")
+
+
+def test_the_repository_covers_every_locked_file():
+    assert verdict.spec_coverage(ROOT, pending.read(ROOT / "signoff" / "pending")) == []
 
 
 # make
