@@ -408,12 +408,12 @@ def read_setting(arguments, environ):
 
 # One curve in ngspice
 
-def deck_text(setting, curve):
+def deck_text(setting, curve, title="NRC playback"):
     levels = {pin.upper(): level for pin, level in curve["side"].items()}
     pin = curve["pin"].upper()
     rest = setting.vdd * curve["rest"]
     lines = [
-        f"* SURGE NRC playback of {setting.cell}, pin {curve['pin']}, output {curve['state']}",
+        f"* SURGE {title} of {setting.cell}, pin {curve['pin']}, output {curve['state']}",
         f'.include "{setting.header}"',
         f'.include "{setting.netlist}"',
         f"vpower vdd 0 {num(setting.vdd)}",
@@ -438,7 +438,7 @@ def deck_text(setting, curve):
 class CurveBench:
     """Trials on one curve's circuit, in an ngspice process of its own."""
 
-    def __init__(self, folder, name, setting, curve):
+    def __init__(self, folder, name, setting, curve, title="NRC playback"):
         self.vdd = setting.vdd
         self.eta = setting.eta
         self.state = curve["state"]
@@ -449,7 +449,7 @@ class CurveBench:
         self.tau = None
         self.trials = 0
         self.low_end_moves = 0
-        self.session = Session(folder, deck_text(setting, curve), deck_name=f"{name}.sp", log_name=f"{name}.log")
+        self.session = Session(folder, deck_text(setting, curve, title), deck_name=f"{name}.sp", log_name=f"{name}.log")
 
     def close(self):
         self.session.close()
@@ -506,11 +506,11 @@ class CurveBench:
             self.session.checked("destroy all")
             raise SpiceError(f"transient stopped at {values['pb_end']:g} s of {stop:g} s")
 
-    def extreme(self, width, height):
+    def extreme(self, width, height, step_share=None):
         shape = self.shape
         peak = self.rest + height if self.rising else self.rest - height
         stop = shape.stop(width, self.tau)
-        step = shape.max_step * width
+        step = (shape.max_step if step_share is None else step_share) * width
         self._run(
             f"alter @vnoise[pulse] = [ {num(self.rest)} {num(peak)} {num(shape.delay * width)} "
             f"{num(shape.edge * width)} {num(shape.edge * width)} {num(shape.flat * width)} {num(2 * stop)} ]\n"
@@ -675,25 +675,33 @@ def curve_label(curve):
     return f"pin {curve['pin']}, side {side or 'none'}, {curve['state']}, x{curve['load_multiple']}"
 
 
+def circuit_checks(bench, curve, vdd, result):
+    """Rest state, step response and a long full-height pulse; the longest search width, or None on a failed check."""
+    result.rest_output = bench.rest_output()
+    rail = vdd if curve["state"] == "high" else 0.0
+    if abs(result.rest_output - rail) > REST_TOLERANCE * vdd:
+        result.status, result.reason = "state mismatch", f"output rests at {result.rest_output:.3f} V"
+        return None
+    result.tau = bench.time_constant()
+    if result.tau is None:
+        result.status, result.reason = "unsensitized", "the output does not follow a full-swing step"
+        return None
+    bench.tau = result.tau
+    longest = CHECK_TAUS * result.tau
+    if not bench.flips(longest, vdd):
+        result.status, result.reason = "unsensitized", "a full-height pulse as long as the window does not flip the output"
+        return None
+    return longest
+
+
 def play_curve(bench, setting, curve, result):
     vdd = setting.vdd
     model = ModelCurve(curve["widths"], curve["heights"])
     vmin = curve["vmin"]
 
     # state and sensitisation
-    result.rest_output = bench.rest_output()
-    rail = vdd if curve["state"] == "high" else 0.0
-    if abs(result.rest_output - rail) > REST_TOLERANCE * vdd:
-        result.status, result.reason = "state mismatch", f"output rests at {result.rest_output:.3f} V"
-        return
-    result.tau = bench.time_constant()
-    if result.tau is None:
-        result.status, result.reason = "unsensitized", "the output does not follow a full-swing step"
-        return
-    bench.tau = result.tau
-    longest = CHECK_TAUS * result.tau
-    if not bench.flips(longest, vdd):
-        result.status, result.reason = "unsensitized", "a full-height pulse as long as the window does not flip the output"
+    longest = circuit_checks(bench, curve, vdd, result)
+    if longest is None:
         return
 
     # pulses either side of the curve
@@ -766,17 +774,30 @@ def summary(result):
             f"{result.trials} trials in {result.seconds:.1f} s")
 
 
-def play(setting, workers):
-    curves = [(index, curve) for index, curve in enumerate(setting.model["curves"]) if curve["status"] == "ok"]
+def in_pool(items, folder, workers, work):
+    """work(item, run_folder) for every item, in order, with one run folder per worker."""
     folders = queue.Queue()
-    for k in range(max(1, min(workers, len(curves)))):
-        folders.put(setting.folder / f"w{k}")
-    lock = threading.Lock()
+    for k in range(max(1, min(workers, len(items)))):
+        folders.put(folder / f"w{k}")
 
     def run(item):
+        place = folders.get()
+        try:
+            return work(item, place)
+        finally:
+            folders.put(place)
+
+    with ThreadPoolExecutor(max_workers=folders.qsize()) as pool:
+        return list(pool.map(run, items))
+
+
+def play(setting, workers):
+    curves = [(index, curve) for index, curve in enumerate(setting.model["curves"]) if curve["status"] == "ok"]
+    lock = threading.Lock()
+
+    def run(item, folder):
         index, curve = item
         result = CurveResult(index, curve_label(curve))
-        folder = folders.get()
         started = time.perf_counter()
         bench = None
         try:
@@ -788,14 +809,12 @@ def play(setting, workers):
             if bench is not None:
                 result.trials, result.low_end_moves = bench.trials, bench.low_end_moves
                 bench.close()
-            folders.put(folder)
         result.seconds = time.perf_counter() - started
         with lock:
             print(summary(result), file=sys.stderr, flush=True)
         return result
 
-    with ThreadPoolExecutor(max_workers=folders.qsize()) as pool:
-        return list(pool.map(run, curves))
+    return in_pool(curves, setting.folder, workers, run)
 
 
 def figures(model, results):
