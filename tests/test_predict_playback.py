@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from surge import kit
+
 SCRIPT = Path(__file__).parents[1] / "benches" / "predict_playback.py"
 CASES = Path(__file__).parent / "cases" / "predict"
 GOOD = CASES / "inv_8.predict.json"
@@ -343,6 +345,13 @@ def test_top_cell_of_a_hierarchical_netlist():
     text = (".subckt inner A Y VGND VNB VPB VPWR\n.ends\n* x1 top commented\n"
             ".subckt sky130_fd_sc_hd__inv_8 A VGND VNB VPB VPWR Y\nx1 A Y VGND VNB VPB VPWR\n+ inner\n.ends\n")
     assert bench.top_cells(text) == ["sky130_fd_sc_hd__inv_8"]
+
+
+@pytest.mark.parametrize("form", kit.FORMS)
+def test_the_kit_netlist_of_every_target_cell_is_its_own_top_cell(form):
+    library = kit.form_info(form).library
+    for cell in sorted({cell for cells in kit.PREDICT_STUDIES.values() for cell in cells}):
+        assert bench.top_cells(kit.cell_netlist(form, cell)) == [kit.cell_name(library, cell)]
 
 
 # Whole runs on a flip rule, with no ngspice
