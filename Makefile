@@ -31,11 +31,13 @@ setup: tools $(BIN)/surge
 run: tools setup
 	$(BIN)/surge run
 	$(BIN)/surge lib
+	$(BIN)/surge predict
 
 # what CI measures, signed off by signoff/ci/
 sample: tools setup
 	$(BIN)/surge run --sample $(SAMPLE)
 	$(BIN)/surge lib --sample $(SAMPLE)
+	$(BIN)/surge predict --sample $(SAMPLE)
 
 # every cell and study, signed off by the full configurations, and its record
 # doc/study.json; JOBS=N limits surge run and surge lib

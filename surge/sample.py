@@ -71,11 +71,11 @@ def read_toml(path, what):
         raise kit.KitError(f"{path}: not TOML ({error})") from None
 
 
-def names(path, section, key, value, allowed):
+def names(path, section, key, value, allowed, empty=False):
     where = f"{path}: [{section}] {key}"
     if not isinstance(value, list):
         raise kit.KitError(f"{where} must be a list of names, not {value!r}")
-    if not value:
+    if not value and not empty:
         raise kit.KitError(f"{where} is empty")
     for item in value:
         if not isinstance(item, str):
@@ -109,7 +109,9 @@ def load(path=SAMPLE):
         for key, allowed in keys.items():
             if key not in table:
                 raise kit.KitError(f"{path}: [{section}] has no {key}")
-            values[key] = names(path, section, key, table[key], allowed)
+            # a prediction study whose every cell missed has no rows to sample
+            empty = section == "predict" and key in kit.PREDICT_STUDIES
+            values[key] = names(path, section, key, table[key], allowed, empty)
         if section == "predict":
             selections[section] = Studies(values["forms"], {study: values[study] for study in kit.PREDICT_STUDIES})
         else:
@@ -342,6 +344,13 @@ def generate(root, sample, form):
               | {("predict", cell, study) for study, cells in predicted.items() for cell in cells})
     kept, found = sampled_includes(where, form, includes, wanted)
     config = {"include": kept}
+
+    # every study that the full configuration judges must be sampled
+    for study, cells in predicted.items():
+        judged = sorted(item[1] for item in found if item[0] == "predict" and item[2] == study)
+        if not cells and judged:
+            raise kit.KitError(f"{where}: the sample picks no cell for the {study} study, while this configuration "
+                               f"includes its rows of {', '.join(judged)}; pick one of them")
 
     # a cell's prediction file holds every study that the full study built for it, and [[rebuilt]] compares
     # whole files, so CI must build the same studies of each cell it picks

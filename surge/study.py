@@ -65,8 +65,11 @@ COPIES = tuple(
 ) + (
     (f"build/lib/{CORNER}", "*.lib", f"lib/{CORNER}"),
     (f"build/lib/{CORNER}/three_state", "*.lib", f"lib/{CORNER}/three_state"),
+) + tuple(
+    (f"build/predict/{CORNER}/{form}", "*.predict.json", f"predict/{CORNER}/{form}") for form in kit.PREDICT_FORMS
 )
-COMMITTED = (f"models/{CORNER}/*/*.nrc.json", f"lib/{CORNER}/*.lib", f"lib/{CORNER}/three_state/*.lib")
+COMMITTED = (f"models/{CORNER}/*/*.nrc.json", f"lib/{CORNER}/*.lib", f"lib/{CORNER}/three_state/*.lib",
+             f"predict/{CORNER}/*/*.predict.json")
 
 SUMMARY = Path("build/checks") / timing_report.SUMMARY
 
@@ -105,6 +108,11 @@ PARTS = {
     "timing": Part(
         modules=("surge.timing", "surge.paths", "surge.timing_report"),
         files=("surge/decks/timing.sp", "surge/decks/paths.sp", "benches/timing_points.py", "sta/*", "synth/*"),
+    ),
+    "predict": Part(
+        modules=("surge.predict", "surge.predict_results", "surge.left_out"),
+        files=("surge/decks/nrc.sp", "surge/decks/capacitance.sp", "surge/decks/output_capacitance.sp",
+               "benches/predict_playback.py", "benches/nrc_playback.py"),
     ),
 }
 
@@ -377,6 +385,8 @@ def study_steps(jobs, text):
     steps = [
         Step("surge run", ["python", "-m", "surge", "run", *workers]),
         Step("surge lib", ["python", "-m", "surge", "lib", *workers]),
+        Step("surge predict", ["python", "-m", "surge", "predict", *workers]),
+        Step("left-out predictions", ["python", "-m", "surge.left_out"]),
         # The copies come before signoff, because its [[rebuilt]] check compares
         # the committed files with the build and would refuse every run that
         # moves a model file.
@@ -396,6 +406,8 @@ def study_steps(jobs, text):
                             "build/signoff", "--run", text, "--out", "doc/nrc_tables.rst"]),
         Step("timing histograms", ["python", "-m", "surge.timing_report", "--out", "doc/timing_errors.rst",
                                    "--run", text]),
+        Step("prediction tables", ["python", "-m", "surge.predict_results", "--predict", "build/predict",
+                                   "--signoff", "build/signoff", "--run", text, "--out", "doc/prediction_tables.rst"]),
     ]
     return steps
 
@@ -487,6 +499,9 @@ def pending_rows(root):
 
 def judge_configurations(run):
     rows = pending_rows(run.root)
+    coverage = verdict.spec_coverage(run.root, rows) if not isinstance(rows, str) else [rows]
+    for line in coverage:
+        print(f"locked files: {line}", file=run.out, flush=True)
     for config in FULL_CONFIGS:
         entry = verdict_entry(config, run.root / "build" / "signoff" / config / "report.json", rows,
                               run.root / "build" / "checks", run.identifier)
@@ -495,8 +510,10 @@ def judge_configurations(run):
     refused = [config for config, entry in run.verdicts.items() if not entry["accepted"]]
     print(f"verdict: {len(FULL_CONFIGS) - len(refused)} of {len(FULL_CONFIGS)} configurations accepted",
           file=run.out, flush=True)
-    if refused:
-        raise StepFailed(f"the CI rule refuses {', '.join(refused)}")
+    if refused or coverage:
+        problems = [f"the CI rule refuses {', '.join(refused)}"] if refused else []
+        problems += [f"{len(coverage)} locked file problems"] if coverage else []
+        raise StepFailed("; ".join(problems))
 
 
 # figures
