@@ -65,7 +65,7 @@ def test_psi_against_a_three_point_hand_integral():
     widths = [10e-12, 20e-12, 40e-12]
     heights = [1.8, 1.2, 1.0]
     # trapezoids: (0 + 0.6)/2 * 10 ps + (0.6 + 0.8)/2 * 20 ps = 3 + 14 = 17 V ps
-    assert psi.psi(widths, heights, 1.8, 40e-12) == pytest.approx(17e-12, rel=1e-12)
+    assert psi.psi(widths, heights, 1.8, 40e-12) == pytest.approx(17e-12, rel=1e-12, abs=0)
 
 
 def test_psi_with_the_limit_inside_the_last_interval():
@@ -73,7 +73,7 @@ def test_psi_with_the_limit_inside_the_last_interval():
     heights = [1.8, 1.2, 1.0]
     end = interpolate.height_at(widths, heights, 30e-12)
     expected = 3e-12 + 0.5 * (0.6 + 1.8 - end) * 10e-12
-    assert psi.psi(widths, heights, 1.8, 30e-12) == pytest.approx(expected, rel=1e-12)
+    assert psi.psi(widths, heights, 1.8, 30e-12) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_psi_is_zero_when_the_curve_starts_past_the_limit():

@@ -17,7 +17,7 @@ def test_values_are_read_by_name():
 def test_a_measure_line_with_more_fields_does_not_hide_the_plain_value():
     lines = ["surge_tau           =  1.687621e-11 targ=  1.837621e-11 trig=  1.500000e-12",
              "surge_tau = 1.687621e-11"]
-    assert parse_values(lines, ["surge_tau"])["surge_tau"] == pytest.approx(1.687621e-11)
+    assert parse_values(lines, ["surge_tau"])["surge_tau"] == pytest.approx(1.687621e-11, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("lines", [
@@ -125,9 +125,9 @@ def test_a_cache_entry_without_a_field_is_a_miss(tmp_path, capsys):
 
 def test_capacitance_from_charges():
     result = capacitance.from_charges(-3.6e-15, 3.2e-15, 1.8)
-    assert result["rise_capacitance"] == pytest.approx(2e-15)
-    assert result["fall_capacitance"] == pytest.approx(3.2e-15 / 1.8)
-    assert result["capacitance"] == pytest.approx(0.5 * (2e-15 + 3.2e-15 / 1.8))
+    assert result["rise_capacitance"] == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert result["fall_capacitance"] == pytest.approx(3.2e-15 / 1.8, rel=1e-9, abs=0)
+    assert result["capacitance"] == pytest.approx(0.5 * (2e-15 + 3.2e-15 / 1.8), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("rise, fall", [(-1e-15, -1e-15), (1e-15, 1e-15), (0.0, 1e-15)])

@@ -102,4 +102,4 @@ def test_delta_max_against_a_bisection_of_our_own(tmp_path):
     assert not any("failed" in result for result in product.values()), product
     delta_max = run.integration_limit({state: result["width"] for state, result in product.items()})
     print(f"delta_max: product {delta_max * 1e12:.2f} ps, own bisection {ours * 1e12:.2f} ps")
-    assert delta_max == pytest.approx(ours, rel=0.01)
+    assert delta_max == pytest.approx(ours, rel=0.01, abs=0)

@@ -149,7 +149,7 @@ def test_a_measurement_by_hand(session):
     session.transient("tran 1p 5n", 5e-9, keep=True)
     # 1 kOhm and 1 pF reach 63 % of the step after RC ln(1 / 0.37)
     tau = session.measure("meas tran surge_t trig v(in) val=0.5 rise=1 targ v(out) val=0.63 rise=1", "surge_t")
-    assert tau == pytest.approx(0.9943e-9, rel=1e-3)
+    assert tau == pytest.approx(0.9943e-9, rel=1e-3, abs=0)
 
 
 def test_a_target_never_reached_is_no_value(session):
@@ -183,8 +183,8 @@ def test_a_transient_that_does_not_end_at_its_stop_time_fails(session, stop):
 
 
 def test_a_transient_that_ends_at_its_stop_time_passes(session):
-    assert session.transient("tran 1p 5n", 5e-9)["surge_end"] == pytest.approx(5e-9)
-    assert session.transient("tran 1p 5n", 5e-9 * (1 + 0.5e-6))["surge_end"] == pytest.approx(5e-9)
+    assert session.transient("tran 1p 5n", 5e-9)["surge_end"] == pytest.approx(5e-9, rel=1e-6, abs=0)
+    assert session.transient("tran 1p 5n", 5e-9 * (1 + 0.5e-6))["surge_end"] == pytest.approx(5e-9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("end", [1 - 1.01e-6, 1 + 1.01e-6])

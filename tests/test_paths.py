@@ -594,7 +594,7 @@ def test_a_stray_output_in_a_later_round_fails(tmp_path, monkeypatch):
 def test_ramp_follows_the_slew_convention():
     timing = paths.Timing(1.8, 25.0, 0.75, {"slew_lower_threshold_rise": 0.2, "slew_upper_threshold_rise": 0.8},
                           [], "hdll")
-    assert paths.ramp_seconds(timing, 0.1, "rise") == pytest.approx(0.125e-9)
+    assert paths.ramp_seconds(timing, 0.1, "rise") == pytest.approx(0.125e-9, rel=1e-9, abs=0)
 
 
 def test_whole_check_with_ngspice(tmp_path, monkeypatch):

@@ -57,7 +57,7 @@ def test_predicted_width_at_a_check_height_lies_in_its_interval():
 
 def test_offset_end_follows_the_curve_range_rule():
     assert bench.offset_end(50 * PS, 300 * PS) == 300 * PS
-    assert bench.offset_end(80 * PS, 300 * PS) == pytest.approx(320 * PS)
+    assert bench.offset_end(80 * PS, 300 * PS) == pytest.approx(320 * PS, rel=1e-9, abs=0)
 
 
 # Figures at and just past their bounds

@@ -131,7 +131,7 @@ def test_width_and_height_agree_on_every_committed_hdll_curve():
                 width = math.sqrt(left * right)
                 height = interpolate.height_at(widths, heights, width)
                 if heights[widths.index(left)] > heights[widths.index(right)]:
-                    assert query.width_at(widths, heights, height) == pytest.approx(width, rel=1e-9), path
+                    assert query.width_at(widths, heights, height) == pytest.approx(width, rel=1e-9, abs=0), path
 
 
 def test_width_is_the_smallest_where_the_curve_comes_down():

@@ -245,7 +245,7 @@ def test_grid_ends_exactly_at_its_limits(stop):
 
 def test_grid_is_log_spaced_from_the_critical_width():
     grid = nrc.log_grid(7e-12, 300e-12, 12)
-    assert grid[0] == pytest.approx(7e-12) and grid[-1] == pytest.approx(300e-12)
+    assert grid[0] == pytest.approx(7e-12, rel=1e-9, abs=0) and grid[-1] == pytest.approx(300e-12, rel=1e-9, abs=0)
     ratios = np.diff(np.log(grid))
     assert np.allclose(ratios, ratios[0])
     assert all(isinstance(w, float) for w in grid)

@@ -68,7 +68,9 @@ def test_the_header_states_the_step_of_every_trial():
     for width in (5e-12, 300e-12):
         bench.pulse(width, 1.2)
     step = model_file.WINDOW["max_step_per_width"]
-    assert bench.steps == [pytest.approx(5e-12 * step, rel=1e-12), pytest.approx(300e-12 * step, rel=1e-12)]
+    expected = [pytest.approx(5e-12 * step, rel=1e-12, abs=0), pytest.approx(300e-12 * step, rel=1e-12, abs=0)]
+    assert bench.steps == expected
+    assert all(2 * value != want for value, want in zip(bench.steps, expected))
     assert step == nrc.MAX_STEP_PER_WIDTH
 
 
@@ -85,8 +87,8 @@ def test_the_reference_changes_only_the_step():
     product_step, product_end, product_max = tran_fields(product)
     finer_step, finer_end, finer_max = tran_fields(finer)
     assert finer_end == product_end
-    assert finer_max == pytest.approx(product_max / FINER, rel=1e-9)
-    assert finer_step == pytest.approx(product_step / FINER, rel=1e-9)
+    assert finer_max == pytest.approx(product_max / FINER, rel=1e-9, abs=0)
+    assert finer_step == pytest.approx(product_step / FINER, rel=1e-9, abs=0)
     assert TRAN.sub("", finer) == TRAN.sub("", product)
 
 

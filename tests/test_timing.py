@@ -37,7 +37,7 @@ def test_unknown_kit_fails():
 def test_full_ramp_uses_derate_and_thresholds():
     header = timing.read_header(GOOD)
     # 0.2 ns between 20 and 80 %, derated by 0.75, is a 0.25 ns ramp
-    assert timing.full_ramp(0.2e-9, header, "rise") == pytest.approx(0.25e-9)
+    assert timing.full_ramp(0.2e-9, header, "rise") == pytest.approx(0.25e-9, rel=1e-9, abs=0)
 
 
 # shipped grids
@@ -48,8 +48,8 @@ def grid(cell, tables=("cell_fall", "fall_transition")):
 
 def test_grid_is_union_in_si_units():
     slews, loads = grid("case__inv_1")
-    assert slews == pytest.approx([0.01e-9, 0.05e-9, 0.2e-9])
-    assert loads == pytest.approx([0.5e-15, 2e-15, 4e-15, 10e-15])
+    assert slews == pytest.approx([0.01e-9, 0.05e-9, 0.2e-9], rel=1e-9, abs=0)
+    assert loads == pytest.approx([0.5e-15, 2e-15, 4e-15, 10e-15], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("cell, says", [
@@ -138,9 +138,9 @@ def turn_off(**changed):
 
 def test_turn_off_delay_is_negative_when_the_driver_lets_go_before_the_threshold():
     delay, transition = turn_off()
-    assert delay == pytest.approx(-10e-12)
-    assert transition == pytest.approx(30e-12 / 0.75)
-    assert turn_off(input=25e-12)[0] == pytest.approx(15e-12)
+    assert delay == pytest.approx(-10e-12, rel=1e-9, abs=0)
+    assert transition == pytest.approx(30e-12 / 0.75, rel=1e-9, abs=0)
+    assert turn_off(input=25e-12)[0] == pytest.approx(15e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("upper, passes", [(START, False), (START * (1 + 1e-9), True)])
@@ -200,10 +200,12 @@ def test_xor_tables_come_from_their_own_jobs():
     number = {job.label: index for index, job in enumerate(facts.jobs)}
     positive = number["A_positive_unate"]
     negative = number["A_negative_unate"]
-    assert arcs[("A", "positive_unate")]["cell_rise"]["values"][0][0] == pytest.approx((10 * positive + 1) * 1e-12)
-    assert arcs[("A", "negative_unate")]["cell_fall"]["values"][0][0] == pytest.approx((10 * negative + 2) * 1e-12)
+    assert arcs[("A", "positive_unate")]["cell_rise"]["values"][0][0] == pytest.approx(
+        (10 * positive + 1) * 1e-12, rel=1e-9, abs=0)
+    assert arcs[("A", "negative_unate")]["cell_fall"]["values"][0][0] == pytest.approx(
+        (10 * negative + 2) * 1e-12, rel=1e-9, abs=0)
     assert arcs[("A", "negative_unate")]["rise_transition"]["values"][1][1] == pytest.approx(
-        (10 * negative + 1) * 0.5e-12)
+        (10 * negative + 1) * 0.5e-12, rel=1e-9, abs=0)
     assert cells[("hd", "xor2_1")]["added_entries"] == 0
 
 
@@ -298,8 +300,8 @@ def bumped(axis, i, j, height):
 
 def test_probe_sits_a_third_and_two_thirds_in():
     s, l = timing.probe(SLEWS, LOADS, 1, 2)
-    assert s == pytest.approx(20e-12 * 2 ** (1 / 3))
-    assert l == pytest.approx(4e-15 * 2 ** (2 / 3))
+    assert s == pytest.approx(20e-12 * 2 ** (1 / 3), rel=1e-9, abs=0)
+    assert l == pytest.approx(4e-15 * 2 ** (2 / 3), rel=1e-9, abs=0)
 
 
 def test_plane_needs_no_point():
@@ -316,10 +318,10 @@ def test_bump_just_past_the_share_adds_its_axis(axis, i, j):
     result = timing.refine(bumped(axis, i, j, 1.01 * SHARE_OF_FLOOR), SLEWS, LOADS)
     assert result.status == "ok"
     if axis == "slew":
-        assert result.added_slews == pytest.approx([timing.midpoint(SLEWS[i], SLEWS[i + 1])])
+        assert result.added_slews == pytest.approx([timing.midpoint(SLEWS[i], SLEWS[i + 1])], rel=1e-9, abs=0)
         assert result.added_loads == []
     else:
-        assert result.added_loads == pytest.approx([timing.midpoint(LOADS[j], LOADS[j + 1])])
+        assert result.added_loads == pytest.approx([timing.midpoint(LOADS[j], LOADS[j + 1])], rel=1e-9, abs=0)
         assert result.added_slews == []
 
 
@@ -336,7 +338,7 @@ def test_load_bump_just_inside_the_share_adds_nothing(i, j):
 def test_slew_bump_just_inside_the_share_is_caught_on_the_load_edges(i, j):
     result = timing.refine(bumped("slew", i, j, 0.99 * SHARE_OF_FLOOR), SLEWS, LOADS)
     assert result.status == "ok"
-    assert result.added_slews == pytest.approx([timing.midpoint(SLEWS[i], SLEWS[i + 1])])
+    assert result.added_slews == pytest.approx([timing.midpoint(SLEWS[i], SLEWS[i + 1])], rel=1e-9, abs=0)
     assert result.added_loads == []
 
 
@@ -372,7 +374,7 @@ def test_bump_on_transition_counts_too():
         return (plane(s, l), 0.5 * plane(s, l) + delay - plane(s, l))
 
     result = timing.refine(simulate, SLEWS, LOADS)
-    assert result.added_loads == pytest.approx([timing.midpoint(LOADS[2], LOADS[3])])
+    assert result.added_loads == pytest.approx([timing.midpoint(LOADS[2], LOADS[3])], rel=1e-9, abs=0)
 
 
 def test_limit_reached_fails_with_measured_error():

@@ -38,8 +38,8 @@ def test_centres_of_a_small_table_include_the_last_interval():
     found = bench.table_centres(table)
     assert len(found) == len(expected)
     for (slew, load), (want_slew, want_load) in zip(found, expected):
-        assert slew == pytest.approx(want_slew, rel=1e-12)
-        assert load == pytest.approx(want_load, rel=1e-12)
+        assert slew == pytest.approx(want_slew, rel=1e-12, abs=0)
+        assert load == pytest.approx(want_load, rel=1e-12, abs=0)
 
 
 def test_a_seven_by_seven_table_has_36_centres():
@@ -91,8 +91,8 @@ def figures(**changed):
 
 
 def test_turn_off_figures_keep_a_negative_delay():
-    assert figures() == (pytest.approx(-10e-12), pytest.approx(30e-12))
-    assert figures(input=65e-12)[0] == pytest.approx(5e-12)
+    assert figures() == (pytest.approx(-10e-12, rel=1e-9, abs=0), pytest.approx(30e-12, rel=1e-9, abs=0))
+    assert figures(input=65e-12)[0] == pytest.approx(5e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("changed, passes", [
@@ -125,7 +125,7 @@ def test_bilinear_in_the_last_interval_of_both_axes_by_hand():
     table = library.groups[0].tables["cell_rise"]
     # corners 0.0841, 0.2772, 0.3604, 0.5558 ns at x = 1/3, y = 4/9
     by_hand = (10 * 0.0841 + 5 * 0.3604 + 8 * 0.2772 + 4 * 0.5558) / 27 * 1e-9
-    assert bench.bilinear(table, 0.4e-9, 0.05e-12) == pytest.approx(by_hand, rel=1e-12)
+    assert bench.bilinear(table, 0.4e-9, 0.05e-12) == pytest.approx(by_hand, rel=1e-12, abs=0)
     with pytest.raises(ValueError):
         bench.bilinear(table, 1.1e-9, 0.05e-12)
 
@@ -201,7 +201,7 @@ def test_hand_library_plan():
     points, skipped = bench.plan(xor2)
     assert (len(points), skipped) == (64, [])
     ebuf = bench.read_library(HAND, "hand_ebuf")
-    assert ebuf.output_capacitance == pytest.approx(3.5e-15)
+    assert ebuf.output_capacitance == pytest.approx(3.5e-15, rel=1e-9, abs=0)
     assert ebuf.turn_off == [50.0]
     points, skipped = bench.plan(ebuf)
     # the disable group's scalar transitions have no interval
@@ -279,7 +279,7 @@ def test_opensta_lookup_matches_a_hand_interpolation(tmp_path):
     bench.run_sta(library, [point], tmp_path)
     # the same corners as the bilinear test, off the grid in the last interval of both axes
     by_hand = 7.0838 / 27 * 1e-9
-    assert point.library == pytest.approx(by_hand, rel=1e-6)
+    assert point.library == pytest.approx(by_hand, rel=1e-6, abs=0)
 
 
 def test_opensta_lookup_on_a_three_state_output_counts_its_pin_capacitance(tmp_path):
@@ -289,7 +289,7 @@ def test_opensta_lookup_on_a_three_state_output_counts_its_pin_capacitance(tmp_p
     bench.run_sta(library, points, tmp_path)
     for point in points:
         table = point.group.tables[point.table]
-        assert point.library == pytest.approx(bench.bilinear(table, point.slew, point.load), rel=1e-6)
+        assert point.library == pytest.approx(bench.bilinear(table, point.slew, point.load), rel=1e-6, abs=0)
     assert "set_load 0.0045 " in (tmp_path / "points.tcl").read_text()
 
 
@@ -492,8 +492,8 @@ def test_ramp_follows_the_slew_thresholds_and_derate(tmp_path):
                     .replace("slew_upper_threshold_pct_fall : 80.0;", "slew_upper_threshold_pct_fall : 90.0;"))
     library = bench.read_library(path, "hand_xor2")
     # 100 ps at derate 0.75 is 75 ps between 20 and 80 %, so 125 ps rail to rail
-    assert bench.ramp_time(library, 100e-12, "rise") == pytest.approx(125e-12)
-    assert bench.ramp_time(library, 100e-12, "fall") == pytest.approx(93.75e-12)
+    assert bench.ramp_time(library, 100e-12, "rise") == pytest.approx(125e-12, rel=1e-9, abs=0)
+    assert bench.ramp_time(library, 100e-12, "fall") == pytest.approx(93.75e-12, rel=1e-9, abs=0)
 
 
 def test_disable_points_are_the_turn_off_and_agree_with_the_product(tmp_path):

@@ -133,7 +133,8 @@ def test_disable_transition_is_the_drivers_turn_off(tmp_path):
             # Z was low for cell_rise and high for cell_fall, so A is 0 and 1
             level = 0 if edge.output_edge == "rise" else 1
             assert dict(side)["A"] == level
-            assert light[1] == pytest.approx(turn_off_deck(tmp_path / f"deck_{level}", 100e-12, level), rel=0.03)
+            deck = turn_off_deck(tmp_path / f"deck_{level}", 100e-12, level)
+            assert light[1] == pytest.approx(deck, rel=0.03, abs=0)
             assert 2e-12 < light[1] < 100e-12
 
 
@@ -188,13 +189,13 @@ def test_guess_reads_the_next_rows_along_the_load():
     }
     ramp, delay, edge, longest = timing.expected(memory, 20e-12, 2e-15)
     assert ramp == 1e-11
-    assert edge == pytest.approx(6e-12)                  # the faster row, half way
-    assert delay == pytest.approx(23e-12)
-    assert longest == pytest.approx(23e-12 + 7.5e-12)    # the slower row's delay plus edge
+    assert edge == pytest.approx(6e-12, rel=1e-9, abs=0)                # the faster row, half way
+    assert delay == pytest.approx(23e-12, rel=1e-9, abs=0)
+    assert longest == pytest.approx(23e-12 + 7.5e-12, rel=1e-9, abs=0)  # the slower row's delay plus edge
     # past the last load of a row, straight on from its last two points
-    assert timing.expected(memory, 10e-12, 5e-15)[2] == pytest.approx(9e-12)
+    assert timing.expected(memory, 10e-12, 5e-15)[2] == pytest.approx(9e-12, rel=1e-9, abs=0)
     # below its first load, the first point
-    assert timing.expected(memory, 10e-12, 0.5e-15)[2] == pytest.approx(5e-12)
+    assert timing.expected(memory, 10e-12, 0.5e-15)[2] == pytest.approx(5e-12, rel=1e-9, abs=0)
 
 
 def test_guess_never_falls_below_the_last_point_of_a_row():
@@ -229,4 +230,6 @@ def test_c_z_against_a_small_signal_simulation(tmp_path):
         c_z = timing.output_capacitance(cell, sides)
     by_ac = [capacitance_by_ac(tmp_path / f"ac_{level}", level) for level in (0, 1)]
     assert c_z["vectors"] == 2
-    assert c_z["capacitance"] == pytest.approx(sum(by_ac) / 2, rel=0.25)
+    assert c_z["capacitance"] == pytest.approx(sum(by_ac) / 2, rel=0.25, abs=0)
+    for wrong in (2, 0.5):
+        assert wrong * c_z["capacitance"] != pytest.approx(sum(by_ac) / 2, rel=0.25, abs=0)
