@@ -1,4 +1,5 @@
-"""Playback of the prediction studies left out of the files, on our own netlists, so that their error stays measured."""
+"""Playback of the predictions that no configuration judges, on our own netlists: the left-out studies and the
+paper's one-C_d form of every study, so that their error stays measured."""
 
 import argparse
 import json
@@ -21,8 +22,13 @@ class LeftOutError(Exception):
     pass
 
 
-def left_out_files(predict_root):
-    return sorted(Path(predict_root).glob(f"{predict.CORNER}/*/left_out/*.predict.json"))
+KINDS = (predict.LEFT_OUT_FOLDER, predict.PAPER_FOLDER)
+
+
+def side_files(predict_root):
+    """(kind, path) of every left-out and paper-form prediction file."""
+    return [(kind, path) for kind in KINDS
+            for path in sorted(Path(predict_root).glob(f"{predict.CORNER}/*/{kind}/*.predict.json"))]
 
 
 def header_text(vdd, temp):
@@ -85,19 +91,21 @@ def main(argv=None):
     out = Path(arguments.out)
     summary = {}
     status = 0
-    for path in left_out_files(arguments.predict):
-        folder = out / path.parent.parent.name / path.name.removesuffix(".predict.json")
+    for kind, path in side_files(arguments.predict):
+        folder = out / kind / path.parent.parent.name / path.name.removesuffix(".predict.json")
         try:
             form, cell, figures = play(path, folder, arguments.jobs)
         except (LeftOutError, predict.PredictError, kit.KitError, OSError) as error:
             print(f"failed: {error}")
             status = 1
             continue
-        summary[f"{form}/{cell}"] = {"figures": figures, "playback": str(folder / "run" / PLAYBACK)}
+        summary.setdefault(kind, {})[f"{form}/{cell}"] = {"figures": figures,
+                                                          "playback": str(folder / "run" / PLAYBACK)}
         shown = ", ".join(f"{name} {value:g}" for name, value in figures.items())
-        print(f"left out: {form} {cell}: {shown}")
+        print(f"{kind}: {form} {cell}: {shown}")
     write_atomic(out / "figures.json", json.dumps(summary, indent=1) + "\n")
-    print(f"left out: {len(summary)} files played back on our own netlists, {out / 'figures.json'}")
+    count = sum(len(files) for files in summary.values())
+    print(f"side files: {count} played back on our own netlists, {out / 'figures.json'}")
     return status
 
 

@@ -14,7 +14,9 @@ ETA = 0.25
 # search limits, all by count
 HEIGHT_STOP = 0.5e-3
 HEIGHT_STEPS = 14
-WIDTH_STOP = 0.1e-12
+# Δc(VDD) to 0.01 ps, because the curve is near vertical there: hd inv_1 at 4x
+# rises about 50 mV a picosecond just above it, so 0.1 ps would be 5 mV
+WIDTH_STOP = 0.01e-12
 WIDTH_STEPS = 40
 GRID_WIDTHS = 12
 MAX_WIDTHS = 32

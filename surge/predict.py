@@ -38,10 +38,15 @@ CALIBRATION = {
 
 # heights of the base curve that the calibration curve must reach
 FIT_LEAST_POINTS = 3
+# the paper's one-C_d fit: grid points in ln ρ, then golden-section steps
+SINGLE_GRID = 400
+SINGLE_STEPS = 60
 
 # Studies that a full study found to miss, left out of the prediction files and
 # listed in signoff/pending with their measured error; (form, cell, study): reason
 LEFT_OUT = {}
+LEFT_OUT_FOLDER = "left_out"
+PAPER_FOLDER = "paper"
 
 
 class FitError(Exception):
@@ -101,13 +106,25 @@ def width_factor(base_load, target_load, c_d, width_ratio=1.0):
     return (target_load + width_ratio * c_d) / (width_ratio * (base_load + c_d))
 
 
+def factor_of_ratio(ratio, base_load, calibration_load, target_load, width_ratio=1.0):
+    """β2 at a target from the width ratio ρ that the calibration load gave, through equations 8 to 10.
+
+    With C_d = (C_cal − ρ·C_base)/(ρ − 1) put into width_factor, β2 is linear
+    in ρ and stays defined at ρ = 1, where C_d itself is infinite.
+    """
+    return ((target_load * (ratio - 1) + width_ratio * (calibration_load - ratio * base_load))
+            / (width_ratio * (calibration_load - base_load)))
+
+
 def c_d_of(ratio, base_load, calibration_load):
-    """The C_d at which one cell scales by ratio from base_load to calibration_load (same W)."""
+    """The C_d at which one cell scales by ratio from base_load to calibration_load (same W); None at ρ = 1."""
+    if ratio == 1:
+        return None
     return (calibration_load - ratio * base_load) / (ratio - 1)
 
 
 def checked_curve(record, what):
-    """Widths, heights, Vmin and Δc(VDD) of a measured curve record; PredictError when it can't serve."""
+    """Widths and heights of a measured curve record; PredictError when it can't serve."""
     if not isinstance(record, dict):
         raise PredictError(f"{what}: no curve record")
     if record.get("status") != "ok":
@@ -126,6 +143,8 @@ def checked_curve(record, what):
 def width_at_height(curve, height):
     """Critical width at a height inside the curve's range, by its own interpolant; None outside it."""
     widths, heights = curve
+    if any(right >= left for left, right in zip(heights, heights[1:])):
+        raise FitError("the calibration curve's heights do not fall at every width, so a height has no one width")
     if not heights[-1] <= height <= heights[0]:
         return None
     if height == heights[0]:
@@ -135,38 +154,88 @@ def width_at_height(curve, height):
     return math.exp(brentq(lambda x: float(function(x)) - height, low, high))
 
 
-def fit_c_d(base, calibration, base_load, calibration_load):
-    """Effective C_d at every height of the base curve, from the calibration curve at another load.
+@dataclass
+class Calibration:
+    """The width ratio of the calibration curve to the base curve at every base height."""
 
-    Equations 9 and 10 with W fixed give Δ'/Δ = (C' + C_d)/(C + C_d) at one
-    height, so the width ratio of the two curves at that height fixes C_d
-    there. Heights that the calibration curve does not reach take the C_d of
+    ratios: list
+    held: list  # True where the calibration curve does not reach that height and the nearest ratio stands in
+
+    @property
+    def fitted(self):
+        return self.held.count(False)
+
+
+def fit_ratios(base, calibration):
+    """ρ = Δ_cal(H)/Δ_base(H) at every point of the base curve.
+
+    Both curves start at their Δc(VDD), the width at which a full-height pulse
+    just flips, so their first points pair up whatever heights the bisections
+    ended at. A height that the calibration curve does not reach takes the ρ of
     the nearest height that it does.
     """
-    if base_load <= 0 or calibration_load <= 0 or base_load == calibration_load:
-        raise FitError(f"loads {base_load:g} F and {calibration_load:g} F do not calibrate anything")
-    low, high = sorted((1.0, calibration_load / base_load))
     widths, heights = base
-    fitted = []
+    found = []
     for index, (width, height) in enumerate(zip(widths, heights)):
-        # Both curves start at their Δc(VDD), the width at which a full-height
-        # pulse just flips, so their first points pair up whatever heights the
-        # bisections ended at.
         other = calibration[0][0] if index == 0 else width_at_height(calibration, height)
-        if other is None:
-            fitted.append(None)
-            continue
-        ratio = other / width
-        if not low < ratio < high:
-            raise FitError(f"at {height:.4f} V the calibration curve is {ratio:.4f} times as wide, outside "
-                           f"{low:.4f} to {high:.4f}, so no C_d >= 0 fits")
-        fitted.append(c_d_of(ratio, base_load, calibration_load))
-    known = [index for index, value in enumerate(fitted) if value is not None]
+        found.append(None if other is None else other / width)
+    known = [index for index, value in enumerate(found) if value is not None]
     if len(known) < FIT_LEAST_POINTS:
         raise FitError(f"the calibration curve reaches {len(known)} heights of the base curve, "
                        f"fewer than {FIT_LEAST_POINTS}")
-    values = [fitted[min(known, key=lambda k: (abs(k - index), k))] for index in range(len(fitted))]
-    return values, len(known)
+    ratios = [found[min(known, key=lambda k: (abs(k - index), k))] for index in range(len(found))]
+    return Calibration(ratios, [value is None for value in found])
+
+
+def height_residuals(base, calibration, ratio, vdd):
+    """Predicted less direct height at every calibration width that the base curve scaled by ratio covers.
+
+    A calibration width below the scaled Δc(VDD) is predicted not to flip up to
+    VDD, so VDD stands for its predicted height.
+    """
+    widths, heights = base
+    function = interpolate.curve_function(widths, heights)
+    residuals = []
+    for width, height in zip(*calibration):
+        scaled = width / ratio
+        if scaled < widths[0]:
+            residuals.append(vdd - height)
+        elif scaled <= widths[-1]:
+            residuals.append(float(function(math.log(scaled))) - height)
+    return np.array(residuals)
+
+
+def fit_single_ratio(base, calibration, vdd, low, high):
+    """The one ρ in [low, high] whose scaled base curve meets the calibration curve best, least squares in height.
+
+    This is the paper's form, one C_d a curve. A coarse log grid picks the
+    neighbourhood and golden sections refine it; both are counts.
+    """
+    if not 0 < low < high:
+        raise FitError(f"empty ratio range ({low:g}, {high:g})")
+
+    def cost(log_ratio):
+        residuals = height_residuals(base, calibration, math.exp(log_ratio), vdd)
+        if len(residuals) < FIT_LEAST_POINTS:
+            return math.inf
+        return float(np.mean(residuals ** 2))
+
+    grid = np.linspace(math.log(low), math.log(high), SINGLE_GRID)
+    costs = [cost(x) for x in grid]
+    best = int(np.argmin(costs))
+    if not math.isfinite(costs[best]):
+        raise FitError(f"the calibration curve shares fewer than {FIT_LEAST_POINTS} widths with the scaled base curve")
+    a, b = grid[max(best - 1, 0)], grid[min(best + 1, SINGLE_GRID - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    c, d = b - golden * (b - a), a + golden * (b - a)
+    for _ in range(SINGLE_STEPS):
+        if cost(c) <= cost(d):
+            b, d = d, c
+            c = b - golden * (b - a)
+        else:
+            a, c = c, d
+            d = a + golden * (b - a)
+    return math.exp(0.5 * (a + b))
 
 
 def carried_psi(widths, heights, vdd, delta_max, beta1, beta2):
@@ -185,11 +254,11 @@ def closed_form_psi(widths, heights, vmin, vdd, delta_max, beta1, beta2):
 
 
 def scaled_psi(widths, heights, factors, vdd, delta_max):
-    """ψ of a curve whose every width is scaled by its own β2 (β1 = 1), equation 11 trapezoid by trapezoid.
+    """ψ of the predicted curve, equation 1 over its points (β1 = 1, every width scaled by its own β2).
 
     Each trapezoid of the base curve is stretched by the β2 of its ends and the
     upper limit is carried along, so with one β2 for every point this is
-    exactly β2·ψ_base(Δmax/β2).
+    exactly equation 11 in the form β2·ψ_base(Δmax/β2).
     """
     if len(set(factors)) == 1:
         return carried_psi(widths, heights, vdd, delta_max, 1.0, factors[0])
@@ -200,30 +269,15 @@ def scaled_psi(widths, heights, factors, vdd, delta_max):
     return psi_module.psi(scaled, heights, vdd, delta_max)
 
 
-def geometric_mean(values):
-    return math.exp(sum(math.log(value) for value in values) / len(values))
-
-
-def predicted_curve(base_record, base_curve, factors, vdd, delta_max):
-    """The fields of a predicted curve by the map H' = H (β1 = 1 here), Δ' = β2·Δ at every base point."""
-    widths, heights = base_curve
+def predicted_points(base_curve, factors):
+    """(β2_i·Δ_i) of every base point; PredictError when a factor is not positive or the widths fold."""
+    widths, _ = base_curve
     if len(factors) != len(widths) or not all(math.isfinite(f) and f > 0 for f in factors):
-        raise PredictError("need one positive width factor for every base point")
+        raise PredictError("the width factors are not one positive number for every base point")
     predicted = [factor * width for factor, width in zip(factors, widths)]
     if any(right <= left for left, right in zip(predicted, predicted[1:])):
-        raise PredictError("the width factors fold the predicted curve back on itself (its widths do not rise)")
-    mean = geometric_mean(factors)
-    return {
-        "beta1": 1.0,
-        "beta2": list(factors),
-        "vmin": base_record["vmin"],
-        "delta_c": predicted[0],
-        "widths": predicted,
-        "heights": list(heights),
-        "psi": scaled_psi(widths, heights, factors, vdd, delta_max),
-        "beta2_mean": mean,
-        "psi_closed_form": closed_form_psi(widths, heights, base_record["vmin"], vdd, delta_max, 1.0, mean),
-    }
+        raise PredictError("folded prediction: the width factors make the predicted widths fall")
+    return predicted
 
 
 def curve_summary(cell, record):
@@ -256,6 +310,25 @@ class CurveJob:
     @property
     def key(self):
         return (self.form, self.cell, self.spec.label, self.spec.load, self.reach)
+
+
+def calibration_spec(spec, load, multiple):
+    return nrc.CurveSpec(pin=spec.pin, side=dict(spec.side), state=spec.state, rest=spec.rest,
+                         load_multiple=multiple, load=load)
+
+
+def measure_curves(study, jobs, delta_max, records, progress, tally):
+    """Run curve jobs, the longest reach first, into records by job key."""
+    order = sorted(jobs, key=lambda job: -(job.reach or 0))
+    tally["curves"] += len(order)
+    results = study.pool.map(
+        lambda folder, job: run.curve_job(study, folder, job.form, job.cell, job.spec, delta_max, job.reach),
+        order, done=run.counter(progress, len(order), describe_curve_job),
+    )
+    tally["cached"] += sum(bool(run.cached_mark(result)) for result in results)
+    for job, result in zip(order, results):
+        records[job.key] = (run.failed_record(job.spec, run.failure(result)) if isinstance(result, Exception)
+                            else result["curve"])
 
 
 def fixed_spec(spec, load):
@@ -311,8 +384,8 @@ def predict_path(root, form, cell):
     return Path(root) / CORNER / form / f"{cell}.predict.json"
 
 
-def left_out_path(root, form, cell):
-    return Path(root) / CORNER / form / "left_out" / f"{cell}.predict.json"
+def side_path(root, form, cell, folder):
+    return Path(root) / CORNER / form / folder / f"{cell}.predict.json"
 
 
 def header(form, cell, vdd, temp, delta_max, study, studies):
@@ -331,6 +404,7 @@ def header(form, cell, vdd, temp, delta_max, study, studies):
         "pulse": model_file.PULSE,
         "window": model_file.WINDOW,
         "delta_max": delta_max,
+        "delta_c_resolution": nrc.WIDTH_STOP,
         "units": {"time": "s", "voltage": "V", "capacitance": "F", "psi": "V*s"},
         "sha256": {"netlist": study.netlist_shas[form], "models": study.model_shas},
         "studies": list(studies),
@@ -408,38 +482,41 @@ def measure(plan, build, out_root, workers, out, progress, tally):
     if missing:
         return fail_every_file(f"no capacitance of {', '.join(missing)}")
 
-    # curve jobs: the base and calibration curves of every study
-    jobs = {}
+    # the base curves first, then each calibration curve far enough to reach every height of its base
     load_cases, drive_cases = [], []
+    bases = {}
     for form in plan.forms:
         library = kit.form_info(form).library
         for cell in plan.studies.get("load", ()):
             for spec in run.curve_specs(library, cell, capacitances[(form, cell)], multiples=(1,)):
                 base = CurveJob(form, cell, spec)
-                calibration = CurveJob(form, cell, nrc.CurveSpec(
-                    pin=spec.pin, side=dict(spec.side), state=spec.state, rest=spec.rest,
-                    load_multiple=LOAD_CALIBRATION, load=LOAD_CALIBRATION * spec.load))
-                jobs[base.key], jobs[calibration.key] = base, calibration
-                load_cases.append((form, cell, base, calibration))
+                bases[base.key] = base
+                load_cases.append((form, cell, base, calibration_spec(spec, LOAD_CALIBRATION * spec.load,
+                                                                      LOAD_CALIBRATION)))
         if plan.studies.get("drive"):
             reach = drive_reach(delta_max, capacitances, form)
             for spec in run.curve_specs(library, DRIVE_BASE, capacitances[(form, DRIVE_BASE)], multiples=(1,)):
                 base = CurveJob(form, DRIVE_BASE, fixed_spec(spec, DRIVE_LOAD), reach)
-                calibration = CurveJob(form, DRIVE_BASE, fixed_spec(spec, DRIVE_CALIBRATION_LOAD))
-                jobs[base.key], jobs[calibration.key] = base, calibration
+                bases[base.key] = base
+                calibration = fixed_spec(spec, DRIVE_CALIBRATION_LOAD)
                 drive_cases += [(form, cell, base, calibration) for cell in plan.studies["drive"]]
-
-    order = sorted(jobs.values(), key=lambda job: -(job.reach or 0))
-    tally["curves"] = len(order)
-    results = study.pool.map(
-        lambda folder, job: run.curve_job(study, folder, job.form, job.cell, job.spec, delta_max, job.reach),
-        order, done=run.counter(progress, len(order), describe_curve_job),
-    )
-    tally["cached"] = sum(bool(run.cached_mark(result)) for result in results)
     records = {}
-    for job, result in zip(order, results):
-        records[job.key] = (run.failed_record(job.spec, run.failure(result)) if isinstance(result, Exception)
-                            else result["curve"])
+    tally["curves"] = 0
+    measure_curves(study, list(bases.values()), delta_max, records, progress, tally)
+
+    calibrations = {}
+    for cases in (load_cases, drive_cases):
+        for index, (form, cell, base, spec) in enumerate(cases):
+            record = records[base.key]
+            if record.get("status") != "ok" or not record.get("widths"):
+                job = CurveJob(form, base.cell, spec)
+            else:
+                # ρ lies below C_cal/C_base while C_d >= 0, so this width reaches the base curve's last height
+                share = max(1.0, spec.load / base.spec.load)
+                job = CurveJob(form, base.cell, spec, share * record["widths"][-1])
+            calibrations[job.key] = job
+            cases[index] = (form, cell, base, job)
+    measure_curves(study, list(calibrations.values()), delta_max, records, progress, tally)
 
     # C_d by charge over swing, one per base curve
     charge_jobs = sorted({(case[2].form, case[2].cell, case[2].spec.label): case[2]
@@ -496,11 +573,21 @@ def measure(plan, build, out_root, workers, out, progress, tally):
             print(f"{form} {cell}: {counts}, {path}", file=out)
         else:
             run.drop_stale(path, out)
-        side = left_out_path(out_root, form, cell)
+        side = side_path(out_root, form, cell, LEFT_OUT_FOLDER)
         if left:
             model_file.write(side, {"header": header(form, cell, vdd, temp, delta_max, study, left), "studies": left})
             for name in left:
                 print(f"left out: {form} {cell} {name}, in {side} only: {LEFT_OUT[(form, cell, name)]}", file=out)
+        elif side.exists():
+            side.unlink()
+
+        # every study in the paper's one-C_d form, for our own playback
+        paper = {name: dict(section, curves=[paper_view(curve) for curve in section["curves"]])
+                 for name, section in {**kept, **left}.items()}
+        side = side_path(out_root, form, cell, PAPER_FOLDER)
+        if paper:
+            model_file.write(side, {"header": header(form, cell, vdd, temp, delta_max, study, paper),
+                                    "studies": paper})
         elif side.exists():
             side.unlink()
     return status
@@ -511,6 +598,47 @@ def base_fields(spec):
             "direction": spec.direction}
 
 
+def prediction(base_record, base_curve, calibration_curve, loads, width_ratio, vdd, delta_max):
+    """The predicted curve at one target: per-height and the paper's one-C_d form, with ψ.
+
+    loads holds the base, calibration and target loads in F; width_ratio is W/W_base.
+    """
+    base_load, calibration_load, target_load = loads
+    widths, heights = base_curve
+    calibration = fit_ratios(base_curve, calibration_curve)
+    factors = [factor_of_ratio(ratio, base_load, calibration_load, target_load, width_ratio)
+               for ratio in calibration.ratios]
+    predicted = predicted_points(base_curve, factors)
+
+    # the paper's form: one C_d a curve, which must lie at 0 or above
+    low, high = sorted((1.0, calibration_load / base_load))
+    single = fit_single_ratio(base_curve, calibration_curve, vdd, low, high)
+    paper_factor = factor_of_ratio(single, base_load, calibration_load, target_load, width_ratio)
+    paper_widths = predicted_points(base_curve, [paper_factor] * len(widths))
+    return {
+        "load_per_unit": target_load / width_ratio,
+        "ratio": calibration.ratios,
+        "c_d": [c_d_of(ratio, base_load, calibration_load) for ratio in calibration.ratios],
+        "c_d_held": calibration.held,
+        "c_d_fitted": calibration.fitted,
+        "beta1": 1.0,
+        "beta2": factors,
+        "vmin": base_record["vmin"],
+        "delta_c": predicted[0],
+        "widths": predicted,
+        "heights": list(heights),
+        "psi": scaled_psi(widths, heights, factors, vdd, delta_max),
+        "psi_closed_form": closed_form_psi(widths, heights, base_record["vmin"], vdd, delta_max, 1.0, paper_factor),
+        "paper": {
+            "ratio": single,
+            "c_d": c_d_of(single, base_load, calibration_load),
+            "beta2": paper_factor,
+            "widths": paper_widths,
+            "psi": carried_psi(widths, heights, vdd, delta_max, 1.0, paper_factor),
+        },
+    }
+
+
 def load_predictions(study, form, cell, base, calibration, records, charges, delta_max):
     context = study.deck_context(form, cell)
     vdd = context["vdd"]
@@ -518,24 +646,21 @@ def load_predictions(study, form, cell, base, calibration, records, charges, del
     base_record, calibration_record = records[base.key], records[calibration.key]
     base_curve = checked_curve(base_record, f"{form} {cell} base curve {base.spec.label}")
     calibration_curve = checked_curve(calibration_record, f"{form} {cell} calibration curve {calibration.spec.label}")
-    c_d, fitted = fit_c_d(base_curve, calibration_curve, base.spec.load, calibration.spec.load)
     width = network_width(context["netlist"], output_port(context), base.spec.state)
     curves = []
     for multiple in LOAD_TARGETS:
         load = multiple * base.spec.load
-        factors = [width_factor(base.spec.load, load, value) for value in c_d]
         curves.append({
             **base_fields(base.spec),
             "load": load,
             "load_multiple": multiple,
             "base": curve_summary(full, base_record),
             "calibration": calibration_summary(full, calibration_record),
-            "c_d": c_d,
-            "c_d_fitted": fitted,
             "c_d_charge": charges.get((form, cell, base.spec.label)),
             "w_base": width * 1e-6,
             "w": width * 1e-6,
-            **predicted_curve(base_record, base_curve, factors, vdd, delta_max),
+            **prediction(base_record, base_curve, calibration_curve, (base.spec.load, calibration.spec.load, load),
+                         1.0, vdd, delta_max),
         })
     return curves
 
@@ -549,28 +674,32 @@ def drive_predictions(study, form, cell, base, calibration, records, charges, ca
     base_curve = checked_curve(base_record, f"{form} {DRIVE_BASE} base curve {base.spec.label} at 10 fF")
     calibration_curve = checked_curve(calibration_record,
                                       f"{form} {DRIVE_BASE} calibration curve {calibration.spec.label} at 5 fF")
-    c_d, fitted = fit_c_d(base_curve, calibration_curve, DRIVE_LOAD, DRIVE_CALIBRATION_LOAD)
     base_width = network_width(base_context["netlist"], output_port(base_context), base.spec.state)
     width = network_width(context["netlist"], output_port(context), base.spec.state)
-    ratio = width / base_width
     own = capacitances[(form, cell)][base.spec.pin]
     curves = []
     for multiple, load in ((None, DRIVE_LOAD), *((m, m * own) for m in DRIVE_MULTIPLES)):
-        factors = [width_factor(DRIVE_LOAD, load, value, ratio) for value in c_d]
         curves.append({
             **base_fields(base.spec),
             "load": load,
             "load_multiple": multiple,
             "base": curve_summary(kit.cell_name(library, DRIVE_BASE), base_record),
             "calibration": calibration_summary(kit.cell_name(library, DRIVE_BASE), calibration_record),
-            "c_d": c_d,
-            "c_d_fitted": fitted,
             "c_d_charge": charges.get((form, DRIVE_BASE, base.spec.label)),
             "w_base": base_width * 1e-6,
             "w": width * 1e-6,
-            **predicted_curve(base_record, base_curve, factors, vdd, delta_max),
+            **prediction(base_record, base_curve, calibration_curve, (DRIVE_LOAD, DRIVE_CALIBRATION_LOAD, load),
+                         width / base_width, vdd, delta_max),
         })
     return curves
+
+
+def paper_view(curve):
+    """A predicted curve in the paper's one-C_d form, in the file's own shape, so the bench can play it back."""
+    paper = curve["paper"]
+    count = len(curve["widths"])
+    return dict(curve, ratio=[paper["ratio"]] * count, c_d=[paper["c_d"]] * count, c_d_held=[False] * count,
+                beta2=[paper["beta2"]] * count, delta_c=paper["widths"][0], widths=paper["widths"], psi=paper["psi"])
 
 
 def output_port(context):
@@ -581,9 +710,9 @@ def output_port(context):
 # reading a prediction file
 
 CURVE_FIELDS = (
-    "pin", "side", "state", "rest", "direction", "load", "load_multiple", "base", "calibration", "c_d",
-    "c_d_fitted", "c_d_charge", "w_base", "w", "beta1", "beta2", "beta2_mean", "vmin", "delta_c", "widths",
-    "heights", "psi", "psi_closed_form",
+    "pin", "side", "state", "rest", "direction", "load", "load_multiple", "load_per_unit", "base", "calibration",
+    "ratio", "c_d", "c_d_held", "c_d_fitted", "c_d_charge", "w_base", "w", "beta1", "beta2", "vmin", "delta_c",
+    "widths", "heights", "psi", "psi_closed_form", "paper",
 )
 
 
