@@ -20,7 +20,7 @@ BENCH_FILE = "predict_playback.json"
 ROWS = ("curves", "skipped", "width_error", "height_error", "psi_error")
 ITEM_STATES = ("pass", "fail", "error")
 
-# bench curve states; the first three were checked, the state ones count as failed
+# curve states in the bench record; every one but checked counts as failed
 CHECKED = "checked"
 STATUSES = (CHECKED, "state mismatch", "unsensitized", "unchecked")
 
@@ -29,7 +29,7 @@ WIDTH_EDGES = (-10.0, -5.0, -2.0, -1.0, 0.0, 1.0, 2.0, 5.0, 10.0)
 HEIGHT_EDGES = (-10.0, -5.0, -2.0, -1.0, 0.0, 1.0, 2.0, 5.0, 10.0)
 PSI_EDGES = (-10.0, -5.0, -2.0, -1.0, 0.0, 1.0, 2.0, 5.0, 10.0)
 
-# two records of one value, written by json from the same float
+# relative tolerance between two records of one float
 SAME = 1e-9
 
 ERROR_COLUMNS = (
