@@ -131,7 +131,14 @@ def width_at_height(curve, height):
     if height == heights[0]:
         return widths[0]
     function = interpolate.curve_function(widths, heights)
-    low, high = math.log(widths[0]), math.log(widths[-1])
+
+    # Search between the interpolant's own knots. math.log can differ from
+    # numpy's log by an ulp, which puts an end outside the interpolant (NaN),
+    # and the cubic can miss the last height by an ulp, so an end that is
+    # already at the height by rounding is the answer.
+    low, high = function.x[0], function.x[-1]
+    if float(function(high)) >= height:
+        return widths[-1]
     return math.exp(brentq(lambda x: float(function(x)) - height, low, high))
 
 
