@@ -28,5 +28,14 @@ def height_at(widths, heights, width):
     widths, heights = _checked(widths, heights)
     if not widths[0] <= width <= widths[-1]:
         raise ValueError(f"width {width:g} s lies outside the curve ({widths[0]:g} to {widths[-1]:g} s)")
-    return float(curve_function(widths, heights)(math.log(width)))
+
+    # math.log and numpy's log of the knots can differ by an ulp, which would
+    # put an end width just outside the interpolant (NaN)
+    if width == widths[0]:
+        return float(heights[0])
+    if width == widths[-1]:
+        return float(heights[-1])
+    function = curve_function(widths, heights)
+    position = min(max(math.log(width), function.x[0]), function.x[-1])
+    return float(function(position))
 

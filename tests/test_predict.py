@@ -453,10 +453,8 @@ def test_width_at_the_last_height_when_the_cubic_misses_it_by_an_ulp():
 LAST_OUTSIDE = math.log(ULP_CURVES[1][0][-1]) > float(np.log(np.asarray(ULP_CURVES[1][0]))[-1])
 
 
-@pytest.mark.xfail(LAST_OUTSIDE, strict=True, reason=(
-    "interpolate.height_at evaluates the interpolant at math.log of the width, which lies an ulp past "
-    "numpy's log of the last knot here, so the height there and psi up to it are NaN"))
 def test_psi_up_to_the_last_width_of_a_curve():
+    # math.log of the last width can lie an ulp past numpy's log of the last knot (LAST_OUTSIDE)
     # (0.1 + 0.8) / 2 · 100 ps + (0.8 + 1.0) / 2 · 287.752526419018 ps = 303.9772737771162 V·ps
     widths, heights = ULP_CURVES[1]
     value = psi_module.psi(widths, heights, VDD, widths[-1])
