@@ -44,7 +44,24 @@ SINGLE_STEPS = 60
 
 # Studies that a full study found to miss, left out of the prediction files and
 # listed in signoff/pending with their measured error; (form, cell, study): reason
-LEFT_OUT = {}
+KNEE = "its height error at the knee of a predicted curve exceeds 10 mV"
+BELOW_CALIBRATION = ("its height error exceeds 10 mV where the load per unit width lies below the "
+                     "5 fF calibration")
+LEFT_OUT = {
+    ("hd", "a21oi_2", "load"): KNEE,
+    ("hd", "mux2i_1", "load"): KNEE,
+    ("hd", "xor2_1", "load"): KNEE,
+    ("hd", "ebufn_2", "load"): KNEE,
+    ("hdll", "a21oi_2", "load"): KNEE,
+    ("hdll", "xor2_1", "load"): KNEE,
+    ("hdll", "ebufn_2", "load"): KNEE,
+    ("hd", "inv_2", "drive"): BELOW_CALIBRATION,
+    ("hd", "inv_4", "drive"): BELOW_CALIBRATION,
+    ("hd", "inv_8", "drive"): BELOW_CALIBRATION,
+    ("hdll", "inv_2", "drive"): BELOW_CALIBRATION,
+    ("hdll", "inv_4", "drive"): BELOW_CALIBRATION,
+    ("hdll", "inv_8", "drive"): BELOW_CALIBRATION,
+}
 LEFT_OUT_FOLDER = "left_out"
 PAPER_FOLDER = "paper"
 

@@ -12,6 +12,7 @@ from typing import NamedTuple
 
 from surge import kit, liberty_read
 from surge.files import WriteError, write_atomic
+from surge import histogram
 
 CORNER = "tt"
 LIBRARIES = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
@@ -20,7 +21,6 @@ LIBRARIES = {"hd": "sky130_fd_sc_hd", "hdll": "sky130_fd_sc_hdll"}
 ERROR_EDGES = (-25.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 25.0)
 # bin edges of an error over its bar, max(5 %, 2 ps)
 RATIO_EDGES = (0.1, 0.25, 0.5, 0.75, 1.0)
-BAR_WIDTH = 40
 
 RUN_VARIABLE = "SURGE_RUN"
 SUMMARY = "timing_summary.json"
@@ -53,41 +53,11 @@ def relative_pct(value, reference, where):
     return 100.0 * (value - reference) / abs(reference)
 
 
-# histograms
-
-def bins(values, edges):
-    """Counts of values below edges[0], in each [edges[i], edges[i+1]) and from edges[-1] up."""
-    if list(edges) != sorted(edges) or len(set(edges)) != len(edges):
-        raise ValueError(f"bin edges {edges} are not strictly ascending")
-    counts = [0] * (len(edges) + 1)
-    for value in values:
-        index = sum(value >= edge for edge in edges)
-        counts[index] += 1
-    return counts
-
-
-def bin_labels(edges, unit):
-    labels = [f"< {edges[0]:g}{unit}"]
-    labels += [f"{low:g} to {high:g}{unit}" for low, high in zip(edges, edges[1:])]
-    labels.append(f">= {edges[-1]:g}{unit}")
-    return labels
-
-
 def histogram_lines(title, values, edges, unit):
-    """A text histogram with the count, median and worst magnitude of its values."""
-    if not values:
-        raise ReportError(f"{title}: no values")
-    counts = bins(values, edges)
-    labels = bin_labels(edges, unit)
-    width = max(len(label) for label in labels)
-    peak = max(counts)
-    worst = max(values, key=abs)
-    lines = [f"{title}: {len(values)} values, median {statistics.median(values):.3g}{unit}, "
-             f"worst {worst:.3g}{unit}"]
-    for label, count in zip(labels, counts):
-        bar = "#" * (0 if peak == 0 else round(BAR_WIDTH * count / peak))
-        lines.append(f"  {label:>{width}} | {count:5d} {bar}")
-    return lines
+    try:
+        return histogram.histogram_lines(title, values, edges, unit)
+    except histogram.HistogramError as error:
+        raise ReportError(str(error)) from None
 
 
 # signoff's figures

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from surge import kit, timing_report
+from surge import histogram, kit, timing_report
 from surge.timing_report import ReportError
 
 FIXTURES = __import__("pathlib").Path(__file__).parent / "fixtures" / "timing_report"
@@ -13,13 +13,13 @@ FIXTURES = __import__("pathlib").Path(__file__).parent / "fixtures" / "timing_re
 # bins
 
 def test_bins_put_an_edge_value_in_the_bin_above():
-    counts = timing_report.bins([-5.001, -5.0, -0.001, 0.0, 4.999, 5.0], (-5.0, 0.0, 5.0))
+    counts = histogram.bins([-5.001, -5.0, -0.001, 0.0, 4.999, 5.0], (-5.0, 0.0, 5.0))
     assert counts == [1, 2, 2, 1]
 
 
 def test_bins_refuse_edges_out_of_order():
     with pytest.raises(ValueError):
-        timing_report.bins([1.0], (0.0, 5.0, 2.0))
+        histogram.bins([1.0], (0.0, 5.0, 2.0))
 
 
 @pytest.mark.parametrize("values", [[-12.0, 3.0], [3.0, -12.0]])

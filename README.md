@@ -14,7 +14,7 @@ On a fresh machine of this kind, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make run` | creates `.venv`, installs the package and runs the main job, `surge run` and `surge lib`, on the kits here |
+| `make run` | creates `.venv`, installs the package and runs the main job, `surge run`, `surge lib` and `surge predict`, on the kits here |
 | `make check` | creates `.venv`, runs the unit tests, checks the tree against the study record, builds the CI sample, signs off the three CI configurations, runs the timed-path check and the timing histograms, judges the reports and prints the pending list |
 
 `.ci/run` calls `make check`. The full study, every cell and library signed
@@ -27,7 +27,10 @@ restricts it, `surge run --sample signoff/sample.toml` measures what the
 sample file names, and `surge twins` looks up the six study cells in both
 libraries and names each pair. `surge query` reads one curve of a model file
 (see "Reading a curve"). `surge lib` writes the timing Liberty of hd and hdll (see below),
-and takes `--forms`, `--cells` and `--sample` the same way.
+and takes `--forms`, `--cells` and `--sample` the same way. `surge predict`
+predicts shifted curves from base curves and writes
+`build/predict/tt/<form>/<cell>.predict.json` (see "Predicting a shifted
+curve"), and takes `--studies` beside the same options.
 
 ## What the machine must have
 
@@ -137,7 +140,7 @@ and that `$PDK_ROOT` holds every kit file they read, and each message names
 the file or folder and what to do. The hdll kit is needed even with
 `--forms hd`, because the twin check reads it.
 
-One command at a time works in a build folder. `surge run` and `surge lib`
+One command at a time works in a build folder. `surge run`, `surge lib` and `surge predict`
 take an flock on `BUILD/surge.lock` before they write anything there, and
 the file names the holder's pid, host, command line and start time. A second
 command on the same folder stops at once with status 2 and names the holder
