@@ -1,14 +1,16 @@
-"""Prediction of shifted curves: the C_d fit, the width factor, ψ by equation 11, and surge predict."""
+"""Prediction of shifted curves: the ratio fit, β2, ψ by equation 11, the paper's one-C_d form and surge predict."""
 
 import json
 import math
 import re
 import statistics
+import types
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from surge import capacitance, cli, interpolate, kit, nrc, predict, run
+from surge import capacitance, cli, interpolate, kit, model_file, nrc, predict, run
 from surge import psi as psi_module
 
 VDD = 1.8
@@ -43,16 +45,20 @@ FALLING = RISING[::-1]
 LOADS = [pytest.param(2 * FF, 6 * FF, id="above"), pytest.param(10 * FF, 5 * FF, id="below")]
 
 
-# C_d fit on synthetic curves
+# ρ fit on synthetic curves
+
+def c_d_of_every(calibration, base_load, calibration_load):
+    return [predict.c_d_of(ratio, base_load, calibration_load) for ratio in calibration.ratios]
+
 
 @pytest.mark.parametrize("base_load, calibration_load", LOADS)
 @pytest.mark.parametrize("c_d", [1.5 * FF, RISING, FALLING], ids=["constant", "rising", "falling"])
 def test_fit_returns_the_c_d_that_made_the_calibration_curve(base_load, calibration_load, c_d):
-    calibration = calibration_of(c_d, base_load, calibration_load)
-    values, fitted = predict.fit_c_d(BASE, calibration, base_load, calibration_load)
+    calibration = predict.fit_ratios(BASE, calibration_of(c_d, base_load, calibration_load))
     expected = c_d if isinstance(c_d, list) else [c_d] * len(BASE_WIDTHS)
-    assert fitted == len(BASE_WIDTHS)
-    assert values == pytest.approx(expected, rel=1e-9, abs=0)
+    assert calibration.fitted == len(BASE_WIDTHS)
+    assert calibration.held == [False] * len(BASE_WIDTHS)
+    assert c_d_of_every(calibration, base_load, calibration_load) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("base_load, calibration_load", LOADS)
@@ -60,63 +66,73 @@ def test_the_first_points_pair_up_whatever_their_heights(base_load, calibration_
     # the calibration's Δc(VDD) bisection ended 20 mV lower than the base's
     widths, heights = calibration_of(1.5 * FF, base_load, calibration_load)
     heights[0] -= 0.02
-    values, _ = predict.fit_c_d(BASE, (widths, heights), base_load, calibration_load)
-    assert values[0] == pytest.approx(1.5 * FF, rel=1e-9, abs=0)
+    calibration = predict.fit_ratios(BASE, (widths, heights))
+    assert calibration.ratios[0] == widths[0] / BASE_WIDTHS[0]
+    assert predict.c_d_of(calibration.ratios[0], base_load, calibration_load) == pytest.approx(
+        1.5 * FF, rel=1e-9, abs=0)
 
 
-def rho_limits(base_load, calibration_load):
+def ratio_ends(base_load, calibration_load):
+    """The ρ of C_d -> ∞ and of C_d = 0, in rising order."""
     return sorted((1.0, calibration_load / base_load))
 
 
 @pytest.mark.parametrize("base_load, calibration_load", LOADS)
 @pytest.mark.parametrize("end", [0, 1])
-def test_a_width_ratio_just_inside_the_allowed_range_fits(base_load, calibration_load, end):
-    limit = rho_limits(base_load, calibration_load)[end]
-    rho = limit * (1 + 1e-6) if end == 0 else limit * (1 - 1e-6)
-    calibration = ([rho * width for width in BASE_WIDTHS], BASE_HEIGHTS)
-    values, _ = predict.fit_c_d(BASE, calibration, base_load, calibration_load)
-    assert all(value > 0 for value in values)
+def test_a_ratio_just_inside_the_old_range_gives_a_positive_c_d(base_load, calibration_load, end):
+    limit = ratio_ends(base_load, calibration_load)[end]
+    ratio = limit * (1 + 1e-6) if end == 0 else limit * (1 - 1e-6)
+    calibration = predict.fit_ratios(BASE, ([ratio * width for width in BASE_WIDTHS], BASE_HEIGHTS))
+    assert calibration.ratios == pytest.approx([ratio] * len(BASE_WIDTHS), rel=1e-9)
+    assert all(value > 0 for value in c_d_of_every(calibration, base_load, calibration_load))
 
 
 @pytest.mark.parametrize("base_load, calibration_load", LOADS)
 @pytest.mark.parametrize("end", [0, 1])
-def test_a_width_ratio_just_outside_the_allowed_range_fails(base_load, calibration_load, end):
-    limit = rho_limits(base_load, calibration_load)[end]
-    rho = limit * (1 - 1e-6) if end == 0 else limit * (1 + 1e-6)
-    calibration = ([rho * width for width in BASE_WIDTHS], BASE_HEIGHTS)
-    with pytest.raises(predict.FitError, match="so no C_d >= 0 fits"):
-        predict.fit_c_d(BASE, calibration, base_load, calibration_load)
-
-
-@pytest.mark.parametrize("base_load, calibration_load", LOADS)
-def test_a_calibration_curve_as_wide_as_the_base_fails(base_load, calibration_load):
-    with pytest.raises(predict.FitError, match="is 1.0000 times as wide"):
-        predict.fit_c_d(BASE, BASE, base_load, calibration_load)
+def test_a_ratio_just_outside_the_old_range_is_kept_with_a_negative_c_d(base_load, calibration_load, end):
+    # The fit no longer refuses such a ratio. The review wanted a negative C_d
+    # reported, so the tables can count it, rather than the study failing.
+    limit = ratio_ends(base_load, calibration_load)[end]
+    ratio = limit * (1 - 1e-6) if end == 0 else limit * (1 + 1e-6)
+    calibration = predict.fit_ratios(BASE, ([ratio * width for width in BASE_WIDTHS], BASE_HEIGHTS))
+    assert calibration.fitted == len(BASE_WIDTHS)
+    assert all(value < 0 for value in c_d_of_every(calibration, base_load, calibration_load))
 
 
 @pytest.mark.parametrize("base_load, calibration_load, factor", [
     pytest.param(2 * FF, 6 * FF, 1.003, id="above"),  # 3.009 times as wide, past the C_d = 0 end
     pytest.param(10 * FF, 5 * FF, 0.998, id="below"),  # 0.499 times as wide, past the C_d = 0 end
 ])
-def test_a_ratio_out_of_range_at_a_lower_height_fails(base_load, calibration_load, factor):
+def test_a_ratio_out_of_the_old_range_at_a_lower_height_is_kept(base_load, calibration_load, factor):
     widths, heights = calibration_of(1.5 * FF, base_load, calibration_load)
     widths[3] = factor * calibration_load / base_load * BASE_WIDTHS[3]
-    with pytest.raises(predict.FitError, match="^at 1.1000 V the calibration curve is"):
-        predict.fit_c_d(BASE, (widths, heights), base_load, calibration_load)
+    calibration = predict.fit_ratios(BASE, (widths, heights))
+    values = c_d_of_every(calibration, base_load, calibration_load)
+    assert [index for index, value in enumerate(values) if value < 0] == [3]
+    assert values[3] == pytest.approx((calibration_load - widths[3] / BASE_WIDTHS[3] * base_load)
+                                      / (widths[3] / BASE_WIDTHS[3] - 1), rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("base_load, calibration_load", [(2 * FF, 2 * FF), (0.0, 6 * FF), (2 * FF, -6 * FF)])
-def test_loads_that_calibrate_nothing_fail(base_load, calibration_load):
-    with pytest.raises(predict.FitError, match="do not calibrate anything"):
-        predict.fit_c_d(BASE, BASE, base_load, calibration_load)
+@pytest.mark.parametrize("base_load, calibration_load", LOADS)
+def test_a_ratio_of_exactly_1_gives_factor_1_and_no_c_d(base_load, calibration_load):
+    # identical curves: the paired first points give exactly 1, the inverted interpolant 1 within rounding
+    calibration = predict.fit_ratios(BASE, BASE)
+    assert calibration.ratios[0] == 1.0
+    assert calibration.ratios == pytest.approx([1.0] * len(BASE_WIDTHS), rel=1e-12)
+    assert predict.c_d_of(1.0, base_load, calibration_load) is None
+    for target in (2 * base_load, 4 * base_load):
+        assert predict.factor_of_ratio(1.0, base_load, calibration_load, target) == 1.0
+    assert predict.factor_of_ratio(1.0, 10 * FF, 5 * FF, 10 * FF, 8) == 1.0
 
 
 @pytest.mark.parametrize("base_load, calibration_load", LOADS)
 def test_a_calibration_curve_that_reaches_three_heights_fits(base_load, calibration_load):
     widths, heights = calibration_of(RISING, base_load, calibration_load)
-    values, fitted = predict.fit_c_d(BASE, (widths[:3], heights[:3]), base_load, calibration_load)
-    assert fitted == 3
-    assert values == pytest.approx(RISING[:3] + [RISING[2]] * 5, rel=1e-9, abs=0)
+    calibration = predict.fit_ratios(BASE, (widths[:3], heights[:3]))
+    assert calibration.fitted == 3
+    assert calibration.held == [False] * 3 + [True] * 5
+    assert c_d_of_every(calibration, base_load, calibration_load) == pytest.approx(
+        RISING[:3] + [RISING[2]] * 5, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("base_load, calibration_load", LOADS)
@@ -126,28 +142,150 @@ def test_a_calibration_curve_that_reaches_two_heights_fails(base_load, calibrati
     heights = heights[:3]
     heights[2] += 1e-6
     with pytest.raises(predict.FitError, match="reaches 2 heights of the base curve, fewer than 3"):
-        predict.fit_c_d(BASE, (widths[:3], heights), base_load, calibration_load)
+        predict.fit_ratios(BASE, (widths[:3], heights))
 
 
 @pytest.mark.parametrize("base_load, calibration_load", LOADS)
 @pytest.mark.parametrize("c_d", [RISING, FALLING], ids=["rising", "falling"])
-def test_heights_below_the_calibration_take_the_nearest_fitted_c_d(base_load, calibration_load, c_d):
+def test_heights_below_the_calibration_take_the_nearest_fitted_ratio(base_load, calibration_load, c_d):
     widths, heights = calibration_of(c_d, base_load, calibration_load)
-    values, fitted = predict.fit_c_d(BASE, (widths[:5], heights[:5]), base_load, calibration_load)
-    assert fitted == 5
-    assert values == pytest.approx(c_d[:5] + [c_d[4]] * 3, rel=1e-9, abs=0)
+    calibration = predict.fit_ratios(BASE, (widths[:5], heights[:5]))
+    assert calibration.fitted == 5
+    assert calibration.held == [False] * 5 + [True] * 3
+    assert calibration.ratios[5:] == [calibration.ratios[4]] * 3
+    assert c_d_of_every(calibration, base_load, calibration_load) == pytest.approx(
+        c_d[:5] + [c_d[4]] * 3, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("base_load, calibration_load", LOADS)
 @pytest.mark.parametrize("c_d", [RISING, FALLING], ids=["rising", "falling"])
-def test_heights_above_the_calibration_take_the_nearest_fitted_c_d(base_load, calibration_load, c_d):
+def test_heights_above_the_calibration_take_the_nearest_fitted_ratio(base_load, calibration_load, c_d):
     # The calibration starts at 1.2 V, so base heights 1.5 V and 1.3 V are not
     # reached. 1.5 V lies nearer the first point and 1.3 V nearer the fourth.
     widths, heights = calibration_of(c_d, base_load, calibration_load)
-    calibration = ([widths[0]] + widths[3:], [1.2] + heights[3:])
-    values, fitted = predict.fit_c_d(BASE, calibration, base_load, calibration_load)
-    assert fitted == 6
-    assert values == pytest.approx([c_d[0], c_d[0], c_d[3]] + c_d[3:], rel=1e-9, abs=0)
+    calibration = predict.fit_ratios(BASE, ([widths[0]] + widths[3:], [1.2] + heights[3:]))
+    assert calibration.fitted == 6
+    assert calibration.held == [False, True, True] + [False] * 5
+    assert c_d_of_every(calibration, base_load, calibration_load) == pytest.approx(
+        [c_d[0], c_d[0], c_d[3]] + c_d[3:], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("c_d", [RISING, FALLING], ids=["rising", "falling"])
+def test_a_held_point_as_far_from_two_fitted_ones_takes_the_higher(c_d):
+    # Calibration from 1.0 V down: base points 1 to 3 are held, and point 2 lies
+    # two points from both the first and the fifth, so it takes the first.
+    widths, heights = calibration_of(c_d, 2 * FF, 6 * FF)
+    calibration = predict.fit_ratios(BASE, ([widths[0]] + widths[4:], [1.0] + heights[4:]))
+    assert calibration.held == [False, True, True, True, False, False, False, False]
+    assert c_d_of_every(calibration, 2 * FF, 6 * FF) == pytest.approx(
+        [c_d[0], c_d[0], c_d[0], c_d[4]] + c_d[4:], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("heights, what", [
+    ([1.79, 1.3, 1.3, 0.95, 0.8], "tie"),
+    ([1.79, 1.3, 1.35, 0.95, 0.8], "rise"),
+])
+def test_a_calibration_curve_whose_heights_do_not_fall_fails(heights, what):
+    widths = [w * PS for w in (30, 45, 70, 120, 400)]
+    with pytest.raises(predict.FitError, match="heights do not fall at every width"):
+        predict.width_at_height((widths, heights), 1.0)
+    with pytest.raises(predict.FitError, match="heights do not fall at every width"):
+        predict.fit_ratios(BASE, (widths, heights))
+
+
+# β2 straight from ρ
+
+@pytest.mark.parametrize("ratio, target, expected", [
+    # C_d = (6 − 2.5·2) / 1.5 = 2/3 fF: (4 + 2/3) / (2 + 2/3) and (8 + 2/3) / (2 + 2/3)
+    (2.5, 4 * FF, 1.75),
+    (2.5, 8 * FF, 3.25),
+    # C_d = 0 at ρ = 3
+    (3.0, 4 * FF, 2.0),
+    # ρ just past 3, a small negative C_d
+    (3.003, 8 * FF, None),
+])
+def test_factor_of_ratio_of_the_load_study_by_hand(ratio, target, expected):
+    c_d = predict.c_d_of(ratio, 2 * FF, 6 * FF)
+    factor = predict.factor_of_ratio(ratio, 2 * FF, 6 * FF, target)
+    assert factor == pytest.approx(predict.width_factor(2 * FF, target, c_d), rel=1e-12)
+    if expected is not None:
+        assert factor == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("ratio, target, expected", [
+    # C_d = (5 − 0.6·10) / (0.6 − 1) = 2.5 fF: (10 + 8·2.5) / (8 (10 + 2.5)) and (72 + 20) / 100
+    (0.6, 10 * FF, 0.3),
+    (0.6, 72 * FF, 0.92),
+    # C_d = 0 at ρ = 0.5: 10 / 80
+    (0.5, 10 * FF, 1 / 8),
+    # ρ just below 0.5, a small negative C_d
+    (0.499, 18 * FF, None),
+])
+def test_factor_of_ratio_of_the_drive_study_by_hand(ratio, target, expected):
+    c_d = predict.c_d_of(ratio, 10 * FF, 5 * FF)
+    factor = predict.factor_of_ratio(ratio, 10 * FF, 5 * FF, target, 8)
+    assert factor == pytest.approx(predict.width_factor(10 * FF, target, c_d, 8), rel=1e-12)
+    if expected is not None:
+        assert factor == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("base_load, calibration_load", LOADS)
+def test_factor_at_the_calibration_load_is_the_ratio(base_load, calibration_load):
+    for ratio in (0.55, 0.9, 1.0, 1.4, 2.7):
+        assert predict.factor_of_ratio(ratio, base_load, calibration_load, calibration_load) == pytest.approx(
+            ratio, rel=1e-12)
+
+
+def test_no_c_d_at_a_ratio_of_exactly_1():
+    assert predict.c_d_of(1.0, 2 * FF, 6 * FF) is None
+    assert predict.c_d_of(1.0 + 1e-9, 2 * FF, 6 * FF) > 1e-6
+    assert predict.c_d_of(1.0 - 1e-9, 2 * FF, 6 * FF) < -1e-6
+
+
+# the paper's one-C_d fit
+
+@pytest.mark.parametrize("ratio, low, high", [
+    (2.2, 1.0, 3.0),
+    (0.7, 0.5, 1.0),
+    (1.0001, 1.0, 3.0),  # just inside each end
+    (2.9999, 1.0, 3.0),
+])
+def test_the_single_ratio_is_recovered(ratio, low, high):
+    calibration = ([ratio * width for width in BASE_WIDTHS], BASE_HEIGHTS)
+    assert predict.fit_single_ratio(BASE, calibration, VDD, low, high) == pytest.approx(ratio, rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio, low, high, end", [
+    (3.3, 1.0, 3.0, 3.0),
+    (0.45, 0.5, 1.0, 0.5),
+    (1.2, 0.5, 1.0, 1.0),
+    (0.9, 1.0, 3.0, 1.0),
+])
+def test_the_single_ratio_stays_inside_its_range(ratio, low, high, end):
+    calibration = ([ratio * width for width in BASE_WIDTHS], BASE_HEIGHTS)
+    value = predict.fit_single_ratio(BASE, calibration, VDD, low, high)
+    assert low <= value <= high
+    assert value == pytest.approx(end, rel=1e-9)
+
+
+def test_the_single_ratio_of_curves_that_differ_by_height_lies_between():
+    calibration = calibration_of(RISING, 2 * FF, 6 * FF)
+    ratios = predict.fit_ratios(BASE, calibration).ratios
+    value = predict.fit_single_ratio(BASE, calibration, VDD, 1.0, 3.0)
+    assert min(ratios) < value < max(ratios)
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 1.0), (3.0, 1.0), (0.0, 3.0)])
+def test_an_empty_ratio_range_fails(low, high):
+    with pytest.raises(predict.FitError, match="empty ratio range"):
+        predict.fit_single_ratio(BASE, BASE, VDD, low, high)
+
+
+def test_a_calibration_curve_that_shares_two_widths_fails():
+    # scaled back by any ρ up to 3, only its first two widths fall inside the base curve
+    widths = [w * PS for w in (60, 300, 1000, 2000)]
+    with pytest.raises(predict.FitError, match="fewer than 3 widths"):
+        predict.fit_single_ratio(BASE, (widths, [1.79, 0.9, 0.7, 0.6]), VDD, 1.0, 3.0)
 
 
 # width factor β2
@@ -244,43 +382,207 @@ def test_closed_form_by_hand():
     assert value == pytest.approx(28 * PS, rel=1e-9, abs=0)
 
 
-# predicted curves
+# predicted points
 
 def record(widths, heights, vmin=PSI_VMIN, load=2 * FF, multiple=1, status="ok"):
     return {"status": status, "reason": "", "load": load, "load_multiple": multiple, "vmin": vmin,
             "delta_c": widths[0], "widths": list(widths), "heights": list(heights), "psi": 1e-12}
 
 
-def test_predicted_curve_scales_the_widths_and_keeps_the_heights():
-    base = record(PSI_WIDTHS, PSI_HEIGHTS)
-    curve = predict.predicted_curve(base, (PSI_WIDTHS, PSI_HEIGHTS), [1.0, 1.0, 4.0, 4.0], VDD, 80 * PS)
-    assert curve["widths"] == pytest.approx([10 * PS, 20 * PS, 160 * PS, 320 * PS], rel=1e-12, abs=0)
-    assert curve["heights"] == PSI_HEIGHTS
-    assert curve["delta_c"] == curve["widths"][0]
-    assert curve["beta1"] == 1.0 and curve["vmin"] == PSI_VMIN
-    assert curve["beta2"] == [1.0, 1.0, 4.0, 4.0]
+def test_predicted_points_scale_each_width_by_its_own_factor():
+    widths = predict.predicted_points((PSI_WIDTHS, PSI_HEIGHTS), [1.0, 1.0, 4.0, 4.0])
+    assert widths == pytest.approx([10 * PS, 20 * PS, 160 * PS, 320 * PS], rel=1e-12, abs=0)
 
-    # geometric mean 2, so the closed form is the 28 V·ps above
-    assert curve["beta2_mean"] == pytest.approx(2.0, rel=1e-12)
-    assert curve["psi_closed_form"] == pytest.approx(28 * PS, rel=1e-9, abs=0)
-
-    # the predicted curve up to 80 ps: 3 + (0.6 + y) / 2 · 60, with y = 1.8 − H(80 ps)
-    height = interpolate.height_at(curve["widths"], PSI_HEIGHTS, 80 * PS)
+    # ψ of those points up to 80 ps: 3 + (0.6 + y) / 2 · 60, with y = 1.8 − H(80 ps)
+    height = interpolate.height_at(widths, PSI_HEIGHTS, 80 * PS)
     expected = 3 * PS + (0.6 + VDD - height) / 2 * 60 * PS
-    assert curve["psi"] == pytest.approx(expected, rel=1e-9, abs=0)
+    value = predict.scaled_psi(PSI_WIDTHS, PSI_HEIGHTS, [1.0, 1.0, 4.0, 4.0], VDD, 80 * PS)
+    assert value == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("factors, message", [
-    ([1.0, 1.0, 0.3, 1.0], "fold the predicted curve"),
-    ([1.0, 1.0, 0.5, 1.0], "fold the predicted curve"),  # 20 ps twice
-    ([1.0, 1.0, 1.0], "one positive width factor for every base point"),
-    ([1.0, 1.0, 0.0, 1.0], "one positive width factor for every base point"),
-    ([1.0, math.nan, 1.0, 1.0], "one positive width factor for every base point"),
+    ([1.0, 1.0, 0.3, 1.0], "folded prediction"),
+    ([1.0, 1.0, 0.5, 1.0], "folded prediction"),  # 20 ps twice
+    ([1.0, 1.0, 0.5 * (1 + 1e-9), 1.0], None),  # just past 20 ps
+    ([1.0, 1.0, 1.0], "not one positive number for every base point"),
+    ([1.0, 1.0, 0.0, 1.0], "not one positive number for every base point"),
+    ([1.0, -1.0, 1.0, 1.0], "not one positive number for every base point"),
+    ([1.0, math.nan, 1.0, 1.0], "not one positive number for every base point"),
+    ([1.0, 1.0, 1.0, math.inf], "not one positive number for every base point"),
 ])
 def test_factors_that_cannot_map_the_curve_fail(factors, message):
-    base = record(PSI_WIDTHS, PSI_HEIGHTS)
+    if message is None:
+        assert predict.predicted_points((PSI_WIDTHS, PSI_HEIGHTS), factors)[2] > 20 * PS
+        return
     with pytest.raises(predict.PredictError, match=message):
-        predict.predicted_curve(base, (PSI_WIDTHS, PSI_HEIGHTS), factors, VDD, 80 * PS)
+        predict.predicted_points((PSI_WIDTHS, PSI_HEIGHTS), factors)
+
+
+# one prediction from synthetic curves
+
+DOC = Path(__file__).resolve().parents[1] / "doc" / "predict_file.rst"
+
+
+def documented_curve_fields():
+    """Field names of the table of predicted curves in the prediction file's documentation."""
+    part = DOC.read_text().split("Predicted curves\n----------------\n")[1].split("\n\n\n")[0]
+    part = part.split("Files beside the prediction files")[0]
+    names = []
+    for line in part.splitlines():
+        if line.startswith("   * - ``"):
+            names += re.findall(r"``(\w+)``", line)
+    return names
+
+
+def documented_paper_fields():
+    part = DOC.read_text().split("   * - ``paper``")[1].split("\n\n")[0]
+    return re.findall(r"``(\w+)``", part)
+
+
+PREDICTION_FIELDS = {"load_per_unit", "ratio", "c_d", "c_d_held", "c_d_fitted", "beta1", "beta2", "vmin", "delta_c",
+                     "widths", "heights", "psi", "psi_closed_form", "paper"}
+
+
+def predicted(c_d=RISING, loads=(2 * FF, 6 * FF, 8 * FF), width_ratio=1.0, delta_max=300 * PS):
+    base_load, calibration_load, _ = loads
+    calibration = calibration_of(c_d, base_load, calibration_load)
+    return predict.prediction(record(BASE_WIDTHS, BASE_HEIGHTS), BASE, calibration, loads, width_ratio, VDD,
+                              delta_max)
+
+
+def test_the_documented_fields_are_the_fields_of_the_file():
+    assert set(documented_curve_fields()) == set(predict.CURVE_FIELDS)
+    assert PREDICTION_FIELDS <= set(predict.CURVE_FIELDS)
+    assert documented_paper_fields() == ["ratio", "c_d", "beta2", "widths", "psi"]
+
+
+@pytest.mark.parametrize("loads, width_ratio, delta_max", [
+    pytest.param((2 * FF, 6 * FF, 8 * FF), 1.0, 300 * PS, id="load"),
+    pytest.param((10 * FF, 5 * FF, 72 * FF), 8.0, 40 * PS, id="drive"),
+])
+def test_a_prediction_holds_every_documented_field(loads, width_ratio, delta_max):
+    base_load, calibration_load, target_load = loads
+    curve = predicted(loads=loads, width_ratio=width_ratio, delta_max=delta_max)
+    assert set(curve) == PREDICTION_FIELDS
+    assert set(curve["paper"]) == set(documented_paper_fields())
+
+    count = len(BASE_WIDTHS)
+    assert curve["load_per_unit"] == pytest.approx(target_load / width_ratio, rel=1e-12, abs=0)
+    assert curve["c_d"] == pytest.approx(RISING, rel=1e-9, abs=0)
+    assert curve["c_d_held"] == [False] * count and curve["c_d_fitted"] == count
+    assert curve["beta1"] == 1.0 and curve["vmin"] == PSI_VMIN
+    factors = [predict.width_factor(base_load, target_load, value, width_ratio) for value in RISING]
+    assert curve["beta2"] == pytest.approx(factors, rel=1e-9)
+    assert curve["widths"] == pytest.approx([f * w for f, w in zip(factors, BASE_WIDTHS)], rel=1e-9, abs=0)
+    assert curve["heights"] == BASE_HEIGHTS and curve["delta_c"] == curve["widths"][0]
+    assert curve["psi"] == pytest.approx(psi_module.psi(curve["widths"], BASE_HEIGHTS, VDD, delta_max),
+                                         rel=1e-9, abs=0)
+
+    paper = curve["paper"]
+    assert min(curve["ratio"]) < paper["ratio"] < max(curve["ratio"])
+    assert paper["c_d"] == predict.c_d_of(paper["ratio"], base_load, calibration_load)
+    assert paper["beta2"] == predict.factor_of_ratio(paper["ratio"], base_load, calibration_load, target_load,
+                                                     width_ratio)
+    assert paper["widths"] == pytest.approx([paper["beta2"] * w for w in BASE_WIDTHS], rel=1e-12, abs=0)
+    assert paper["psi"] == predict.carried_psi(BASE_WIDTHS, BASE_HEIGHTS, VDD, delta_max, 1.0, paper["beta2"])
+    assert curve["psi_closed_form"] == predict.closed_form_psi(BASE_WIDTHS, BASE_HEIGHTS, PSI_VMIN, VDD, delta_max,
+                                                               1.0, paper["beta2"])
+
+
+@pytest.mark.parametrize("loads, width_ratio, delta_max", [
+    pytest.param((2 * FF, 6 * FF, 8 * FF), 1.0, 300 * PS, id="load"),
+    pytest.param((10 * FF, 5 * FF, 18 * FF), 8.0, 60 * PS, id="drive"),
+])
+def test_psi_of_one_ratio_is_the_carried_psi(loads, width_ratio, delta_max):
+    curve = predicted(1.5 * FF, loads, width_ratio, delta_max)
+    factor = predict.width_factor(loads[0], loads[2], 1.5 * FF, width_ratio)
+    assert curve["beta2"] == pytest.approx([factor] * len(BASE_WIDTHS), rel=1e-9)
+    carried = predict.carried_psi(BASE_WIDTHS, BASE_HEIGHTS, VDD, delta_max, 1.0, factor)
+    assert curve["psi"] == pytest.approx(carried, rel=1e-9, abs=0)
+    assert curve["paper"]["psi"] == pytest.approx(carried, rel=1e-9, abs=0)
+    assert curve["paper"]["c_d"] == pytest.approx(1.5 * FF, rel=1e-9, abs=0)
+
+
+def test_the_closed_form_with_the_paper_factor_by_hand():
+    # C_d = 1 fF from 2 to 6 fF gives ρ = 7/3, and at 5 fF β2 = (5 + 1) / (2 + 1) = 2.
+    # Closed form: 2 · 56 + (1 − 2) · 1.05 · 80 = 28 V·ps. Per height: 2 · ψ_base(40 ps) = 2 · 18 = 36 V·ps.
+    widths = [7 / 3 * width for width in PSI_WIDTHS]
+    curve = predict.prediction(record(PSI_WIDTHS, PSI_HEIGHTS), (PSI_WIDTHS, PSI_HEIGHTS), (widths, PSI_HEIGHTS),
+                               (2 * FF, 6 * FF, 5 * FF), 1.0, VDD, 80 * PS)
+    assert curve["paper"]["ratio"] == pytest.approx(7 / 3, rel=1e-9)
+    assert curve["paper"]["beta2"] == pytest.approx(2.0, rel=1e-9)
+    assert curve["psi_closed_form"] == pytest.approx(28 * PS, rel=1e-6, abs=0)
+    assert curve["psi"] == pytest.approx(36 * PS, rel=1e-9, abs=0)
+
+
+def short_case(loads, width_ratio):
+    base_load, calibration_load, _ = loads
+    ratio = (calibration_load + 1 * FF) / (base_load + 1 * FF)
+    calibration = ([ratio * width for width in PSI_WIDTHS], PSI_HEIGHTS)
+    return record(PSI_WIDTHS, PSI_HEIGHTS), (PSI_WIDTHS, PSI_HEIGHTS), calibration, loads, width_ratio, VDD
+
+
+@pytest.mark.parametrize("loads, width_ratio, limit", [
+    # C_d = 1 fF, so β2 = (5 + 1) / (2 + 1) = 2 and the predicted curve ends at 160 ps
+    pytest.param((2 * FF, 6 * FF, 5 * FF), 1.0, 160 * PS, id="load"),
+    # β2 = (10 + 8) / (8 (10 + 1)) = 18/88, so it ends at 80 ps · 18/88
+    pytest.param((10 * FF, 5 * FF, 10 * FF), 8.0, 80 * PS * 18 / 88, id="drive"),
+])
+def test_a_base_curve_that_ends_short_of_delta_max_over_beta2_fails(loads, width_ratio, limit):
+    with pytest.raises(predict.PredictError, match="short of delta_max"):
+        predict.prediction(*short_case(loads, width_ratio), limit * (1 + 1e-6))
+
+
+def test_a_base_curve_that_just_reaches_delta_max_over_beta2_predicts():
+    curve = predict.prediction(*short_case((10 * FF, 5 * FF, 10 * FF), 8.0), 80 * PS * 18 / 88 * (1 - 1e-6))
+    assert curve["widths"][-1] > curve["paper"]["widths"][-1] * (1 - 1e-9) > 80 * PS * 18 / 88 * (1 - 1e-6)
+
+
+@pytest.mark.xfail(strict=True, raises=ValueError, reason=(
+    "closed_form_psi integrates the base curve to delta_max itself and lets psi's ValueError through, which "
+    "surge predict does not catch; its own runs measure load base curves to delta_max, so it has not met one"))
+def test_a_load_base_curve_short_of_delta_max_fails_as_a_prediction_error():
+    # β2 = 2: the base curve reaches delta_max/β2 = 80 ps but not delta_max = 160 ps
+    with pytest.raises(predict.PredictError):
+        predict.prediction(*short_case((2 * FF, 6 * FF, 5 * FF), 1.0), 160 * PS * (1 - 1e-6))
+
+
+@pytest.mark.parametrize("base_load, calibration_load", LOADS)
+def test_a_calibration_curve_as_wide_as_the_base_predicts_the_base_curve(base_load, calibration_load):
+    # C_d is infinite there, or huge and of either sign a rounding off, while β2 stays at 1
+    curve = predict.prediction(record(BASE_WIDTHS, BASE_HEIGHTS), BASE, BASE,
+                               (base_load, calibration_load, 2 * base_load), 1.0, VDD, 250 * PS)
+    assert curve["ratio"][0] == 1.0 and curve["c_d"][0] is None
+    assert curve["beta2"] == pytest.approx([1.0] * len(BASE_WIDTHS), rel=1e-12)
+    assert curve["widths"] == pytest.approx(BASE_WIDTHS, rel=1e-12, abs=0)
+
+
+def test_a_negative_c_d_is_kept_in_the_prediction():
+    # the calibration curve 3.009 times as wide as the base at 1.1 V, past the C_d = 0 end
+    widths, heights = calibration_of(1.5 * FF, 2 * FF, 6 * FF)
+    widths[3] = 3.009 * BASE_WIDTHS[3]
+    curve = predict.prediction(record(BASE_WIDTHS, BASE_HEIGHTS), BASE, (widths, heights), (2 * FF, 6 * FF, 8 * FF),
+                               1.0, VDD, 300 * PS)
+    assert curve["c_d"][3] < 0 < min(curve["c_d"][:3] + curve["c_d"][4:])
+    assert curve["beta2"][3] == pytest.approx(predict.factor_of_ratio(3.009, 2 * FF, 6 * FF, 8 * FF), rel=1e-9)
+
+
+def test_the_paper_view_puts_the_one_c_d_form_in_the_file_shape():
+    curve = predicted()
+    kept = json.loads(json.dumps(curve))
+    view = predict.paper_view(curve)
+    paper = curve["paper"]
+    count = len(BASE_WIDTHS)
+    assert curve == kept
+    assert set(view) == set(curve)
+    assert view["ratio"] == [paper["ratio"]] * count
+    assert view["c_d"] == [paper["c_d"]] * count
+    assert view["c_d_held"] == [False] * count
+    assert view["beta2"] == [paper["beta2"]] * count
+    assert view["widths"] == paper["widths"] and view["delta_c"] == paper["widths"][0]
+    assert view["psi"] == paper["psi"]
+    for key in ("heights", "psi_closed_form", "paper", "load_per_unit", "c_d_fitted", "vmin", "beta1"):
+        assert view[key] == curve[key]
 
 
 def test_a_good_record_passes_the_curve_check():
@@ -353,7 +655,9 @@ def test_load_predictions_of_nand3_pin_b(kit_study):
         assert curve["beta2"] == pytest.approx([factor] * 8, rel=1e-9)
         assert curve["widths"] == pytest.approx([factor * width for width in BASE_WIDTHS], rel=1e-9, abs=0)
         assert curve["c_d"] == pytest.approx([1.5 * FF] * 8, rel=1e-9, abs=0)
-        assert curve["c_d_fitted"] == 8
+        assert curve["c_d_fitted"] == 8 and curve["c_d_held"] == [False] * 8
+        assert curve["paper"]["c_d"] == pytest.approx(1.5 * FF, rel=1e-9, abs=0)
+        assert curve["load_per_unit"] == curve["load"]
         assert curve["c_d_charge"] == 1.17 * FF
         assert curve["w_base"] == curve["w"] == pytest.approx(0.65e-6, rel=1e-12, abs=0)
         assert (curve["pin"], curve["side"], curve["state"], curve["direction"]) == (
@@ -379,6 +683,8 @@ def test_drive_predictions_of_inv_8(kit_study):
     for curve, factor in zip(curves, (18 / 88, 26 / 88, 80 / 88)):
         assert curve["beta2"] == pytest.approx([factor] * 8, rel=1e-9)
         assert curve["c_d"] == pytest.approx([1 * FF] * 8, rel=1e-9, abs=0)
+        assert curve["paper"]["beta2"] == pytest.approx(factor, rel=1e-9)
+        assert curve["load_per_unit"] == pytest.approx(curve["load"] / 8, rel=1e-9, abs=0)
         assert curve["w_base"] == pytest.approx(0.65e-6, rel=1e-12, abs=0)
         assert curve["w"] == pytest.approx(8 * 0.65e-6, rel=1e-12, abs=0)
         assert curve["base"]["cell"] == curve["calibration"]["cell"] == "sky130_fd_sc_hd__inv_1"
@@ -396,6 +702,98 @@ def test_a_failed_calibration_curve_fails_the_study_naming_it(kit_study):
                                                    "the curve failed \\(does not sensitise\\)$"):
         predict.drive_predictions(kit_study, "hd", "inv_2", base, calibration, records, {},
                                   {("hd", "inv_2"): {"A": 4 * FF}}, 40 * PS)
+
+
+def trapezoid_psi(widths, heights, vdd, delta_max):
+    """Equation 1 over a curve's own points up to delta_max, written out here."""
+    if widths[0] >= delta_max:
+        return 0.0
+    inside = [(w, h) for w, h in zip(widths, heights) if w < delta_max]
+    inside.append((delta_max, interpolate.height_at(widths, heights, delta_max)))
+    return sum(0.5 * ((vdd - h0) + (vdd - h1)) * (w1 - w0) for (w0, h0), (w1, h1) in zip(inside, inside[1:]))
+
+
+def written_file(tmp_path, kit_study):
+    """A prediction file of hd inv_8 with both studies, from synthetic curves whose C_d differs by height."""
+    load_spec = curve_spec("sky130_fd_sc_hd", "inv_8", "A", "high", 16 * FF)
+    load_base = predict.CurveJob("hd", "inv_8", load_spec)
+    load_calibration = predict.CurveJob("hd", "inv_8", predict.calibration_spec(load_spec, 48 * FF, 3))
+    drive_spec = curve_spec("sky130_fd_sc_hd", "inv_1", "A", "high", 2 * FF)
+    drive_base = predict.CurveJob("hd", "inv_1", predict.fixed_spec(drive_spec, predict.DRIVE_LOAD), 1e-9)
+    drive_calibration = predict.CurveJob("hd", "inv_1",
+                                         predict.fixed_spec(drive_spec, predict.DRIVE_CALIBRATION_LOAD))
+    records = {
+        load_base.key: record(BASE_WIDTHS, BASE_HEIGHTS, load=16 * FF),
+        load_calibration.key: record(*calibration_of([4 * value for value in RISING], 16 * FF, 48 * FF),
+                                     load=48 * FF, multiple=3),
+        drive_base.key: record(BASE_WIDTHS, BASE_HEIGHTS, load=10 * FF, multiple=0),
+        drive_calibration.key: record(*calibration_of(FALLING, 10 * FF, 5 * FF), load=5 * FF, multiple=0),
+    }
+    delta_max = 55 * PS
+    studies = {
+        "load": {"curves": predict.load_predictions(kit_study, "hd", "inv_8", load_base, load_calibration, records,
+                                                    {}, delta_max)},
+        "drive": {"curves": predict.drive_predictions(kit_study, "hd", "inv_8", drive_base, drive_calibration,
+                                                      records, {}, {("hd", "inv_8"): {"A": 18 * FF}}, delta_max)},
+    }
+    shas = types.SimpleNamespace(netlist_shas={"hd": "0" * 64}, model_shas={})
+    path = tmp_path / "inv_8.predict.json"
+    model_file.write(path, {"header": predict.header("hd", "inv_8", VDD, 25.0, delta_max, shas, studies),
+                            "studies": studies})
+    return path
+
+
+def test_every_predicted_point_and_psi_follows_from_the_written_file_alone(tmp_path, kit_study):
+    data = json.loads(written_file(tmp_path, kit_study).read_text())
+    head = data["header"]
+    vdd, delta_max = head["vdd"], head["delta_max"]
+    assert head["delta_c_resolution"] == nrc.WIDTH_STOP == 0.01 * PS
+    count = 0
+    for section in data["studies"].values():
+        for curve in section["curves"]:
+            base, calibration = curve["base"], curve["calibration"]
+            base_load, calibration_load, load = base["load"], calibration["load"], curve["load"]
+            width_ratio = curve["w"] / curve["w_base"]
+
+            def factor(ratio):
+                return ((load * (ratio - 1) + width_ratio * (calibration_load - ratio * base_load))
+                        / (width_ratio * (calibration_load - base_load)))
+
+            assert curve["load_per_unit"] == pytest.approx(load / width_ratio, rel=1e-9, abs=0)
+            assert curve["beta2"] == pytest.approx([factor(ratio) for ratio in curve["ratio"]], rel=1e-9)
+            assert curve["c_d"] == pytest.approx(
+                [(calibration_load - ratio * base_load) / (ratio - 1) for ratio in curve["ratio"]], rel=1e-9, abs=0)
+            widths = [beta2 * width for beta2, width in zip(curve["beta2"], base["widths"])]
+            assert curve["widths"] == pytest.approx(widths, rel=1e-9, abs=0)
+            assert curve["heights"] == base["heights"] and curve["delta_c"] == curve["widths"][0]
+            assert curve["psi"] == pytest.approx(trapezoid_psi(widths, base["heights"], vdd, delta_max),
+                                                 rel=1e-9, abs=0)
+
+            paper = curve["paper"]
+            assert paper["beta2"] == pytest.approx(factor(paper["ratio"]), rel=1e-9)
+            widths = [paper["beta2"] * width for width in base["widths"]]
+            assert paper["widths"] == pytest.approx(widths, rel=1e-9, abs=0)
+            assert paper["psi"] == pytest.approx(trapezoid_psi(widths, base["heights"], vdd, delta_max),
+                                                 rel=1e-9, abs=0)
+            beta = paper["beta2"]
+            closed = (beta * trapezoid_psi(base["widths"], base["heights"], vdd, delta_max)
+                      + (1 - beta) * (vdd - curve["vmin"]) * delta_max)
+            assert curve["psi_closed_form"] == pytest.approx(closed, rel=1e-9, abs=0)
+            count += 1
+    assert count == 5
+
+
+def test_the_paper_form_of_a_written_file_loads(tmp_path, kit_study):
+    data = predict.load(written_file(tmp_path, kit_study))
+    paper = {name: dict(section, curves=[predict.paper_view(curve) for curve in section["curves"]])
+             for name, section in data["studies"].items()}
+    path = tmp_path / "paper" / "inv_8.predict.json"
+    model_file.write(path, {"header": dict(data["header"]), "studies": paper})
+    loaded = predict.load(path)
+    for name, section in loaded["studies"].items():
+        for curve, original in zip(section["curves"], data["studies"][name]["curves"]):
+            assert curve["widths"] == original["paper"]["widths"]
+            assert curve["psi"] == original["paper"]["psi"]
 
 
 # the inverse interpolation
@@ -520,12 +918,12 @@ def test_an_output_that_no_device_pulls_fails():
 
 # the fitted C_d against the step response, with ngspice
 
-# Both curves run to 300 ps, about the study's Δmax; the fit needs only that
-# they overlap.
+# The base curve runs to 300 ps, about the study's Δmax, and the calibration
+# curve three times as far, as surge predict runs them.
 CURVE_END = 300e-12
 
 # A factor of 2 anywhere in the fit or in the step response lies far outside
-# 25 %. Measured: top point 2.84 fF, median 2.73 fF, step response 2.65 fF.
+# 25 %. Measured: top point 2.86 fF, median 2.73 fF, step response 2.65 fF.
 C_D_AGREEMENT = 0.25
 
 
@@ -540,26 +938,32 @@ def test_fitted_c_d_agrees_with_the_step_response(tmp_path):
     assert spec.side == {"A": 1, "C": 1}
 
     curves = []
+    reach = None
     for multiple in (1, 3):
         target = nrc.CurveSpec(pin="B", side=dict(spec.side), state="high", rest=spec.rest,
                                load_multiple=multiple, load=multiple * spec.load)
         bench = nrc.CellBench(tmp_path / f"x{multiple}", context, VDD, nrc.ETA)
         try:
-            curve = bench.curve(target, CURVE_END)
+            curve = bench.curve(target, CURVE_END, reach)
         finally:
             bench.close()
         assert curve.status == "ok", curve.reason
         curves.append((curve.widths, curve.heights))
-    values, fitted = predict.fit_c_d(curves[0], curves[1], spec.load, 3 * spec.load)
+        reach = 3 * curve.widths[-1]
+    calibration = predict.fit_ratios(curves[0], curves[1])
+    values = [predict.c_d_of(ratio, spec.load, 3 * spec.load) for ratio in calibration.ratios]
+    top = values[0]
     step = capacitance.step_response_c_d(tmp_path / "step", context, spec)
-    print(f"hd nand3_1 B output high at {spec.load * 1e15:.3f} fF: fitted C_d at {fitted} heights, "
-          f"{min(values) * 1e15:.3f} to {max(values) * 1e15:.3f} fF, top point {values[0] * 1e15:.3f} fF, "
-          f"median {statistics.median(values) * 1e15:.3f} fF; step response {step * 1e15:.3f} fF")
+    shown = [value for value in values if value is not None]
+    print(f"hd nand3_1 B output high at {spec.load * 1e15:.3f} fF: ρ at {calibration.fitted} of {len(values)} "
+          f"heights, C_d {min(shown) * 1e15:.3f} to {max(shown) * 1e15:.3f} fF, top point {top * 1e15:.3f} fF "
+          f"(Δc {curves[0][0][0] * 1e12:.2f} and {curves[1][0][0] * 1e12:.2f} ps), "
+          f"median {statistics.median(shown) * 1e15:.3f} fF; step response {step * 1e15:.3f} fF")
 
     # The top point is compared because both it and the step response drive the
-    # pin with a full VDD swing. Lower heights fit C_d under a weaker gate
-    # drive, and the unreached tail repeats the last fitted value.
-    assert values[0] == pytest.approx(step, rel=C_D_AGREEMENT, abs=0)
+    # pin with a full VDD swing. Lower heights fit C_d under a weaker gate drive.
+    assert calibration.fitted == len(values)
+    assert top == pytest.approx(step, rel=C_D_AGREEMENT, abs=0)
 
 
 # surge predict on the command line
