@@ -1,4 +1,4 @@
-"""Tables of the prediction studies from one run: errors against the bench's direct runs, cost and C_d."""
+"""Tables of the prediction studies from one run: errors against direct runs, the paper's form, cost and C_d."""
 
 import argparse
 import math
@@ -15,6 +15,10 @@ CORNER = "tt"
 FORMS = kit.PREDICT_FORMS
 STUDIES = tuple(kit.PREDICT_STUDIES)
 BENCH_FILE = "predict_playback.json"
+SIDE = "build/predict_left_out"
+LEFT_OUT = predict.LEFT_OUT_FOLDER
+PAPER = predict.PAPER_FOLDER
+SIDE_PLAYER = "python -m surge.left_out"
 
 # locked rows of a cell and study, <cell>_<study>_<row>
 ROWS = ("curves", "skipped", "width_error", "height_error", "psi_error")
@@ -34,14 +38,18 @@ SAME = 1e-9
 
 ERROR_COLUMNS = (
     "Cell", "Curves", "Failed", "Width error ratio", "Width error (%)", "Height error (mV)", "ψ error (%)",
-    "Fitted C_d (fF)", "Charge C_d (fF)", "Closed-form ψ error (%)", "Signoff",
+    "Fitted C_d (fF)", "Charge C_d (fF)", "Closed-form ψ error (%)", "Replays", "Signoff",
+)
+PAPER_COLUMNS = (
+    "Cell", "Curves", "Failed", "Width error ratio", "Width error (%)", "Height error (mV)", "ψ error (%)",
+    "One C_d (fF)", "Replays", "Study",
 )
 COST_COLUMNS = (
     "Form", "Study", "Predicted curves", "Base curves", "Calibration curves", "Calibration curves per predicted curve",
     "Bench trials per curve", "Direct ψ points per curve", "Bench time per curve (s)",
 )
-C_D_COLUMNS = ("Base cell", "Pin", "Side inputs", "Output", "Base load (fF)", "Fitted C_d (fF)", "Heights fitted",
-               "Charge C_d (fF)")
+C_D_COLUMNS = ("Base cell", "Pin", "Side inputs", "Output", "Base load (fF)", "Fitted C_d (fF)", "Negative",
+               "Heights fitted", "Held", "One C_d (fF)", "Charge C_d (fF)")
 
 
 class ResultsError(Exception):
@@ -68,10 +76,12 @@ def psi_error_pct(predicted, direct):
 # prediction files
 
 def prediction_paths(root, form, cell):
-    return predict.predict_path(root, form, cell), predict.left_out_path(root, form, cell)
+    """The prediction file, the left-out one and the paper-form one of a cell."""
+    return (predict.predict_path(root, form, cell), predict.side_path(root, form, cell, LEFT_OUT),
+            predict.side_path(root, form, cell, PAPER))
 
 
-def read_prediction(path, form, cell):
+def read_prediction(path, form, cell, paper_form=False):
     try:
         data = predict.load(path)
     except predict.PredictError as error:
@@ -83,21 +93,41 @@ def read_prediction(path, form, cell):
                            f"not {name} of form {form}")
     for study, section in data["studies"].items():
         for index, curve in enumerate(section["curves"]):
-            check_prediction_curve(f"{path}: {study} curve {index}", curve)
+            check_prediction_curve(f"{path}: {study} curve {index}", curve, paper_form)
     return data
 
 
-def check_prediction_curve(where, curve):
-    for key in ("load", "psi", "psi_closed_form"):
+def optional_number(value, where):
+    return None if value is None else number(value, where)
+
+
+def point_list(curve, key, where):
+    values = curve[key]
+    if not isinstance(values, list) or len(values) != len(curve["widths"]):
+        raise ResultsError(f"{where}: {key} is not a list with one value for every base point")
+    return values
+
+
+def check_prediction_curve(where, curve, paper_form=False):
+    for key in ("load", "load_per_unit", "psi", "psi_closed_form"):
         number(curve[key], f"{where} {key}")
-    c_d = curve["c_d"]
-    if not isinstance(c_d, list) or len(c_d) != len(curve["widths"]):
-        raise ResultsError(f"{where}: c_d is not a list with one value for every base point")
-    if any(number(value, f"{where} c_d") <= 0 for value in c_d):
-        raise ResultsError(f"{where}: a fitted C_d is not positive")
+    for key in ("ratio", "beta2"):
+        if any(number(value, f"{where} {key}") <= 0 for value in point_list(curve, key, where)):
+            raise ResultsError(f"{where}: a {key} is not positive")
+
+    # C_d is null where ρ is exactly 1 and negative where the calibration curve widens more than its load
+    for value in point_list(curve, "c_d", where):
+        optional_number(value, f"{where} c_d")
+    held = point_list(curve, "c_d_held", where)
+    if not all(isinstance(flag, bool) for flag in held):
+        raise ResultsError(f"{where}: c_d_held is not a list of true and false")
     fitted = curve["c_d_fitted"]
-    if isinstance(fitted, bool) or not isinstance(fitted, int) or not 1 <= fitted <= len(c_d):
-        raise ResultsError(f"{where}: c_d_fitted is {fitted!r}, not a count of 1 to {len(c_d)} heights")
+    if isinstance(fitted, bool) or not isinstance(fitted, int) or not predict.FIT_LEAST_POINTS <= fitted <= len(held):
+        raise ResultsError(f"{where}: c_d_fitted is {fitted!r}, not a count of {predict.FIT_LEAST_POINTS} to "
+                           f"{len(held)} points")
+    # the paper form clears c_d_held and keeps the per-height count, so only the prediction file must agree
+    if not paper_form and fitted != held.count(False):
+        raise ResultsError(f"{where}: c_d_fitted is {fitted}, but c_d_held leaves {held.count(False)} points unheld")
     if curve["c_d_charge"] is not None and number(curve["c_d_charge"], f"{where} c_d_charge") <= 0:
         raise ResultsError(f"{where}: c_d_charge is not positive")
     for key in ("base", "calibration"):
@@ -105,6 +135,26 @@ def check_prediction_curve(where, curve):
         if not isinstance(part, dict) or not isinstance(part.get("cell"), str):
             raise ResultsError(f"{where}: {key} names no cell")
         number(part.get("load"), f"{where} {key} load")
+
+    paper = curve["paper"]
+    if not isinstance(paper, dict):
+        raise ResultsError(f"{where}: paper is not a record")
+    for key in ("ratio", "beta2", "psi"):
+        number(paper.get(key), f"{where} paper {key}")
+    optional_number(paper.get("c_d"), f"{where} paper c_d")
+    widths = paper.get("widths")
+    if not isinstance(widths, list) or len(widths) != len(curve["widths"]):
+        raise ResultsError(f"{where}: paper widths is not a list with one value for every base point")
+    for value in widths:
+        number(value, f"{where} paper widths")
+
+
+def replayed(curve):
+    """What a curve merely replays: its calibration or base curve where its load per unit width is theirs."""
+    for key in ("calibration", "base"):
+        if same(curve["load_per_unit"], curve[key]["load"]):
+            return key
+    return None
 
 
 # signoff's report
@@ -162,11 +212,16 @@ def bench_path(signoff, form, cell):
     return Path(signoff) / form / "spec" / f"predict_{cell}" / CORNER / BENCH_FILE
 
 
-def read_bench(path, prediction_path, cell_name, cell):
+def side_bench_path(side, kind, form, cell):
+    """The record of our own playback of a left-out or paper-form file."""
+    return Path(side) / kind / form / cell / "run" / BENCH_FILE
+
+
+def read_bench(path, prediction_path, cell_name, player):
     try:
         record = verdict.read_json(Path(path), "bench record")
     except verdict.Refused as error:
-        raise ResultsError(f"{error}, where bench predict_{cell} must have played the prediction file") from None
+        raise ResultsError(f"{error}, where {player} must have played {prediction_path}") from None
     if not isinstance(record, dict) or not isinstance(record.get("curves"), list):
         raise ResultsError(f"{path}: no list of curves")
     if record.get("cell") != cell_name:
@@ -286,60 +341,77 @@ def femto(value):
     return value * 1e15
 
 
-def error_row(cell, curves, played, statuses):
+def c_d_values(curve):
+    return [value for value in curve["c_d"] if value is not None]
+
+
+def range_text(values):
+    if not values:
+        return "none"
+    return f"{femto(statistics.median(values)):.3f} ({femto(min(values)):.3f} to {femto(max(values)):.3f})"
+
+
+def replays_text(curves):
+    kinds = [replayed(curve) for curve in curves]
+    found = [kind for kind in kinds if kind]
+    if not found:
+        return "none"
+    return f"{len(found)} of {len(curves)} ({', '.join(sorted(set(found)))})"
+
+
+def error_figures(played):
+    """Worst / median of width ratio, width %, height and ψ, with the count and failed count."""
     # a failed curve adds one infinite error to every figure, as in the bench
     failed = [(math.inf, False)] * sum(item.failed for item in played)
     widths = [pair for item in played for pair in item.width_ratios] + failed
     percents = [pair for item in played for pair in item.width_pct] + failed
     heights = [pair for item in played for pair in item.height_mv] + failed
     psi = [(math.inf if item.failed else item.psi_pct, False) for item in played]
-    closed = [(math.inf if item.failed else item.closed_form_pct, False) for item in played]
-
     checked = sum(item.status != "unchecked" for item in played)
     count = str(checked) if checked == len(played) else f"{checked} of {len(played)}"
-    medians = [statistics.median(curve["c_d"]) for curve in curves]
-    every = [value for curve in curves for value in curve["c_d"]]
+    return [count, str(len(failed)), pair_text(widths, 3), pair_text(percents, 2), pair_text(heights, 2),
+            pair_text(psi, 2)]
+
+
+def error_row(cell, curves, played, signoff):
+    closed = [(math.inf if item.failed else item.closed_form_pct, False) for item in played]
+    # each curve's median over its heights, then the median of those, with the range over every height
+    medians = [statistics.median(values) for values in map(c_d_values, curves) if values]
+    every = [value for curve in curves for value in c_d_values(curve)]
+    fitted = "none" if not every else (f"{femto(statistics.median(medians)):.3f} "
+                                       f"({femto(min(every)):.3f} to {femto(max(every)):.3f})")
     charges = [curve["c_d_charge"] for curve in curves]
     charge = "failed" if None in charges else f"{femto(statistics.median(charges)):.3f}"
-    return [
-        cell,
-        count,
-        str(len(failed)),
-        pair_text(widths, 3),
-        pair_text(percents, 2),
-        pair_text(heights, 2),
-        pair_text(psi, 2),
-        f"{femto(statistics.median(medians)):.3f} ({femto(min(every)):.3f} to {femto(max(every)):.3f})",
-        charge,
-        pair_text(closed, 2),
-        signoff_text(statuses),
-    ]
+    return [cell, *error_figures(played), fitted, charge, pair_text(closed, 2), replays_text(curves), signoff]
 
 
-def left_out_row(cell):
-    return [cell, "left out"] + [""] * (len(ERROR_COLUMNS) - 2)
+def paper_row(cell, curves, played, study_status):
+    values = [curve["paper"]["c_d"] for curve in curves if curve["paper"]["c_d"] is not None]
+    return [cell, *error_figures(played), range_text(values), replays_text(curves), study_status]
 
 
 # the run's inputs
 
 @dataclass
 class Shown:
-    """A cell and study whose locked rows were included, with the bench's curves."""
+    """A cell and study with the playback of its curves; judged when signoff's locked rows held it."""
     form: str
     cell: str
     study: str
     curves: list
     played: list
+    judged: bool
 
 
 @dataclass
 class Gathered:
     sources: list = field(default_factory=list)
     tables: dict = field(default_factory=dict)  # (form, study) -> rows
+    paper: dict = field(default_factory=dict)  # (form, study) -> rows
     shown: list = field(default_factory=list)
 
 
-def gather(predict_root, signoff, forms, studies):
+def gather(predict_root, signoff, side, forms, studies):
     """Read every input and make the error rows; ResultsError for the first problem found."""
     found = Gathered()
     for form in forms:
@@ -348,60 +420,115 @@ def gather(predict_root, signoff, forms, studies):
         found.sources.append(report_path)
         cells = dict.fromkeys(cell for study in STUDIES for cell in studies.get(study, ()))
         for cell in cells:
-            gather_cell(found, predict_root, signoff, form, cell, report_path, report, studies)
+            gather_cell(found, predict_root, signoff, side, form, cell, report_path, report, studies)
+    for table in (found.tables, found.paper):
+        for (form, study), rows in table.items():
+            rows.sort(key=lambda line: kit.PREDICT_STUDIES[study].index(line[0]))
     return found
 
 
-def gather_cell(found, predict_root, signoff, form, cell, report_path, report, studies):
+def played_file(path, record_path, record, sections, studies):
+    """The played curves of some studies of one file, from one bench record of it."""
+    extra = sorted({entry.get("study") for entry in record["curves"] if isinstance(entry, dict)} - set(sections),
+                   key=str)
+    if extra:
+        raise ResultsError(f"{record_path}: curves of {extra}, which {path} does not hold")
+    played = {}
+    for study in studies:
+        curves = sections[study]["curves"]
+        if not curves:
+            raise ResultsError(f"{path}: the {study} study holds no curve")
+        played[study] = played_study(record_path, record, study, curves)
+    return played
+
+
+def gather_cell(found, predict_root, signoff, side, form, cell, report_path, report, studies):
     name = kit.cell_name(kit.form_info(form).library, cell)
-    path, side = prediction_paths(predict_root, form, cell)
+    path, left_path, paper_path = prediction_paths(predict_root, form, cell)
+    if not path.is_file() and not left_path.is_file():
+        raise ResultsError(f"no prediction file {path}, nor a left-out one {left_path}")
     kept = read_prediction(path, form, cell)["studies"] if path.is_file() else {}
-    left = read_prediction(side, form, cell)["studies"] if side.is_file() else {}
-    if not path.is_file() and not side.is_file():
-        raise ResultsError(f"no prediction file {path}, nor a left-out one {side}")
+    left = read_prediction(left_path, form, cell)["studies"] if left_path.is_file() else {}
     both = sorted(set(kept) & set(left))
     if both:
-        raise ResultsError(f"{path} and {side} both hold the {', '.join(both)} study")
+        raise ResultsError(f"{path} and {left_path} both hold the {', '.join(both)} study")
 
     wanted = [study for study in STUDIES if cell in studies.get(study, ())]
-    rows = {}
-    shown = []
+    judged, unjudged = {}, []
     for study in wanted:
         statuses = locked_rows(report_path, report, cell, study)
-        if study not in kept and study not in left:
-            raise ResultsError(f"neither {path} nor {side} holds the {study} study of {cell}")
-        if study not in kept or statuses is None:
-            rows[study] = left_out_row(cell)
+        if study in kept:
+            if statuses is None:
+                raise ResultsError(f"{report_path} holds no locked row of {cell} {study}, which {path} holds; only "
+                                   f"a study in {left_path} goes without them")
+            judged[study] = statuses
+        elif study in left:
+            unjudged.append(study)
         else:
-            shown.append((study, statuses))
+            raise ResultsError(f"neither {path} nor {left_path} holds the {study} study of {cell}")
+    rows = {}
 
-    if shown:
+    # signoff's playback of the prediction file
+    if judged:
         if model_file.sha256_of(path) not in report["inputs"].values():
             raise ResultsError(f"{report_path} was not made from {path} (its SHA-256 is not among the report's "
                                "inputs)")
-        found.sources.append(path)
         record_path = bench_path(signoff, form, cell)
-        record = read_bench(record_path, path, name, cell)
-        found.sources.append(record_path)
-        extra = sorted({entry.get("study") for entry in record["curves"] if isinstance(entry, dict)} - set(kept),
-                       key=str)
-        if extra:
-            raise ResultsError(f"{record_path}: curves of {extra}, which {path} does not hold")
-        for study, statuses in shown:
-            curves = kept[study]["curves"]
-            if not curves:
-                raise ResultsError(f"{path}: the {study} study holds no curve")
-            played = played_study(record_path, record, study, curves)
+        record = read_bench(record_path, path, name, f"bench predict_{cell}")
+        found.sources += [path, record_path]
+        for study, played in played_file(path, record_path, record, kept, judged).items():
             count = reported_curves(report_path, report, cell, study)
             checked = sum(item.status != "unchecked" for item in played)
             if count is not None and count != checked:
                 raise ResultsError(f"{report_path} counts {count:g} {study} curves of {cell}, {record_path} "
                                    f"{checked}, so they come from different runs")
-            rows[study] = error_row(cell, curves, played, statuses)
-            found.shown.append(Shown(form, cell, study, curves, played))
+            curves = kept[study]["curves"]
+            rows[study] = error_row(cell, curves, played, signoff_text(judged[study]))
+            found.shown.append(Shown(form, cell, study, curves, played, True))
+
+    # our own playback of the left-out file
+    if unjudged:
+        record_path = side_bench_path(side, LEFT_OUT, form, cell)
+        record = read_bench(record_path, left_path, name, SIDE_PLAYER)
+        found.sources += [left_path, record_path]
+        for study, played in played_file(left_path, record_path, record, left, unjudged).items():
+            curves = left[study]["curves"]
+            rows[study] = error_row(cell, curves, played, "left out")
+            found.shown.append(Shown(form, cell, study, curves, played, False))
+
+    # our own playback of the paper's one-C_d form of every study
+    if not paper_path.is_file():
+        raise ResultsError(f"no paper-form file {paper_path}, which surge predict writes beside {path}")
+    paper = read_prediction(paper_path, form, cell, paper_form=True)["studies"]
+    sections = {**kept, **left}
+    for study in wanted:
+        if study not in paper:
+            raise ResultsError(f"{paper_path} does not hold the {study} study of {cell}")
+        check_paper_form(paper_path, study, paper[study]["curves"], sections[study]["curves"])
+    record_path = side_bench_path(side, PAPER, form, cell)
+    record = read_bench(record_path, paper_path, name, SIDE_PLAYER)
+    found.sources += [paper_path, record_path]
+    paper_rows = {study: paper_row(cell, sections[study]["curves"], played,
+                                   "judged" if study in judged else "left out")
+                  for study, played in played_file(paper_path, record_path, record, paper, wanted).items()}
+
     for study, row in rows.items():
         found.tables.setdefault((form, study), []).append(row)
-        found.tables[(form, study)].sort(key=lambda line: kit.PREDICT_STUDIES[study].index(line[0]))
+    for study, row in paper_rows.items():
+        found.paper.setdefault((form, study), []).append(row)
+
+
+def check_paper_form(path, study, paper_curves, curves):
+    """The paper-form curves must be those that the prediction file carries under paper."""
+    if len(paper_curves) != len(curves):
+        raise ResultsError(f"{path}: {len(paper_curves)} {study} curves, the prediction file {len(curves)}")
+    for index, (view, curve) in enumerate(zip(paper_curves, curves)):
+        widths = curve["paper"]["widths"]
+        if not same(view["psi"], curve["paper"]["psi"]) or \
+                not all(same(first, second) for first, second in zip(view["widths"], widths)) or \
+                not same(view["load"], curve["load"]) or view["pin"] != curve["pin"] or view["state"] != curve["state"]:
+            raise ResultsError(f"{path}: {study} curve {index} is not the paper form of the prediction file's, so "
+                               "the two come from different runs")
 
 
 # histograms
@@ -420,7 +547,7 @@ def histogram_lines(shown, forms):
     lines = []
     for form in forms:
         for study in STUDIES:
-            group = [item for item in shown if item.form == form and item.study == study]
+            group = [item for item in shown if item.form == form and item.study == study and item.judged]
             title = f"{form} {study} study"
             if not group:
                 lines += [f"{title}: left out in every cell", ""]
@@ -451,7 +578,7 @@ def cost_rows(shown, forms):
     rows = []
     for form in forms:
         for study in STUDIES:
-            group = [item for item in shown if item.form == form and item.study == study]
+            group = [item for item in shown if item.form == form and item.study == study and item.judged]
             if not group:
                 rows.append([form, study, "left out"] + [""] * (len(COST_COLUMNS) - 3))
                 continue
@@ -482,30 +609,50 @@ def c_d_tables(shown, forms):
                     continue
                 for curve in item.curves:
                     key = curve_key(curve["base"], curve)
-                    entry = (curve["c_d"], curve["c_d_fitted"], curve["c_d_charge"])
-                    if key in bases and bases[key][1:] != entry:
+                    entry = (curve["c_d"], curve["c_d_held"], curve["c_d_fitted"], curve["paper"]["c_d"],
+                             curve["c_d_charge"])
+                    if key in bases and bases[key] != entry:
                         raise ResultsError(f"{form} {study}: two predicted curves of base curve {key[0]} pin "
                                            f"{key[1]} output {key[3]} hold different C_d")
-                    bases.setdefault(key, (curve, *entry))
+                    bases.setdefault(key, entry)
             if bases:
                 tables.append((form, study, [c_d_row(form, key, *entry) for key, entry in bases.items()],
                                list(bases.values())))
     return tables
 
 
-def c_d_row(form, key, curve, c_d, fitted, charge):
+def fitted_text(c_d):
+    values = [value for value in c_d if value is not None]
+    text = f"{femto(min(values)):.3f} to {femto(max(values)):.3f}" if values else "none"
+    missing = len(c_d) - len(values)
+    return f"{text} ({missing} at ρ = 1)" if missing else text
+
+
+def c_d_row(form, key, c_d, held, fitted, paper, charge):
     cell, pin, side, state, load = key
     prefix = f"{kit.form_info(form).library}__"
     return [cell.removeprefix(prefix), pin, results.side_text(dict(side)), state, f"{femto(load):.2f}",
-            f"{femto(min(c_d)):.3f} to {femto(max(c_d)):.3f}", f"{fitted} of {len(c_d)}",
+            fitted_text(c_d), str(sum(value is not None and value < 0 for value in c_d)), f"{fitted} of {len(c_d)}",
+            str(held.count(True)), "none" if paper is None else f"{femto(paper):.3f}",
             "failed" if charge is None else f"{femto(charge):.3f}"]
 
 
+def counted(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
 def c_d_sentence(entries):
-    every = [value for _, c_d, _, _ in entries for value in c_d]
-    charges = [charge for _, _, _, charge in entries if charge is not None]
-    text = (f"Over these {len(entries)} base curves the fitted C_d lies between {femto(min(every)):.3f} fF and "
-            f"{femto(max(every)):.3f} fF")
+    every = [value for c_d, *_ in entries for value in c_d if value is not None]
+    negative = [value for value in every if value < 0]
+    charges = [charge for *_, charge in entries if charge is not None]
+    if every:
+        text = (f"Over these {len(entries)} base curves the fitted C_d lies between {femto(min(every)):.3f} fF and "
+                f"{femto(max(every)):.3f} fF")
+    else:
+        text = f"These {len(entries)} base curves have no fitted C_d, ρ being exactly 1 at every height"
+    if negative:
+        curves = sum(any(value is not None and value < 0 for value in c_d) for c_d, *_ in entries)
+        text += f", negative at {counted(len(negative), 'height')} of {counted(curves, 'base curve')}"
     if charges:
         text += f", and the charge C_d between {femto(min(charges)):.3f} fF and {femto(max(charges)):.3f} fF"
     failed = len(entries) - len(charges)
@@ -521,8 +668,9 @@ def section(title):
 
 
 def document(command, sources, run, gathered, forms):
-    pattern = ("<predict>/tt/<form>/<cell>.predict.json, <signoff>/<form>/report.json and "
-               f"<signoff>/<form>/spec/predict_<cell>/tt/{BENCH_FILE}")
+    pattern = ("<predict>/tt/<form>/{,left_out/,paper/}<cell>.predict.json, <signoff>/<form>/report.json, "
+               f"<signoff>/<form>/spec/predict_<cell>/tt/{BENCH_FILE} and "
+               f"<side>/{{left_out,paper}}/<form>/<cell>/run/{BENCH_FILE}")
     lines = [f".. Generated by {command} from {pattern}, do not edit.", "", "   Inputs (SHA-256):", ""]
     lines += [f"   {path} {model_file.sha256_of(path)}" for path in sources]
     lines += [""]
@@ -532,20 +680,43 @@ def document(command, sources, run, gathered, forms):
         f"The figures below come from {run}. Each row gives the predicted curves of one target cell that the "
         "bench checked, and the errors against its direct runs as worst / median magnitudes. The width ratio is "
         "the error over the bench's bar, max(10 % of the width, 2 ps). A worst marked ≥ is a bound, where the "
-        "direct search found no flip. The fitted C_d is the median over the curves of each curve's median over "
-        "its base heights, with the range over every height. A curve that failed its state or sensitisation "
-        "check, or that the bench could not finish, is counted under Failed and its errors read failed.",
+        "direct search found no flip. A curve that failed its state or sensitisation check, or that the bench "
+        "could not finish, is counted under Failed and its errors read failed.",
+        "",
+        "The fitted C_d is the median over the curves of each curve's median over its base heights, with the "
+        "range over every height. A height where ρ is exactly 1 has no C_d (it would be infinite) and is left "
+        "out of the median and the range. A negative C_d, where the calibration curve widens more than its "
+        "load, is kept and counted in the C_d tables below.",
+        "",
+        "signoff judges each row under its locked rows, and the Signoff column gives the rows that did not pass. "
+        f"A study that a full study found to miss is left out of the prediction file. Its row reads left out, "
+        f"and its figures come from {SIDE_PLAYER}, which plays the left-out file back with the same bench on our "
+        "own netlists (the kit's hd SPICE and our conversion of the hdll CDL), not on signoff's.",
+        "",
+        "A curve whose load per unit of width equals its calibration load replays its calibration curve, and one "
+        "at its base load replays its base curve (inv_2 at 10 fF in the drive study has the 5 fF per inv_1 "
+        "width of the calibration, because the inverters are built from identical fingers). Such curves are "
+        "counted under Replays. Their errors show how well the curve is interpolated, so they are no evidence "
+        "for the prediction.",
+        "",
+        "Below each table, the paper's form with one C_d a curve is played back in the same way on our own "
+        "netlists, so that both fits of one study stand side by side. Its One C_d is the median over the curves "
+        "with the range.",
         "",
     ]
     for form in forms:
         for study in STUDIES:
+            caption = f"{study.capitalize()} study, {form} form"
             rows = gathered.tables.get((form, study))
             if rows:
-                lines += results.simple_table(ERROR_COLUMNS, rows, f"{study.capitalize()} study, {form} form")
+                lines += results.simple_table(ERROR_COLUMNS, rows, caption)
+            rows = gathered.paper.get((form, study))
+            if rows:
+                lines += results.simple_table(PAPER_COLUMNS, rows, f"{caption}, one C_d a curve")
 
     lines += section("Error histograms")
-    lines += [f"The histograms below come from {run}. They hold every checked point of every curve, with the "
-              "sign of predicted less direct.", "", "::", ""]
+    lines += [f"The histograms below come from {run}. They hold every checked point of every curve that signoff "
+              "judged, with the sign of predicted less direct.", "", "::", ""]
     lines += ["   " + line if line else "" for line in histogram_lines(gathered.shown, forms)]
 
     lines += section("Cost of a prediction")
@@ -556,28 +727,31 @@ def document(command, sources, run, gathered, forms):
         "cover its state and sensitisation checks, its checks at unseen points and its direct ψ curve, so they "
         "are more than the direct curve alone. The direct ψ points are the widths of that curve, each a height "
         "search of its own. Base curves are counted beside them. The load study's are the 1x curves of each "
-        "cell, and the drive study's are inv_1's at 10 fF. Bench figures are medians over the curves that the "
-        "bench played.",
+        "cell, and the drive study's are inv_1's at 10 fF. Bench figures are medians over the curves that "
+        "signoff's bench played.",
         "",
     ]
     lines += results.simple_table(COST_COLUMNS, cost_rows(gathered.shown, forms), "Cost of a predicted curve")
 
     lines += section("C_d of every base curve")
-    lines += [f"The C_d below come from {run}. The fitted C_d runs from its least to its greatest over the base "
-              "heights, and the heights beyond the calibration curve take the value of the nearest fitted one. "
-              "The charge C_d is taken from the output charge over the swing and is not used.", ""]
+    lines += [f"The C_d below come from {run}, for the studies that signoff judged and the left-out ones alike. "
+              "The fitted C_d runs from its least to its greatest over the base heights, leaving out the heights "
+              "where ρ is exactly 1, whose count follows in parentheses. Negative counts the heights with a "
+              "negative C_d. A height that the calibration curve does not reach is held at the ρ of the nearest "
+              "one it does, and Held counts those. One C_d is the paper's fit of the base curve. The charge C_d "
+              "is taken from the output charge over the swing and is not used.", ""]
     for form, study, rows, entries in c_d_tables(gathered.shown, forms):
         lines += results.simple_table(C_D_COLUMNS, rows, f"C_d of the {study} study, {form} form")
         lines += [c_d_sentence(entries), ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
-def tables(predict_root, signoff, run, command, forms=FORMS, studies=None):
+def tables(predict_root, signoff, run, command, forms=FORMS, studies=None, side=SIDE):
     """The whole RST text, or ResultsError for the first input problem found."""
     if not run.strip():
         raise ResultsError("no run named (--run), so the tables would belong to no run")
     studies = dict(kit.PREDICT_STUDIES) if studies is None else studies
-    gathered = gather(predict_root, signoff, forms, studies)
+    gathered = gather(predict_root, signoff, side, forms, studies)
     return document(command, gathered.sources, run, gathered, forms)
 
 
@@ -594,6 +768,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m surge.predict_results", description=__doc__.splitlines()[0])
     parser.add_argument("--predict", required=True, help="prediction folder of the run (build/predict)")
     parser.add_argument("--signoff", required=True, help="signoff's folder of the run (build/signoff)")
+    parser.add_argument("--side", default=SIDE, help="our own playback of the left-out and paper-form files "
+                        f"(default: {SIDE})")
     parser.add_argument("--run", required=True, help="the run, as the sentence above each table names it")
     parser.add_argument("--out", required=True, help="RST file to write")
     parser.add_argument("--forms", default=",".join(FORMS), help="forms to show (default: hd and hdll)")
@@ -606,7 +782,7 @@ def main(argv=None):
         targets = tuple(dict.fromkeys(cell for study in STUDIES for cell in kit.PREDICT_STUDIES[study]))
         cells = targets if arguments.cells is None else chosen(arguments.cells, targets, "--cells")
         studies = {study: tuple(cell for cell in kit.PREDICT_STUDIES[study] if cell in cells) for study in STUDIES}
-        text = tables(arguments.predict, arguments.signoff, arguments.run, command, forms, studies)
+        text = tables(arguments.predict, arguments.signoff, arguments.run, command, forms, studies, arguments.side)
     except (ResultsError, OSError) as error:
         print(f"error: {error}; {arguments.out} is not written", file=sys.stderr)
         return 1
