@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from surge import kit, model_file, predict, results, timing_report, verdict
+from surge import histogram as histograms, kit, model_file, predict, results, verdict
 from surge.files import WriteError, write_atomic
 
 CORNER = "tt"
@@ -535,7 +535,7 @@ def check_paper_form(path, study, paper_curves, curves):
 
 def histogram(title, values, failed, edges, unit):
     if values:
-        lines = timing_report.histogram_lines(title, values, edges, unit)
+        lines = histograms.histogram_lines(title, values, edges, unit)
     else:
         lines = [f"{title}: no values"]
     if failed:
