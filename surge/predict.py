@@ -273,6 +273,9 @@ def carried_psi(widths, heights, vdd, delta_max, beta1, beta2):
 
 def closed_form_psi(widths, heights, vmin, vdd, delta_max, beta1, beta2):
     """The paper's ψ = β·ψ_base + (1 − β)(VDD − Vmin)·Δmax, which assumes the base curve at Vmin by Δmax."""
+    if widths[0] < delta_max and widths[-1] < delta_max:
+        raise PredictError(f"the base curve ends at {widths[-1] * 1e12:.2f} ps, short of delta_max "
+                           f"{delta_max * 1e12:.2f} ps, which the closed form needs")
     beta = beta1 * beta2
     return beta * psi_module.psi(widths, heights, vdd, delta_max) + (1 - beta) * (vdd - vmin) * delta_max
 
@@ -722,7 +725,7 @@ def paper_view(curve):
     """A predicted curve in the paper's one-C_d form, in the file's own shape, so the bench can play it back."""
     paper = curve["paper"]
     count = len(curve["widths"])
-    return dict(curve, ratio=[paper["ratio"]] * count, c_d=[paper["c_d"]] * count, c_d_held=[False] * count,
+    return dict(curve, ratio=[paper["ratio"]] * count, c_d=[paper["c_d"]] * count,
                 beta2=[paper["beta2"]] * count, delta_c=paper["widths"][0], widths=paper["widths"], psi=paper["psi"])
 
 

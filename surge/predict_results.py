@@ -81,7 +81,7 @@ def prediction_paths(root, form, cell):
             predict.side_path(root, form, cell, PAPER))
 
 
-def read_prediction(path, form, cell, paper_form=False):
+def read_prediction(path, form, cell):
     try:
         data = predict.load(path)
     except predict.PredictError as error:
@@ -93,7 +93,7 @@ def read_prediction(path, form, cell, paper_form=False):
                            f"not {name} of form {form}")
     for study, section in data["studies"].items():
         for index, curve in enumerate(section["curves"]):
-            check_prediction_curve(f"{path}: {study} curve {index}", curve, paper_form)
+            check_prediction_curve(f"{path}: {study} curve {index}", curve)
     return data
 
 
@@ -108,7 +108,7 @@ def point_list(curve, key, where):
     return values
 
 
-def check_prediction_curve(where, curve, paper_form=False):
+def check_prediction_curve(where, curve):
     for key in ("load", "load_per_unit", "psi", "psi_closed_form"):
         number(curve[key], f"{where} {key}")
     for key in ("ratio", "beta2"):
@@ -125,8 +125,7 @@ def check_prediction_curve(where, curve, paper_form=False):
     if isinstance(fitted, bool) or not isinstance(fitted, int) or not predict.FIT_LEAST_POINTS <= fitted <= len(held):
         raise ResultsError(f"{where}: c_d_fitted is {fitted!r}, not a count of {predict.FIT_LEAST_POINTS} to "
                            f"{len(held)} points")
-    # the paper form clears c_d_held and keeps the per-height count, so only the prediction file must agree
-    if not paper_form and fitted != held.count(False):
+    if fitted != held.count(False):
         raise ResultsError(f"{where}: c_d_fitted is {fitted}, but c_d_held leaves {held.count(False)} points unheld")
     if curve["c_d_charge"] is not None and number(curve["c_d_charge"], f"{where} c_d_charge") <= 0:
         raise ResultsError(f"{where}: c_d_charge is not positive")
@@ -499,7 +498,7 @@ def gather_cell(found, predict_root, signoff, side, form, cell, report_path, rep
     # our own playback of the paper's one-C_d form of every study
     if not paper_path.is_file():
         raise ResultsError(f"no paper-form file {paper_path}, which surge predict writes beside {path}")
-    paper = read_prediction(paper_path, form, cell, paper_form=True)["studies"]
+    paper = read_prediction(paper_path, form, cell)["studies"]
     sections = {**kept, **left}
     for study in wanted:
         if study not in paper:

@@ -538,9 +538,6 @@ def test_a_base_curve_that_just_reaches_delta_max_over_beta2_predicts():
     assert curve["widths"][-1] > curve["paper"]["widths"][-1] * (1 - 1e-9) > 80 * PS * 18 / 88 * (1 - 1e-6)
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError, reason=(
-    "closed_form_psi integrates the base curve to delta_max itself and lets psi's ValueError through, which "
-    "surge predict does not catch; its own runs measure load base curves to delta_max, so it has not met one"))
 def test_a_load_base_curve_short_of_delta_max_fails_as_a_prediction_error():
     # β2 = 2: the base curve reaches delta_max/β2 = 80 ps but not delta_max = 160 ps
     with pytest.raises(predict.PredictError):
@@ -577,7 +574,7 @@ def test_the_paper_view_puts_the_one_c_d_form_in_the_file_shape():
     assert set(view) == set(curve)
     assert view["ratio"] == [paper["ratio"]] * count
     assert view["c_d"] == [paper["c_d"]] * count
-    assert view["c_d_held"] == [False] * count
+    assert view["c_d_held"] == curve["c_d_held"]
     assert view["beta2"] == [paper["beta2"]] * count
     assert view["widths"] == paper["widths"] and view["delta_c"] == paper["widths"][0]
     assert view["psi"] == paper["psi"]

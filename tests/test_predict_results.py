@@ -528,13 +528,14 @@ def test_a_garbled_prediction_file_fails(tmp_path, capsys, change, says):
     fails(capsys, tree(tmp_path, lambda root: edit_json(prediction(root, "nand3_1"), change)), says)
 
 
-def test_a_paper_file_may_keep_the_per_height_count_with_no_point_held(tmp_path):
-    # paper_view clears c_d_held and keeps c_d_fitted, as the case's paper files show
+def test_a_paper_file_keeps_the_held_points_of_its_calibration():
+    # the held points follow the calibration curve's reach, which is the same in both forms
     curve = json.loads(prediction(CASE, "nand3_1", "paper").read_text())["studies"]["load"]["curves"][0]
-    assert curve["c_d_fitted"] == 3 and curve["c_d_held"] == [False] * 4
-    predict_results.check_prediction_curve("paper", curve, paper_form=True)
+    assert curve["c_d_fitted"] == 3 and curve["c_d_held"].count(False) == 3
+    predict_results.check_prediction_curve("paper", curve)
+    garbled = dict(curve, c_d_held=[False] * len(curve["c_d_held"]))
     with pytest.raises(ResultsError, match="c_d_fitted is 3, but c_d_held leaves 4 points unheld"):
-        predict_results.check_prediction_curve("paper", curve)
+        predict_results.check_prediction_curve("paper", garbled)
 
 
 def test_an_empty_run_text_fails(tmp_path, capsys):
