@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
 REPORTS = ROOT / "tests" / "fixtures" / "signoff_reports"
 RUN = "run-1"
-COPIED = ("surge", "benches", "signoff", "sta", "synth", "tests/faults", "pyproject.toml", "models", "lib")
+COPIED = ("surge", "benches", "signoff", "sta", "synth", "tests/faults", "pyproject.toml", "models", "lib", "predict")
 
 KIT = {
     "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice": CASES / "kit" / "sky130.lib.spice",
@@ -147,14 +147,16 @@ def test_the_record_is_written_through_a_rename(tree, monkeypatch):
 
 @pytest.mark.parametrize("name, where, moved", [
     ("surge/liberty_write.py", "part timing", {"timing"}),
-    ("surge/nrc.py", "part nominal and timing", {"nominal", "timing"}),
-    ("benches/nrc_playback.py", "part nominal", {"nominal"}),
+    ("surge/nrc.py", "part nominal and timing and predict", {"nominal", "timing", "predict"}),
+    ("benches/nrc_playback.py", "part nominal and predict", {"nominal", "predict"}),
+    ("benches/predict_playback.py", "part predict", {"predict"}),
+    ("surge/predict.py", "part predict", {"predict"}),
     ("sta/paths.tcl", "part timing", {"timing"}),
-    ("surge/cli.py", "common to every part", {"nominal", "timing"}),
-    ("surge/study.py", "common to every part", {"nominal", "timing"}),
-    ("signoff/hd.toml", "common to every part", {"nominal", "timing"}),
-    ("signoff/pending", "common to every part", {"nominal", "timing"}),
-    ("tests/faults/eta_75.patch", "common to every part", {"nominal", "timing"}),
+    ("surge/cli.py", "common to every part", {"nominal", "timing", "predict"}),
+    ("surge/study.py", "common to every part", {"nominal", "timing", "predict"}),
+    ("signoff/hd.toml", "common to every part", {"nominal", "timing", "predict"}),
+    ("signoff/pending", "common to every part", {"nominal", "timing", "predict"}),
+    ("tests/faults/eta_75.patch", "common to every part", {"nominal", "timing", "predict"}),
 ])
 def test_a_changed_input_fails_and_names_itself_and_its_part(tree, name, where, moved):
     write(tree)
@@ -202,7 +204,7 @@ def test_a_removed_module_of_a_part_fails(tree):
     (tree / "surge" / "psi.py").unlink()
     code, out = check(tree)
     assert code == 1
-    assert "input removed: surge/psi.py (part nominal and timing)" in out
+    assert "input removed: surge/psi.py (part nominal and timing and predict)" in out
     (tree / "surge" / "spice.py").unlink()
     code, out = check(tree)
     assert code == 1
@@ -245,9 +247,13 @@ def test_the_parts_of_the_tree(tree):
     assert {"surge/timing.py", "surge/paths.py", "surge/timing_report.py", "surge/liberty_write.py",
             "surge/verdict.py", "surge/decks/timing.sp", "surge/decks/paths.sp", "benches/timing_points.py",
             "sta/paths.tcl", "synth/adder4.v", "synth/map.tcl", "synth/abc.script"} <= parts["timing"]
+    assert {"surge/predict.py", "surge/predict_results.py", "surge/left_out.py", "surge/run.py", "surge/nrc.py",
+            "surge/decks/output_capacitance.sp", "benches/predict_playback.py",
+            "benches/nrc_playback.py"} <= parts["predict"]
     assert not {"surge/liberty_write.py", "surge/timing.py", "benches/timing_points.py", "sta/paths.tcl",
-                "surge/decks/timing.sp"} & parts["nominal"]
-    for common in ("surge/study.py", "surge/cli.py", "surge/results.py", "surge/__main__.py", "pyproject.toml"):
+                "surge/decks/timing.sp"} & (parts["nominal"] | parts["predict"])
+    assert not {"surge/predict.py", "benches/predict_playback.py"} & (parts["nominal"] | parts["timing"])
+    for common in ("surge/study.py", "surge/cli.py", "surge/__main__.py", "pyproject.toml"):
         assert not any(common in files for files in parts.values())
 
 
@@ -741,6 +747,8 @@ def test_the_steps_of_the_study():
     assert commands == [
         "python -m surge run --jobs 4",
         "python -m surge lib --jobs 4",
+        "python -m surge predict --jobs 4",
+        "python -m surge.left_out",
         "copies",
         "signoff run signoff/hd.toml",
         "signoff run signoff/hd_cdl.toml",
@@ -757,6 +765,8 @@ def test_the_steps_of_the_study():
         "python -m surge.results --models build/models --signoff build/signoff --run 'the test run' "
         "--out doc/nrc_tables.rst",
         "python -m surge.timing_report --out doc/timing_errors.rst --run 'the test run'",
+        "python -m surge.predict_results --predict build/predict --signoff build/signoff --run 'the test run' "
+        "--out doc/prediction_tables.rst",
     ]
     assert "--jobs" not in " ".join(step.text() or "" for step in study.study_steps(None, "the test run"))
 
@@ -779,7 +789,8 @@ def test_the_copies_follow_the_build(tree):
     assert run.committed == study.committed_files(tree)
     assert (tree / "models" / "tt" / "hd" / "inv_8.nrc.json").read_bytes() == \
         (tree / "build" / "models" / "tt" / "hd" / "inv_8.nrc.json").read_bytes()
-    assert len(run.committed) == 22
+    # 18 model files, 4 libraries and the prediction files of the studies that passed (3 hd, 4 hdll)
+    assert len(run.committed) == 29
 
 
 def test_a_committed_file_that_the_run_did_not_build_fails_the_copies(tree):
