@@ -41,8 +41,11 @@ Review of the plan
      - Equation 11 is evaluated with the upper limit carried along,
        ψ' = β1·β2·ψ_base(Δmax/β2), and the closed form is only a reported
        comparison.
-     - Belongs to prediction, which is not built yet and stands on the
-       pending list.
+     - Built for the load and drive studies: ψ of every predicted curve is
+       played back by the ``predict_<cell>`` benches, and the closed form's
+       error is in ``doc/prediction_tables.rst``. ``tests/test_predict.py``
+       checks one ψ against a hand integral. The length and VDD and VT
+       studies stand in the pending list.
    * - 3
      - The a21oi_2 and xor2_1 faults make the product mark a curve failed and
        exit non-zero, which signoff counts as no catch.
@@ -213,7 +216,7 @@ them again with its own committed decks.
        in hd_cdl and hdll alike. A test compares the drawn VT sigma of inv_8
        with that of inv_1 in both forms (ratio about 1/sqrt(8)).
      - Not built yet. The rule and the test stand in the pending row
-       ``surge:montecarlo:samples``.
+       ``surge:montecarlo:*/*``.
    * - 2
      - Monte Carlo reuses the nominal widths, so it never searches below the
        nominal Δc(VDD). For hd_cdl nand3_1 pin A (output high, 2.08 fF) the
@@ -226,7 +229,7 @@ them again with its own committed decks.
        result that adds nothing to ψ, and the envelope starts at the smallest
        Δc(VDD) of all samples.
      - Not built yet. The rule stands in the pending row
-       ``surge:montecarlo:samples``.
+       ``surge:montecarlo:*/*``.
 
 Review of the first path
 ------------------------
@@ -696,7 +699,8 @@ row whose work belongs to a later issue says so.
        ``length_unapplied`` and ``vddvt_unapplied``, held at 0.
      - Not built here. It belongs to the second prediction issue (length,
        VDD and VT), with a unit test of the realised length, and stands in
-       the pending list under ``surge:predict:scaling``.
+       the pending list under ``surge:predict:*/*/length`` and
+       ``surge:predict:*/*/vddvt``.
    * - 29
      - One ``sw_polycd`` step moves the hd nfet's effective length by 7.5 %
        and the hvt pfet's by 5.45 % (lint 11.93 nm and −11.76 nm), so the hd
@@ -708,7 +712,8 @@ row whose work belongs to a later issue says so.
        fitted per base curve at the extremes, and a study that no power law
        fits is a listed miss.
      - Not built here. It belongs to the second prediction issue, and its
-       length rows stand in the pending list under ``surge:predict:scaling``.
+       length rows stand in the pending list under
+       ``surge:predict:*/*/length``.
    * - 30
      - C_d by charge over swing (1.17 fF on hd nand3_1 pin A, output high)
        makes equation 10 predict the 4x curve 12.8 % wide at 1.0 V, and
@@ -717,9 +722,13 @@ row whose work belongs to a later issue says so.
      - C_d is fitted from a direct curve at 3x (load study) and from inv_1
        at 5 fF (drive study), loads that are never checked, and the charge
        figure is reported beside it.
-     - Not built here. It belongs to the first prediction issue (load and
-       drive), and stands in the pending list under
-       ``surge:predict:scaling``.
+     - Built, and refined after its own review (below): the calibration
+       curve gives C_d at every height of the base curve, and the paper's
+       one C_d a curve is kept beside it. The charge C_d is in every
+       prediction file. The load and drive rows of the ``predict_<cell>``
+       benches judge the result, and every study that missed stands in the
+       pending list as ``surge:predict:<form>/<cell>/<study>`` with its
+       measured error.
    * - 31
      - Recounted at CI's measured 8 s a curve, a prediction sample of three
        cells a study needs 14 min on two cores, and a Monte Carlo sample of
@@ -727,9 +736,12 @@ row whose work belongs to a later issue says so.
      - medium
      - The sample is named once and grows by one cell a study. The study
        record keeps one digest per part (nominal and timing now).
-     - The sample file has no prediction or Monte Carlo section yet, and
-       ``make study`` reruns every part. Both come with their studies, and
-       the per-part rerun stands in the pending list as
+     - The sample file's ``[predict]`` section names one cell of each study
+       that has included rows (the load study of nand3_1 in hd and hdll; every
+       drive study missed, so none is sampled), and the two-core CI run in
+       the README times it. The record keeps a digest of the predict part
+       too. The Monte Carlo section and the per-part rerun come with Monte
+       Carlo, and the rerun stands in the pending list as
        ``surge:study:parts``.
    * - 32
      - Two ``surge run`` commands on one build folder overwrote each
@@ -768,3 +780,138 @@ row whose work belongs to a later issue says so.
        fails the check. Each output's line gives the compared path's stage
        count beside the longest reported one. The held-out multiplier is not
        in the repository, so it was not run.
+
+The effective C_d fitted at every height
+----------------------------------------
+
+The load and drive studies first fitted one C_d a base curve, by least
+squares in height at the calibration curve's points. Against direct runs at
+the targets the knee of the 4x curves stayed 18 to 36 mV off on inv_1,
+nand3_1, a21oi_2, ebufn_2 and mux2i_1, against the 10 mV of the
+requirements, while width and ψ stayed inside their bounds. The width ratio
+of two loads at one height, turned into C_d by equations 9 and 10, moved with
+the height, so the change fits that ratio at every height of the base curve
+and predicts each base point with its own β2. One reviewer, who saw only the
+requirements, the plan and this change, ran scratch decks of hd inv_1 and hd
+xor2_1 (not kept) for the figures below. The rows are numbered in this
+review's own order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - C_d(H) does not depend on the load only near the knee (1.011 to
+       1.015 fF at 1.79 V from 2x, 3x, 4x and 6x on hd inv_1). At 1.1 V it
+       came out 0.672, 0.762, 0.828 and 0.901 fF from the four pairs, so the
+       fit is interpolation in load at each height, good near the loads it
+       was fitted on (inv_1 at 6x, never checked, 9.9 mV).
+     - high
+     - The prediction file's document and the README call it interpolation
+       in load between two measured curves, and C_d(H) is reported, not
+       offered as a property of the cell. The paper's one C_d a curve is
+       kept beside it.
+     - The held-out 6x check that the reviewer asked for is not built.
+   * - 2
+     - The drive study checks its own calibration: with identical fingers
+       inv_2 at 10 fF is inv_1 at 5 fF to five digits, and inv_8 at 10 fF is
+       inv_1 at 1.25 fF. No calibration load brought the targets below 5 fF
+       per unit width inside 10 mV (1.0 fF gave 10.5 to 16.0 mV, 0.5 fF 34
+       to 119 mV).
+     - high
+     - Every predicted curve records its load per unit width, and the
+       prediction tables mark a curve that replays its calibration. The
+       calibration load stays at the plan's 5 fF. Every drive study that
+       misses stands in the pending list with its measured error.
+     - ``test_a_judged_curve_that_replays_its_base_is_marked``; the drive
+       rows of the study run and their pending rows
+   * - 3
+     - The change did not bring every cell inside 10 mV (xor2_1 about
+       100 mV, the drive study 27 to 84 mV, a few load studies 10 to 14 mV).
+     - high
+     - ``predict_<cell>`` runs on every cell and form in the study, a study
+       that misses is left out of its file and listed with its figures, and
+       no bound is widened.
+     - The study run, ``signoff/pending``
+   * - 4
+     - A C_d at every height is no longer the paper's equations as stated,
+       which have one C_d a gate, so the one-C_d result is the answer to
+       whether they hold on sky130.
+     - high
+     - Every prediction file keeps the one-C_d form under ``paper``, and
+       ``surge predict`` writes every study in that form beside the file
+       (``paper/``). ``python -m surge.left_out`` plays those files back
+       with the same bench on our own netlists in every study run, and the
+       prediction tables give both forms side by side. The one-C_d form is
+       reported, not gated, because no locked row names it.
+     - ``test_the_paper_form_stands_below_each_table``,
+       ``test_the_paper_view_puts_the_one_c_d_form_in_the_file_shape``; the
+       study run
+   * - 5
+     - At the knee a 10 mV height bound is a width bound below 1 ps (inv_1
+       at 4x rises about 52 mV a picosecond), while Δc(VDD) was bisected to
+       0.1 ps.
+     - medium
+     - Δc(VDD) is bisected to 0.01 ps, and the header of every prediction
+       file records it. The bench records every checked point, the first
+       interval's among them, in ``predict_playback.json``, and the first
+       interval is not printed on its own.
+     - ``test_every_predicted_point_and_psi_follows_from_the_written_file_alone``
+       checks the recorded resolution
+   * - 6
+     - A base height that the calibration curve does not reach took the
+       nearest fitted value. On the drive study's 5 fF curve, measured only to
+       300 ps, that moved the inv_8 tail width error from 7.2 % to 13.4 %.
+     - medium
+     - The calibration curve runs out to max(1, C_cal/C_base) times its base
+       curve's last width, which reaches every base height while C_d is 0
+       or more, and a point that still takes a held value is marked.
+     - ``test_heights_below_the_calibration_take_the_nearest_fitted_ratio``
+       and its mirror; the held count in the C_d tables
+   * - 7
+     - Extrapolation (4x, and the drive study to 1.25 fF per unit) can fold
+       the predicted widths or make them negative.
+     - medium
+     - A factor that is not positive, or widths that do not rise, fail the
+       curve as a folded prediction. Nothing is sorted or dropped.
+     - ``test_factors_that_cannot_map_the_curve_fail``
+   * - 8
+     - C_d = (C_cal − ρ·C_base)/(ρ − 1) is infinite at ρ = 1 and negative
+       past C_cal/C_base, while β2 is linear in ρ.
+     - medium
+     - β2 comes straight from ρ, ρ is recorded, C_d is null at ρ = 1, and a
+       negative C_d is kept and counted.
+     - ``test_a_ratio_of_exactly_1_gives_factor_1_and_no_c_d``,
+       ``test_a_ratio_just_outside_the_old_range_is_kept_with_a_negative_c_d``,
+       ``test_negative_c_d_are_counted_in_any_order``
+   * - 9
+     - Two equal heights in a row leave the inverse undefined, and the flat
+       tail makes the inverse noisy.
+     - low
+     - A calibration curve whose heights do not fall at every width fails
+       the fit with a message. None of the 240 curves of the last study had
+       two equal heights. The noise is not tested.
+     - ``test_a_calibration_curve_whose_heights_do_not_fall_fails``
+   * - 10
+     - With a β2 at every point, "equation 11" needs a definition, and a
+       geometric mean of the β2 depends on which points it takes.
+     - medium
+     - ψ is equation 1 over the predicted curve, which is equation 11 with
+       the limit carried along when every β2 is equal. The closed form uses
+       the one-C_d β2. A curve that does not reach Δmax fails.
+     - ``test_psi_of_one_ratio_is_the_carried_psi``,
+       ``test_scaled_psi_with_factors_a_point_by_hand``,
+       ``test_the_closed_form_with_the_paper_factor_by_hand``,
+       ``test_a_load_base_curve_short_of_delta_max_fails_as_a_prediction_error``
+   * - 11
+     - The record could not be redone from C_d(H) and β2 alone.
+     - low
+     - Each predicted curve holds its base and calibration points, loads,
+       widths of both networks, ρ, C_d, held flags, β2, the one-C_d form
+       and the charge C_d, and the header the Δc resolution and Δmax.
+     - ``test_every_predicted_point_and_psi_follows_from_the_written_file_alone``

@@ -79,7 +79,7 @@ Header
      - Δmax, the upper limit of the ψ integral, the same in every file of
        one run. It is the full-height critical width of the hd inv_1 at four
        times the largest input capacitance of the study, the larger of its
-       two steady states (301.38 ps in the committed files).
+       two steady states (301.37 ps in the committed files).
    * - ``units``
      -
      - the units of the numbers: ``time`` s, ``voltage`` V, ``capacitance``
@@ -141,7 +141,7 @@ Curve record
    * - ``delta_c``
      - s
      - Δc(VDD), the smallest width at which a full-height pulse flips the
-       output, bisected to 0.1 ps. It is also the first of ``widths``.
+       output, bisected to 0.01 ps. It is also the first of ``widths``.
    * - ``widths``
      - s
      - pulse widths at half height, rising, from Δc(VDD) to
@@ -221,18 +221,19 @@ each):
     "vmin": 0.8168975017136066,
     "noise_margin": 0.7463081107814024,
     "tau": 4.623673e-11,
-    "delta_c": 1.7790304316406247e-11,
-    "widths": [1.7790304316406247e-11, 2.3009353845412676e-11, 2.9759488931011035e-11,
-               3.013803138427735e-10],
-    "heights": [1.79663978638281, 1.5871050594857832, 1.4291523376770359,
-                0.8694661715615905],
-    "psi": 2.253606657267646e-10,
+    "delta_c": 1.772821886352539e-11,
+    "widths": [1.772821886352539e-11, 2.293630551851483e-11, 2.9674391707844656e-11,
+               3.013748917732239e-10],
+    "heights": [1.8, 1.5892666031505243, 1.4304934626695953,
+                0.8695145486799247],
+    "psi": 2.253550289622508e-10,
     "status": "ok",
     "reason": ""
    }
 
-So a 17.79 ps pulse on A needs 1796.6 mV to pull the output below 1.35 V,
-and a 301.38 ps pulse needs 869.5 mV, still 52.6 mV above Vmin (816.9 mV).
+So a 17.73 ps pulse on A needs the full 1800.0 mV to pull the output below
+1.35 V, and a 301.37 ps pulse needs 869.5 mV, still 52.6 mV above Vmin
+(816.9 mV).
 
 Asking surge query
 ------------------
@@ -274,8 +275,8 @@ pin A, output high?" reads, from the repository root::
 
    $ surge query --form hdll --cell nand3_1 --pin A --state high --width 40
    curve: hdll sky130_fd_sc_hdll__nand3_1 pin A, side B=1,C=1, output high, pin at 0 V with a rising pulse, load 1x (2.256 fF), models/tt/hdll/nand3_1.nrc.json
-   critical height at 40.00 ps: 1291.4 mV
-   PCHIP in (ln width, height) between 38.49 ps (1306.9 mV) and 49.78 ps (1213.1 mV)
+   critical height at 40.00 ps: 1291.5 mV
+   PCHIP in (ln width, height) between 38.39 ps (1308.0 mV) and 49.67 ps (1214.0 mV)
 
 The same curve read the other way, and without a point:
 
@@ -284,17 +285,17 @@ The same curve read the other way, and without a point:
    $ surge query --form hdll --cell nand3_1 --pin A --state high --height 1100
    ...
    critical width at 1100.0 mV: 71.29 ps
-   inverse of the PCHIP in (ln width, height) between 64.39 ps (1129.9 mV) and 83.27 ps (1058.1 mV)
+   inverse of the PCHIP in (ln width, height) between 64.26 ps (1130.6 mV) and 83.14 ps (1058.3 mV)
 
    $ surge query --form hdll --cell nand3_1 --pin A --state high
    ...
    Vmin           816.9 mV
    noise margin   746.3 mV
-   delta_c(VDD)   17.79 ps
+   delta_c(VDD)   17.73 ps
    psi            225.4 V*ps, as stored in the model file
-   delta_max      301.38 ps
+   delta_max      301.37 ps
    time constant  46.24 ps
-   points         12, from 17.79 ps (1796.6 mV) to 301.38 ps (869.5 mV)
+   points         12, from 17.73 ps (1800.0 mV) to 301.37 ps (869.5 mV)
 
 ψ is the stored value. For a record without one it is computed from the
 points up to Δmax the way ``surge run`` computes it, and the line says so.

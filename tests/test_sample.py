@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from surge import cli, kit, model_file, run, sample, timing
+from surge import cli, kit, model_file, predict, run, sample, timing
 from test_run import Lab
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -129,8 +129,6 @@ def test_a_missing_sample_fails(tmp_path):
     (GOOD.replace('load = ["nand3_1", "inv_8"]', 'load = ["nand3_1", "inv_2"]'), "[predict] load: unknown inv_2"),
     (GOOD.replace('drive = ["inv_8", "inv_2"]', 'drive = ["inv_8", "nand3_1"]'), "[predict] drive: unknown nand3_1"),
     (GOOD.replace('drive = ["inv_8", "inv_2"]', 'drive = ["inv_1"]'), "[predict] drive: unknown inv_1"),
-    (GOOD.replace('load = ["nand3_1", "inv_8"]', 'load = []'), "[predict] load is empty"),
-    (GOOD.replace('drive = ["inv_8", "inv_2"]', 'drive = []'), "[predict] drive is empty"),
     (GOOD.replace('drive = ["inv_8", "inv_2"]', 'drive = ["inv_8", "inv_2", "inv_8"]'),
      "[predict] drive names inv_8 more than once"),
     (GOOD.replace('load = ["nand3_1", "inv_8"]', 'load = "inv_8"'), "[predict] load must be a list of names"),
@@ -416,6 +414,28 @@ def test_the_case_keeps_every_study_of_a_picked_cell(project):
         bench for bench in full["bench"] if bench["name"] == "predict_inv_8"]
 
 
+@pytest.mark.parametrize("study", ["load", "drive"])
+def test_a_study_may_be_sampled_with_no_cell(tmp_path, study):
+    text = GOOD.replace('load = ["nand3_1", "inv_8"]' if study == "load" else 'drive = ["inv_8", "inv_2"]',
+                        f"{study} = []")
+    assert sample.load(write_sample(tmp_path, text)).predict.studies[study] == ()
+
+
+def test_a_study_sampled_with_no_cell_while_its_rows_are_included_is_refused(project):
+    set_studies(project, ["nand3_1"], [])
+    with pytest.raises(kit.KitError) as error:
+        sample.expected(project)
+    assert str(error.value) == ("signoff/hd.toml: the sample picks no cell for the drive study, while this "
+                                "configuration includes its rows of inv_2, inv_8; pick one of them")
+
+
+def test_a_study_with_no_included_rows_is_sampled_with_no_cell(project):
+    for cell in ("inv_2", "inv_8"):
+        edit(project, "signoff/hd.toml", f'    "signoff/spec/predict/hd_{cell}_drive.toml",\n', "")
+    set_studies(project, ["nand3_1"], [])
+    assert predict_parts(tomllib.loads(generated(project, "hd")))[0] == ["signoff/spec/predict/hd_nand3_1_load.toml"]
+
+
 def test_a_cell_with_one_study_is_picked_alone(project):
     set_studies(project, ["nand3_1"], ["inv_2"])
     assert predict_parts(tomllib.loads(generated(project, "hd")))[1] == ["predict_nand3_1", "predict_inv_2"]
@@ -637,28 +657,29 @@ def test_each_ci_configuration_holds_the_sampled_predictions_and_nothing_else_of
         f"build/{path}" for path in rebuilt]
 
 
-def test_the_committed_sample_builds_both_studies_of_inv_8_in_ci():
+def test_the_committed_sample_builds_the_load_study_of_nand3_1_in_ci():
     for form in kit.PREDICT_FORMS:
         ci = tomllib.loads((ROOT / "signoff" / "ci" / f"{form}.toml").read_text())
-        assert predict_parts(ci) == ([f"signoff/spec/predict/{form}_inv_8_load.toml",
-                                      f"signoff/spec/predict/{form}_inv_8_drive.toml"],
-                                     ["predict_inv_8"], [f"predict/tt/{form}/inv_8.predict.json"])
+        assert predict_parts(ci) == ([f"signoff/spec/predict/{form}_nand3_1_load.toml"], ["predict_nand3_1"],
+                                     [f"predict/tt/{form}/nand3_1.predict.json"])
     assert predict_parts(tomllib.loads((ROOT / "signoff" / "ci" / "hd_cdl.toml").read_text())) == ([], [], [])
 
 
 @pytest.mark.parametrize("form", kit.PREDICT_FORMS)
-def test_each_full_configuration_holds_every_study_of_part_one(form):
+def test_each_full_configuration_holds_every_study_of_part_one_that_is_not_left_out(form):
     full = tomllib.loads((ROOT / "signoff" / f"{form}.toml").read_text())
     includes, benches, rebuilt = predict_parts(full)
-    assert includes == [f"signoff/spec/predict/{form}_{cell}_{study}.toml"
-                        for study, cells in kit.PREDICT_STUDIES.items() for cell in cells]
-    assert benches == [f"predict_{cell}" for cell in sample.PREDICT_CELLS]
+    kept = [(study, cell) for study, cells in kit.PREDICT_STUDIES.items() for cell in cells
+            if (form, cell, study) not in predict.LEFT_OUT]
+    assert includes == [f"signoff/spec/predict/{form}_{cell}_{study}.toml" for study, cell in kept]
+    assert benches == [f"predict_{cell}" for cell in sample.PREDICT_CELLS if any(cell == c for _, c in kept)]
     assert rebuilt == [f"predict/tt/{form}/*.predict.json"]
     for bench in full["bench"]:
         if bench["name"] in benches:
             cell = bench["name"][len("predict_"):]
             assert bench["cell"] == f"sky130_fd_sc_{form}__{cell}"
             assert f"--predict build/predict/tt/{form}/{cell}.predict.json " in bench["command"]
+            assert bench["as_printed"] == [f"{study}_height_error_mv" for study, c in kept if c == cell]
 
 
 def test_hd_cdl_holds_no_prediction():

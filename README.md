@@ -181,13 +181,82 @@ high?
 ```
 $ surge query --form hdll --cell nand3_1 --pin A --state high --width 40
 curve: hdll sky130_fd_sc_hdll__nand3_1 pin A, side B=1,C=1, output high, pin at 0 V with a rising pulse, load 1x (2.256 fF), models/tt/hdll/nand3_1.nrc.json
-critical height at 40.00 ps: 1291.4 mV
-PCHIP in (ln width, height) between 38.49 ps (1306.9 mV) and 49.78 ps (1213.1 mV)
+critical height at 40.00 ps: 1291.5 mV
+PCHIP in (ln width, height) between 38.39 ps (1308.0 mV) and 49.67 ps (1214.0 mV)
 ```
 
 Below Δc(VDD) it says that no pulse up to VDD flips the output, and beyond
 the last width it gives only the DC bound, Vmin. doc/model_file.rst describes
 every field of a model file and the answers at the ends of a curve.
+
+## Predicting a shifted curve
+
+`surge predict` predicts curves at another load or drive strength from
+measured base curves with equations 8 to 11 of the paper, and writes
+`build/predict/tt/<form>/<cell>.predict.json` for the hd and hdll forms
+(doc/predict_file.rst describes every field). Both studies keep every
+height and scale the widths (β1 = 1).
+
+| Study | Base curves | Targets, checked by the bench | Calibration, never checked |
+|---|---|---|---|
+| load | every 1x curve of inv_1 and the six study cells | the same curve at 2x and 4x | a direct curve at 3x |
+| drive | inv_1 at 10 fF, output high and low | inv_2, inv_4 and inv_8 at 10 fF and at their own 1x and 4x loads | inv_1 at 5 fF |
+
+The width ratio of the calibration curve to the base curve at one height
+gives C_d there by equations 9 and 10, and every base point is predicted with
+the β2 of its own height. One C_d a curve, as the paper has it, left the
+knee of the 4x curves 18 to 36 mV off, because the ratio moves with the
+pulse height. The one-C_d form is still in every file (`paper`), and C_d by
+charge over swing at the output is reported beside the fit. ψ of a predicted
+curve is the trapezoidal rule over its points up to Δmax, which with one β2
+is equation 11 with the upper limit carried along, β2·ψ_base(Δmax/β2). The
+paper's closed form is reported for comparison.
+
+signoff runs `benches/predict_playback.py` as bench `predict_<cell>` on its
+own netlist of the target cell. For every predicted curve it puts the
+target's load on the output, checks the rest state and sensitisation as the
+NRC playback does, searches the critical height directly at one and two
+thirds of every predicted interval in ln Δ (starting 5 mV either side of the
+predicted height), searches the critical width at heights halfway between the
+predicted heights of the curve's first half, and integrates ψ from a direct
+curve on an offset grid. The locked rows hold, per study, the curves checked
+(`<study>_curves`), none skipped, the worst width error over the larger of
+10 % and 2 ps (the one class bound that the requirements allow the scaling
+predictions), the worst height error at 10 mV and the ψ error at 10 %. Every
+checked point goes to `predict_playback.json` in the bench's run folder.
+
+A study that misses on a cell is left out of that cell's file (the product
+lists it in `surge.predict.LEFT_OUT`), its locked file
+`signoff/spec/predict/<form>_<cell>_<study>.toml` is not included, and it
+stands in `signoff/pending` as `surge:predict:<form>/<cell>/<study>` with its
+measured error. `surge predict` writes it to `left_out/<cell>.predict.json`
+beside the file, and writes every study in the one-C_d form to
+`paper/<cell>.predict.json`. `python -m surge.left_out` plays both kinds back
+with the same bench on our own netlists, so their errors stay measured in
+every study run. The verdict checks that every locked file under
+`signoff/spec/` is included by `signoff/hd.toml`, `signoff/hd_cdl.toml` or
+`signoff/hdll.toml` or named by a pending row (`surge:nrc:<form>/<cell>`,
+`surge:timing:<form>/<cell>`, `surge:predict:<form>/<cell>/<study>` or
+`surge:montecarlo:<form>/<cell>`, with `*` allowed), that a row without a
+wildcard names a file that exists and is not included and gives its measured
+error, and it fails on any other name or an include of a missing file.
+
+In the study run started 2026-12-20 21:13 UTC on commit 5c3ee2f (its
+tables are in `doc/prediction_tables.rst`), the load study passed on hd
+inv_1, inv_8 and nand3_1 and on hdll inv_1, inv_8, nand3_1 and mux2i_1, with
+a worst height error of 9.38 mV (hd inv_1 and inv_8), a worst width error of
+0.28 of the bar and a worst ψ error of 2.46 %. It missed the 10 mV height
+bound at the knee of a 4x curve on hd a21oi_2 (14.06 mV), mux2i_1
+(10.31 mV) and ebufn_2 (12.50 mV), on hdll a21oi_2 (13.44 mV) and ebufn_2
+(11.25 mV), and on xor2_1 by far (141.25 and 131.25 mV). The drive study
+missed on every inverter of both kits (37.50 and 28.75 mV on inv_2 and inv_4,
+84.06 and 72.81 mV with a width error of 2.18 and 2.81 times the bar on
+inv_8), where a target's load per unit width lies below the 5 fF
+calibration. Those thirteen studies stand in `signoff/pending`. The paper's
+one-C_d form missed the height bound in every study (19 to 296 mV), and its
+closed form of ψ was up to 351 % off. A predicted curve costs half a
+calibration curve in the load study and no simulation at its target, where
+the bench spends a median of 320 trials on each direct check.
 
 ## How a timing table is measured
 
@@ -436,7 +505,7 @@ a failed tool or transient, and any line of the report or netlist that the
 check does not read exit 2. `tests/cases/paths/hand.lib` is a five-cell
 library with made-up tables, used by `tests/test_paths.py`.
 
-In the study run started 2026-12-20 19:43 UTC on commit 1eb1849 the check
+In the study run started 2026-12-20 21:13 UTC on commit 5c3ee2f the check
 gave these figures on both libraries of each form (the three-state library
 reads the same):
 
@@ -494,6 +563,13 @@ runs outside CI. The sample is named once, in `signoff/sample.toml`.
 |---|---|---|---|
 | [nrc] | hd, hd_cdl, hdll | inv_8, nand3_1, xor2_1 | `surge run --sample signoff/sample.toml` |
 | [timing] | hd, hdll | the twelve timing cells | `surge lib --sample signoff/sample.toml` |
+| [predict] | hd, hdll | nand3_1 for the load study, none for the drive study | `surge predict --sample signoff/sample.toml` |
+
+The `[predict]` section names the cells of each study. A cell is picked for
+every study that its full configuration includes or for none, because its
+prediction file holds them all, and a study may be given no cell only when
+no full configuration includes its rows (every drive study missed, so the
+sample has none).
 
 `--sample` takes no `--forms` or `--cells`. `surge run --sample` still
 measures the pin capacitance of all six study cells in the three forms, so
@@ -506,19 +582,22 @@ its form's file name, so it includes the same locked limits, writes its
 report to `build/signoff/<form>/`, and is covered by the same rows of
 `signoff/pending`. It holds the locked rows and benches of the sample cells,
 every [[fault]] of the full configuration, the library comparisons and one
-[[rebuilt]] entry per sample model file. hd_cdl names the kit's CDL as its
+[[rebuilt]] entry per sample model file and per sample prediction file. hd_cdl names the kit's CDL as its
 schematic, so its [library] lists the three NRC cells. After a change to the
 sample or to a full configuration, run `python -m surge.sample` and commit
 what it writes. A unit test fails while a CI configuration is stale.
 
-`make study` is the full study. It runs `surge run` and `surge lib` on every
-cell (on every core unless `JOBS=N` is given), copies
-`build/models/tt/<form>/*.nrc.json` and `build/lib/tt/**/*.lib` over
-`models/tt/` and `lib/tt/`, signs off `signoff/hd.toml`, `signoff/hd_cdl.toml`
-and `signoff/hdll.toml` whole, runs the timed paths and the timing
-histograms, and judges the three reports with the CI rule. It then rewrites
-`doc/nrc_tables.rst` and `doc/timing_errors.rst`, whose tables name the run,
-and writes `doc/study.json` last. Every step runs even when an earlier one
+`make study` is the full study. It runs `surge run`, `surge lib` and
+`surge predict` on every cell (on every core unless `JOBS=N` is given), plays
+back the left-out and one-C_d prediction files with `python -m
+surge.left_out`, copies `build/models/tt/<form>/*.nrc.json`,
+`build/lib/tt/**/*.lib` and `build/predict/tt/<form>/*.predict.json` over
+`models/tt/`, `lib/tt/` and `predict/tt/`, signs off `signoff/hd.toml`,
+`signoff/hd_cdl.toml` and `signoff/hdll.toml` whole, runs the timed paths and
+the timing histograms, and judges the three reports with the CI rule and the
+locked files with the verdict's check. It then rewrites `doc/nrc_tables.rst`,
+`doc/timing_errors.rst` and `doc/prediction_tables.rst`, whose tables name
+the run, and writes `doc/study.json` last. Every step runs even when an earlier one
 failed, each step's output is kept in `build/study/`, and the run exits 1 if
 any step failed. The copies come before signoff, so its [[rebuilt]] check
 in the study compares the new files with themselves, and CI's [[rebuilt]]
@@ -530,7 +609,7 @@ the files it copied and the two documents.
 | run | start time (UTC), HEAD commit and the inputs that differed from it, cores, wall and CPU seconds, each step's wall time and exit status |
 | verdicts | for each full configuration, signoff's verdict, accepted or refused by the CI rule, the rule's lines, the open items and the stand-in records it used |
 | figures | Δmax and its load, the largest pin capacitance, curves and failed curves per form, the timing summary of each library, the faults with signoff's text, and each check's passed items |
-| committed | SHA-256 of every model and library file copied |
+| committed | SHA-256 of every model, library and prediction file copied |
 | inputs | SHA-256 of every input file (kit files by their path under `$PDK_ROOT`), the versions of ngspice, OpenSTA, Yosys and signoff, and one digest per part |
 
 The inputs are the package source and deck templates, `pyproject.toml`, the
@@ -541,7 +620,11 @@ and the tool versions. The nominal part is `surge.run` with the package
 modules it imports, `nrc.sp`, `capacitance.sp` and `benches/nrc_playback.py`.
 The timing part is `surge.timing`, `surge.paths` and `surge.timing_report`
 with their imports, `timing.sp`, `paths.sp`, `benches/timing_points.py`,
-`sta/` and `synth/`. Everything else is common to both parts. Every part
+`sta/` and `synth/`. The predict part is `surge.predict`,
+`surge.predict_results` and `surge.left_out` with their imports, `nrc.sp`,
+`capacitance.sp`, `output_capacitance.sp`, `benches/predict_playback.py` and
+`benches/nrc_playback.py`, whose searches the prediction bench imports.
+Everything else is common to the three parts. Every part
 reruns in each study for now, and the result cache keeps the curves of an
 unchanged part cheap.
 
