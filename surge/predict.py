@@ -14,7 +14,6 @@ import numpy as np
 from scipy.optimize import brentq
 
 from surge import __version__, capacitance, interpolate, kit, liberty_read, model_file, nrc, psi as psi_module, run
-from surge.files import write_atomic
 
 FORMAT = "surge-predict 1"
 CORNER = run.CORNER
@@ -383,9 +382,8 @@ def drive_reach(delta_max, capacitances, form):
     C_d -> ∞ (which is 1), so the least of those bounds it for any fit.
     """
     least = 1.0
-    base_width = 1
     for cell in kit.PREDICT_STUDIES["drive"]:
-        ratio = inverter_strength(cell) / base_width
+        ratio = inverter_strength(cell) / inverter_strength(DRIVE_BASE)
         own = capacitances[(form, cell)]["A"]
         for load in (DRIVE_LOAD, *(multiple * own for multiple in DRIVE_MULTIPLES)):
             least = min(least, width_factor(DRIVE_LOAD, load, 0.0, ratio))

@@ -299,7 +299,7 @@ def inputs(root, kit_map=None, tools=None):
 
 
 def committed_files(root):
-    """SHA-256 of every committed model and library file."""
+    """SHA-256 of every committed model, library and prediction file."""
     found = {}
     for pattern in COMMITTED:
         for path in expand(root, pattern):
@@ -991,7 +991,7 @@ def check(root, record_path=RECORD, kit_map=None, tools=None, out=None):
     except StudyError as error:
         problems, count = [str(error)], 0
     failed += [("committed files", problem) for problem in problems]
-    lines.append(f"committed files: {count} model and library files as the study copied them")
+    lines.append(f"committed files: {count} model, library and prediction files as the study copied them")
 
     steps = run["steps"]
     failed += [("steps", f"step {step['name']} of the recorded run failed (exit {step['status']})"

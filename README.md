@@ -121,8 +121,9 @@ not sensitise.
 
 ## Running surge
 
-`surge run --help` and `surge lib --help` list the forms and cells that each
-command takes, and the defaults: every form and cell, `--build build`, and
+`surge run --help`, `surge lib --help` and `surge predict --help` list the
+forms, cells and studies that each command takes, and the defaults: every
+form, cell and study, `--build build`, and
 `--jobs` equal to the cores available (at least 1). `surge --version` prints
 the version, and `surge twins` prints each hd and hdll pair it found, for
 example `twin: sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hdll__inv_8`, then any
@@ -135,7 +136,7 @@ finding.
 | 2 | bad input found before any simulation: an unknown form or cell, a bad `--sample`, `--jobs` below 1, ngspice not on PATH, a `$PDK_ROOT` without sky130A and sky130_fd_sc_hdll side by side, a kit file that is missing or can't be read, or a build folder that another command holds |
 | 130 | stopped by SIGINT |
 
-Before any work, `surge run` and `surge lib` check that ngspice is on PATH
+Before any work, `surge run`, `surge lib` and `surge predict` check that ngspice is on PATH
 and that `$PDK_ROOT` holds every kit file they read, and each message names
 the file or folder and what to do. The hdll kit is needed even with
 `--forms hd`, because the twin check reads it.
@@ -147,8 +148,8 @@ command on the same folder stops at once with status 2 and names the holder
 (wait until it ends, or pass another `--build`). The kernel drops an flock
 when its process ends, however it ends, so a lock file left by a killed run
 is taken over with a note that names the run that left it. `make study` runs
-`surge run` and `surge lib` one after the other, and each takes the lock in
-turn.
+`surge run`, `surge lib` and `surge predict` one after the other, and each
+takes the lock in turn.
 
 Every model file, library record, Liberty, check record, cache entry and
 report is written to a temporary file in the same folder and renamed into
@@ -633,7 +634,7 @@ tests and before the sample. It recomputes the inputs on the tree it checks
 and fails when an input differs from the record (naming each changed, added
 or removed file and every part that moved), when the CI rule would not
 accept a recorded verdict (judged again against the current pending list and
-the recorded stand-ins), when a committed model or library file differs from
+the recorded stand-ins), when a committed model, library or prediction file differs from
 the copy the study made, when a step of the recorded run failed, or when the
 record is missing, garbled or incomplete. In every case the fix is a fresh
 `make study`. So a change that moves only a cell outside the sample can't
