@@ -642,20 +642,27 @@ land on stale committed files.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 8dbbf08 with an empty HOME,
-restricted to two cores with `taskset -c 0,1`, took 12 min 18 s (user
-19 min 52 s, system 1 min 21 s). It measured and played back the 96 curves
-of the sample, wrote both timing libraries in full, signed off the three CI
-configurations with the four faults, ran the timed paths of both designs on
-the four libraries and checked the tree against the study record.
+A whole `.ci/run` on a clean clone of commit 48fcdb9 with an empty HOME,
+restricted to two cores with `taskset -c 0,1`, took 11 min 20 s (user
+18 min 2 s, system 1 min 14 s). It measured and played back the 96 curves
+of the sample, predicted the load study of nand3_1 in hd and hdll (12 curves
+each, from 6 calibration curves each) and played it back, wrote both timing
+libraries in full, signed off the three CI configurations with the four
+faults, ran the timed paths of both designs on the four libraries and checked
+the tree against the study record.
 
 | Part | Wall time |
 |---|---|
-| unit tests (1703) | 163 s |
+| unit tests (2289) | 162 s |
 | record check | 1 s |
-| `surge run --sample`, 96 curves on two workers (CPU 197 s) | 100 s |
-| `surge lib --sample`, both forms on two workers | 113 s |
-| set-up, signoff of the three CI configurations, timed paths, timing histograms and verdict | the other 361 s |
+| `surge run --sample`, 96 curves on two workers (CPU 177 s) | 89 s |
+| `surge lib --sample`, both forms on two workers | 87 s |
+| `surge predict --sample`, 12 new curves and 12 from the cache | 10 s |
+| set-up, signoff of the three CI configurations, timed paths, timing histograms and verdict | the other 331 s |
+
+The clone of 8dbbf08, before the predictions, took 12 min 18 s on the same
+two cores. signoff's spec check, with every NRC, timing and prediction bench
+of the sample, took 75 s on hd and 63 s on hdll.
 
 The timed paths on the four libraries took 74 s when run alone on the same
 two cores after the CI run of commit 1833b8f (13 min 12 s in all).
