@@ -57,7 +57,9 @@ class CurveSpec:
     @property
     def label(self):
         side = "".join(f"{pin}{level}" for pin, level in sorted(self.side.items()))
-        return f"{self.pin}_{side or 'none'}_{self.state}_x{self.load_multiple}"
+        # a load that is no multiple of the pin's capacitance (multiple 0) is named in fF
+        load = f"x{self.load_multiple}" if self.load_multiple else f"{self.load * 1e15:.4g}fF"
+        return f"{self.pin}_{side or 'none'}_{self.state}_{load}"
 
 
 @dataclass

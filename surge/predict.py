@@ -2,11 +2,7 @@
 
 import json
 import math
-import os
 import re
-import sys
-import time
-from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -349,7 +345,8 @@ def measure_curves(study, jobs, delta_max, records, progress, tally):
     tally["curves"] += len(order)
     results = study.pool.map(
         lambda folder, job: run.curve_job(study, folder, job.form, job.cell, job.spec, delta_max, job.reach),
-        order, done=run.counter(progress, len(order), describe_curve_job),
+        order, done=run.counter(progress, len(order),
+                                lambda job, result: run.describe_curve((job.form, job.cell, job.spec), result)),
     )
     tally["cached"] += sum(bool(run.cached_mark(result)) for result in results)
     for job, result in zip(order, results):
@@ -436,14 +433,6 @@ def header(form, cell, vdd, temp, delta_max, study, studies):
     }
 
 
-def describe_curve_job(job, result):
-    head = f"{job.form} {job.cell} {job.spec.label}"
-    if job.spec.load_multiple == 0:
-        head += f" at {job.spec.load * 1e15:g} fF"
-    return run.describe_curve((job.form, job.cell, job.spec), result).replace(
-        f"{job.form} {job.cell} {job.spec.label}", head, 1)
-
-
 def describe_charge(job, result):
     form, cell, spec = job
     reason = run.failure(result)
@@ -455,21 +444,12 @@ def describe_charge(job, result):
 
 def predict(forms, studies, build="build", out_root=None, workers=None, out=None, progress=None):
     """Measure the base and calibration curves, fit, and write the prediction files; the exit status."""
-    out = out or sys.stdout
-    progress = progress or sys.stderr
-    workers = workers or len(os.sched_getaffinity(0)) or 1
-    start, clock = os.times(), time.monotonic()
-    tally = {"curves": None, "cached": 0, "kept": Counter()}
-    try:
-        plan = Plan(tuple(forms), {study: tuple(cells) for study, cells in studies.items() if cells})
-        status = measure(plan, build, out_root, workers, out, progress, tally)
-    except KeyboardInterrupt:
-        line = run.interrupted_line("surge predict", tally["kept"]["curve"], tally["curves"], "curves",
-                                    Path(build) / "cache")
-        raise run.Interrupted(line) from None
-    wall = time.monotonic() - clock
-    print(run.time_line(start, os.times(), wall, workers, tally["curves"] or 0, tally["cached"]), file=out)
-    return status
+    plan = Plan(tuple(forms), {study: tuple(cells) for study, cells in studies.items() if cells})
+
+    def work(workers, out, progress, tally):
+        return measure(plan, build, out_root, workers, out, progress, tally)
+
+    return run.timed("surge predict", work, build, workers, out, progress)
 
 
 def measure(plan, build, out_root, workers, out, progress, tally):
@@ -696,9 +676,9 @@ def drive_predictions(study, form, cell, base, calibration, records, charges, ca
     vdd = base_context["vdd"]
     library = kit.form_info(form).library
     base_record, calibration_record = records[base.key], records[calibration.key]
-    base_curve = checked_curve(base_record, f"{form} {DRIVE_BASE} base curve {base.spec.label} at 10 fF")
+    base_curve = checked_curve(base_record, f"{form} {DRIVE_BASE} base curve {base.spec.label}")
     calibration_curve = checked_curve(calibration_record,
-                                      f"{form} {DRIVE_BASE} calibration curve {calibration.spec.label} at 5 fF")
+                                      f"{form} {DRIVE_BASE} calibration curve {calibration.spec.label}")
     base_width = network_width(base_context["netlist"], output_port(base_context), base.spec.state)
     width = network_width(context["netlist"], output_port(context), base.spec.state)
     own = capacitances[(form, cell)][base.spec.pin]

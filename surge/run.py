@@ -384,8 +384,8 @@ def integration_limit_of(study, findings, out, progress):
 
 # main job
 
-def run(forms, cells, build="build", models_root=None, workers=None, out=None, progress=None):
-    """Measure and write the model files, then print the run time; returns the exit status.
+def timed(command, work, build, workers, out, progress):
+    """work(workers, out, progress, tally), then the run time; the exit status.
 
     SIGINT ends it with Interrupted, whose text counts the curves kept.
     """
@@ -395,13 +395,21 @@ def run(forms, cells, build="build", models_root=None, workers=None, out=None, p
     start, clock = os.times(), time.monotonic()
     tally = {"curves": None, "cached": 0, "kept": Counter()}
     try:
-        status = measure(forms, cells, build, models_root, workers, out, progress, tally)
+        status = work(workers, out, progress, tally)
     except KeyboardInterrupt:
-        line = interrupted_line("surge run", tally["kept"]["curve"], tally["curves"], "curves", Path(build) / "cache")
+        line = interrupted_line(command, tally["kept"]["curve"], tally["curves"], "curves", Path(build) / "cache")
         raise Interrupted(line) from None
     wall = time.monotonic() - clock
     print(time_line(start, os.times(), wall, workers, tally["curves"] or 0, tally["cached"]), file=out)
     return status
+
+
+def run(forms, cells, build="build", models_root=None, workers=None, out=None, progress=None):
+    """Measure and write the model files, then print the run time; returns the exit status."""
+    def work(workers, out, progress, tally):
+        return measure(forms, cells, build, models_root, workers, out, progress, tally)
+
+    return timed("surge run", work, build, workers, out, progress)
 
 
 def measure(forms, cells, build, models_root, workers, out, progress, tally):

@@ -695,7 +695,7 @@ def test_a_failed_calibration_curve_fails_the_study_naming_it(kit_study):
     records = {base.key: record(BASE_WIDTHS, BASE_HEIGHTS, load=10 * FF, multiple=0),
                calibration.key: record(BASE_WIDTHS, BASE_HEIGHTS, status="failed")}
     records[calibration.key]["reason"] = "does not sensitise"
-    with pytest.raises(predict.PredictError, match="^hd inv_1 calibration curve A_none_high_x0 at 5 fF: "
+    with pytest.raises(predict.PredictError, match="^hd inv_1 calibration curve A_none_high_5fF: "
                                                    "the curve failed \\(does not sensitise\\)$"):
         predict.drive_predictions(kit_study, "hd", "inv_2", base, calibration, records, {},
                                   {("hd", "inv_2"): {"A": 4 * FF}}, 40 * PS)
