@@ -5,12 +5,13 @@ import math
 import re
 import statistics
 import types
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from surge import capacitance, cli, interpolate, kit, model_file, nrc, predict, run
+from surge import capacitance, cli, interpolate, kit, model_file, nrc, pending, predict, run
 from surge import psi as psi_module
 
 VDD = 1.8
@@ -1073,3 +1074,25 @@ def test_a_bad_prediction_file_is_refused(tmp_path, data, message):
 def test_a_missing_prediction_file_is_refused(tmp_path):
     with pytest.raises(predict.PredictError, match="^no prediction file .*inv_8.predict.json$"):
         predict.load(tmp_path / "inv_8.predict.json")
+
+
+def test_the_left_out_studies_are_those_the_pending_list_names_and_no_configuration_includes():
+    root = Path(__file__).resolve().parent.parent
+    named = set()
+    for key, _ in pending.read(root / "signoff" / "pending"):
+        parts = key.split(":")
+        if parts[:2] == ["surge", "predict"] and "*" not in parts[2]:
+            named.add(tuple(parts[2].split("/")))
+    included = set()
+    for form in kit.PREDICT_FORMS:
+        config = tomllib.loads((root / "signoff" / f"{form}.toml").read_text())
+        for path in config["include"]:
+            name = Path(path).name
+            if "/predict/" in path:
+                for study in kit.PREDICT_STUDIES:
+                    if name.endswith(f"_{study}.toml"):
+                        included.add((form, name[len(form) + 1:-len(f"_{study}.toml")], study))
+    every = {(form, cell, study) for form in kit.PREDICT_FORMS
+             for study, cells in kit.PREDICT_STUDIES.items() for cell in cells}
+    assert set(predict.LEFT_OUT) == named
+    assert set(predict.LEFT_OUT) == every - included
