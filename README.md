@@ -242,7 +242,7 @@ every study run. The verdict checks that every locked file under
 wildcard names a file that exists and is not included and gives its measured
 error, and it fails on any other name or an include of a missing file.
 
-In the study run started 2026-12-20 21:50 UTC on commit 5334f8c (its
+In the study run started 2026-12-20 22:28 UTC on commit de671cf (its
 tables are in `doc/prediction_tables.rst`), the load study passed on hd
 inv_1, inv_8 and nand3_1 and on hdll inv_1, inv_8, nand3_1 and mux2i_1, with
 a worst height error of 9.38 mV (hd inv_1 and inv_8), a worst width error of
@@ -506,7 +506,7 @@ a failed tool or transient, and any line of the report or netlist that the
 check does not read exit 2. `tests/cases/paths/hand.lib` is a five-cell
 library with made-up tables, used by `tests/test_paths.py`.
 
-In the study run started 2026-12-20 21:50 UTC on commit 5334f8c the check
+In the study run started 2026-12-20 22:28 UTC on commit de671cf the check
 gave these figures on both libraries of each form (the three-state library
 reads the same):
 
@@ -671,11 +671,11 @@ The run before, on commit 023a650 with the adder alone, took 11 min 48 s.
 Its timed paths, timing histograms and verdict took 27 s, and its signoff of
 the three configurations 294 s.
 
-The last `make study`, on commit 5334f8c and this machine's 8 cores, took
-8 min 59 s of wall time and 50 min 41 s of CPU (`doc/study.json` gives each
-step). `surge predict` took 46 s of it, and the playback of the 13 left-out
-studies and the 18 one-C_d files on our own netlists 205 s. Each library's
-timed-path check took 14 to 15 s on two workers. The study before the
+The last `make study`, on commit de671cf and this machine's 8 cores, took
+10 min 16 s of wall time and 57 min 18 s of CPU (`doc/study.json` gives each
+step). `surge predict` took 45 s of it, and the playback of the 13 left-out
+studies and the 18 one-C_d files on our own netlists 226 s. Each library's
+timed-path check took 17 to 20 s on two workers. The study before the
 predictions, on commit 1eb1849, took 5 min 42 s.
 
 The earlier record, 50 min 52 s on commit 1e14372, re-measured all 240
