@@ -642,9 +642,9 @@ land on stale committed files.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 48fcdb9 with an empty HOME,
-restricted to two cores with `taskset -c 0,1`, took 11 min 20 s (user
-18 min 2 s, system 1 min 14 s). It measured and played back the 96 curves
+A whole `.ci/run` on a clean clone of commit 21edf45 with an empty HOME,
+restricted to two cores with `taskset -c 0,1`, took 15 min 49 s (user
+24 min 43 s, system 1 min 47 s). It measured and played back the 96 curves
 of the sample, predicted the load study of nand3_1 in hd and hdll (12 curves
 each, from 6 calibration curves each) and played it back, wrote both timing
 libraries in full, signed off the three CI configurations with the four
@@ -653,16 +653,20 @@ the tree against the study record.
 
 | Part | Wall time |
 |---|---|
-| unit tests (2289) | 162 s |
+| unit tests (2290) | 225 s |
 | record check | 1 s |
-| `surge run --sample`, 96 curves on two workers (CPU 177 s) | 89 s |
-| `surge lib --sample`, both forms on two workers | 87 s |
-| `surge predict --sample`, 12 new curves and 12 from the cache | 10 s |
-| set-up, signoff of the three CI configurations, timed paths, timing histograms and verdict | the other 331 s |
+| `surge run --sample`, 96 curves on two workers (CPU 228 s) | 116 s |
+| `surge lib --sample`, both forms on two workers | 113 s |
+| `surge predict --sample`, 12 new curves and 12 from the cache | 16 s |
+| set-up, signoff of the three CI configurations, timed paths, timing histograms and verdict | the other 478 s |
 
-The clone of 8dbbf08, before the predictions, took 12 min 18 s on the same
-two cores. signoff's spec check, with every NRC, timing and prediction bench
-of the sample, took 75 s on hd and 63 s on hdll.
+signoff's spec check, with every NRC, timing and prediction bench of the
+sample, took 107 s on hd and 87 s on hdll. The same steps ran slower on
+this host than 45 minutes earlier, when a clean clone of 48fcdb9, with the
+same sample and product, took 11 min 20 s on the same two cores (unit tests
+162 s, `surge run --sample` 89 s, `surge lib --sample` 87 s, `surge predict
+--sample` 10 s). The clone of 8dbbf08, before the predictions, took
+12 min 18 s.
 
 The timed paths on the four libraries took 74 s when run alone on the same
 two cores after the CI run of commit 1833b8f (13 min 12 s in all).
