@@ -663,7 +663,7 @@ the tree against the study record.
 signoff's spec check, with every NRC, timing and prediction bench of the
 sample, took 107 s on hd and 87 s on hdll. The same steps ran slower on
 this host than 45 minutes earlier, when a clean clone of 48fcdb9, with the
-same sample and product, took 11 min 20 s on the same two cores (unit tests
+same sample, took 11 min 20 s on the same two cores (unit tests
 162 s, `surge run --sample` 89 s, `surge lib --sample` 87 s, `surge predict
 --sample` 10 s). The clone of 8dbbf08, before the predictions, took
 12 min 18 s.
