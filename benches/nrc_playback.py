@@ -54,6 +54,13 @@ TAU_POINTS = 1000
 TAU_TRIES = 6
 END_TOLERANCE = 1e-6
 
+# Maximum time step of every trial, as a share of the pulse width. It is the
+# bench's own and never read from the file under test. At the knees of the
+# mux2i_1 S curves at 4x load in the three forms, halving it moved no critical
+# height by more than 0.23 mV, where a share of 1/40 read up to 14.6 mV high
+# (tests/cases/knee_step/knee_step.txt).
+STEP_SHARE = 1 / 320
+
 # searches, limited by count
 HEIGHT_STOP = 0.5e-3
 BELOW_VMIN = 20e-3
@@ -102,8 +109,10 @@ def unseen_widths(widths):
 
 
 def height_check_points(widths):
+    """A tenth and a third of the way into the first interval, where the curve is steepest, and two later points."""
     intervals = len(widths) - 1
-    return [(intervals // 4, 1 / 3), (intervals // 2, 2 / 3)]
+    points = [(0, 1 / 10), (0, 1 / 3), (intervals // 4, 1 / 3), (intervals // 2, 2 / 3)]
+    return list(dict.fromkeys(points))
 
 
 def width_check_points(widths):
@@ -238,7 +247,6 @@ class Shape:
     edge: float
     flat: float
     window_taus: float
-    max_step: float
 
     def stop(self, width, tau):
         return (self.delay + 2 * self.edge + self.flat) * width + self.window_taus * tau
@@ -300,7 +308,10 @@ def header_number(table, key, where):
 
 
 def read_shape(head):
-    """Pulse and window from the model header; a shape we do not implement is refused."""
+    """Pulse and window from the model header; a shape we do not implement is refused.
+
+    The header's time step is not read: every trial takes the bench's own STEP_SHARE.
+    """
     pulse, window = head.get("pulse"), head.get("window")
     if not isinstance(pulse, dict):
         raise BadInput(f"header pulse is not a table: {pulse!r}")
@@ -323,10 +334,7 @@ def read_shape(head):
         raise BadInput(f"window time_constants {taus:g} must be positive")
     if window.get("end") != WINDOW_END:
         raise BadInput(f"window end {window.get('end')!r} is not implemented here, only {WINDOW_END!r}")
-    max_step = header_number(window, "max_step_per_width", "window")
-    if not 0 < max_step <= edge:
-        raise BadInput(f"window max_step_per_width {max_step:g} must lie above 0 and at most the edge {edge:g}")
-    return Shape(delay, edge, flat, taus, max_step)
+    return Shape(delay, edge, flat, taus)
 
 
 def check_curve(index, curve, vdd, delta_max):
@@ -510,7 +518,7 @@ class CurveBench:
         shape = self.shape
         peak = self.rest + height if self.rising else self.rest - height
         stop = shape.stop(width, self.tau)
-        step = (shape.max_step if step_share is None else step_share) * width
+        step = (STEP_SHARE if step_share is None else step_share) * width
         self._run(
             f"alter @vnoise[pulse] = [ {num(self.rest)} {num(peak)} {num(shape.delay * width)} "
             f"{num(shape.edge * width)} {num(shape.edge * width)} {num(shape.flat * width)} {num(2 * stop)} ]\n"

@@ -41,7 +41,7 @@ WIDTH_FLOOR = 2e-12
 RANGE_FACTOR = 4
 
 # A trial that fails is tried once more, in a fresh ngspice process, at a
-# quarter of the header's maximum step.
+# quarter of the bench's maximum step.
 RETRY_STEP_SHARE = 0.25
 
 CHECKED = ("checked", "state mismatch", "unsensitized")
@@ -50,8 +50,9 @@ CHECKED = ("checked", "state mismatch", "unsensitized")
 # Points and figures
 
 def height_check_widths(widths):
-    """One third and two thirds of every interval in ln Δ, the last one included."""
-    return nominal.unseen_widths(widths)
+    """A tenth of the way into the first interval, where the curve is steepest, then one third and two thirds
+    of every interval in ln Δ, the last one included."""
+    return [nominal.interval_point(widths, 0, 1 / 10), *nominal.unseen_widths(widths)]
 
 
 def width_check_intervals(heights):
@@ -295,7 +296,7 @@ class PredictBench(nominal.CurveBench):
             self.session.close()
             self.session = nominal.Session(self.folder, self.deck, deck_name=f"{self.name}.sp",
                                            log_name=f"{self.name}.retry{self.retries}.log")
-            share = self.shape.max_step if step_share is None else step_share
+            share = nominal.STEP_SHARE if step_share is None else step_share
             return super().extreme(width, height, RETRY_STEP_SHARE * share)
 
 

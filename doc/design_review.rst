@@ -339,7 +339,7 @@ the code before it, and the planted bench bugs are kept as patches in
        the pulse and window that the model header declares.
      - medium
      - Both sample at stop/1000 and check the end time two-sided at 1e-6.
-       The bench reads the pulse, window and step from the header and
+       The bench reads the pulse and window from the header and
        refuses a shape it does not implement or a header without
        ``temperature``. Real ngspice failures whose lines the driver
        missed (a singular matrix and a missing vector) are caught now.

@@ -43,9 +43,19 @@ def test_unseen_widths_lie_at_thirds_of_every_interval_in_log():
 def test_check_points_are_unseen_and_distinct():
     heights = playback.height_check_points(WIDTHS)
     widths = playback.width_check_points(WIDTHS)
-    assert heights == [(2, 1 / 3), (5, 2 / 3)]
+    assert heights == [(0, 1 / 10), (0, 1 / 3), (2, 1 / 3), (5, 2 / 3)]
     assert len(widths) == 2 and not set(widths) & set(heights)
     assert all(interval < (len(WIDTHS) - 1) / 2 for interval, _ in widths)
+
+
+@pytest.mark.parametrize("count, points", [
+    (2, [(0, 1 / 10), (0, 1 / 3), (0, 2 / 3)]),
+    (4, [(0, 1 / 10), (0, 1 / 3), (1, 2 / 3)]),
+    (5, [(0, 1 / 10), (0, 1 / 3), (1, 1 / 3), (2, 2 / 3)]),
+])
+def test_height_check_points_of_short_curves_are_distinct(count, points):
+    # with fewer than four intervals the third of the first interval is named once
+    assert playback.height_check_points(WIDTHS[:count]) == points
 
 
 # Offset grid for ψ
@@ -256,9 +266,6 @@ REFUSED = {
     "time_constants_as_text": set_field("window", "time_constants", "5"),
     "zero_time_constants": set_field("window", "time_constants", 0),
     "end": set_field("window", "end", "end of the pulse plus time_constants output time constants"),
-    "no_step": set_field("window", "max_step_per_width", DELETE),
-    "zero_step": set_field("window", "max_step_per_width", 0),
-    "step_past_the_edge": set_field("window", "max_step_per_width", 0.25 + 1e-9),
     "no_pulse": lambda head: head.pop("pulse"),
     "pulse_as_text": lambda head: head.update(pulse="trapezoid"),
     "no_window": lambda head: head.pop("window"),
@@ -277,7 +284,9 @@ ACCEPTED = {
     "sample": lambda head: None,
     "zero_delay": set_field("pulse", "delay_per_width", 0),
     "edge_and_flat_inside_the_tolerance": set_field("pulse", "flat_per_width", 0.75 + 0.5e-9),
-    "step_at_the_edge": set_field("window", "max_step_per_width", 0.25),
+    # the bench takes its own step, whatever the header states
+    "no_step": set_field("window", "max_step_per_width", DELETE),
+    "coarser_step": set_field("window", "max_step_per_width", 0.25),
     "finer_step": set_field("window", "max_step_per_width", 0.01),
 }
 
@@ -288,7 +297,7 @@ def test_header_that_the_bench_implements_is_read(tmp_path, environment, change)
     setting = playback.read_setting(arguments, environment)
     head = setting.model["header"]
     assert setting.shape.delay == head["pulse"]["delay_per_width"]
-    assert setting.shape.max_step == head["window"]["max_step_per_width"]
+    assert setting.shape.window_taus == head["window"]["time_constants"]
 
 
 def test_temperature_of_another_corner_is_refused(tmp_path, environment, capsys):
@@ -432,4 +441,4 @@ def test_the_header_gives_the_bench_the_product_pulse_and_window():
     shape = playback.read_shape(head)
     assert (shape.delay, shape.edge, shape.flat) == (0.25, 0.25, 0.75)
     assert shape.window_taus == nrc.WINDOW_TAUS
-    assert shape.max_step == nrc.MAX_STEP_PER_WIDTH
+    assert not hasattr(shape, "max_step")

@@ -258,7 +258,8 @@ def test_pulse_and_window_follow_the_header(scripted, setting):
     bench = playback.CurveBench(setting.folder, "curve0", setting, setting.model["curves"][0])
     bench.tau = TAU
     bench.extreme(100 * PS, 1.0)
-    # trailing edge ends at 0.5 + 0.2 + 0.8 + 0.2 widths, then seven time constants
+    # trailing edge ends at 0.5 + 0.2 + 0.8 + 0.2 widths, then seven time constants;
+    # the step is the bench's own share of the width, not the header's 0.02
     stop = 170 * PS + 7 * TAU
     run = next(text for text in reversed(scripted.log) if text.startswith("alter"))
     pulse = [float(word) for word in re.search(r"\[ (.*) \]", run).group(1).split()]
@@ -266,12 +267,13 @@ def test_pulse_and_window_follow_the_header(scripted, setting):
     assert pulse[6] > stop
     tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", run, re.MULTILINE).groups()
     assert [float(word) for word in tran] == pytest.approx(
-        [2 * PS, stop, 2 * PS], rel=1e-9, abs=0)
+        [100 * PS / 320, stop, 100 * PS / 320], rel=1e-9, abs=0)
+    assert playback.STEP_SHARE == 1 / 320
 
 
 def test_sample_header_gives_the_product_pulse():
     shape = playback.read_shape(copy.deepcopy(json.loads(CASE.read_text())["header"]))
-    assert shape == playback.Shape(0.25, 0.25, 0.75, 5.0, 0.025)
+    assert shape == playback.Shape(0.25, 0.25, 0.75, 5.0)
     assert shape.stop(100 * PS, 40 * PS) == pytest.approx(350 * PS, rel=1e-12, abs=0)
 
 

@@ -26,13 +26,15 @@ HEIGHTS = [1.79, 1.53, 1.45, 1.34, 1.10, 1.03, 0.96, 0.90, 0.87, 0.84, 0.81, 0.8
 
 # Points
 
-def test_height_checks_at_thirds_of_every_interval_in_log():
-    widths = bench.height_check_widths(WIDTHS)
+def test_height_checks_at_a_tenth_of_the_first_interval_and_thirds_of_every_interval_in_log():
+    tenth, *widths = bench.height_check_widths(WIDTHS)
+    assert math.log(tenth / WIDTHS[0]) == pytest.approx(math.log(WIDTHS[1] / WIDTHS[0]) / 10, rel=1e-12, abs=0)
     assert len(widths) == 2 * (len(WIDTHS) - 1)
     for i, (left, right) in enumerate(zip(WIDTHS[:-1], WIDTHS[1:])):
         step = math.log(right / left)
         assert math.log(widths[2 * i] / left) == pytest.approx(step / 3)
         assert math.log(widths[2 * i + 1] / left) == pytest.approx(2 * step / 3)
+    assert WIDTHS[0] < tenth < widths[0]
     assert WIDTHS[-2] < widths[-2] < widths[-1] < WIDTHS[-1]
 
 
@@ -192,7 +194,7 @@ def test_good_case_is_read(environment):
     setting = bench.read_setting(bench.arguments_of(["--predict", str(GOOD), "--eta", "0.25"]), environment)
     assert setting.studies == ["load", "drive"]
     assert setting.cell == "sky130_fd_sc_hd__inv_8" and setting.output == "Y"
-    assert setting.shape == nominal.Shape(0.25, 0.25, 0.75, 5.0, 0.025)
+    assert setting.shape == nominal.Shape(0.25, 0.25, 0.75, 5.0)
     curve = setting.prediction["studies"]["load"]["curves"][0]
     deck = nominal.deck_text(setting, curve, "prediction playback")
     assert deck.startswith("* SURGE prediction playback of sky130_fd_sc_hd__inv_8")
@@ -428,7 +430,8 @@ def test_prediction_on_the_rule_passes(tmp_path, environment, capsys, on_rule):
 
     curve = record["curves"][0]
     assert curve["study"] == "load" and curve["status"] == "checked"
-    assert len(curve["height_checks"]) == 22 and len(curve["width_checks"]) == 6
+    # a tenth of the first interval, then two points in each of 11 intervals
+    assert len(curve["height_checks"]) == 23 and len(curve["width_checks"]) == 6
     assert set(curve["height_checks"][0]) == {"width", "predicted", "direct", "at_least", "error_mv"}
     assert set(curve["width_checks"][0]) == {"height", "predicted", "direct", "at_least", "ratio", "error_pct"}
     assert len(curve["direct_widths"]) == 12
@@ -514,7 +517,8 @@ def failing(monkeypatch, environment):
 def test_failed_trial_is_retried_once_in_a_new_process_at_a_quarter_step(failing, monkeypatch):
     monkeypatch.setattr(FailingSpice, "failures", 1)
     assert failing.extreme(100 * PS, 1.0) == 0.5
-    assert FailingSpice.trans == pytest.approx([2.5 * PS, 0.625 * PS], rel=1e-9, abs=0)
+    # the bench's own step, 100 ps / 320, then a quarter of it
+    assert FailingSpice.trans == pytest.approx([0.3125 * PS, 0.078125 * PS], rel=1e-9, abs=0)
     assert FailingSpice.started == ["load0.log", "load0.retry1.log"]
     assert failing.retries == 1
 

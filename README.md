@@ -216,9 +216,10 @@ paper's closed form is reported for comparison.
 signoff runs `benches/predict_playback.py` as bench `predict_<cell>` on its
 own netlist of the target cell. For every predicted curve it puts the
 target's load on the output, checks the rest state and sensitisation as the
-NRC playback does, searches the critical height directly at one and two
-thirds of every predicted interval in ln Δ (starting 5 mV either side of the
-predicted height), searches the critical width at heights halfway between the
+NRC playback does, searches the critical height directly at a tenth of the
+first predicted interval and at one and two thirds of every predicted
+interval in ln Δ (starting 5 mV either side of the predicted height), with
+the NRC playback's own time step, searches the critical width at heights halfway between the
 predicted heights of the curve's first half, and integrates ψ from a direct
 curve on an offset grid. The locked rows hold, per study, the curves checked
 (`<study>_curves`), none skipped, the worst width error over the larger of
@@ -353,8 +354,12 @@ include the locked limits and specification rows. signoff runs `benches/nrc_play
 as bench `nrc_<cell>` against its own netlist of the cell and holds the seven
 figures it prints to the locked rows. The bench is a second implementation
 of the searches, which shares only the ngspice driver and the model file
-reader with the product, and it takes the pulse, window and time step from
-the model header. Its height searches start from a bracket of the model's
+reader with the product. It takes the pulse and window from the model
+header, and every trial's maximum time step is its own Δ/320, which it never
+reads from the file under test; halving it moved no knee height of
+`tests/cases/knee_step/` by more than 0.23 mV. It searches the critical height
+at a tenth and a third of the way into each curve's first interval, where the
+curve is steepest, and at two later points. Its height searches start from a bracket of the model's
 height ±5 mV, try both ends, and move a wrong end outward (10, 20, 40 and
 80 mV, then the full bracket of Vmin − 20 mV to VDD + 50 mV), so every
 figure still comes from trials on both sides of the answer. On the 80 hd
