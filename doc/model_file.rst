@@ -73,7 +73,7 @@ Header
      - the observation window of a trial: ``end`` (the end of the trailing
        edge plus ``time_constants`` output time constants, 5) and
        ``max_step_per_width``, the largest time step as a multiple of Δ
-       (0.025)
+       (0.00625, Δ/160)
    * - ``delta_max``
      - s
      - Δmax, the upper limit of the ψ integral, the same in every file of

@@ -29,8 +29,10 @@ REST_TOLERANCE = 0.10
 REST_PULL = 1e-6
 TAU_FRACTION = 1 - math.exp(-1)
 WINDOW_TAUS = 5
-# Δ/20 read the inv_8 (output high) up to 4.4 mV low at Δc(VDD) against Δ/400, Δ/40 within 1.6 mV
-MAX_STEP_PER_WIDTH = 1 / 40
+# At the knees of the mux2i_1 S curves at 4x load, Δ/40 read critical heights
+# up to 14.6 mV high against Δ/640 and Δ/160 within 1.03 mV
+# (tests/cases/knee_step/knee_step.txt)
+MAX_STEP_PER_WIDTH = 1 / 160
 CHECK_TAUS = 20
 STEP_EDGE = 1e-12
 TAU_POINTS = 1000

@@ -59,3 +59,13 @@ def test_the_bench_fails_the_curve_measured_at_a_fortieth_of_the_width(knee):
     assert playback.height_error_mv(expected, direct) > HEIGHT_BAR_MV
     # the kept curve reads high, as a coarse step does here
     assert expected > direct
+
+
+def test_halving_the_product_step_moves_the_knee_height_by_at_most_1_mv(knee):
+    from surge import nrc
+
+    bench, curve, width = knee
+    centre = playback.ModelCurve(curve["widths"], curve["heights"]).height(width)
+    step = study.fine_height(bench, width, nrc.MAX_STEP_PER_WIDTH, centre)
+    half = study.fine_height(bench, width, nrc.MAX_STEP_PER_WIDTH / 2, centre)
+    assert abs(step - half) * 1e3 <= CONVERGED_MV, f"{step * 1e3:.2f} mV at the product step, {half * 1e3:.2f} mV at half"

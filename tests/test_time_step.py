@@ -1,4 +1,4 @@
-"""Maximum time step of the critical height search at the narrowest widths."""
+"""Maximum time step of the critical height search at the narrowest widths and at a slow knee."""
 
 import re
 
@@ -7,14 +7,14 @@ import pytest
 from surge import capacitance, kit, model_file, nrc, run
 
 TOLERANCE = 2e-3
-FINER = 10
+FINER = 4
 TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
 
 SPEC = nrc.CurveSpec(pin="A", side={}, state="high", rest=0, load_multiple=1, load=16e-15)
 
 
 class FinerBench(nrc.CellBench):
-    """The product's bench with every trial's maximum step ten times finer."""
+    """The product's bench with every trial's maximum step four times finer."""
 
     def _trial_commands(self, spec, width, height, tmax):
         return super()._trial_commands(spec, width, height, tmax / FINER)
@@ -74,8 +74,9 @@ def test_the_header_states_the_step_of_every_trial():
     assert step == nrc.MAX_STEP_PER_WIDTH
 
 
-def test_the_step_is_finer_than_the_one_that_read_low():
-    assert nrc.MAX_STEP_PER_WIDTH < 1 / 20
+def test_the_step_is_finer_than_those_that_read_the_knee_high():
+    # Δ/40 and Δ/80 read the knee of hd mux2i_1 S at 4x 13.5 and 2.6 mV high (tests/cases/knee_step)
+    assert nrc.MAX_STEP_PER_WIDTH < 1 / 80
 
 
 def test_the_reference_changes_only_the_step():
@@ -140,7 +141,7 @@ def inv_8_high(tmp_path_factory):
 
 
 @pytest.mark.parametrize("multiple", [1, 2])
-def test_height_against_a_ten_times_finer_step(inv_8_high, multiple):
+def test_height_against_a_four_times_finer_step(inv_8_high, multiple):
     product, finer, vmin, delta_c = inv_8_high
     width = multiple * delta_c
     coarse = nrc.bisect_height(lambda height: product.flips(width, height), vmin, product.vdd)
