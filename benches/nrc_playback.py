@@ -55,11 +55,12 @@ TAU_TRIES = 6
 END_TOLERANCE = 1e-6
 
 # Maximum time step of every trial, as a share of the pulse width. It is the
-# bench's own and never read from the file under test. At the knees of the
-# mux2i_1 S curves at 4x load in the three forms, halving it moved no critical
-# height by more than 0.23 mV, where a share of 1/40 read up to 14.6 mV high
+# bench's own and never read from the file under test, so a file measured at a
+# coarser step is judged against this one. At the knees of the mux2i_1 S curves
+# at 4x load in the three forms, halving it moved no critical height by more
+# than 0.88 mV, where a share of 1/40 read up to 14.6 mV high
 # (tests/cases/knee_step/knee_step.txt).
-STEP_SHARE = 1 / 320
+STEP_SHARE = 1 / 160
 
 # searches, limited by count
 HEIGHT_STOP = 0.5e-3

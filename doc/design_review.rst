@@ -351,9 +351,9 @@ the code before it, and the planted bench bugs are kept as patches in
        of 36 curve points of inv_8 and nand3_1 in the three forms were more
        than 2 mV off.
      - medium
-     - The step is Δ/40, stated in the model header, so the bench follows
-       it. The worst of the 36 points is then 1.56 mV from Δ/400.
-     - ``test_height_against_a_ten_times_finer_step``; the table in
+     - The product's step was made finer, and the model header states it;
+       row 15 gives the present step.
+     - ``test_height_against_a_four_times_finer_step``; the table in
        ``tests/cases/time_step/step_40.txt`` and its generator
    * - 10
      - The hd_cdl ``no_liberty`` reason said that the hd Liberty is signed
@@ -394,6 +394,13 @@ the code before it, and the planted bench bugs are kept as patches in
      - high
      - The grid's first and last widths are set to the limits exactly.
      - ``test_grid_ends_exactly_at_its_limits``; the η fault in CI
+   * - 15
+     - Δ/40 read slow 4x knees 8 to 15 mV high, and both benches took that
+       step from the file.
+     - high
+     - The product steps at Δ/160, the benches at Δ/160 of their own, and
+       they search the first interval.
+     - ``tests/test_knee_step.py``; ``tests/cases/knee_step/``
 
 One curve per job
 -----------------

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from surge import nrc
+
 CASES = Path(__file__).parent / "cases" / "knee_step"
 
 _spec = importlib.util.spec_from_file_location("knee_study", CASES / "knee_study.py")
@@ -43,12 +45,13 @@ def knee(tmp_path_factory):
         bench.close()
 
 
-def test_halving_the_bench_step_moves_the_knee_height_by_at_most_1_mv(knee):
+@pytest.mark.parametrize("share", sorted({playback.STEP_SHARE, nrc.MAX_STEP_PER_WIDTH}))
+def test_halving_the_step_of_the_bench_and_the_product_moves_the_knee_height_by_at_most_1_mv(knee, share):
     bench, curve, width = knee
     centre = playback.ModelCurve(curve["widths"], curve["heights"]).height(width)
-    step = study.fine_height(bench, width, playback.STEP_SHARE, centre)
-    half = study.fine_height(bench, width, playback.STEP_SHARE / 2, centre)
-    assert abs(step - half) * 1e3 <= CONVERGED_MV, f"{step * 1e3:.2f} mV at the bench step, {half * 1e3:.2f} mV at half"
+    step = study.fine_height(bench, width, share, centre)
+    half = study.fine_height(bench, width, share / 2, centre)
+    assert abs(step - half) * 1e3 <= CONVERGED_MV, f"{step * 1e3:.2f} mV at 1/{1 / share:g}, {half * 1e3:.2f} mV at half"
 
 
 def test_the_bench_fails_the_curve_measured_at_a_fortieth_of_the_width(knee):
@@ -61,11 +64,13 @@ def test_the_bench_fails_the_curve_measured_at_a_fortieth_of_the_width(knee):
     assert expected > direct
 
 
-def test_halving_the_product_step_moves_the_knee_height_by_at_most_1_mv(knee):
-    from surge import nrc
-
-    bench, curve, width = knee
-    centre = playback.ModelCurve(curve["widths"], curve["heights"]).height(width)
-    step = study.fine_height(bench, width, nrc.MAX_STEP_PER_WIDTH, centre)
-    half = study.fine_height(bench, width, nrc.MAX_STEP_PER_WIDTH / 2, centre)
-    assert abs(step - half) * 1e3 <= CONVERGED_MV, f"{step * 1e3:.2f} mV at the product step, {half * 1e3:.2f} mV at half"
+def test_the_committed_model_holds_at_the_knee(knee):
+    bench, kept, width = knee
+    root = Path(__file__).parents[1]
+    model = json.loads((root / "models" / "tt" / "hd" / "mux2i_1.nrc.json").read_text())
+    curve = next(curve for curve in model["curves"] if all(curve[key] == kept[key] for key in
+                                                            ("pin", "side", "state", "load_multiple")))
+    expected = playback.ModelCurve(curve["widths"], curve["heights"]).height(width)
+    direct = bench.critical_height(width, curve["vmin"], guess=expected)
+    assert direct is not None
+    assert playback.height_error_mv(expected, direct) <= HEIGHT_BAR_MV

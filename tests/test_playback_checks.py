@@ -267,8 +267,8 @@ def test_pulse_and_window_follow_the_header(scripted, setting):
     assert pulse[6] > stop
     tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", run, re.MULTILINE).groups()
     assert [float(word) for word in tran] == pytest.approx(
-        [100 * PS / 320, stop, 100 * PS / 320], rel=1e-9, abs=0)
-    assert playback.STEP_SHARE == 1 / 320
+        [100 * PS / 160, stop, 100 * PS / 160], rel=1e-9, abs=0)
+    assert playback.STEP_SHARE == 1 / 160
 
 
 def test_sample_header_gives_the_product_pulse():

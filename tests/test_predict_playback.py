@@ -517,8 +517,8 @@ def failing(monkeypatch, environment):
 def test_failed_trial_is_retried_once_in_a_new_process_at_a_quarter_step(failing, monkeypatch):
     monkeypatch.setattr(FailingSpice, "failures", 1)
     assert failing.extreme(100 * PS, 1.0) == 0.5
-    # the bench's own step, 100 ps / 320, then a quarter of it
-    assert FailingSpice.trans == pytest.approx([0.3125 * PS, 0.078125 * PS], rel=1e-9, abs=0)
+    # the bench's own step, 100 ps / 160, then a quarter of it
+    assert FailingSpice.trans == pytest.approx([0.625 * PS, 0.15625 * PS], rel=1e-9, abs=0)
     assert FailingSpice.started == ["load0.log", "load0.retry1.log"]
     assert failing.retries == 1
 

@@ -91,15 +91,14 @@ records the review of that change.
    218 to 157 a curve, and the model files came out byte for byte the same.
 5. ψ is the trapezoid of VDD − H up to Δmax.
 
-The maximum time step of a trial is Δ/40, and the model header states it. At
-Δ/20 the hd inv_8 (output high, 1x load) read 3.5 mV low at Δc(VDD) against a
-ten times finer step (`tests/test_time_step.py` on the code before commit
-2dc9b0f), and nine of 36 points of inv_8 and nand3_1 in the three forms were
-more than 2 mV off (`tests/cases/time_step/step_40.txt`, which its script
-made). Measured with an empty cache before and after that commit, the finer
-step raised the CPU time of the 16 hd inv_8 and nand3_1 curves from 92 s to
-132 s, and a whole `surge run --forms hd --cells inv_8,nand3_1 --jobs 2`
-from 1 min 12 s to about 1 min 40 s.
+The maximum time step of a trial is Δ/160, and the model header states it.
+At the knees of the mux2i_1 S curves at 4x load (side A0=1 A1=0, output
+low), which fall about 33 mV a picosecond, Δ/40 read critical heights 8 to
+15 mV above Δ/640 and Δ/80 up to 2.6 mV. Δ/160 reads them within 1.03 mV,
+and halving it moves none by more than 0.88 mV
+(`tests/cases/knee_step/knee_step.txt`, which its script made with the NRC
+bench's trials). With an empty cache, `surge run --forms hd --jobs 3` took
+660 s of CPU at Δ/40 (commit b7a545e) and 1654 s at Δ/160.
 
 `surge run` prints one numbered line per finished job on stderr, for example
 `[17/240] hd nand3_1 A_B1C1_high_x1: delta_c 15.07 ps, psi 241.8 V*ps, 211 trials`,
@@ -355,9 +354,10 @@ as bench `nrc_<cell>` against its own netlist of the cell and holds the seven
 figures it prints to the locked rows. The bench is a second implementation
 of the searches, which shares only the ngspice driver and the model file
 reader with the product. It takes the pulse and window from the model
-header, and every trial's maximum time step is its own Δ/320, which it never
-reads from the file under test; halving it moved no knee height of
-`tests/cases/knee_step/` by more than 0.23 mV. It searches the critical height
+header, and every trial's maximum time step is its own Δ/160, which it never
+reads from the file under test, so a file measured at a coarser step is
+judged against it; halving it moved no knee height of
+`tests/cases/knee_step/` by more than 0.88 mV. It searches the critical height
 at a tenth and a third of the way into each curve's first interval, where the
 curve is steepest, and at two later points. Its height searches start from a bracket of the model's
 height ±5 mV, try both ends, and move a wrong end outward (10, 20, 40 and
