@@ -50,6 +50,7 @@ LEFT_OUT = {
     ("hdll", "a21oi_2", "load"): KNEE,
     ("hdll", "xor2_1", "load"): KNEE,
     ("hdll", "ebufn_2", "load"): KNEE,
+    ("hdll", "mux2i_1", "load"): KNEE,
     ("hd", "inv_2", "drive"): BELOW_CALIBRATION,
     ("hd", "inv_4", "drive"): BELOW_CALIBRATION,
     ("hd", "inv_8", "drive"): BELOW_CALIBRATION,
