@@ -395,11 +395,11 @@ the code before it, and the planted bench bugs are kept as patches in
      - The grid's first and last widths are set to the limits exactly.
      - ``test_grid_ends_exactly_at_its_limits``; the η fault in CI
    * - 15
-     - Δ/40 read slow 4x knees 8 to 15 mV high, and both benches took that
-       step from the file.
+     - Δ/40 read slow 4x knees 8 to 15 mV high, and the benches took it
+       from the file.
      - high
-     - The product steps at Δ/160, the benches at Δ/160 of their own, and
-       they search the first interval.
+     - The product and the benches each step at Δ/160, and the benches
+       search the first interval.
      - ``tests/test_knee_step.py``; ``tests/cases/knee_step/``
 
 One curve per job

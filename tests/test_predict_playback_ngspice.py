@@ -71,7 +71,8 @@ def test_measured_curve_as_its_own_prediction_passes(tmp_path, capsys):
     assert printed["load_psi_error_pct"] < 1
     curve = record["curves"][0]
     assert curve["status"] == "checked" and curve["retries"] == 0
-    assert len(curve["height_checks"]) == 2 * (len(curve["direct_widths"]) - 1)
+    # a tenth of the first interval, then two points in each interval
+    assert len(curve["height_checks"]) == 1 + 2 * (len(curve["direct_widths"]) - 1)
 
 
 def test_prediction_twice_as_wide_fails_every_bound(tmp_path, capsys):

@@ -789,8 +789,8 @@ def test_the_copies_follow_the_build(tree):
     assert run.committed == study.committed_files(tree)
     assert (tree / "models" / "tt" / "hd" / "inv_8.nrc.json").read_bytes() == \
         (tree / "build" / "models" / "tt" / "hd" / "inv_8.nrc.json").read_bytes()
-    # 18 model files, 4 libraries and the prediction files of the studies that passed (3 hd, 4 hdll)
-    assert len(run.committed) == 29
+    # 18 model files, 4 libraries and the prediction files of the studies that passed (3 hd, 3 hdll)
+    assert len(run.committed) == 28
 
 
 def test_a_committed_file_that_the_run_did_not_build_fails_the_copies(tree):
@@ -888,8 +888,8 @@ def model_with_limit(tmp_path, name, delta_max):
     return path
 
 
-@pytest.mark.parametrize("delta_max, good", [(301.374e-12, True), (301.366e-12, True),
-                                              (301.376e-12, False), (301.364e-12, False)])
+@pytest.mark.parametrize("delta_max, good", [(301.264e-12, True), (301.256e-12, True),
+                                              (301.266e-12, False), (301.254e-12, False)])
 def test_the_limit_of_the_model_files_must_be_the_one_printed(tmp_path, delta_max, good):
     output = (CASES / "run_output.txt").read_text()
     paths = [model_with_limit(tmp_path, "one.nrc.json", delta_max)]
@@ -899,7 +899,7 @@ def test_the_limit_of_the_model_files_must_be_the_one_printed(tmp_path, delta_ma
         assert found["largest_load_ff"] == 72.2
         assert found["largest_capacitance"] == {"form": "hdll", "cell": "inv_8", "pin": "A", "fF": 18.05}
     else:
-        with pytest.raises(study.FigureError, match="surge run printed 301.37 ps"):
+        with pytest.raises(study.FigureError, match="surge run printed 301.26 ps"):
             study.limit_figures(output, paths)
 
 
@@ -954,7 +954,7 @@ def figure_tree(root):
 def test_the_figures_of_a_run(tree):
     run = figure_tree(tree)
     study.gather_figures(run)
-    assert run.figures["delta_max_ps"] == 301.37
+    assert run.figures["delta_max_ps"] == 301.26
     assert run.figures["curves"]["hd"]["cells"] == 6
     assert run.figures["libraries"]["surge_sky130_fd_sc_hdll__tt_025C_1v80"]["paths"] == 28
     assert run.figures["faults"]["hd"] == []
@@ -967,7 +967,7 @@ def test_a_missing_timing_summary_fails_the_figures_and_keeps_the_rest(tree):
     with pytest.raises(study.StepFailed, match="no timing summary"):
         study.gather_figures(run)
     assert run.figures["libraries"] is None
-    assert run.figures["delta_max_ps"] == 301.37
+    assert run.figures["delta_max_ps"] == 301.26
 
 
 def test_the_faults_keep_signoff_s_text(tree):

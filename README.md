@@ -242,22 +242,23 @@ every study run. The verdict checks that every locked file under
 wildcard names a file that exists and is not included and gives its measured
 error, and it fails on any other name or an include of a missing file.
 
-In the study run started 2026-12-20 22:28 UTC on commit de671cf (its
+In the study run started 2026-12-21 06:00 UTC on commit ef9d1bc (its
 tables are in `doc/prediction_tables.rst`), the load study passed on hd
-inv_1, inv_8 and nand3_1 and on hdll inv_1, inv_8, nand3_1 and mux2i_1, with
-a worst height error of 9.38 mV (hd inv_1 and inv_8), a worst width error of
-0.28 of the bar and a worst ψ error of 2.46 %. It missed the 10 mV height
-bound at the knee of a 4x curve on hd a21oi_2 (14.06 mV), mux2i_1
-(10.31 mV) and ebufn_2 (12.50 mV), on hdll a21oi_2 (13.44 mV) and ebufn_2
-(11.25 mV), and on xor2_1 by far (141.25 and 131.25 mV). The drive study
-missed on every inverter of both kits (37.50 and 28.75 mV on inv_2 and inv_4,
-84.06 and 72.81 mV with a width error of 2.18 and 2.81 times the bar on
+inv_1, inv_8 and nand3_1 and on hdll inv_1, inv_8 and nand3_1, with a worst
+height error of 9.69 mV (hd inv_1 and inv_8), a worst width error of 0.22 of
+the bar and a worst ψ error of 0.84 %. It missed the 10 mV height bound a
+tenth of the way into the first interval of a predicted curve, at its knee,
+on hd a21oi_2 (15.31 mV), mux2i_1 (11.56 mV, a 2x curve) and ebufn_2
+(12.50 mV), on hdll a21oi_2 (13.75 mV), mux2i_1 (10.31 mV) and ebufn_2
+(11.25 mV), and on xor2_1 by far (138.75 and 130.31 mV). The drive study
+missed on every inverter of both kits (42.81 and 31.88 mV on inv_2 and inv_4,
+89.69 and 75.31 mV with a width error of 2.13 and 2.82 times the bar on
 inv_8), where a target's load per unit width lies below the 5 fF
-calibration. Those thirteen studies stand in `signoff/pending`. The paper's
-one-C_d form missed the height bound in every study (19 to 296 mV), and its
-closed form of ψ was up to 351 % off. A predicted curve costs half a
+calibration. Those fourteen studies stand in `signoff/pending`. The paper's
+one-C_d form missed the height bound in every study (22 to 295 mV), and its
+closed form of ψ was up to 349 % off. A predicted curve costs half a
 calibration curve in the load study and no simulation at its target, where
-the bench spends a median of 320 trials on each direct check.
+the bench spends a median of 323 to 327 trials on each direct check.
 
 ## How a timing table is measured
 
@@ -511,7 +512,7 @@ a failed tool or transient, and any line of the report or netlist that the
 check does not read exit 2. `tests/cases/paths/hand.lib` is a five-cell
 library with made-up tables, used by `tests/test_paths.py`.
 
-In the study run started 2026-12-20 22:28 UTC on commit de671cf the check
+In the study run started 2026-12-21 06:00 UTC on commit ef9d1bc the check
 gave these figures on both libraries of each form (the three-state library
 reads the same):
 
@@ -680,12 +681,15 @@ The run before, on commit 023a650 with the adder alone, took 11 min 48 s.
 Its timed paths, timing histograms and verdict took 27 s, and its signoff of
 the three configurations 294 s.
 
-The last `make study`, on commit de671cf and this machine's 8 cores, took
-10 min 16 s of wall time and 57 min 18 s of CPU (`doc/study.json` gives each
-step). `surge predict` took 45 s of it, and the playback of the 13 left-out
-studies and the 18 one-C_d files on our own netlists 226 s. Each library's
-timed-path check took 17 to 20 s on two workers. The study before the
-predictions, on commit 1eb1849, took 5 min 42 s.
+The last `make study`, on commit ef9d1bc and this machine's 8 cores, took
+69 min 32 s of wall time and 7 h 12 min 48 s of CPU (`doc/study.json` gives
+each step). `surge run` measured every curve afresh at Δ/160 in 500 s,
+`surge predict` took 301 s, and the playback of the 14 left-out studies and
+the 18 one-C_d files on our own netlists 2097 s, at the benches' own step of
+Δ/160. signoff took 433 s on hd, 203 s on hd_cdl and 341 s on hdll, and each
+library's timed-path check 41 to 45 s on two workers. The study of commit
+de671cf, at Δ/40 and with every curve in the cache, took 10 min 16 s, and
+the study before the predictions, on commit 1eb1849, 5 min 42 s.
 
 The earlier record, 50 min 52 s on commit 1e14372, re-measured all 240
 curves on a slower host: its `surge lib` took 429 s, where that of commit
