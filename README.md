@@ -648,38 +648,31 @@ land on stale committed files.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 21edf45 with an empty HOME,
-restricted to two cores with `taskset -c 0,1`, took 15 min 49 s (user
-24 min 43 s, system 1 min 47 s). It measured and played back the 96 curves
-of the sample, predicted the load study of nand3_1 in hd and hdll (12 curves
-each, from 6 calibration curves each) and played it back, wrote both timing
+A whole `.ci/run` on a clean clone of commit 2787707 with an empty HOME,
+restricted to two cores with `taskset -c 0,1`, passed in 75 min 1 s of wall time
+(4501 s). It measured and played back the 96 curves of the sample at
+Δ/160, predicted the load study of nand3_1 in hd and hdll (12 curves each,
+from 6 calibration curves each) and played it back, wrote both timing
 libraries in full, signed off the three CI configurations with the four
-faults, ran the timed paths of both designs on the four libraries and checked
-the tree against the study record.
+faults, every bench trial at the bench's own Δ/160, ran the timed paths of
+both designs on the four libraries and checked the tree against the study
+record.
 
 | Part | Wall time |
 |---|---|
-| unit tests (2290) | 225 s |
-| record check | 1 s |
-| `surge run --sample`, 96 curves on two workers (CPU 228 s) | 116 s |
-| `surge lib --sample`, both forms on two workers | 113 s |
-| `surge predict --sample`, 12 new curves and 12 from the cache | 16 s |
-| set-up, signoff of the three CI configurations, timed paths, timing histograms and verdict | the other 478 s |
+| unit tests (2294) | 778 s |
+| `surge run --sample`, 96 curves on two workers (CPU 1616 s) | 811 s |
+| `surge lib --sample`, both forms on two workers | 356 s |
+| `surge predict --sample`, 12 new curves and 12 from the cache | 81 s |
+| set-up, record check, signoff of the three CI configurations, timed paths, timing histograms and verdict | the other 2475 s |
 
-signoff's spec check, with every NRC, timing and prediction bench of the
-sample, took 107 s on hd and 87 s on hdll. The same steps ran slower on
-this host than 45 minutes earlier, when a clean clone of 48fcdb9, with the
-same sample, took 11 min 20 s on the same two cores (unit tests
-162 s, `surge run --sample` 89 s, `surge lib --sample` 87 s, `surge predict
---sample` 10 s). The clone of 8dbbf08, before the predictions, took
-12 min 18 s.
-
-The timed paths on the four libraries took 74 s when run alone on the same
-two cores after the CI run of commit 1833b8f (13 min 12 s in all).
-
-The run before, on commit 023a650 with the adder alone, took 11 min 48 s.
-Its timed paths, timing histograms and verdict took 27 s, and its signoff of
-the three configurations 294 s.
+signoff's spec check took 596 s on hd, 322 s on hd_cdl and 557 s on hdll,
+and its fault check 506 s on hd and 202 s on hdll. The host ran slower
+that day than for the clean clone of commit 21edf45 (15 min 49 s on the same
+two cores, at Δ/40): `surge lib --sample`, whose code and inputs did not
+change, took 356 s against 113 s. So this run does not show the 60-minute
+bound on this host; the time of the same commit on a host of the earlier
+speed is not measured.
 
 The last `make study`, on commit ef9d1bc and this machine's 8 cores, took
 69 min 32 s of wall time and 7 h 12 min 48 s of CPU (`doc/study.json` gives
