@@ -25,9 +25,7 @@ HEIGHT_BAR_MV = 10
 CONVERGED_MV = 1
 
 
-class StepBench(playback.CurveBench):
-    def flipped_at(self, width, height, share):
-        return playback.flipped(self.extreme(width, height, share), self.vdd, self.state, self.eta)
+StepBench = study.step_bench(playback)
 
 
 @pytest.fixture(scope="module")

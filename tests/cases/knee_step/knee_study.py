@@ -37,6 +37,16 @@ def bench_module():
     return module
 
 
+def step_bench(playback):
+    """The bench's CurveBench with a trial that takes any step share."""
+
+    class StepBench(playback.CurveBench):
+        def flipped_at(self, width, height, share):
+            return playback.flipped(self.extreme(width, height, share), self.vdd, self.state, self.eta)
+
+    return StepBench
+
+
 def point_setting(playback, point, folder):
     """The bench's setting for the kept curve of one point, on our netlist of its form."""
     case = json.loads(CASE.read_text())
@@ -80,11 +90,7 @@ def fine_height(bench, width, share, centre):
 
 def measure(arguments):
     playback = bench_module()
-
-    class StepBench(playback.CurveBench):
-        def flipped_at(self, width, height, share):
-            return playback.flipped(self.extreme(width, height, share), self.vdd, self.state, self.eta)
-
+    StepBench = step_bench(playback)
     case = json.loads(CASE.read_text())
     point = case["points"][arguments.point]
     folder = Path(arguments.folder) / f"point{arguments.point}"
